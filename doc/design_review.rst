@@ -1,0 +1,250 @@
+Design Review
+=============
+
+1 Findings on the plan
+----------------------
+
+Each finding is a case in which the ERDIV design, as first planned, fails. A
+finding gives the failing case, its severity, the fix now made in the ERDIV
+architecture and the test or run that covers the fix. A finding stays open
+until the part that carries its fix is built, and that part is named in the
+last column.
+
+The generator and the first cell, erdiv_domino_and2_p5k1_1, are built. The
+drc, abutment, lvs, pex, lef and original checks of signoff run on that cell.
+No other cell, bench, Liberty file or routed block exists yet.
+
+The circuit figures in the failing cases are from schematic-level ngspice runs
+with the kit's models, not from extracted cells. Table 1 lists the eleven
+findings.
+
+.. list-table:: Table 1. Findings on the plan
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or status
+   * - 1
+     - A DOE output pulses high during precharge when CLKD falls after CLK,
+       and the pulse lands in the next stage's evaluation. With CLKD made by
+       an AND of CLK and its delayed copy, a DOE NAND2 at p5k1 with A = B = 1
+       peaks at 0.68 V at tt with 20 fF on CLKD, at 1.23 V with 40 fF, and at
+       0.93 V at ss.
+     - high
+     - The delayed-clock cell drives the CLK and CLKD pins of every DOE gate
+       through matched final stages (CLKE and CLKD). At the block load CLKD
+       falls no more than 30 ps after CLKE, and Y stays below 10% of VDD
+       through precharge. See the ERDIV architecture, sections 4.2 and 4.3.
+     - Open, to be carried by erdiv_delayed_clock_1 and the spec rows
+       delayed_clock_fall_lag and the eight precharge_peak rows at tt and ss,
+       with DOE chains clocked by the extracted delayed-clock cell.
+   * - 2
+     - A DOE cell modelled and timed on CLK disagrees with its transistors.
+       With CLK = 1, CLKD = 0 and A = B = 0 the transistors give Y = 0 and a
+       model gated by CLK gives Y = 1, so the logic and liberty checks of
+       signoff fail.
+     - high
+     - A DOE model is gated by CLKD. Its arcs run from CLKD to Y and from each
+       input to Y, and CLK carries capacitance only. See the ERDIV
+       architecture, sections 5 and 6.
+     - Open, to be carried by the DOE models on CLKD, judged by the logic,
+       liberty and arcs checks on erdiv_doe_nand2_p5k1_1 at tt and ss.
+   * - 3
+     - The ihp-sg13g2 platform of the flow ignores ADDITIONAL_LIBS, so
+       synthesis of the block stops with the ERDIV cells reported as not part
+       of the design. Synthesis could also map static logic onto a Domino
+       gate.
+     - high
+     - The ERDIV Liberty files go into ADDITIONAL_TYP_LIBS,
+       ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, and the ERDIV cells are
+       listed in DONT_USE_CELLS. See the ERDIV architecture, section 7.
+     - Open, to be carried by the block flow, run in CI and judged by the
+       routed check of signoff.
+   * - 4
+     - CI cannot end within 60 minutes on 2 cores. At 0.52 s for a
+       characterisation point and 10.8 s for a chain run, release 2 needs
+       about 260 core-minutes, which is 130 minutes on 2 cores.
+     - high
+     - The budget is set in core-minutes for 2 cores. Points run with fitted
+       time steps and one deck for each arc, on each cell's 5 x 5 index.
+       Benches with a limit run once inside signoff, and the study runs with
+       ``make study`` outside CI. A CI test fails when the schematic hashes
+       recorded by the study are stale. See the ERDIV architecture, sections
+       10 and 11.
+     - Open, to be carried by the characteriser budget. CI prints the count
+       and time of each step, and a run under ``taskset -c 0,1`` must end
+       within 60 minutes.
+   * - 5
+     - The hold bench as first planned cannot catch a removed keeper contact.
+       With the keeper gate floating, the off current of the precharge device
+       alone holds the node (X at 3.6 uV after 400 us at ss and 125 °C). In
+       addition, ``signoff extract`` writes no netlist for a layout that does
+       not match its schematic, so a faulty cell cannot reach a spec row.
+     - high
+     - The hold bench parks the clock in evaluation and holds each off input
+       at 0.25 V for 20 us. The intact keeper holds the node (X at 0.9 uV) and
+       a floating keeper loses it (X at 1.08 V). The keeper fault is a fault
+       entry with its own command, which extracts the faulty cell with Magic
+       and runs the same bench on it. See the ERDIV architecture, sections 8.6
+       and 9.
+     - Open, to be carried by the hold bench and the keeper faults of the
+       Domino AND2 and the DOE NAND2, with the holds spec rows at tt and ss.
+   * - 6
+     - A TSPC divide-by-2 stops dividing at tt with clock ramps of 3 ns and
+       more, while the kit's slew index reaches 2.5 ns from 20% to 80%.
+     - medium
+     - Every TSPC cell states a max_transition on CLK in its Liberty and is
+       characterised up to it on its own index. See the ERDIV architecture,
+       sections 4.4 and 5.
+     - Open, to be carried by the TSPC max_transition, with the divider bench
+       run at the stated max_transition and 30% beyond it, at tt and ss.
+   * - 7
+     - The prescaler is modelled as a one-bit divider, MC has no setup or
+       hold, and MC never changes in the bench. A fault that swaps MC with the
+       other input of the merged gate changes nothing that a check can see.
+     - medium
+     - The prescaler holds two state bits, MC has setup and hold against CLK,
+       the start key names both state nets, and the bench changes MC once per
+       output cycle. The fault joins MC to the data node of the first latch.
+       See the ERDIV architecture, sections 4.4 and 9.
+     - Open, to be carried by erdiv_tspc_prescaler23_1, judged by the logic
+       check at tt and ss and by the spec row tspc_prescaler23_mode_change,
+       with the modulus fault failing logic.
+   * - 8
+     - A chain run 5% past one constraint at a shorter period breaks the
+       binding constraint first. For the AND2 at p5k1 in Table I of
+       "Improving robustness of dynamic logic based pipelines" the five
+       bounds are 131.9, 103.2, 95.6, 75.4 and -80.5 ps. RST 5 is at or below
+       zero for every AND2 row, and the frequency code gives the paper's
+       F_N,DOE for 9 of its 12 rows.
+     - medium
+     - Each constraint is probed at the conservative period by shrinking only
+       its own interval to 95%. A bound at or below zero is reported as not
+       binding. The Table I test keeps all twelve rows and lists OR8 (5, 3),
+       OR16 (10, 7) and OR16 (7, 5) as misses. See the ERDIV architecture,
+       sections 8.2 and 8.3.
+     - Open, to be carried by the constraint code, with unit tests on Table I
+       that include a negative RST 5 case.
+   * - 9
+     - A DC operating point sets the state of a bistable cell by convergence,
+       not by the stored bit, so a leakage entry can belong to the wrong
+       state.
+     - medium
+     - The state is written with clock edges, the clock is parked, and the
+       current is read by transient after a fixed time. The stored state is a
+       column of the table. See the ERDIV architecture, section 8.6.
+     - Open, to be carried by the leakage table, with a test that both stored
+       states of sg13g2_dfrbp_1 appear and one entry compared with a hand
+       calculation from the devices' off current.
+   * - 10
+     - The lowest TSPC clock rate was to be measured at ss, but at 125 °C the
+       fast process leaks most. A divider that divides down to 100 kHz at ss
+       does so only down to 3 MHz at ff.
+     - medium
+     - The lowest rate is measured at 125 °C on tt, ss, ff, sf and fs, and
+       the worst is published. See the ERDIV architecture, section 4.4.
+     - Open, to be carried by the lowest-rate table of the study.
+   * - 11
+     - The channel between 0.74 um NMOS and 0.75 um PMOS rows holds about
+       four Metal1 rows, and gate contacts take up to two of them, while a
+       DOE NAND2 needs three nets over the same columns. A wider cell adds
+       columns, not rows. The stock Metal2 tracks of the flow lie every
+       0.42 um in x, while the cell pins lie on 0.48 um columns.
+     - medium
+     - Devices wider than about 0.6 um are folded, the router reports the
+       tracks each cell needs against those available, and the block uses
+       tracks of 0.48 um in x and 0.42 um in y. See the ERDIV architecture,
+       sections 3.4 and 7.
+     - Partly covered. The generator folds devices over 0.6 um, the track
+       report in tests/test_route.py prints tracks needed against available
+       for every cell, and the drc and lvs checks of signoff run on
+       erdiv_domino_and2_p5k1_1. Open for erdiv_doe_nand2_p5k1_1, the first
+       cell short of tracks, which is drawn later.
+
+2 Further cases
+---------------
+
+Five further cases concern the Verilog models, the input constraints in
+Liberty, the hold bench of the parked-clock cells, the prescaler bench and the
+block flow. The first is fixed for the Domino AND2. For each of the others the
+rule that its part must follow is stated, and the case stays on the pending
+list until that part is built. Table 2 lists the cases, numbered on from
+Table 1.
+
+.. list-table:: Table 2. Further cases
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or status
+   * - 12
+     - The Verilog models lose data in the library's own three-phase
+       pipeline. In a Domino chain that carries a one, CLK1 is high from 0 to
+       T/2, CLK2 from T/3 to 5T/6 and CLK3 from 2T/3, and the output of stage
+       1 falls just after T/2. The real stage 2 has already discharged its
+       node, so its X stays high until 5T/6 and stage 3 evaluates to 1. A
+       model of A & B & CLK lets that X fall just after T/2, so stage 3 sees 0
+       and the one is lost. In a DOE chain the model's output rises falsely
+       when its input falls.
+     - high
+     - The Domino AND2 model keeps the dynamic node as state. The node is set
+       while CLK is low, cleared while CLK is high with A and B high, and held
+       otherwise, and X is derived from it. The DOE NAND2 model follows the
+       same pattern with the DOE cell.
+     - Fixed for the Domino AND2. tests/test_verilog_chain.py simulates a
+       ten-stage chain of the AND2 model on three overlapping phases in
+       Icarus Verilog, with the combinational model A & B & CLK as a foil
+       that must lose the one. Open for the DOE NAND2 model and its chain,
+       which come with erdiv_doe_nand2_p5k1_1, and listed as pending.
+   * - 13
+     - Liberty has no input timing checks for the Domino and DOE cells. In a
+       Domino AND2 with B high, A should be 0 in a cycle, but a late path
+       makes it fall 60 ps after CLK rises. If the node has discharged by
+       then, X stays high until precharge, and with only delay arcs in
+       Liberty, timing analysis has nothing to report. A DOE gate has the
+       same gap, where A rising after CLKD makes Y go high and then fall.
+     - high
+     - The characteriser writes setup and hold of every Domino and DOE input
+       against the rising edge of CLK, and a setup of every DOE input against
+       the rising edge of CLKD.
+     - Open, not built. To be carried by the characteriser and judged by the
+       arcs check of signoff, which simulates the cell at each setup and
+       hold and 30% short of it. Listed as pending.
+   * - 14
+     - The hold bench never parks the clock low, where a TSPC node floats. In
+       a rising-edge TSPC flip-flop the node before the output inverter
+       floats while CLK is low. With the feedback on that node missing from
+       erdiv_tspc_dff_park_1, the bench passes with CLK parked high, and in
+       standby with CLK parked low the cell loses Q.
+     - high
+     - For every parked-clock cell the hold bench parks the clock low and
+       high, from each stored state, changes each input both ways after
+       parking, and judges the storage nodes as well as the outputs.
+     - Open, not built. To be carried by the hold bench of the parked-clock
+       cells. Listed as pending.
+   * - 15
+     - The mode-change row of the prescaler names no input rate. At 5 GHz MC
+       has at most 200 ps to settle, and a bench at 1 GHz never exercises
+       that.
+     - medium
+     - The mode-change bench runs at the lower of the two maximum rates with
+       MC held, at tt and ss, and MC changes a stated delay after the output
+       edge.
+     - Open, not built. To be carried by the bench of
+       tspc_prescaler23_mode_change. Listed as pending.
+   * - 16
+     - The flow may buffer CLKD apart from CLKE, and no check would see the
+       skew. A 60 ps buffer on CLKD alone makes Y pulse during precharge into
+       the evaluation of the next stage.
+     - high
+     - The CLKE and CLKD nets are dont_touch in the block flow and in the
+       instructions for users. The lag and precharge-peak benches take the
+       parasitics of those nets from the routed block at the DOE pins.
+     - Open, not built. To be carried by the block flow and the benches of
+       delayed_clock_fall_lag and the precharge_peak rows. Listed as pending.

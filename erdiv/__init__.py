@@ -1,0 +1,5 @@
+# ==========================================================================
+# erdiv   cell generator for dynamic and TSPC cells on IHP SG13G2
+# ==========================================================================
+
+__all__ = ["kit", "rules", "layers", "devices", "place", "route", "cell", "lef"]

@@ -1,0 +1,37 @@
+# ERDIV
+
+ERDIV is a cell library of precharged (Domino and Delayed Output Evaluation) logic and true single-phase clock (TSPC) cells for the IHP SG13G2 process. A Python generator on gdstk draws every cell from its circuit definition with its own device primitives, row placer and channel router, and writes the schematic, layout, LEF abstract and Verilog model. The plan is the ERDIV architecture; the state of its review is in doc/design_review.rst.
+
+## Build and test
+
+Two commands do all the set-up. Both create a Python environment in build/venv with the pinned packages of requirements.txt.
+
+| Command | What it does |
+|---|---|
+| `make` | the main job: builds every cell's schematic, layout, LEF and Verilog into build/ and prints the channel track report |
+| `make test` | builds the cells, runs the pytest tests, then runs `signoff run signoff/erdiv.toml` whole |
+
+`make views` copies the built schematics, LEF and Verilog over the committed ones in cells/, lef/ and verilog/, after a change to a circuit or to the generator. Sign-off compares the committed views with the ones just built.
+
+## Tools the project needs
+
+The kit ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk), Python 3 with venv, GNU make, Icarus Verilog and Yosys for the model tests, and `signoff`, the sign-off command of this machine. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Every item that is not met yet stands in signoff/pending with its reason, and the run then ends with SIGNOFF OPEN.
+
+## Cells
+
+The table lists the cells drawn so far.
+
+| Cell | Function | Ports |
+|---|---|---|
+| erdiv_domino_and2_p5k1_1 | footed Domino AND2 with keeper, precharge 5 and keeper 1 times the minimum device | A B CLK X VDD VSS |
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| erdiv/ | generator: kit frame, layers, rules, devices, placer, router, cell assembly, LEF writer, circuits |
+| erdiv/characterise/ | Verilog model writer |
+| cells/, lef/, verilog/ | committed schematics, LEF abstracts and Verilog models, each generated |
+| signoff/ | erdiv.toml, the locked erdiv.limits.toml and the pending list |
+| tests/ | pytest tests, tests/cases (inputs the project writes), tests/fixtures (files from elsewhere) |
+| doc/ | design review and datasheet |
