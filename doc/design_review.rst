@@ -11,7 +11,8 @@ until the part that carries its fix is built, and that part is named in the
 last column.
 
 The generator and the first cell, erdiv_domino_and2_p5k1_1, are built. The
-drc, abutment, lvs, pex, lef and original checks of signoff run on that cell.
+drc, abutment, lvs, pex, lef, original and logic checks of signoff pass on
+that cell in the CI run.
 No other cell, bench, Liberty file or routed block exists yet.
 
 The circuit figures in the failing cases are from schematic-level ngspice runs
@@ -158,11 +159,15 @@ findings.
        tracks each cell needs against those available, and the block uses
        tracks of 0.48 um in x and 0.42 um in y. See the ERDIV architecture,
        sections 3.4 and 7.
-     - Partly covered. The generator folds devices over 0.6 um, the track
-       report in tests/test_route.py prints tracks needed against available
-       for every cell, and the drc and lvs checks of signoff run on
-       erdiv_domino_and2_p5k1_1. Open for erdiv_doe_nand2_p5k1_1, the first
-       cell short of tracks, which is drawn later.
+     - Partly covered. The rows that the kit's rules leave (pSD.j sets the
+       NMOS row 0.48 um above the cell origin, pSD.i sets the PMOS row top
+       at 3.30 um) hold fingers of up to 0.54 um under four channel tracks
+       at 1.26 to 2.52 um, so the generator folds devices over 0.54 um. The
+       track report in tests/test_route.py prints tracks needed against
+       available for every cell. erdiv_domino_and2_p5k1_1 needs four of the
+       four tracks and two Metal2 crossings, and passes the drc and lvs
+       checks of signoff. Open for erdiv_doe_nand2_p5k1_1, the first cell
+       expected to be short of tracks, which is drawn later.
 
 2 Further cases
 ---------------
@@ -248,3 +253,91 @@ Table 1.
        parasitics of those nets from the routed block at the DOE pins.
      - Open, not built. To be carried by the block flow and the benches of
        delayed_clock_fall_lag and the precharge_peak rows. Listed as pending.
+
+3 Review of the held-node Verilog models
+----------------------------------------
+
+Case 12 changes the plan's Verilog models. A Domino or DOE model keeps its
+dynamic node as state, set while CLK is low, cleared when CLK is high and the
+pull-down network conducts, and held otherwise. A Domino output is the inverse
+of the node and a DOE output is CLKD and the node. The change was given, with
+the requirements only, to a separate review that wrote its own models to the
+changed plan and tried to break them in Icarus Verilog and, for the circuit
+side, in schematic-level ngspice runs at tt with sizes of its own choosing
+(not the library's). Table 3 lists what it found. The held-node Domino AND2
+model is built now, and the DOE model comes with the DOE cell.
+
+.. list-table:: Table 3. Cases against the held-node models
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or status
+   * - 17
+     - A DOE model Y = CLKD & node pulses high when CLKD falls after CLK,
+       also when both fall in the same time step but a user's bench applies
+       CLKD after CLK (175 wrong samples of 400 in a ten-stage DOE chain).
+       The transistors tolerate a short lag (Y peaked at 9 mV for 50 ps and
+       0.61 V for 80 ps, with the next node held above 1.13 V) and fail only
+       beyond about 90 ps, so the plain gated model reports failures that
+       the circuit does not have, while a model gated by CLK as well hides
+       every lag.
+     - high
+     - Y = CLK & CLKD & node, with Y unknown when CLKD stays high longer
+       than a characterised lag after CLK falls, filtered so that shorter
+       overlaps are ignored.
+     - Open, with the DOE cell. A DOE chain with the same-step fall and
+       single-cell cases at the lag limit plus and minus 1 ps. Listed as
+       project:review:17_doe_model_late_clkd.
+   * - 18
+     - The model precharges in zero time. The circuit needed more than 40 ps
+       of CLK low to recharge a discharged node (50 ps was enough), while a
+       model chain at a 96 ps period reported no error.
+     - medium
+     - A minimum CLK-low time, taken from the pulse width in Liberty, in the
+       model's own code, after which a node that was low becomes unknown at
+       the next rising edge.
+     - Open until Liberty exists. tests/test_verilog_review.py keeps the
+       case (CLK low for 5 ps) as a listed miss. Listed as
+       project:review:18_model_precharge_time.
+   * - 19
+     - Icarus Verilog ignores timing checks, so a specify block cannot
+       guard a minimum pulse or a clock lag in the chain simulations, which
+       run at zero delay.
+     - medium
+     - Limits that a user's simulation must see go into the model's
+       behavioural code, not only into the specify block.
+     - Carried by the fixes of cases 17 and 18.
+   * - 20
+     - A model whose process is triggered by CLK and the inputs but reads a
+       separately assigned pull-down net misses a discharge when CLK and an
+       input rise in the same time step. A ten-stage chain never shows it,
+       because its edges never coincide.
+     - medium
+     - The process is sensitive to the pull-down net itself, so it runs
+       again when that net settles.
+     - Already handled by the writer. tests/test_verilog_review.py drives
+       CLK and A in the same step in both orders and with non-blocking
+       assignments.
+   * - 21
+     - Taken literally, "unknown inputs give an unknown node" is pessimistic
+       where the circuit's value is known (A unknown with B low while
+       evaluating, A unknown after the node discharged, CLK unknown over a
+       precharged node with the pull-down off).
+     - low
+     - The node becomes unknown only where the precharge, hold and
+       discharge outcomes differ.
+     - Already handled by the writer. tests/test_verilog_review.py and
+       tests/test_verilog_chain.py drive each case.
+   * - 22
+     - Under the precharge rule the logic check of signoff cannot tell the
+       held model from the combinational one (no mismatch in 2204 legal
+       steps for either). The two differ only where an input falls while
+       CLK is high, which the check leaves out by design.
+     - low
+     - None in the check. The ten-stage chain with the combinational foil
+       is the test that tells them apart.
+     - tests/test_verilog_chain.py, whose foil must lose the ones.

@@ -59,6 +59,8 @@ def update_views(names, build, committed):
 def schematics(names, committed):
     cells = registry()
     for name in names:
+        if name not in cells:
+            raise ParameterError(f"unknown cell {name}; known: {', '.join(sorted(cells))}")
         netlist.write_spice(cells[name](), committed / "cells" / f"{name}.spice")
 
 

@@ -50,12 +50,12 @@ def band(template, side, width):
 def row_shapes(template, lanes, side, xs, contacted):
     r = template.rules
     shapes = []
-    half_gate = r["Gat.a"] / 2
     half_diff = r["Cnt.a"] / 2 + r["Cnt.c"]
     count = len(lanes)
     for index, lane in enumerate(lanes):
         x = xs[index]
         if lane.finger:
+            half_gate = lane.finger.length / 2
             low, high = band(template, side, lane.finger.width)
             left = xs[index - 1] if index > 0 and lanes[index - 1].diffusion else x - half_gate
             right = xs[index + 1] if index + 1 < count and lanes[index + 1].diffusion else x + half_gate
@@ -117,7 +117,6 @@ def channel_shapes(template, channel, route, top, bottom, xs, rows):
 def gate_shapes(template, top, bottom, xs, channel, route):
     r = template.rules
     tracks = template.tracks
-    half = r["Gat.a"] / 2
     shapes = []
     pads = {}
     for net, terminals in channel.nets.items():
@@ -129,12 +128,17 @@ def gate_shapes(template, top, bottom, xs, channel, route):
         if not upper and not lower:
             continue
         x = xs[index]
+        half = max(f.length for f in (upper, lower) if f) / 2
         if upper and lower and upper.gate != lower.gate:
             y_low = band(template, "bottom", lower.width)[0] - r["Gat.c"]
+            half = lower.length / 2
             shapes.append(span("GatPoly", x - half, y_low, x + half, pads[(index, "gate_bottom")], lower.gate))
             y_high = band(template, "top", upper.width)[1] + r["Gat.c"]
+            half = upper.length / 2
             shapes.append(span("GatPoly", x - half, pads[(index, "gate_top")], x + half, y_high, upper.gate))
             continue
+        if upper and lower and abs(upper.length - lower.length) > 1e-9:
+            raise RouteError(upper.gate, 0, 0, f"net {upper.gate}: one poly line for two gate lengths")
         pad = pads.get((index, "gate"))
         ys = [pad] if pad is not None else []
         if lower:
@@ -215,6 +219,29 @@ def lane_xs(template, lanes, origin):
     return [round(origin + index * template.lane_pitch, 4) for index in range(lanes)]
 
 
+def place_origin(template, lowest, slack, route):
+    """Shift the lanes so that Metal2 keeps off the block's Metal2 columns, else centre them."""
+    frame = template.frame
+    r = template.rules
+    reach = r["V1.a"] / 2 + r["V1.c1"]
+    lanes = sorted({terminal.lane for _, terminal in route.m2})
+    steps = int(round(slack / frame.grid))
+    best = None
+    for step in range(steps + 1):
+        origin = round(lowest + step * frame.grid, 4)
+        clearance = min((_column_distance(frame, origin + lane * template.lane_pitch) - reach
+                         for lane in lanes), default=0.0)
+        score = (min(clearance, 0.0), -abs(step - steps / 2))
+        if best is None or score > best[0]:
+            best = (score, origin)
+    return best[1]
+
+
+def _column_distance(frame, x):
+    offset = (x - frame.m2_offset) % frame.m2_pitch
+    return min(offset, frame.m2_pitch - offset)
+
+
 def draw(template, top, bottom, channel, route, name, ports):
     r = template.rules
     frame = template.frame
@@ -222,8 +249,7 @@ def draw(template, top, bottom, channel, route, name, ports):
     origin = snap(max(edge, r["M1.b"] / 2 + r["M1.a"] / 2))
     xs = lane_xs(template, len(top), origin)
     width = math.ceil((xs[-1] + edge - 1e-6) / frame.site_width) * frame.site_width
-    slack = width - (xs[-1] + edge)
-    origin = dev.snap_down(origin + slack / 2)
+    origin = place_origin(template, origin, width - (xs[-1] + edge), route)
     xs = lane_xs(template, len(top), origin)
     width = round(width, 4)
     rows = {"top": row_shapes(template, top, "top", xs, channel.contacted),
@@ -288,7 +314,7 @@ def generate(circuit, template):
 
 def write_gds(layout, template, path):
     import gdstk
-    table = read_layers(template.frame.kit)
+    table = read_layers(template.frame.kit, template.frame.root or None)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(layout.name)
     for layer in sorted({s.layer for s in layout.shapes}):

@@ -43,6 +43,12 @@ class Template:
     contact_row:  float
 
     @property
+    def longest_gate(self):
+        """Gate length that keeps Cnt.f to the contacts of the lanes beside it."""
+        r = self.rules
+        return snap_down(2 * (self.lane_pitch - r["Cnt.a"] / 2 - r["Cnt.f"]))
+
+    @property
     def nmos_finger_max(self):
         return round(self.nmos_top_max - self.nmos_bottom, 4)
 

@@ -4,7 +4,7 @@
 
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import KitError
@@ -96,6 +96,7 @@ class Frame:
     m1_offset:        float
     m2_pitch:         float
     m2_offset:        float
+    root:             str = field(default="", compare=False)
 
     @property
     def rail_width(self):
@@ -105,15 +106,29 @@ class Frame:
         return round(round(value / self.grid) * self.grid, 6)
 
 
-def _lef_value(text, block, key, path):
+def _number(text, what, path):
+    try:
+        return float(text)
+    except (TypeError, ValueError) as error:
+        raise KitError(f"{path}: {what} is not a number: {text!r}") from error
+
+
+def _lef_value(text, block, key, path, pair=False):
     pattern = rf"^\s*(?:LAYER|SITE)\s+{block}\b(.*?)^\s*END\s+{block}\b"
     match = re.search(pattern, text, re.S | re.M)
     if not match:
         raise KitError(f"{path}: no block {block}")
-    found = re.search(rf"^\s*{key}\s+([-0-9.]+)(?:\s+BY\s+([-0-9.]+))?\s*;", match.group(1), re.M)
+    found = re.search(rf"^\s*{key}\s+(\S+)(?:\s+BY\s+(\S+))?\s*;", match.group(1), re.M)
     if not found:
         raise KitError(f"{path}: block {block} has no {key}")
-    return found.groups()
+    if pair:
+        if found.group(2) is None:
+            raise KitError(f"{path}: {block} {key} has no height")
+        return (_number(found.group(1), f"{block} {key}", path),
+                _number(found.group(2), f"{block} {key}", path))
+    if found.group(2) is not None:
+        raise KitError(f"{path}: {block} {key} is not a single value")
+    return _number(found.group(1), f"{block} {key}", path)
 
 
 def _cell_boxes(layout, cell, layers, name):
@@ -140,14 +155,15 @@ def read_frame(kit=KIT_NAME, root=None):
     # site, grid and pin tracks from the LEF files
     cell_lef = read_text(paths["cell_lef"])
     tech_lef = read_text(paths["tech_lef"])
-    site_w, site_h = _lef_value(cell_lef, SITE_NAME, "SIZE", paths["cell_lef"])
-    grid = re.search(r"^\s*MANUFACTURINGGRID\s+([0-9.]+)\s*;", tech_lef, re.M)
-    if not grid or site_h is None:
-        raise KitError(f"{paths['tech_lef']}: no MANUFACTURINGGRID or site height")
-    m1_pitch, = _lef_value(tech_lef, "Metal1", "PITCH", paths["tech_lef"])[:1]
-    m1_offset, = _lef_value(tech_lef, "Metal1", "OFFSET", paths["tech_lef"])[:1]
-    m2_pitch, = _lef_value(tech_lef, "Metal2", "PITCH", paths["tech_lef"])[:1]
-    m2_offset, = _lef_value(tech_lef, "Metal2", "OFFSET", paths["tech_lef"])[:1]
+    site_w, site_h = _lef_value(cell_lef, SITE_NAME, "SIZE", paths["cell_lef"], pair=True)
+    grid = re.search(r"^\s*MANUFACTURINGGRID\s+(\S+)\s*;", tech_lef, re.M)
+    if not grid:
+        raise KitError(f"{paths['tech_lef']}: no MANUFACTURINGGRID")
+    grid = _number(grid.group(1), "MANUFACTURINGGRID", paths["tech_lef"])
+    m1_pitch = _lef_value(tech_lef, "Metal1", "PITCH", paths["tech_lef"])
+    m1_offset = _lef_value(tech_lef, "Metal1", "OFFSET", paths["tech_lef"])
+    m2_pitch = _lef_value(tech_lef, "Metal2", "PITCH", paths["tech_lef"])
+    m2_offset = _lef_value(tech_lef, "Metal2", "OFFSET", paths["tech_lef"])
 
     # drawn frame from the reference cell's GDS
     layout = kdb.Layout()
@@ -186,7 +202,7 @@ def read_frame(kit=KIT_NAME, root=None):
 
     well = wells[0]
     return Frame(
-        kit=kit, grid=float(grid.group(1)),
+        kit=kit, root=str(root) if root else "", grid=grid,
         site_width=width, height=height,
         vss_rail=Span(rails[0].bottom, rails[0].top),
         vdd_rail=Span(rails[1].bottom, rails[1].top),

@@ -37,10 +37,10 @@ def _fmt(value):
     return "0" if text in ("-0", "") else text
 
 
-def abstract(gds, schematic, kit="ihp-sg13g2"):
+def abstract(gds, schematic, kit="ihp-sg13g2", root=None):
     import klayout.db as kdb
     circuit = read_spice(schematic)
-    table = read_layers(kit)
+    table = read_layers(kit, root)
     layout = kdb.Layout()
     layout.read(str(gds))
     cell = layout.cell(circuit.name)
@@ -80,8 +80,8 @@ def abstract(gds, schematic, kit="ihp-sg13g2"):
     return circuit, boundary.width() * dbu, boundary.height() * dbu, pins, obstruction, metal2, dbu
 
 
-def write_lef(gds, schematic, path, kit="ihp-sg13g2"):
-    circuit, width, height, pins, obstruction, metal2, dbu = abstract(gds, schematic, kit)
+def write_lef(gds, schematic, path, kit="ihp-sg13g2", root=None):
+    circuit, width, height, pins, obstruction, metal2, dbu = abstract(gds, schematic, kit, root)
     kinds = directions(circuit)
     name = circuit.name
     lines = [

@@ -73,12 +73,15 @@ def write_spice(circuit, path):
     return path
 
 
-def _value(text, key, path):
-    match = re.search(rf"\b{key}=([0-9.eE+-]+)(u|n)?\b", text)
+def _value(text, key, where):
+    match = re.search(rf"(?:^|\s){key}=(\S+)", text)
     if not match:
-        raise ParameterError(f"{path}: device line lacks {key}=: {text}")
-    scale = {"u": 1.0, "n": 1e-3, None: 1e6}[match.group(2)]
-    return round(float(match.group(1)) * scale, 4)
+        raise ParameterError(f"{where}: device line lacks {key}=: {text}")
+    number = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(u|n)?", match.group(1))
+    if not number:
+        raise ParameterError(f"{where}: {key}={match.group(1)} is not a size: {text}")
+    scale = {"u": 1.0, "n": 1e-3, None: 1e6}[number.group(2)]
+    return round(float(number.group(1)) * scale, 4)
 
 
 def read_spice(path):
@@ -103,8 +106,9 @@ def read_spice(path):
             kind = KINDS[model]
             if words[4] != RAILS[kind]:
                 raise ParameterError(f"{path}:{number}: {words[0]} bulk is {words[4]}, not {RAILS[kind]}")
+            where = f"{path}:{number}"
             circuit.devices.append(Device(words[0][1:], kind, words[1], words[2], words[3],
-                                          _value(line, "w", path), _value(line, "l", path)))
+                                          _value(line, "w", where), _value(line, "l", where)))
         else:
             raise ParameterError(f"{path}:{number}: line not understood: {line}")
     raise ParameterError(f"{path}: no complete .subckt")

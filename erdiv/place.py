@@ -7,6 +7,8 @@ import math
 from dataclasses import dataclass
 
 from .devices import snap_down
+
+GRID = 0.005
 from .errors import PlaceError
 
 
@@ -18,9 +20,10 @@ class Finger:
     gate:   str
     right:  str
     width:  float
+    length: float = 0.13
 
     def flipped(self):
-        return Finger(self.device, self.kind, self.right, self.gate, self.left, self.width)
+        return Finger(self.device, self.kind, self.right, self.gate, self.left, self.width, self.length)
 
 
 @dataclass(frozen=True)
@@ -34,12 +37,16 @@ class Lane:
 # folding
 # --------------------------------------------------------------------------
 
-def fold(device, limit):
+def fold(device, limit, longest=None):
+    if longest is not None and device.length > longest + 1e-9:
+        raise PlaceError(f"{device.name}: length {device.length} um is over the {longest} um "
+                         f"that a gate lane holds")
     count = max(1, math.ceil(device.width / limit - 1e-6))
     share = snap_down(device.width / count)
-    widths = [share] * (count - 1) + [round(device.width - share * (count - 1), 4)]
-    return [Finger(device.name, device.kind, device.drain, device.gate, device.source, w)
-            for w in widths]
+    steps = int(round((device.width - share * count) / GRID))
+    widths = [round(share + GRID, 4)] * steps + [share] * (count - steps)
+    return [Finger(device.name, device.kind, device.drain, device.gate, device.source, w,
+                   device.length) for w in widths]
 
 
 # --------------------------------------------------------------------------
@@ -92,7 +99,7 @@ def placements(circuit, template, keep=24):
         fingers = []
         for device in circuit.devices:
             if device.kind == kind:
-                fingers += fold(device, limits[kind])
+                fingers += fold(device, limits[kind], template.longest_gate)
         rows[kind] = [row_lanes(order) for order in row_orders(fingers, keep)] if fingers else [[]]
     if not rows["pmos"][0] and not rows["nmos"][0]:
         raise PlaceError(f"{circuit.name}: no devices to place")
