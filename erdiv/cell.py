@@ -42,36 +42,23 @@ class Layout:
 # --------------------------------------------------------------------------
 
 def band(template, side, width):
-    if side == "bottom":
-        return template.nmos_bottom, round(template.nmos_bottom + width, 4)
-    return round(template.pmos_top - width, 4), template.pmos_top
+    return dev.row_band(template, side, width)
 
 
 def row_shapes(template, lanes, side, xs, contacted):
-    r = template.rules
     shapes = []
-    half_diff = r["Cnt.a"] / 2 + r["Cnt.c"]
     count = len(lanes)
     for index, lane in enumerate(lanes):
         x = xs[index]
         if lane.finger:
             half_gate = lane.finger.length / 2
-            low, high = band(template, side, lane.finger.width)
             left = xs[index - 1] if index > 0 and lanes[index - 1].diffusion else x - half_gate
             right = xs[index + 1] if index + 1 < count and lanes[index + 1].diffusion else x + half_gate
-            shapes.append(span("Activ", left, low, right, high))
+            shapes.append(dev.gate_activ(template, side, left, right, lane.finger.width))
         elif lane.diffusion and (index, side) in contacted:
             widths = [lanes[j].finger.width for j in (index - 1, index + 1)
                       if 0 <= j < count and lanes[j].finger]
-            low, high = band(template, side, max(widths + [template.contact_row]))
-            shapes.append(span("Activ", x - half_diff, low, x + half_diff, high))
-            shapes += dev.contact_column(template, x, low, high, lane.diffusion)
-    if side == "top":
-        frame = template.frame
-        pmos = [s for s in shapes if s.layer == "Activ"]
-        if pmos:
-            shapes.append(span("pSD", -frame.psd_overhang, frame.psd_pmos.low,
-                               0, frame.psd_pmos.high))
+            shapes += dev.contacted_diffusion(template, side, x, max(widths), lane.diffusion)
     return shapes
 
 
@@ -194,7 +181,7 @@ def clashes(template, shapes):
             by_layer.setdefault(shape.layer, []).append(shape)
     for layer, items in by_layer.items():
         limit = template.rules[SPACING[layer]] - 1e-6
-        for a, b in _pairs(items):
+        for a, b in _near_pairs(items, limit):
             if a.touches(b):
                 if a.net and b.net and a.net != b.net:
                     found.append((layer, a, b, 0.0))
@@ -205,10 +192,14 @@ def clashes(template, shapes):
     return found
 
 
-def _pairs(items):
-    for i in range(len(items)):
-        for j in range(i + 1, len(items)):
-            yield items[i], items[j]
+def _near_pairs(items, limit):
+    """Pairs whose x ranges come within the limit, by a sweep over sorted left edges."""
+    ordered = sorted(items, key=lambda rect: rect.x0)
+    for i, first in enumerate(ordered):
+        for second in ordered[i + 1:]:
+            if second.x0 > first.x1 + limit:
+                break
+            yield first, second
 
 
 # --------------------------------------------------------------------------
@@ -217,6 +208,19 @@ def _pairs(items):
 
 def lane_xs(template, lanes, origin):
     return [round(origin + index * template.lane_pitch, 4) for index in range(lanes)]
+
+
+def lane_origin(template):
+    r = template.rules
+    edge = r["Cnt.a"] / 2 + r["Cnt.c"] + r["Act.b"] / 2
+    return snap(max(edge, r["M1.b"] / 2 + r["M1.a"] / 2)), edge
+
+
+def cell_width(template, lanes):
+    origin, edge = lane_origin(template)
+    last = origin + (lanes - 1) * template.lane_pitch
+    site = template.frame.site_width
+    return round(math.ceil((last + edge - 1e-6) / site) * site, 4)
 
 
 def place_origin(template, lowest, slack, route):
@@ -245,17 +249,17 @@ def _column_distance(frame, x):
 def draw(template, top, bottom, channel, route, name, ports):
     r = template.rules
     frame = template.frame
-    edge = r["Cnt.a"] / 2 + r["Cnt.c"] + r["Act.b"] / 2
-    origin = snap(max(edge, r["M1.b"] / 2 + r["M1.a"] / 2))
+    origin, edge = lane_origin(template)
     xs = lane_xs(template, len(top), origin)
-    width = math.ceil((xs[-1] + edge - 1e-6) / frame.site_width) * frame.site_width
+    width = cell_width(template, len(top))
     origin = place_origin(template, origin, width - (xs[-1] + edge), route)
     xs = lane_xs(template, len(top), origin)
     width = round(width, 4)
     rows = {"top": row_shapes(template, top, "top", xs, channel.contacted),
             "bottom": row_shapes(template, bottom, "bottom", xs, channel.contacted)}
-    rows["top"] = [span("pSD", -frame.psd_overhang, frame.psd_pmos.low, width + frame.psd_overhang,
-                        frame.psd_pmos.high) if s.layer == "pSD" else s for s in rows["top"]]
+    if any(lane.finger for lane in top):
+        rows["top"].append(span("pSD", -frame.psd_overhang, frame.psd_pmos.low,
+                                width + frame.psd_overhang, frame.psd_pmos.high))
     shapes = frame_shapes(template, width) + rows["top"] + rows["bottom"]
     shapes += rail_shapes(template, channel.rails, rows, xs)
     shapes += channel_shapes(template, channel, route, top, bottom, xs, rows)
@@ -282,7 +286,10 @@ def generate(circuit, template):
     ports = [p for p in circuit.ports if p not in ("VDD", "VSS")]
     best = None
     failure = None
-    for top, bottom in placements(circuit, template):
+    candidates = sorted(placements(circuit, template), key=lambda pair: len(pair[0]))
+    for top, bottom in candidates:
+        if best is not None and cell_width(template, len(top)) > best[0][0]:
+            break
         try:
             channel = channel_terminals(top, bottom, ports)
             routes = assign(channel, ports, len(template.tracks))

@@ -150,6 +150,27 @@ def span(layer, x0, y0, x1, y1, net=""):
 # primitives
 # --------------------------------------------------------------------------
 
+def row_band(template, side, width):
+    """Vertical extent of a device: NMOS on the row floor, PMOS under the row ceiling."""
+    if side == "bottom":
+        return template.nmos_bottom, round(template.nmos_bottom + width, 4)
+    return round(template.pmos_top - width, 4), template.pmos_top
+
+
+def gate_activ(template, side, left, right, width):
+    """Activ of one MOS finger, from the diffusion lane on its left to the one on its right."""
+    low, high = row_band(template, side, width)
+    return span("Activ", left, low, right, high)
+
+
+def contacted_diffusion(template, side, x, width, net):
+    """Source or drain with its contacts, at least one contact high."""
+    r = template.rules
+    half = r["Cnt.a"] / 2 + r["Cnt.c"]
+    low, high = row_band(template, side, max(width, template.contact_row))
+    return [span("Activ", x - half, low, x + half, high)] + contact_column(template, x, low, high, net)
+
+
 def contact_column(template, x, low, high, net):
     """Contacts up a diffusion region from low to high, with their Metal1."""
     r = template.rules
