@@ -152,6 +152,10 @@ otherwise, and X is its inverse. Under the precharge rule this equals
 X = A & B & CLK, and in a three-phase pipeline it holds its result through
 the next stage's evaluation, as the circuit does. An unknown clock or input
 makes the node unknown only where the precharge, hold and discharge outcomes
-differ. The models carry no specify block yet, because their delays will be
+differ. A ten-stage chain of the AND2 model on three overlapping phases
+(benches/model_chain_domino_and2.v, run by erdiv.characterise.chain in Icarus
+Verilog) carries every bit of its input pattern, and the sign-off run plants
+a combinational model as a fault that this chain must catch. The models carry
+no specify block yet, because their delays will be
 read from the typical Liberty file. They simulate at zero delay, and the
 precharge takes no time in them (listed as open in signoff/pending).

@@ -205,7 +205,9 @@ Table 1.
      - Fixed for the Domino AND2. tests/test_verilog_chain.py simulates a
        ten-stage chain of the AND2 model on three overlapping phases in
        Icarus Verilog, with the combinational model A & B & CLK as a foil
-       that must lose the one. Open for the DOE NAND2 model and its chain,
+       that must lose the one. The case is kept in the sign-off
+       configuration as the planted fault combinational_domino_model, a
+       patch to the model writer that the chain test must catch. Open for the DOE NAND2 model and its chain,
        which come with erdiv_doe_nand2_p5k1_1, and listed as pending.
    * - 13
      - Liberty has no input timing checks for the Domino and DOE cells. In a

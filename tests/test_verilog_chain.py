@@ -10,6 +10,9 @@ from pathlib import Path
 
 import pytest
 
+from erdiv.characterise import chain
+from erdiv.characterise.chain import (
+    STAGES, ChainError, ChainOutputError, chain_losses, first_losing_stage)
 from erdiv.characterise.verilog import GENERATOR, domino_model, write_model
 
 
@@ -21,9 +24,8 @@ ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"
 CELL      = "erdiv_domino_and2_p5k1_1"
 MODEL     = ROOT / "verilog" / f"{CELL}.v"
-BENCH     = CASES / "chain_domino_and2_tb.v"
+BENCH     = chain.BENCH
 FOIL      = CASES / "chain_combinational_and2.v"
-STAGES    = 10
 
 # guard against a hung tool, never a pass
 TIMEOUT   = 300
@@ -33,10 +35,6 @@ PACKAGES  = {
     "vvp":      "Icarus Verilog",
     "yosys":    "Yosys",
 }
-
-
-class ChainOutputError(Exception):
-    pass
 
 
 def _tool(name):
@@ -49,92 +47,24 @@ def _tool(name):
 
 
 def _run(command, folder):
-    result = subprocess.run(
-        command, cwd=folder, capture_output=True, text=True,
-        timeout=TIMEOUT)
-    if result.returncode != 0 or result.stderr.strip():
-        pytest.fail(
-            f"{Path(command[0]).name} exited {result.returncode}\n"
-            f"{result.stderr}{result.stdout}", pytrace=False)
-    return result.stdout
+    try:
+        return chain.run(command, folder)
+    except ChainError as error:
+        pytest.fail(str(error), pytrace=False)
 
 
 def _simulate(folder, *sources):
-    iverilog = _tool("iverilog")
-    vvp      = _tool("vvp")
-    binary   = folder / "simulation.vvp"
-
-    _run([iverilog, "-g2005", "-o", str(binary), *map(str, sources)], folder)
-    return _run([vvp, "-n", str(binary)], folder)
+    _tool("iverilog")
+    _tool("vvp")
+    try:
+        return chain.simulate(folder, *sources)
+    except ChainError as error:
+        pytest.fail(str(error), pytrace=False)
 
 
 # ==========================================================================
-# Chain verdict
+# Made-up bench output
 # ==========================================================================
-
-def _parse_chain(text):
-    pattern = None
-    samples = {}
-    done    = False
-
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if done:
-            raise ChainOutputError(f"line {number} after done: {line!r}")
-
-        # pattern header
-        if (len(fields) == 2 and fields[0] == "pattern" and pattern is None
-                and re.fullmatch(r"[01]+", fields[1])):
-            pattern = fields[1]
-
-        # one output sample
-        elif (len(fields) == 4 and fields[0] == "sample"
-                and fields[1].isdigit() and fields[2].isdigit()
-                and fields[3] in ("0", "1", "x", "z")):
-            key = (int(fields[1]), int(fields[2]))
-            if key in samples:
-                raise ChainOutputError(f"line {number} repeats {key}")
-            samples[key] = fields[3]
-
-        elif fields == ["done"]:
-            done = True
-
-        else:
-            raise ChainOutputError(f"line {number} not understood: {line!r}")
-
-    if pattern is None:
-        raise ChainOutputError("no pattern line in the bench output")
-    if not done:
-        raise ChainOutputError("bench output ends before done")
-    return pattern, samples
-
-
-def _losses(pattern, samples, stage):
-    """Return (bit, expected, sampled) for every bit the stage loses."""
-    # each stage lags the last by a third of a period
-    latency = (stage - 1) // 3
-
-    losses = []
-    for bit, expected in enumerate(pattern):
-        key = (stage, bit + latency)
-        if key not in samples:
-            raise ChainOutputError(f"no sample of stage {stage} window {key[1]}")
-        if samples[key] != expected:
-            losses.append((bit, expected, samples[key]))
-    return losses
-
-
-def _first_losing_stage(pattern, samples):
-    for stage in range(1, STAGES + 1):
-        if _losses(pattern, samples, stage):
-            return stage
-    return None
-
-
-def _chain_verdict(text):
-    pattern, samples = _parse_chain(text)
-    return pattern, _losses(pattern, samples, STAGES), samples
-
 
 def _ideal_output(pattern, windows):
     lines = [f"pattern {pattern}"]
@@ -154,24 +84,24 @@ def _ideal_output(pattern, windows):
 
 def test_chain_propagates_pattern(tmp_path):
     output = _simulate(tmp_path, BENCH, MODEL)
-    pattern, losses, samples = _chain_verdict(output)
+    pattern, losses, samples = chain_losses(output)
 
     assert len(pattern) == 32
     assert "0" in pattern and "1" in pattern
     assert losses == [], (
         f"stage {STAGES} lost bits {losses}; first losing stage "
-        f"{_first_losing_stage(pattern, samples)}")
+        f"{first_losing_stage(pattern, samples)}")
 
 
 def test_combinational_foil_loses_ones(tmp_path):
     output = _simulate(tmp_path, BENCH, FOIL)
-    pattern, losses, samples = _chain_verdict(output)
+    pattern, losses, samples = chain_losses(output)
 
     ones = [bit for bit, value in enumerate(pattern) if value == "1"]
     assert losses, "the bench did not detect the combinational model"
     assert [bit for bit, _, _ in losses] == ones
     assert all(sampled == "0" for _, _, sampled in losses)
-    assert _first_losing_stage(pattern, samples) == 2
+    assert first_losing_stage(pattern, samples) == 2
 
 
 # ==========================================================================
@@ -182,7 +112,7 @@ PATTERN = "1011001110001111"
 
 
 def test_verdict_ideal_output_passes():
-    _, losses, _ = _chain_verdict(_ideal_output(PATTERN, len(PATTERN) + 3))
+    _, losses, _ = chain_losses(_ideal_output(PATTERN, len(PATTERN) + 3))
     assert losses == []
 
 
@@ -191,11 +121,11 @@ def test_verdict_ignores_window_before_fill_and_checks_first_after():
 
     before = text.replace(f"sample {STAGES} 2 0", f"sample {STAGES} 2 1")
     assert before != text
-    assert _chain_verdict(before)[1] == []
+    assert chain_losses(before)[1] == []
 
     after = text.replace(f"sample {STAGES} 3 1", f"sample {STAGES} 3 0")
     assert after != text
-    assert _chain_verdict(after)[1] == [(0, "1", "0")]
+    assert chain_losses(after)[1] == [(0, "1", "0")]
 
 
 def test_verdict_catches_last_bit_and_unknown():
@@ -205,10 +135,10 @@ def test_verdict_catches_last_bit_and_unknown():
     assert line in text
 
     flipped = text.replace(line, f"sample {STAGES} {last} 0")
-    assert _chain_verdict(flipped)[1] == [(len(PATTERN) - 1, "1", "0")]
+    assert chain_losses(flipped)[1] == [(len(PATTERN) - 1, "1", "0")]
 
     unknown = text.replace(line, f"sample {STAGES} {last} x")
-    assert _chain_verdict(unknown)[1] == [(len(PATTERN) - 1, "1", "x")]
+    assert chain_losses(unknown)[1] == [(len(PATTERN) - 1, "1", "x")]
 
 
 @pytest.mark.parametrize("damage", [
@@ -241,7 +171,7 @@ def test_verdict_rejects_bad_output(damage):
         lines = []
 
     with pytest.raises(ChainOutputError):
-        _chain_verdict("\n".join(lines) + "\n")
+        chain_losses("\n".join(lines) + "\n")
 
 
 # ==========================================================================

@@ -1,9 +1,9 @@
 // ==========================================================================
-// chain_domino_and2_tb.v   ten-stage Domino AND2 chain on three phases
+// model_chain_domino_and2.v   Domino AND2 model chain on three phases
 // ==========================================================================
 `timescale 1ns/1ps
 
-module chain_domino_and2_tb;
+module model_chain_domino_and2;
 
     // ======================================================================
     // Timing and pattern

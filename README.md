@@ -30,7 +30,8 @@ The table lists the cells drawn so far.
 | Folder | Contents |
 |---|---|
 | erdiv/ | generator: kit frame, layers, rules, devices, placer, router, cell assembly, LEF writer, circuits |
-| erdiv/characterise/ | Verilog model writer |
+| erdiv/characterise/ | Verilog model writer and the model chain runner |
+| benches/ | testbenches: the ten-stage chain of Verilog models on three phases |
 | cells/, lef/, verilog/ | committed schematics, LEF abstracts and Verilog models, each generated |
 | signoff/ | erdiv.toml, the locked erdiv.limits.toml and the pending list |
 | tests/ | pytest tests, tests/cases (inputs the project writes), tests/fixtures (files from elsewhere) |
