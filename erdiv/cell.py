@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import devices as dev
-from .devices import Rect, box, span, snap
+from .devices import span, snap
 from .errors import PlaceError, RouteError
 from .layers import read_layers
 from .netlist import read_spice

@@ -2,7 +2,6 @@
 # route.py   channel router between the PMOS and NMOS rows
 # ==========================================================================
 
-import itertools
 from dataclasses import dataclass, field
 
 from .errors import RouteError
