@@ -3,8 +3,6 @@
 # ==========================================================================
 
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -23,46 +21,26 @@ RACE      = CASES / "review_same_step_race_tb.v"
 UNKNOWN   = CASES / "review_unknown_inputs_tb.v"
 PRECHARGE = CASES / "review_zero_time_precharge_tb.v"
 
-# guard against a hung tool, never a pass
-TIMEOUT   = 300
-
+sys.path.insert(0, str(ROOT))
+from erdiv.characterise import chain                    # noqa: E402
+from erdiv.characterise.chain import ChainError         # noqa: E402
 
 class ReviewOutputError(Exception):
     pass
 
 
 def _tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(
-            f"{name} not found on PATH; this test needs Icarus Verilog "
-            f"and cannot pass without it", pytrace=False)
-    return path
-
-
-def _run(command, folder):
     try:
-        result = subprocess.run(
-            command, cwd=folder, capture_output=True, text=True,
-            timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{Path(command[0]).name} ran past {TIMEOUT} s",
-                    pytrace=False)
-
-    if result.returncode != 0 or result.stderr.strip():
-        pytest.fail(
-            f"{Path(command[0]).name} exited {result.returncode}\n"
-            f"{result.stderr}{result.stdout}", pytrace=False)
-    return result.stdout
+        return chain.tool(name)
+    except ChainError as error:
+        pytest.fail(str(error), pytrace=False)
 
 
 def _simulate(folder, *sources):
-    iverilog = _tool("iverilog")
-    vvp      = _tool("vvp")
-    binary   = folder / "simulation.vvp"
-
-    _run([iverilog, "-g2005", "-o", str(binary), *map(str, sources)], folder)
-    return _run([vvp, "-n", str(binary)], folder)
+    try:
+        return chain.simulate(folder, *sources)
+    except ChainError as error:
+        pytest.fail(str(error), pytrace=False)
 
 
 # ==========================================================================
@@ -245,7 +223,7 @@ def test_missing_tool_fails(monkeypatch, tmp_path, name):
 
 
 def test_missing_bench_fails(tmp_path):
-    with pytest.raises(pytest.fail.Exception, match="iverilog exited"):
+    with pytest.raises(pytest.fail.Exception, match="file not found"):
         _simulate(tmp_path, CASES / "review_nocase_tb.v", MODEL)
 
 
@@ -271,6 +249,6 @@ def test_hung_simulation_fails(monkeypatch, tmp_path):
         "    always #1;\n"
         "endmodule\n")
 
-    monkeypatch.setattr(sys.modules[__name__], "TIMEOUT", 2)
+    monkeypatch.setattr(chain, "TIMEOUT", 2)
     with pytest.raises(pytest.fail.Exception, match="vvp ran past 2 s"):
         _simulate(tmp_path, bench)
