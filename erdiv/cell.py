@@ -41,10 +41,6 @@ class Layout:
 # rows
 # --------------------------------------------------------------------------
 
-def band(template, side, width):
-    return dev.row_band(template, side, width)
-
-
 def row_shapes(template, lanes, side, xs, contacted):
     shapes = []
     count = len(lanes)
@@ -115,25 +111,25 @@ def gate_shapes(template, top, bottom, xs, channel, route):
         if not upper and not lower:
             continue
         x = xs[index]
-        half = max(f.length for f in (upper, lower) if f) / 2
         if upper and lower and upper.gate != lower.gate:
-            y_low = band(template, "bottom", lower.width)[0] - r["Gat.c"]
+            y_low = dev.row_band(template, "bottom", lower.width)[0] - r["Gat.c"]
             half = lower.length / 2
             shapes.append(span("GatPoly", x - half, y_low, x + half, pads[(index, "gate_bottom")], lower.gate))
-            y_high = band(template, "top", upper.width)[1] + r["Gat.c"]
+            y_high = dev.row_band(template, "top", upper.width)[1] + r["Gat.c"]
             half = upper.length / 2
             shapes.append(span("GatPoly", x - half, pads[(index, "gate_top")], x + half, y_high, upper.gate))
             continue
         if upper and lower and abs(upper.length - lower.length) > 1e-9:
             raise RouteError(upper.gate, 0, 0, f"net {upper.gate}: one poly line for two gate lengths")
+        half = (upper or lower).length / 2
         pad = pads.get((index, "gate"))
         ys = [pad] if pad is not None else []
         if lower:
-            ys += [band(template, "bottom", lower.width)[0] - r["Gat.c"],
-                   band(template, "bottom", lower.width)[1] + r["Gat.c"]]
+            ys += [dev.row_band(template, "bottom", lower.width)[0] - r["Gat.c"],
+                   dev.row_band(template, "bottom", lower.width)[1] + r["Gat.c"]]
         if upper:
-            ys += [band(template, "top", upper.width)[0] - r["Gat.c"],
-                   band(template, "top", upper.width)[1] + r["Gat.c"]]
+            ys += [dev.row_band(template, "top", upper.width)[0] - r["Gat.c"],
+                   dev.row_band(template, "top", upper.width)[1] + r["Gat.c"]]
         net = (upper or lower).gate
         shapes.append(span("GatPoly", x - half, min(ys), x + half, max(ys), net))
     return shapes
