@@ -9,7 +9,7 @@ CONFIG  := signoff/erdiv.toml
 STAMP   := $(VENV)/.installed
 TIMED    = /usr/bin/time -f "step $(1): %e s wall"
 
-.PHONY: all cells views test pytest signoff clean
+.PHONY: all cells views test pytest signoff bench clean
 
 # main job: every view that exists
 all: cells
@@ -38,6 +38,14 @@ pytest: $(STAMP)
 
 signoff: cells
 	signoff run $(CONFIG)
+
+# generator benchmark on one core, then the drawn checks of its cases
+ONE_CORE := $(shell command -v taskset >/dev/null 2>&1 && echo taskset -c 0)
+
+bench: $(STAMP)
+	$(ONE_CORE) $(PYTHON) -m erdiv.bench --build $(BUILD)
+	cat $(BUILD)/reports/bench.txt
+	signoff run signoff/bench.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -2,4 +2,4 @@
 # erdiv   cell generator for dynamic and TSPC cells on IHP SG13G2
 # ==========================================================================
 
-__all__ = ["kit", "rules", "layers", "devices", "place", "route", "cell", "lef"]
+__all__ = ["kit", "rules", "devices", "place", "route", "cell", "lef"]

@@ -35,9 +35,10 @@ def build_cells(names, build, committed):
         gds = build / "gds" / f"{name}.gds"
         layout = cell.build(schematic, gds, template)
         lef.write_lef(gds, schematic, build / "lef" / f"{name}.lef")
-        lines.append(f"{report(name, layout.route)}, width {layout.width:.2f} um "
+        lines.append(f"{report(name, layout.route, layout.template, layout.width)} "
                      f"({round(layout.width / template.frame.site_width)} sites), "
-                     f"area {layout.width * layout.height:.2f} um2")
+                     f"area {layout.width * layout.height:.2f} um2, "
+                     f"candidates {layout.candidates}")
         print(f"{lines[-1]} [{time.time() - start:.1f} s]")
     report_path = build / "reports" / "tracks.txt"
     report_path.parent.mkdir(parents=True, exist_ok=True)

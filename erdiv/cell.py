@@ -3,13 +3,13 @@
 # ==========================================================================
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import devices as dev
 from .devices import span, snap
 from .errors import PlaceError, RouteError
-from .layers import read_layers
+from .kit import read_layers
 from .netlist import read_spice
 from .place import placements
 from .route import assign, channel_terminals
@@ -35,6 +35,10 @@ class Layout:
     lanes:     int
     top:       list
     bottom:    list
+    template:  object = None
+    channel:   object = None
+    blocked:   list = field(default_factory=list)
+    candidates: int = 0
 
 
 # --------------------------------------------------------------------------
@@ -66,16 +70,45 @@ def column_of(shapes, x, layer="Metal1"):
 # channel
 # --------------------------------------------------------------------------
 
-def channel_shapes(template, channel, route, top, bottom, xs, rows):
+def column_x(frame, x):
+    """Centreline of the block's Metal2 column nearest to x."""
+    return round(frame.m2_offset + round((x - frame.m2_offset) / frame.m2_pitch) * frame.m2_pitch, 4)
+
+
+def landing_via(template, x, X, yc, net):
+    """Via1 on a contact column at the Metal2 column X, bridged in Metal1 from the lane at x."""
+    r = template.rules
+    half = r["M1.a"] / 2
+    via = dev.via1(template, X, yc, net, along="x")
+    pad = via[1]
+    column = (x - half, x + half)
+    overlap = max(0.0, min(column[1], pad.x1) - max(column[0], pad.x0))
+    contact_metal = 2 * half * (r["Cnt.a"] + 2 * r["M1.c1"])
+    area = (pad.x1 - pad.x0) * (pad.y1 - pad.y0) + contact_metal - overlap * (pad.y1 - pad.y0)
+    if area < r["M1.d"]:
+        via = dev.via1(template, X, yc, net, along="x", landing=True)
+    shapes = list(via)
+    if abs(X - x) > 1e-6:
+        shapes.append(span("Metal1", x, yc - half, X, yc + half, net))
+    return shapes
+
+
+def channel_shapes(template, channel, route, xs, rows, columns):
     r = template.rules
     tracks = template.tracks
     half = r["M1.a"] / 2
     shapes = []
-    m2 = {(net, t.lane, t.side) for net, t in route.m2}
-    for net, terminals in channel.nets.items():
-        y = tracks[route.tracks[net]]
-        low, high = route.spans[net]
-        shapes.append(span("Metal1", xs[low] - half, y - half, xs[high] + half, y + half, net))
+    m2 = {(trunk, t.lane, t.side) for trunk, t in route.m2}
+    reach = {trunk: [xs[low] - half, xs[high] + half] for trunk, (low, high) in route.spans.items()}
+
+    def stretch(trunk, X):
+        reach[trunk][0] = min(reach[trunk][0], X - half)
+        reach[trunk][1] = max(reach[trunk][1], X + half)
+
+    # terminals: diffusion stubs, Metal2 crossings and gate pads
+    for trunk, terminals in channel.nets.items():
+        net = channel.net_of(trunk)
+        y = tracks[route.tracks[trunk]]
         for terminal in terminals:
             x = xs[terminal.lane]
             if terminal.side in ("top", "bottom"):
@@ -83,18 +116,36 @@ def channel_shapes(template, channel, route, top, bottom, xs, rows):
                 contacts = [s for s in rows[terminal.side] if s.layer == "Cont"
                             and abs((s.x0 + s.x1) / 2 - x) < 1e-6]
                 edge = column[0].y1 if terminal.side == "bottom" else column[0].y0
-                if (net, terminal.lane, terminal.side) in m2:
+                if (trunk, terminal.lane, terminal.side) in m2:
                     nearest = max(contacts, key=lambda c: c.y1) if terminal.side == "bottom" \
                         else min(contacts, key=lambda c: c.y0)
                     yc = (nearest.y0 + nearest.y1) / 2
-                    shapes += dev.via1(template, x, yc, net, along="x", landing=True)
-                    shapes += dev.via1(template, x, y, net, along="x")
-                    shapes.append(span("Metal2", x - r["M2.a"] / 2, yc, x + r["M2.a"] / 2, y, net))
+                    X = columns[terminal.lane]
+                    shapes += landing_via(template, x, X, yc, net)
+                    shapes += dev.via1(template, X, y, net, along="x")
+                    shapes.append(span("Metal2", X - r["M2.a"] / 2, yc, X + r["M2.a"] / 2, y, net))
+                    stretch(trunk, X)
                 else:
                     shapes.append(span("Metal1", x - half, edge, x + half, y, net))
             else:
                 shapes += dev.gate_contact(template, x, y, net)
-    return shapes
+
+    # doglegs: two trunks of one net joined in Metal2
+    for net, lane, left, right in channel.jogs:
+        low, high = tracks[route.tracks[left]], tracks[route.tracks[right]]
+        if abs(low - high) < 1e-6:
+            continue
+        X = columns[lane]
+        shapes += dev.via1(template, X, low, net, along="x") + dev.via1(template, X, high, net, along="x")
+        shapes.append(span("Metal2", X - r["M2.a"] / 2, low, X + r["M2.a"] / 2, high, net))
+        stretch(left, X)
+        stretch(right, X)
+
+    # trunks
+    for trunk, (x0, x1) in reach.items():
+        y = tracks[route.tracks[trunk]]
+        shapes.append(span("Metal1", x0, y - half, x1, y + half, channel.net_of(trunk)))
+    return shapes, reach
 
 
 def gate_shapes(template, top, bottom, xs, channel, route):
@@ -102,10 +153,10 @@ def gate_shapes(template, top, bottom, xs, channel, route):
     tracks = template.tracks
     shapes = []
     pads = {}
-    for net, terminals in channel.nets.items():
+    for trunk, terminals in channel.nets.items():
         for terminal in terminals:
             if terminal.side.startswith("gate"):
-                pads[(terminal.lane, terminal.side)] = tracks[route.tracks[net]]
+                pads[(terminal.lane, terminal.side)] = tracks[route.tracks[trunk]]
     for index in range(len(xs)):
         upper, lower = top[index].finger, bottom[index].finger
         if not upper and not lower:
@@ -207,8 +258,11 @@ def lane_xs(template, lanes, origin):
 
 
 def lane_origin(template):
+    """First lane and the margin past the last: half Act.b to a neighbour's Activ, and pSD.c
+    inside the pSD that runs past the cell side."""
     r = template.rules
-    edge = r["Cnt.a"] / 2 + r["Cnt.c"] + r["Act.b"] / 2
+    side = max(r["Act.b"] / 2, r["pSD.c"] - template.frame.psd_overhang)
+    edge = r["Cnt.a"] / 2 + r["Cnt.c"] + side
     return snap(max(edge, r["M1.b"] / 2 + r["M1.a"] / 2)), edge
 
 
@@ -219,38 +273,83 @@ def cell_width(template, lanes):
     return round(math.ceil((last + edge - 1e-6) / site) * site, 4)
 
 
-def place_origin(template, lowest, slack, route):
-    """Shift the lanes so that Metal2 keeps off the block's Metal2 columns, else centre them."""
+def metal2_lanes(route):
+    """Lanes that carry Metal2: crossing stubs and doglegs."""
+    return sorted({terminal.lane for _, terminal in route.m2} | {lane for _, lane, _, _ in route.jogs})
+
+
+def place_origins(template, lowest, slack, lanes):
+    """Lane origins within the slack, those that bring Metal2 lanes nearest their columns first."""
     frame = template.frame
-    r = template.rules
-    reach = r["V1.a"] / 2 + r["V1.c1"]
-    lanes = sorted({terminal.lane for _, terminal in route.m2})
     steps = int(round(slack / frame.grid))
-    best = None
+    scored = []
     for step in range(steps + 1):
         origin = round(lowest + step * frame.grid, 4)
-        clearance = min((_column_distance(frame, origin + lane * template.lane_pitch) - reach
-                         for lane in lanes), default=0.0)
-        score = (min(clearance, 0.0), -abs(step - steps / 2))
-        if best is None or score > best[0]:
-            best = (score, origin)
-    return best[1]
+        offsets = [abs(column_x(frame, x) - x)
+                   for x in (origin + lane * template.lane_pitch for lane in lanes)]
+        scored.append((round(sum(offsets), 4), abs(step - steps / 2), origin))
+    return [origin for _, _, origin in sorted(scored)]
 
 
-def _column_distance(frame, x):
-    offset = (x - frame.m2_offset) % frame.m2_pitch
-    return min(offset, frame.m2_pitch - offset)
+# --------------------------------------------------------------------------
+# pin access
+# --------------------------------------------------------------------------
+
+def connected(shapes, seed):
+    """Shapes joined to the seed through touching shapes of the list."""
+    found, frontier = [seed], [seed]
+    rest = [s for s in shapes if s is not seed]
+    while frontier:
+        current = frontier.pop()
+        joined = [s for s in rest if s.touches(current)]
+        rest = [s for s in rest if not s.touches(current)]
+        found += joined
+        frontier += joined
+    return found
 
 
-def draw(template, top, bottom, channel, route, name, ports):
+def grid_lines(start, pitch, low, high):
+    """Grid positions start + k pitch from low to high."""
+    first = math.ceil((low - start) / pitch - 1e-9)
+    last = math.floor((high - start) / pitch + 1e-9)
+    return [round(start + k * pitch, 4) for k in range(first, last + 1)]
+
+
+def pin_sites(template, shapes, net, seed, width):
+    """Grid crossings on a pin's Metal1 whose Via1_YY clears every other net's Metal2 by M2.b."""
+    frame = template.frame
+    metal1 = [s for s in shapes if s.layer == "Metal1" and s.net == net]
+    pin = connected(metal1, seed)
+    crossings = set()
+    for s in pin:
+        xs = grid_lines(frame.m2_offset, frame.m2_pitch, max(s.x0, 0.0), min(s.x1, width))
+        ys = grid_lines(frame.m1_offset, frame.m1_pitch, s.y0, s.y1)
+        crossings.update((x, y) for x in xs for y in ys
+                         if frame.vss_rail.high < y < frame.vdd_rail.low)
+    others = [s for s in shapes if s.layer == "Metal2" and s.net != net]
+    limit = template.rules["M2.b"] - 1e-6
+    x0, y0, x1, y1 = template.pin_via["Metal2"]
+    sites = []
+    for x, y in sorted(crossings, key=lambda site: (site[1], site[0])):
+        via = dev.Rect("Metal2", round(x + x0, 4), round(y + y0, 4), round(x + x1, 4), round(y + y1, 4), net)
+        if all(not via.touches(other) and via.spaced(other) >= limit for other in others):
+            sites.append((x, y))
+    return sites
+
+
+# --------------------------------------------------------------------------
+# assembly
+# --------------------------------------------------------------------------
+
+def draw(template, top, bottom, route, name, ports, origin=None):
     r = template.rules
     frame = template.frame
-    origin, edge = lane_origin(template)
-    xs = lane_xs(template, len(top), origin)
+    channel = route.channel
     width = cell_width(template, len(top))
-    origin = place_origin(template, origin, width - (xs[-1] + edge), route)
+    if origin is None:
+        origin = origins(template, len(top), route)[0]
     xs = lane_xs(template, len(top), origin)
-    width = round(width, 4)
+    columns = {lane: column_x(frame, xs[lane]) for lane in metal2_lanes(route)}
     rows = {"top": row_shapes(template, top, "top", xs, channel.contacted),
             "bottom": row_shapes(template, bottom, "bottom", xs, channel.contacted)}
     if any(lane.finger for lane in top):
@@ -258,56 +357,101 @@ def draw(template, top, bottom, channel, route, name, ports):
                                 width + frame.psd_overhang, frame.psd_pmos.high))
     shapes = frame_shapes(template, width) + rows["top"] + rows["bottom"]
     shapes += rail_shapes(template, channel.rails, rows, xs)
-    shapes += channel_shapes(template, channel, route, top, bottom, xs, rows)
+    wiring, reach = channel_shapes(template, channel, route, xs, rows, columns)
+    shapes += wiring
     shapes += gate_shapes(template, top, bottom, xs, channel, route)
     labels = [("VSS", width / 2, frame.vss_rail.centre), ("VDD", width / 2, frame.vdd_rail.centre)]
+    blocked = []
     for net in ports:
         if net in ("VDD", "VSS"):
             continue
         if net not in channel.nets:
             raise RouteError(net, 0, len(template.tracks), f"port {net} has no terminal")
         y = template.tracks[route.tracks[net]]
-        low, high = route.spans[net]
-        x0, x1 = xs[low] - r["M1.a"] / 2, xs[high] + r["M1.a"] / 2
-        column = math.ceil((x0 - frame.m2_offset) / frame.m2_pitch - 1e-9) * frame.m2_pitch + frame.m2_offset
-        if column > x1 + 1e-9:
-            raise RouteError(net, 0, len(template.tracks), f"pin {net} covers no Metal2 column")
+        x0, x1 = reach[net]
+        pin = span("Metal1", x0, y - r["M1.a"] / 2, x1, y + r["M1.a"] / 2, net)
+        sites = [site for site in pin_sites(template, shapes, net, pin, width)
+                 if x0 - 1e-9 <= site[0] <= x1 + 1e-9 and abs(site[1] - y) < 1e-6]
+        if not sites:
+            blocked.append(net)
+            sites = [(column_x(frame, (x0 + x1) / 2), y)]
         shapes.append(span("Metal1.pin", x0, y - r["M1.a"] / 2, x1, y + r["M1.a"] / 2, net))
-        labels.append((net, round(column, 4), y))
-    return Layout(name, width, frame.height, shapes, labels, route, len(top), top, bottom)
+        labels.append((net, sites[0][0], sites[0][1]))
+    return Layout(name, width, frame.height, shapes, labels, route, len(top), top, bottom,
+                  template, channel, blocked)
+
+
+# at most this many track assignments, and lane origins for each, are drawn for one placement
+ROUTES_DRAWN  = 6
+ORIGINS_DRAWN = 4
+
+
+def origins(template, lanes, route):
+    lowest, edge = lane_origin(template)
+    width = cell_width(template, lanes)
+    slack = width - (lowest + (lanes - 1) * template.lane_pitch + edge)
+    return place_origins(template, lowest, slack, metal2_lanes(route))
 
 
 def generate(circuit, template):
-    """Best clean layout over the placer's candidates: narrowest, fewest crossings, fewest tracks."""
+    """Narrowest clean layout over every track window, placement and track assignment."""
     ports = [p for p in circuit.ports if p not in ("VDD", "VSS")]
-    best = None
+    candidates = []
     failure = None
-    candidates = sorted(placements(circuit, template), key=lambda pair: len(pair[0]))
-    for top, bottom in candidates:
-        if best is not None and cell_width(template, len(top)) > best[0][0]:
+    for index, window in enumerate(dev.windows(template)):
+        try:
+            pairs = placements(circuit, window)
+        except PlaceError as error:
+            failure = failure or error
+            continue
+        for order, (top, bottom) in enumerate(pairs):
+            candidates.append((cell_width(window, len(top)), index, order, window, top, bottom))
+    candidates.sort(key=lambda c: c[:3])
+    best = None
+    tried = 0
+    rejected = []
+    for width, index, order, window, top, bottom in candidates:
+        if best is not None and width > best[0][0] + 1e-9:
             break
         try:
             channel = channel_terminals(top, bottom, ports)
-            routes = assign(channel, ports, len(template.tracks))
+            routes = assign(channel, ports, len(window.tracks))
         except RouteError as error:
             failure = failure or error
             continue
-        for route in routes:
-            try:
-                layout = draw(template, top, bottom, channel, route, circuit.name, circuit.ports)
-            except RouteError as error:
-                failure = failure or error
+        for route in routes[:ROUTES_DRAWN]:
+            layout = None
+            for origin in origins(window, len(top), route)[:ORIGINS_DRAWN]:
+                tried += 1
+                try:
+                    trial = draw(window, top, bottom, route, circuit.name, circuit.ports, origin)
+                except RouteError as error:
+                    failure = failure or error
+                    continue
+                if trial.blocked:
+                    rejected.append(f"pins {', '.join(trial.blocked)} without a clear Via1 site")
+                    continue
+                found = clashes(window, trial.shapes)
+                if found:
+                    layer, first, second, gap = found[0]
+                    rejected.append(f"{layer} of {first.net} and {second.net} {gap:.3f} um apart")
+                    continue
+                layout = trial
+                break
+            if layout is None:
                 continue
-            if clashes(template, layout.shapes):
-                continue
-            score = (layout.width, len(route.m2), route.used, len(top))
+            score = (width, len(route.m2) + len(route.jogs), route.used, index, order)
             if best is None or score < best[0]:
                 best = (score, layout)
             break
     if best is None:
+        if rejected:
+            raise PlaceError(f"{circuit.name}: none of {tried} drawn candidates is clean, "
+                             f"the first with {rejected[0]}")
         if failure:
             raise failure
-        raise PlaceError(f"{circuit.name}: no placement routes without a spacing clash")
+        raise PlaceError(f"{circuit.name}: no candidate to draw")
+    best[1].candidates = tried
     return best[1]
 
 

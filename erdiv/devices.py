@@ -3,9 +3,9 @@
 # ==========================================================================
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
-from .kit import read_frame
+from .kit import read_frame, read_via
 from .rules import read_rules
 
 
@@ -32,15 +32,18 @@ def snap_down(value, grid=0.005):
 
 @dataclass(frozen=True)
 class Template:
-    frame:        object
-    rules:        dict
-    lane_pitch:   float
-    nmos_bottom:  float
-    nmos_top_max: float
-    pmos_top:     float
+    frame:           object
+    rules:           dict
+    lane_pitch:      float
+    nmos_bottom:     float
+    nmos_top_max:    float
+    pmos_top:        float
     pmos_bottom_min: float
-    tracks:       tuple
-    contact_row:  float
+    tracks:          tuple
+    contact_row:     float
+    nmos_ceiling:    float
+    pmos_floor:      float
+    pin_via:         dict
 
     @property
     def longest_gate(self):
@@ -56,14 +59,34 @@ class Template:
     def pmos_finger_max(self):
         return round(self.pmos_top - self.pmos_bottom_min, 4)
 
+    @property
+    def window(self):
+        return f"{self.tracks[0]:.2f}-{self.tracks[-1]:.2f}"
+
+
+# a row edge keeps clear of the outermost channel track
+def nmos_limit(rules, track):
+    r = rules
+    inset = r["Cnt.c"] - r["M1.c1"]
+    pad_half = r["Cnt.a"] / 2 + r["Cnt.d"]
+    return min(track - r["M1.a"] / 2 - r["M1.b"] + inset,
+               track - pad_half - r["Gat.d"], track - r["Cnt.a"] / 2 - r["Cnt.e"])
+
+
+def pmos_limit(rules, track):
+    r = rules
+    inset = r["Cnt.c"] - r["M1.c1"]
+    pad_half = r["Cnt.a"] / 2 + r["Cnt.d"]
+    return max(track + r["M1.a"] / 2 + r["M1.b"] - inset,
+               track + pad_half + r["Gat.d"], track + r["Cnt.a"] / 2 + r["Cnt.e"])
+
 
 def build_template(kit="ihp-sg13g2", root=None):
+    """Template of the widest channel: every Metal1 pin row that fits between the rows."""
     frame = read_frame(kit, root)
     rules = read_rules(kit, root)
     r = rules
     cont_half = r["Cnt.a"] / 2
-    line_half = r["M1.a"] / 2
-    pad_half = cont_half + r["Cnt.d"]
     contact_m1_inset = r["Cnt.c"] - r["M1.c1"]
 
     # lanes alternate diffusion and gate; a lane holds a vertical Metal1 wire
@@ -86,33 +109,50 @@ def build_template(kit="ihp-sg13g2", root=None):
     nmos_ceiling = min(frame.nwell.low - r["NW.d"], frame.psd_pmos.low - r["pSD.j"])
     pmos_floor = max(frame.nwell.low + r["NW.c"], frame.psd_pmos.low + r["pSD.c"])
 
-    # a track is a Metal1 pin row; the row edges keep clear of the outer tracks
-    def nmos_limit(track):
-        return min(track - line_half - r["M1.b"] + contact_m1_inset,
-                   track - pad_half - r["Gat.d"], track - cont_half - r["Cnt.e"])
-
-    def pmos_limit(track):
-        return max(track + line_half + r["M1.b"] - contact_m1_inset,
-                   track + pad_half + r["Gat.d"], track + cont_half + r["Cnt.e"])
-
+    # a track is a Metal1 pin row with a finger of ROW_FINGERS minimum widths on each side
     minimum_finger = 2 * r["Cnt.c"] + r["Cnt.a"]
+    finger = ROW_FINGERS * MIN_WIDTH - 1e-6
     tracks = []
     index = math.ceil((nmos_bottom - frame.m1_offset) / frame.m1_pitch)
     while True:
         y = round(frame.m1_offset + index * frame.m1_pitch, 4)
         if y > frame.height:
             break
-        finger = ROW_FINGERS * MIN_WIDTH - 1e-6
-        if nmos_limit(y) >= nmos_bottom + finger and pmos_limit(y) <= pmos_top - finger:
+        if nmos_limit(r, y) >= nmos_bottom + finger and pmos_limit(r, y) <= pmos_top - finger:
             tracks.append(y)
         index += 1
     if not tracks:
         raise ValueError("no channel track fits between the rows")
-    nmos_top_max = snap_down(min(nmos_limit(tracks[0]), nmos_ceiling))
-    pmos_bottom_min = snap_up(max(pmos_limit(tracks[-1]), pmos_floor))
-    assert nmos_top_max - nmos_bottom >= minimum_finger
-    return Template(frame, rules, lane_pitch, nmos_bottom, nmos_top_max, pmos_top,
-                    pmos_bottom_min, tuple(tracks), minimum_finger)
+    pin_via = read_via("Via1_YY", kit, root)
+    template = Template(frame, rules, lane_pitch, nmos_bottom, 0.0, pmos_top, 0.0, (), minimum_finger,
+                        nmos_ceiling, pmos_floor, pin_via)
+    return window(template, tracks)
+
+
+def window(template, tracks):
+    """The template narrowed to a run of channel tracks, with each row's finger limit."""
+    tracks = tuple(tracks)
+    if not tracks:
+        raise ValueError("a track window needs at least one track")
+    r = template.rules
+    nmos_top_max = snap_down(min(nmos_limit(r, tracks[0]), template.nmos_ceiling))
+    pmos_bottom_min = snap_up(max(pmos_limit(r, tracks[-1]), template.pmos_floor))
+    if nmos_top_max - template.nmos_bottom < template.contact_row - 1e-9:
+        raise ValueError(f"window {tracks[0]:.2f}-{tracks[-1]:.2f} leaves no NMOS row")
+    if template.pmos_top - pmos_bottom_min < template.contact_row - 1e-9:
+        raise ValueError(f"window {tracks[0]:.2f}-{tracks[-1]:.2f} leaves no PMOS row")
+    return replace(template, tracks=tracks, nmos_top_max=nmos_top_max, pmos_bottom_min=pmos_bottom_min)
+
+
+def windows(template):
+    """Candidate windows: every track, less the top, less the bottom, less both."""
+    tracks = template.tracks
+    runs = [tracks, tracks[:-1], tracks[1:], tracks[1:-1]]
+    found = []
+    for run in runs:
+        if len(run) >= 2 and run not in [w.tracks for w in found]:
+            found.append(window(template, run))
+    return found
 
 
 # --------------------------------------------------------------------------

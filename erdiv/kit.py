@@ -58,6 +58,49 @@ def stdcell_paths(kit=KIT_NAME, root=None):
 
 
 # --------------------------------------------------------------------------
+# layer map
+# --------------------------------------------------------------------------
+
+LAYER_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
+
+
+def read_layers(kit=KIT_NAME, root=None):
+    """GDS layer and datatype of every named layer in the kit's layer properties."""
+    path = kit_file(LAYER_FILE, kit, root)
+    text = read_text(path)
+    table = {}
+    for name, source in re.findall(r"<name>([^<]+)</name>\s*<source>([^<]+)</source>", text):
+        match = re.fullmatch(r"\s*(\d+)/(\d+)\s*(@\d+)?\s*", source)
+        if match:
+            table[name.strip()] = (int(match.group(1)), int(match.group(2)))
+    if "Activ.drawing" not in table or "Metal1.drawing" not in table:
+        raise KitError(f"{path}: no layer table found")
+    return table
+
+
+def read_via(name, kit=KIT_NAME, root=None):
+    """Rectangles of a via of the tech LEF, by layer, about its origin."""
+    path = stdcell_paths(kit, root)["tech_lef"]
+    text = read_text(path)
+    match = re.search(rf"^\s*VIA\s+{name}\b.*?$(.*?)^\s*END\s+{name}\b", text, re.S | re.M | re.I)
+    if not match:
+        raise KitError(f"{path}: no VIA {name}")
+    rects, layer = {}, None
+    for line in match.group(1).splitlines():
+        words = line.replace(";", " ").split()
+        if words[:1] == ["LAYER"] and len(words) > 1:
+            layer = words[1]
+        elif words[:1] == ["RECT"] and layer:
+            if len(words) != 5:
+                raise KitError(f"{path}: VIA {name} RECT not understood: {line.strip()}")
+            rects[layer] = tuple(_number(w, f"VIA {name} RECT", path) for w in words[1:])
+    for layer in ("Metal1", "Via1", "Metal2"):
+        if layer not in rects:
+            raise KitError(f"{path}: VIA {name} has no {layer} RECT")
+    return rects
+
+
+# --------------------------------------------------------------------------
 # frame
 # --------------------------------------------------------------------------
 
@@ -143,14 +186,13 @@ def _cell_boxes(layout, cell, layers, name):
 
 
 def read_frame(kit=KIT_NAME, root=None):
-    from . import layers as layer_map
     try:
         import klayout.db as kdb
     except ImportError as error:
         raise KitError("the klayout Python module is needed to read the kit's GDS") from error
 
     paths = stdcell_paths(kit, root)
-    layers = layer_map.read_layers(kit, root)
+    layers = read_layers(kit, root)
 
     # site, grid and pin tracks from the LEF files
     cell_lef = read_text(paths["cell_lef"])

@@ -5,7 +5,7 @@
 from pathlib import Path
 
 from .kit import SITE_NAME
-from .layers import read_layers
+from .kit import read_layers
 from .netlist import read_spice
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}

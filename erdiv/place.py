@@ -1,5 +1,5 @@
 # ==========================================================================
-# place.py   row placer: folding, diffusion sharing, column alignment
+# place.py   row placer: folding, Euler trails, column alignment
 # ==========================================================================
 
 import itertools
@@ -7,9 +7,16 @@ import math
 from dataclasses import dataclass
 
 from .devices import snap_down
-
-GRID = 0.005
 from .errors import PlaceError
+
+GRID          = 0.005
+PART_COVERS   = 64        # trail covers built for one connected part
+ROW_COVERS    = 64        # combinations of part covers in one row
+ARRANGEMENTS  = 64        # orders and flips of one row cover's trails
+PAIRED_ORDERS = 24        # orders of each row that placements pairs
+PAIRS         = 20000     # row pairs whose channel density is measured
+OTHER_RAIL    = {"pmos": "VSS", "nmos": "VDD"}
+HUB           = ""        # virtual vertex, joined to every odd vertex
 
 
 @dataclass(frozen=True)
@@ -50,11 +57,13 @@ def fold(device, limit, longest=None):
 
 
 # --------------------------------------------------------------------------
-# row orders
+# row lanes
 # --------------------------------------------------------------------------
 
 def row_lanes(sequence):
     """Lanes of a row: diffusion, gate, diffusion, with an empty gate lane at a break."""
+    if not sequence:
+        return []
     lanes = [Lane(diffusion=sequence[0].left)]
     for previous, finger in zip((None,) + tuple(sequence[:-1]), sequence):
         if previous is not None and previous.right != finger.left:
@@ -67,52 +76,339 @@ def breaks(sequence):
     return sum(1 for a, b in zip(sequence, sequence[1:]) if a.right != b.left)
 
 
-def row_orders(fingers, keep=24):
-    """Orders of a row with the fewest diffusion breaks, deterministic."""
-    if not fingers:
-        return [[]]
-    best, found = None, []
-    seen = set()
-    for order in itertools.permutations(range(len(fingers))):
-        for flips in itertools.product((False, True), repeat=len(fingers)):
-            sequence = tuple(fingers[i].flipped() if f else fingers[i] for i, f in zip(order, flips))
-            count = breaks(sequence)
-            if best is not None and count > best:
+def order_key(sequence):
+    return tuple((f.left, f.gate, f.right, f.width, f.length) for f in sequence)
+
+
+def mirrored(sequence):
+    return tuple(f.flipped() for f in reversed(sequence))
+
+
+def mirror_key(sequence):
+    return tuple((f.right, f.gate, f.left, f.width, f.length) for f in reversed(sequence))
+
+
+def canonical(sequence):
+    """The order or its mirror, whichever sorts first."""
+    if mirror_key(sequence) < order_key(sequence):
+        return mirrored(sequence)
+    return tuple(sequence)
+
+
+# --------------------------------------------------------------------------
+# diffusion graph: nets are vertices, fingers are edges
+# --------------------------------------------------------------------------
+
+def edge_key(finger):
+    return (finger.gate, min(finger.left, finger.right), max(finger.left, finger.right),
+            finger.width, finger.length, finger.device, finger.kind)
+
+
+def parts(fingers):
+    """Connected parts of the graph, each a sorted list of finger indices."""
+    root = {}
+
+    def find(net):
+        while root.setdefault(net, net) != net:
+            net = root[net]
+        return net
+
+    for finger in fingers:
+        a, b = find(finger.left), find(finger.right)
+        if a != b:
+            root[max(a, b)] = min(a, b)
+    groups = {}
+    for index, finger in enumerate(fingers):
+        groups.setdefault(find(finger.left), []).append(index)
+    return sorted(groups.values())
+
+
+def circuits(ends, labels, start):
+    """Euler circuits from start as (edge, from vertex) steps, lowest choices first.
+
+    A step never takes a bridge while another edge is left (Fleury), so
+    every branch completes a circuit and n circuits cost polynomial time.
+    Edges of one label between the same two nets are interchangeable, so
+    only the first of them is tried.
+    """
+    incident = {}
+    for index, (u, v) in enumerate(ends):
+        incident.setdefault(u, []).append(index)
+        if v != u:
+            incident.setdefault(v, []).append(index)
+    used = [False] * len(ends)
+    steps = []
+
+    def far(index, vertex):
+        u, v = ends[index]
+        return v if u == vertex else u
+
+    def reaches(source, target, skip):
+        seen, stack = {source}, [source]
+        while stack:
+            vertex = stack.pop()
+            if vertex == target:
+                return True
+            for index in incident[vertex]:
+                other = far(index, vertex)
+                if not used[index] and index != skip and other not in seen:
+                    seen.add(other)
+                    stack.append(other)
+        return False
+
+    def choices(vertex):
+        free = [index for index in incident[vertex] if not used[index]]
+        first = {}
+        for index in free:
+            first.setdefault((labels[index], far(index, vertex)), index)
+        options = [first[key] for key in sorted(first)]
+
+        # every vertex is even at the hub, so no hub edge is a bridge
+        if vertex == HUB:
+            return options[:1]
+        if len(free) == 1:
+            return options
+        return [index for index in options if reaches(far(index, vertex), vertex, index)]
+
+    def walk(vertex):
+        if len(steps) == len(ends):
+            yield list(steps)
+            return
+        for index in choices(vertex):
+            used[index] = True
+            steps.append((index, vertex))
+            yield from walk(far(index, vertex))
+            steps.pop()
+            used[index] = False
+
+    return walk(start)
+
+
+def oriented(finger, vertex):
+    return finger if finger.left == vertex else finger.flipped()
+
+
+def cuts(steps, fingers, closed):
+    """Trail sets of one circuit: cut at the hub, or at each step of a closed trail."""
+    if closed:
+        for first in range(len(steps)):
+            turn = steps[first:] + steps[:first]
+            yield [tuple(oriented(fingers[index], vertex) for index, vertex in turn)]
+        return
+    trails, current = [], []
+    for index, vertex in steps:
+        if index < len(fingers):
+            current.append(oriented(fingers[index], vertex))
+        elif current:
+            trails.append(tuple(current))
+            current = []
+    yield trails
+
+
+def part_covers(fingers):
+    """Least sets of trails that cover one connected part, at most PART_COVERS.
+
+    Virtual edges join every odd vertex to a hub, and a circuit from the
+    hub cut at those edges leaves one trail for each pair of odd vertices.
+    """
+    degree = {}
+    for finger in fingers:
+        for net in (finger.left, finger.right):
+            degree[net] = degree.get(net, 0) + 1
+    nets = sorted(degree)
+    odd = [net for net in nets if degree[net] % 2]
+    ends = [(f.left, f.right) for f in fingers] + [(HUB, net) for net in odd]
+    labels = [(0, f.gate, f.width, f.length) for f in fingers] + [(1,)] * len(odd)
+
+    covers, seen = [], set()
+    for steps in itertools.islice(circuits(ends, labels, HUB if odd else nets[0]), PART_COVERS):
+        for trails in cuts(steps, fingers, not odd):
+            cover = tuple(sorted((canonical(trail) for trail in trails), key=order_key))
+            key = tuple(order_key(trail) for trail in cover)
+            if key in seen:
                 continue
-            key = tuple((f.left, f.gate, f.right, f.width) for f in sequence)
-            mirror = tuple((f.right, f.gate, f.left, f.width) for f in reversed(sequence))
-            if key in seen or mirror in seen:
-                continue
-            if best is None or count < best:
-                best, found, seen = count, [], set()
             seen.add(key)
-            found.append(sequence)
-    found.sort(key=lambda s: [(f.left, f.gate, f.right, f.width) for f in s])
-    return found[:keep]
+            covers.append(cover)
+            if len(covers) == PART_COVERS:
+                return covers
+    return covers
+
+
+def arrangements(trails):
+    """Orders and flips of a row's trails, one of each mirror pair, at most ARRANGEMENTS."""
+    count = len(trails)
+    reverse = [mirrored(trail) for trail in trails]
+
+    def each():
+        for order in itertools.permutations(range(count)):
+            if count > 1 and order[0] > order[-1]:
+                continue
+            for flips in itertools.product((False, True), repeat=count):
+                if count == 1 and flips[0]:
+                    continue
+                yield tuple(finger for index, flip in zip(order, flips)
+                            for finger in (reverse[index] if flip else trails[index]))
+
+    return list(itertools.islice(each(), ARRANGEMENTS))
+
+
+def row_orders(fingers, keep=24):
+    """Orders of a row with the fewest diffusion breaks, one of each mirror pair.
+
+    The fewest breaks is one less than the count of trails, which is half
+    the odd vertices of each connected part and at least one for each part.
+    """
+    if not fingers:
+        return [()]
+    ordered = sorted(fingers, key=edge_key)
+    covers = [part_covers([ordered[index] for index in group]) for group in parts(ordered)]
+    found = {}
+    for choice in itertools.islice(itertools.product(*covers), ROW_COVERS):
+        trails = [trail for cover in choice for trail in cover]
+        for sequence in arrangements(trails):
+            forward, backward = order_key(sequence), mirror_key(sequence)
+            found.setdefault(min(forward, backward), (sequence, backward < forward))
+    kept = [found[key] for key in sorted(found)[:keep]]
+    return [mirrored(sequence) if flip else sequence for sequence, flip in kept]
+
+
+# --------------------------------------------------------------------------
+# row pairs
+# --------------------------------------------------------------------------
+
+def shifts(upper, lower):
+    """Even offsets of the lower row against the upper that keep the rows overlapping."""
+    if not upper or not lower:
+        return [0]
+    return list(range(1 - lower, upper, 2))
+
+
+def paired(top, bottom, shift):
+    top_lanes = [Lane()] * max(-shift, 0) + list(top)
+    bottom_lanes = [Lane()] * max(shift, 0) + list(bottom)
+    width = max(len(top_lanes), len(bottom_lanes))
+    return (top_lanes + [Lane()] * (width - len(top_lanes)),
+            bottom_lanes + [Lane()] * (width - len(bottom_lanes)))
+
+
+def split_columns(above, below, shift):
+    """Columns whose PMOS and NMOS gates are different nets."""
+    return sum(1 for index, gate in enumerate(above)
+               if gate and 0 <= index - shift < len(below) and below[index - shift] not in ("", gate))
+
+
+def row_terminals(lanes, contacted):
+    """Diffusion and gate lanes of each net in one row."""
+    found = {}
+    for index, lane in enumerate(lanes):
+        if lane.diffusion and contacted(lane.diffusion):
+            found.setdefault(lane.diffusion, ([], []))[0].append(index)
+        if lane.finger:
+            found.setdefault(lane.finger.gate, ([], []))[1].append(index)
+    return found
+
+
+def pair_density(upper, lower, shift, ports):
+    """Channel density of two rows at a shift, from each row's terminal lanes."""
+    spans = []
+    for net in set(upper) | set(lower):
+        top_diffusion, top_gates = upper.get(net, ((), ()))
+        bottom_diffusion, bottom_gates = lower.get(net, ((), ()))
+        top_offset, bottom_offset = max(-shift, 0), max(shift, 0)
+        lanes = [lane + top_offset for lane in top_diffusion] + [lane + bottom_offset for lane in bottom_diffusion]
+        gates = {lane + top_offset for lane in top_gates} | {lane + bottom_offset for lane in bottom_gates}
+        if len(lanes) + len(gates) < 2 and net not in ports:
+            continue
+        every = lanes + sorted(gates)
+        spans.append((min(every), max(every)))
+    events = sorted([(low, 1) for low, _ in spans] + [(high + 1, -1) for _, high in spans])
+    most = level = 0
+    for _, step in events:
+        level += step
+        most = max(most, level)
+    return most
+
+
+def split_tracks(above, below, shift, gap=2):
+    """Tracks that the split columns alone need: each upper gate pad two tracks over the
+    lower one, along the longest chain; a cycle of split columns can never route."""
+    edges = {(gate, below[index - shift]) for index, gate in enumerate(above)
+             if gate and 0 <= index - shift < len(below) and below[index - shift] not in ("", gate)}
+    if not edges:
+        return 1
+    nets = sorted({net for edge in edges for net in edge})
+    floor = {net: 0 for net in nets}
+    for _ in range(len(nets)):
+        changed = False
+        for upper, lower in sorted(edges):
+            if floor[upper] < floor[lower] + gap:
+                floor[upper] = floor[lower] + gap
+                changed = True
+        if not changed:
+            return max(floor.values()) + 1
+    return math.inf
 
 
 def placements(circuit, template, keep=24):
-    """Candidate pairs of PMOS and NMOS lane lists, both rows starting at lane 0 or shifted."""
-    limits = {"nmos": template.nmos_finger_max, "pmos": template.pmos_finger_max}
-    rows = {}
+    """Pairs of PMOS and NMOS lanes: those whose tracks needed (channel density, and the
+    chains of split columns) fit the window first, then narrowest, then fewest tracks
+    needed, then least dense, then fewest split columns.
+
+    Each NMOS order is paired in mirror too, so that an inverter's PMOS and
+    NMOS can share a gate column whichever end of its row each one lies at.
+    """
+    limits = {"pmos": template.pmos_finger_max, "nmos": template.nmos_finger_max}
+    orders = {}
     for kind in ("pmos", "nmos"):
-        fingers = []
-        for device in circuit.devices:
-            if device.kind == kind:
-                fingers += fold(device, limits[kind], template.longest_gate)
-        rows[kind] = [row_lanes(order) for order in row_orders(fingers, keep)] if fingers else [[]]
-    if not rows["pmos"][0] and not rows["nmos"][0]:
+        fingers = [finger for device in circuit.devices if device.kind == kind
+                   for finger in fold(device, limits[kind], template.longest_gate)]
+        wrong = [f for f in fingers if OTHER_RAIL[kind] in (f.left, f.right)]
+        if wrong:
+            raise PlaceError(f"{circuit.name}: {wrong[0].device}: rail net in the wrong row "
+                             f"({OTHER_RAIL[kind]} in the {kind} row)")
+        orders[kind] = row_orders(fingers, PAIRED_ORDERS)
+    if not orders["pmos"][0] and not orders["nmos"][0]:
         raise PlaceError(f"{circuit.name}: no devices to place")
-    result = []
-    for top in rows["pmos"]:
-        for bottom in rows["nmos"]:
-            for shift in range(-max(len(bottom), 1) + 1, max(len(top), 1), 2):
-                if shift % 2:
-                    continue
-                top_lanes = [Lane()] * max(-shift, 0) + list(top)
-                bottom_lanes = [Lane()] * max(shift, 0) + list(bottom)
-                width = max(len(top_lanes), len(bottom_lanes))
-                top_lanes += [Lane()] * (width - len(top_lanes))
-                bottom_lanes += [Lane()] * (width - len(bottom_lanes))
-                result.append((top_lanes, bottom_lanes))
-    return result
+
+    # rows
+    tops = [row_lanes(order) for order in orders["pmos"]]
+    bottoms, seen = [], set()
+    for order in orders["nmos"]:
+        for sequence in (order, mirrored(order)):
+            if order_key(sequence) not in seen:
+                seen.add(order_key(sequence))
+                bottoms.append(row_lanes(sequence))
+
+    # terminal lanes of each row, which do not depend on the shift
+    ports = {port for port in circuit.ports if port not in ("VDD", "VSS")}
+    gates = {lane.finger.gate for row in tops[:1] + bottoms[:1] for lane in row if lane.finger}
+    count = {}
+    for row in tops[:1] + bottoms[:1]:
+        for lane in row:
+            if lane.diffusion:
+                count[lane.diffusion] = count.get(lane.diffusion, 0) + 1
+
+    def contacted(net):
+        return net not in ("VDD", "VSS") and (net in ports or net in gates or count[net] > 1)
+
+    upper = [row_terminals(top, contacted) for top in tops]
+    lower = [row_terminals(bottom, contacted) for bottom in bottoms]
+    upper_gates = [[lane.finger.gate if lane.finger else "" for lane in top] for top in tops]
+    lower_gates = [[lane.finger.gate if lane.finger else "" for lane in bottom] for bottom in bottoms]
+
+    # every pair measured, at most PAIRS
+    tracks = len(template.tracks)
+    ranked, measured = [], 0
+    for t, top in enumerate(tops):
+        for b, bottom in enumerate(bottoms):
+            for shift in shifts(len(top), len(bottom)):
+                if measured >= PAIRS:
+                    break
+                measured += 1
+                width = max(len(top) + max(-shift, 0), len(bottom) + max(shift, 0))
+                dense = pair_density(upper[t], lower[b], shift, ports)
+                split = split_columns(upper_gates[t], lower_gates[b], shift)
+                needed = max(dense, split_tracks(upper_gates[t], lower_gates[b], shift))
+                ranked.append((needed > tracks, width, needed, dense, split, t, b, shift))
+    ranked.sort()
+    return [paired(tops[t], bottoms[b], shift) for *_, t, b, shift in ranked[:keep]]

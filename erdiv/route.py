@@ -2,12 +2,14 @@
 # route.py   channel router between the PMOS and NMOS rows
 # ==========================================================================
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from .errors import RouteError
 
-RAIL_OF = {"top": "VDD", "bottom": "VSS"}
-SEARCH_LIMIT = 200000
+RAIL_OF       = {"top": "VDD", "bottom": "VSS"}
+SEARCH_LIMIT  = 20000          # search steps for one channel
+SOLUTIONS     = 12             # assignments kept for one channel
+DOGLEGS       = 3              # trunks split to break constraint cycles
 
 
 @dataclass(frozen=True)
@@ -18,22 +20,33 @@ class Terminal:
 
 @dataclass
 class Channel:
-    """Terminals of every net that the channel must join."""
+    """Terminals of every trunk that the channel must join."""
     lanes:     int
     nets:      dict = field(default_factory=dict)
     contacted: set = field(default_factory=set)
     rails:     list = field(default_factory=list)
     split:     list = field(default_factory=list)
+    owner:     dict = field(default_factory=dict)
+    jogs:      list = field(default_factory=list)
+
+    def net_of(self, trunk):
+        return self.owner.get(trunk, trunk)
 
 
 @dataclass
 class Route:
-    tracks:   dict
-    spans:    dict
-    m2:       list
-    needed:   int
-    used:     int
+    tracks:    dict
+    spans:     dict
+    m2:        list
+    needed:    int
+    used:      int
     available: int
+    channel:   Channel = None
+    steps:     int = 0
+
+    @property
+    def jogs(self):
+        return self.channel.jogs if self.channel else []
 
 
 # --------------------------------------------------------------------------
@@ -84,9 +97,10 @@ def channel_terminals(top, bottom, ports):
     return channel
 
 
-# --------------------------------------------------------------------------
-# track assignment
-# --------------------------------------------------------------------------
+def base_span(terminals):
+    lanes = [t.lane for t in terminals]
+    return min(lanes), max(lanes)
+
 
 def density(spans):
     """Channel density: the most trunks over any one lane."""
@@ -98,19 +112,188 @@ def density(spans):
 
 
 def span_choices(net, terminals, ports, lanes):
-    lanes_used = sorted({t.lane for t in terminals})
-    low, high = lanes_used[0], lanes_used[-1]
+    low, high = base_span(terminals)
     if net in ports and low == high:
         options = [(low - 1, high), (low, high + 1)]
         return [(a, b) for a, b in options if a >= 0 and b < lanes] or [(low, high)]
     return [(low, high)]
 
 
-def stub_blocked(net, terminal, tracks, spans):
+# --------------------------------------------------------------------------
+# vertical constraints
+# --------------------------------------------------------------------------
+
+def facing(channel, upper, lower):
+    """Lanes where upper has a stub from the top row and lower one from the bottom row."""
+    tops = {t.lane for t in channel.nets[upper] if t.side == "top"}
+    return any(t.side == "bottom" and t.lane in tops for t in channel.nets[lower])
+
+
+def above(channel, upper, lower, upper_span, lower_span, column=False):
+    """Gap that upper's track must keep over lower's, or 0 where they do not constrain.
+
+    Stubs must clear every trunk that passes their lane; with column set, only stubs
+    that face each other in one lane are counted, which no Metal2 crossing can mend.
+    """
+    if channel.net_of(upper) == channel.net_of(lower):
+        return 0
+    if column:
+        return 1 if facing(channel, upper, lower) else 0
+    for terminal in channel.nets[upper]:
+        if terminal.side == "top" and lower_span[0] <= terminal.lane <= lower_span[1]:
+            return 1
+    for terminal in channel.nets[lower]:
+        if terminal.side == "bottom" and upper_span[0] <= terminal.lane <= upper_span[1]:
+            return 1
+    return 0
+
+
+class Constraints:
+    """The above() relation with each trunk's stub lanes looked up once."""
+
+    def __init__(self, channel, column):
+        self.column = column
+        self.net = {n: channel.net_of(n) for n in channel.nets}
+        self.tops = {n: sorted({t.lane for t in ts if t.side == "top"}) for n, ts in channel.nets.items()}
+        self.bottoms = {n: sorted({t.lane for t in ts if t.side == "bottom"})
+                        for n, ts in channel.nets.items()}
+        self.faces = {}
+        if column:
+            for a in channel.nets:
+                for b in channel.nets:
+                    if a != b and self.net[a] != self.net[b] and set(self.tops[a]) & set(self.bottoms[b]):
+                        self.faces[(a, b)] = True
+
+    def above(self, upper, lower, upper_span, lower_span):
+        if self.column:
+            return (upper, lower) in self.faces
+        if self.net[upper] == self.net[lower]:
+            return False
+        return (any(lower_span[0] <= lane <= lower_span[1] for lane in self.tops[upper])
+                or any(upper_span[0] <= lane <= upper_span[1] for lane in self.bottoms[lower]))
+
+
+def split_pairs(channel, minimum_split):
+    """Trunks of the lower and upper gate at each split column, with the gap they keep."""
+    pairs = []
+    for lane, _, _ in channel.split:
+        lower = [n for n, ts in channel.nets.items() if Terminal(lane, "gate_bottom") in ts]
+        upper = [n for n, ts in channel.nets.items() if Terminal(lane, "gate_top") in ts]
+        if lower and upper:
+            pairs.append((lower[0], upper[0], minimum_split))
+    return pairs
+
+
+def constraint_graph(channel, spans, minimum_split=2, column=False):
+    """Edges (upper, lower, gap) between trunks: stubs that must not cross, and split gates."""
+    names = sorted(channel.nets)
+    edges = {}
+    for a in names:
+        for b in names:
+            if a != b:
+                gap = above(channel, a, b, spans[a], spans[b], column)
+                if gap:
+                    edges[(a, b)] = max(edges.get((a, b), 0), gap)
+    for lower, upper, gap in split_pairs(channel, minimum_split):
+        edges[(upper, lower)] = max(edges.get((upper, lower), 0), gap)
+    return edges
+
+
+def heights(names, edges):
+    """Tracks each trunk needs below it (floor) and above it (ceiling) in an acyclic graph."""
+    floor = {n: 0 for n in names}
+    ceiling = {n: 0 for n in names}
+    for _ in range(len(names)):
+        for (upper, lower), gap in sorted(edges.items()):
+            floor[upper] = max(floor[upper], floor[lower] + gap)
+            ceiling[lower] = max(ceiling[lower], ceiling[upper] + gap)
+    return floor, ceiling
+
+
+def dogleg(channel, trunk, lane):
+    """Split a trunk at a lane into a left and a right trunk joined by a jog."""
+    terminals = channel.nets[trunk]
+    left = [t for t in terminals if t.lane < lane]
+    right = [t for t in terminals if t.lane > lane]
+    net = channel.net_of(trunk)
+    count = sum(1 for n in channel.nets if channel.net_of(n) == net)
+    left_name, right_name = f"{trunk}", f"{net}~{count}"
+    nets = dict(channel.nets)
+    nets[left_name] = left
+    nets[right_name] = right
+    owner = dict(channel.owner)
+    owner[right_name] = net
+    return replace(channel, nets=nets, owner=owner,
+                   jogs=channel.jogs + [(net, lane, left_name, right_name)])
+
+
+def jog_spans(channel):
+    """Spans of every trunk, stretched to the lanes of its jogs."""
+    spans = {n: base_span(ts) for n, ts in channel.nets.items()}
+    for _, lane, left, right in channel.jogs:
+        spans[left] = (min(spans[left][0], lane), max(spans[left][1], lane))
+        spans[right] = (min(spans[right][0], lane), max(spans[right][1], lane))
+    return spans
+
+
+def cyclic_trunks(names, edges):
+    """Trunks that lie on a cycle of the constraint graph."""
+    below = {n: [b for (a, b) in edges if a == n] for n in names}
+    found = set()
+    for start in names:
+        seen, stack = set(), list(below[start])
+        while stack:
+            n = stack.pop()
+            if n == start:
+                found.add(start)
+                break
+            if n not in seen:
+                seen.add(n)
+                stack.extend(below[n])
+    return found
+
+
+def dogleg_options(channel, trunks):
+    """Lanes between two terminals of each trunk, at which it may be split."""
+    options = []
+    for trunk in sorted(trunks):
+        lanes = sorted({t.lane for t in channel.nets[trunk]})
+        for a, b in zip(lanes, lanes[1:]):
+            if b - a >= 2:
+                options.append((trunk, (a + b) // 2))
+    return options
+
+
+def break_cycles(channel, minimum_split=2, limit=DOGLEGS, column=False):
+    """Dogleg trunks on constraint cycles until the graph is acyclic, within a count."""
+    while True:
+        edges = constraint_graph(channel, jog_spans(channel), minimum_split, column)
+        cyclic = cyclic_trunks(sorted(channel.nets), edges)
+        if not cyclic:
+            return channel
+        if len(channel.jogs) >= limit:
+            return None
+        best = None
+        for trunk, lane in dogleg_options(channel, cyclic):
+            trial = dogleg(channel, trunk, lane)
+            left = cyclic_trunks(sorted(trial.nets),
+                                 constraint_graph(trial, jog_spans(trial), minimum_split, column))
+            if best is None or len(left) < best[0]:
+                best = (len(left), trial)
+        if best is None or best[0] >= len(cyclic):
+            return None
+        channel = best[1]
+
+
+# --------------------------------------------------------------------------
+# track assignment
+# --------------------------------------------------------------------------
+
+def stub_blocked(net, terminal, tracks, spans, channel=None):
     """A diffusion stub crosses another net's trunk on its way to its own."""
     own = tracks[net]
     for other, track in tracks.items():
-        if other == net:
+        if other == net or (channel and channel.net_of(other) == channel.net_of(net)):
             continue
         low, high = spans[other]
         if not low <= terminal.lane <= high:
@@ -122,63 +305,113 @@ def stub_blocked(net, terminal, tracks, spans):
     return False
 
 
-def assign(channel, ports, available, minimum_split=2):
-    """Every track assignment that keeps trunks apart and split gates legal, best first."""
-    names = sorted(channel.nets, key=lambda n: (-(max(t.lane for t in channel.nets[n])
-                                                 - min(t.lane for t in channel.nets[n])), n))
-    choices = {n: span_choices(n, channel.nets[n], ports, channel.lanes) for n in names}
-    split_pairs = [(lower, upper) for _, lower, upper in channel.split]
+def search_order(names, edges, spans):
+    """Trunks bottom-up in the constraint graph, left edge first within a level."""
+    floor, _ = heights(names, edges)
+    return sorted(names, key=lambda n: (floor[n], spans[n][0], -(spans[n][1] - spans[n][0]), n))
+
+
+def search(channel, ports, available, minimum_split, hard, limit):
+    """Bounded depth-first track assignment. Hard keeps every stub clear of other trunks;
+    otherwise only facing stubs are kept apart, and a stub that crosses a trunk is counted
+    as a Metal2 crossing."""
+    spans0 = jog_spans(channel)
+    names = sorted(channel.nets)
+    edges = constraint_graph(channel, spans0, minimum_split, column=not hard)
+    order = search_order(names, edges, spans0)
+    _, ceiling = heights(names, edges)
+    choices = {}
+    for n in names:
+        fixed = any(jog_trunk == n for _, _, a, b in channel.jogs for jog_trunk in (a, b))
+        choices[n] = [spans0[n]] if fixed else span_choices(channel.net_of(n), channel.nets[n],
+                                                            ports, channel.lanes)
+    pairs = split_pairs(channel, minimum_split)
+    rule = Constraints(channel, not hard)
     solutions = []
-    deepest = [0, names[0] if names else ""]
-    visited = [0]
+    deepest = [0, order[0] if order else ""]
+    steps = [0]
 
     def legal(net, track, span, tracks, spans):
         for other, other_track in tracks.items():
-            if other_track == track:
+            if other_track == track and rule.net[other] != rule.net[net]:
                 low, high = spans[other]
                 if not (span[1] + 1 <= low or high + 1 <= span[0]):
                     return False
-        for lower, upper in split_pairs:
-            if net == lower and upper in tracks and tracks[upper] - track < minimum_split:
+            if track <= other_track and rule.above(net, other, span, spans[other]):
                 return False
-            if net == upper and lower in tracks and track - tracks[lower] < minimum_split:
+            if other_track <= track and rule.above(other, net, spans[other], span):
+                return False
+        for lower, upper, gap in pairs:
+            if net == lower and upper in tracks and tracks[upper] - track < gap:
+                return False
+            if net == upper and lower in tracks and track - tracks[lower] < gap:
                 return False
         return True
 
-    def search(depth, tracks, spans):
-        visited[0] += 1
-        if visited[0] > SEARCH_LIMIT:
+    def visit(depth, tracks, spans):
+        steps[0] += 1
+        if steps[0] > limit or len(solutions) >= SOLUTIONS:
             return
         if depth > deepest[0]:
             deepest[0] = depth
-            deepest[1] = names[depth] if depth < len(names) else ""
-        if depth == len(names):
-            stubs = [(n, t) for n in names for t in channel.nets[n]
-                     if t.side in ("top", "bottom") and stub_blocked(n, t, tracks, spans)]
+            deepest[1] = order[depth] if depth < len(order) else ""
+        if depth == len(order):
+            stubs = [(n, t) for n in order for t in channel.nets[n]
+                     if t.side in ("top", "bottom") and stub_blocked(n, t, tracks, spans, channel)]
             used = len(set(tracks.values()))
             solutions.append((len(stubs), max(tracks.values(), default=-1), sum(tracks.values()),
                               dict(tracks), dict(spans), stubs, used))
             return
-        net = names[depth]
+        net = order[depth]
         for span in choices[net]:
-            for track in range(available):
+            for track in range(available - ceiling[net]):
                 if legal(net, track, span, tracks, spans):
                     tracks[net], spans[net] = track, span
-                    search(depth + 1, tracks, spans)
+                    visit(depth + 1, tracks, spans)
                     del tracks[net], spans[net]
 
-    search(0, {}, {})
-    if visited[0] > SEARCH_LIMIT:
-        raise RouteError(deepest[1], available, available,
-                         f"track search gave up after {SEARCH_LIMIT} steps at net {deepest[1]}")
-    spans = {n: choices[n][0] for n in names}
-    needed = density(spans)
+    visit(0, {}, {})
+    return solutions, channel.net_of(deepest[1]), steps[0]
+
+
+def assign(channel, ports, available, minimum_split=2, limit=SEARCH_LIMIT):
+    """Track assignments, best first: stubs clear of other trunks where the constraint
+    graph allows (with doglegs on its cycles), else Metal2 crossings."""
+    needed = density({n: base_span(ts) for n, ts in channel.nets.items()})
+    solutions, steps, deepest = [], 0, ""
+    routed = break_cycles(channel, minimum_split)
+    if routed is not None:
+        solutions, deepest, steps = search(routed, ports, available, minimum_split, True, limit)
+        names = list(routed.nets)
+        floor, _ = heights(names, constraint_graph(routed, jog_spans(routed), minimum_split))
+        needed = max(needed, max(floor.values(), default=-1) + 1)
+    gave_up = False
     if not solutions:
-        raise RouteError(deepest[1] or "?", max(needed, available + 1), available)
+        routed = break_cycles(channel, minimum_split, column=True) or channel
+        solutions, deepest_soft, more = search(routed, ports, available, minimum_split, False, limit)
+        steps += more
+        gave_up = more > limit
+        deepest = deepest or deepest_soft
+        needed = density({n: base_span(ts) for n, ts in channel.nets.items()})
+    if not solutions:
+        name = deepest or next(iter(sorted(channel.nets)), "?")
+        if gave_up:
+            raise RouteError(name, max(needed, available), available,
+                             f"net {name}: track search gave up after {limit} steps "
+                             f"({needed} tracks needed, {available} available)")
+        raise RouteError(name, max(needed, available + 1), available)
     solutions.sort(key=lambda s: (s[0], s[1], s[2], sorted(s[3].items())))
-    return [Route(s[3], s[4], s[5], needed, s[6], available) for s in solutions]
+    return [Route(s[3], s[4], s[5], needed, s[6], available, routed, steps) for s in solutions]
 
 
-def report(name, route):
-    return (f"{name}: tracks needed {route.needed} (channel density), used {route.used}, "
-            f"available {route.available}, Metal2 crossings {len(route.m2)}")
+def report(name, route, template=None, width=None):
+    """One line of the track report."""
+    head = f"{name}:"
+    if template is not None:
+        head += (f" window {template.window} um, finger limit NMOS {template.nmos_finger_max:.2f} um"
+                 f" PMOS {template.pmos_finger_max:.2f} um,")
+    line = (f"{head} tracks needed {route.needed} (channel density), used {route.used}, "
+            f"available {route.available}, Metal2 crossings {len(route.m2)}, doglegs {len(route.jogs)}")
+    if width is not None:
+        line += f", width {width:.2f} um"
+    return line

@@ -95,7 +95,7 @@ def kit_folder():
     return folder
 
 
-# kit layer numbers, read here so that a fault in erdiv.layers cannot hide
+# kit layer numbers, read here so that a fault in the kit reader cannot hide
 LAYER_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
 LAYERS     = (
     "prBoundary.boundary", "Metal1.drawing", "Metal1.pin", "Metal1.text",

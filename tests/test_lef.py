@@ -200,10 +200,11 @@ def test_coverage_catches_missing_obstruction(and2_lef, regions):
 
 def test_coverage_catches_pin_off_metal1(and2_lef, regions):
     text = and2_lef.read_text()
-    moved = re.sub(r"RECT 0 3\.56 4\.32 4 ;", "RECT 0 3.56 4.32 4.005 ;", text)
+    width = re.search(r"RECT 0 3\.56 ([0-9.]+) 4 ;", text).group(1)
+    moved = text.replace(f"RECT 0 3.56 {width} 4 ;", f"RECT 0 3.56 {width} 4.005 ;")
     assert moved != text
     problems = coverage_problems(read_lef(moved), regions)
-    assert problems == ["PIN VDD rect (0, 3560, 4320, 4005) is not on Metal1"]
+    assert problems == [f"PIN VDD rect (0, 3560, {nm(width)}, 4005) is not on Metal1"]
 
 
 @pytest.mark.parametrize("damage", ["unknown statement", "no end"])

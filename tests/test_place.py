@@ -1,14 +1,35 @@
 # ==========================================================================
-# test_place.py   folding, row orders and placement determinism
+# test_place.py   folding, Euler-trail row orders and row pairing
 # ==========================================================================
+
+import itertools
+import math
+import os
+import subprocess
+import sys
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
 
 import pytest
 
+from erdiv import place
+from erdiv.circuits import MIN_LENGTH, width
 from erdiv.circuits.domino import and2
-from erdiv.netlist import Device
-from erdiv.place import Finger, breaks, fold, placements, row_orders
+from erdiv.errors import PlaceError
+from erdiv.netlist import Circuit, Device
+from erdiv.devices import windows
+from erdiv.place import Finger, breaks, fold, placements, row_orders, split_tracks
+from erdiv.route import channel_terminals, density
 
-LIMIT = 0.54
+LIMIT          = 0.54
+ROOT           = Path(__file__).resolve().parents[1]
+ROWS           = ROOT / "tests" / "cases" / "rows"
+ORACLE_FINGERS = 6
+ROW_CASES      = ["folded", "inverter_both_rows", "odd_branch", "or8_nmos",
+                  "series_stack", "two_parts", "unconnected"]
+ORACLE_CASES   = ["folded", "inverter_both_rows", "odd_branch",
+                  "series_stack", "two_parts", "unconnected"]
 
 
 def device(width, name="MN", kind="nmos"):
@@ -23,6 +44,105 @@ def nanometres(width):
 
 def on_grid(width):
     return nanometres(width) % 5 == 0
+
+
+# ==========================================================================
+# Row cases
+# ==========================================================================
+
+class CaseError(ValueError):
+    """A row case file is missing or not understood."""
+
+
+@dataclass
+class Case:
+    name:    str
+    fingers: list
+    breaks:  int
+    ports:   list
+
+    def rows(self):
+        return {kind: [f for f in self.fingers if f.kind == kind]
+                for kind in ("pmos", "nmos") if any(f.kind == kind for f in self.fingers)}
+
+
+def read_case(path):
+    """Fingers (device kind left gate right width), a breaks line and an optional ports line."""
+    path = Path(path)
+    if not path.is_file():
+        raise CaseError(f"row case not found: {path}")
+    fingers, least, ports = [], None, []
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        words = line.split()
+        where = f"{path}:{number}"
+        if words[0] == "breaks":
+            if len(words) != 2 or not words[1].isdigit() or least is not None:
+                raise CaseError(f"{where}: breaks needs one whole number, once: {line}")
+            least = int(words[1])
+        elif words[0] == "ports":
+            if len(words) < 2 or ports:
+                raise CaseError(f"{where}: ports needs at least one net, once: {line}")
+            ports = words[1:]
+        elif len(words) == 6 and words[1] in ("nmos", "pmos"):
+            try:
+                size = float(words[5])
+            except ValueError:
+                raise CaseError(f"{where}: width {words[5]} is not a number") from None
+            if not size > 0:
+                raise CaseError(f"{where}: width {words[5]} is not positive")
+            fingers.append(Finger(words[0], words[1], words[2], words[3], words[4], size))
+        else:
+            raise CaseError(f"{where}: line not understood: {line}")
+    if not fingers:
+        raise CaseError(f"{path}: no fingers")
+    if least is None:
+        raise CaseError(f"{path}: no breaks line")
+    return Case(path.stem, fingers, least, ports)
+
+
+def case(name):
+    return read_case(ROWS / f"{name}.txt")
+
+
+def case_circuit(found):
+    """A circuit of the case's devices, the fingers of each device merged again."""
+    widths, first = {}, {}
+    for finger in found.fingers:
+        widths[finger.device] = round(widths.get(finger.device, 0) + finger.width, 4)
+        first.setdefault(finger.device, finger)
+    devices = [Device(name, f.kind, f.left, f.gate, f.right, widths[name], f.length)
+               for name, f in first.items()]
+    return Circuit(f"case_{found.name}", found.ports, devices)
+
+
+def test_row_case_files_present():
+    assert sorted(path.stem for path in ROWS.glob("*.txt")) == ROW_CASES
+
+
+def test_missing_case_fails():
+    with pytest.raises(CaseError, match="row case not found"):
+        case("no_such_row")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("breaks 0\nMN nmos a A\n",                 "line not understood"),
+    ("breaks none\nMN nmos a A b 0.3\n",        "breaks needs one whole number"),
+    ("breaks 0\nbreaks 1\nMN nmos a A b 0.3\n", "breaks needs one whole number"),
+    ("breaks 0\nMN cmos a A b 0.3\n",           "line not understood"),
+    ("breaks 0\nMN nmos a A b 0.3.0\n",         "is not a number"),
+    ("breaks 0\nMN nmos a A b -0.3\n",          "is not positive"),
+    ("breaks 0\nports\nMN nmos a A b 0.3\n",    "ports needs at least one net"),
+    ("MN nmos a A b 0.3\n",                     "no breaks line"),
+    ("# nothing here\nbreaks 0\n",              "no fingers"),
+])
+def test_garbled_case_fails(tmp_path, text, message):
+    path = tmp_path / "garbled.txt"
+    path.write_text(text)
+    with pytest.raises(CaseError, match=message):
+        read_case(path)
 
 
 # ==========================================================================
@@ -64,34 +184,317 @@ def test_fold_keeps_every_finger_within_limit():
 # Row orders
 # ==========================================================================
 
-def series_stack():
-    return [
-        Finger("MN_a",    "nmos", "dyn", "A",   "s1",  0.45),
-        Finger("MN_b",    "nmos", "s1",  "B",   "s2",  0.45),
-        Finger("MN_foot", "nmos", "s2",  "CLK", "VSS", 0.45),
+def key(sequence):
+    return tuple((f.left, f.gate, f.right, f.width, f.length) for f in sequence)
+
+
+def mirror_key(sequence):
+    return min(key(sequence), key([f.flipped() for f in reversed(sequence)]))
+
+
+def terminals(fingers):
+    """Each finger as device, gate, width and its two diffusion nets in either order."""
+    return Counter((f.device, f.kind, f.gate, f.width, frozenset(Counter((f.left, f.right)).items()))
+                   for f in fingers)
+
+
+def oracle(fingers):
+    """Fewest breaks over every order and flip, and the orders that reach it, one of each mirror pair."""
+    best, found = None, set()
+    for order in itertools.permutations(fingers):
+        for flips in itertools.product((False, True), repeat=len(fingers)):
+            sequence = [f.flipped() if flip else f for f, flip in zip(order, flips)]
+            count = breaks(sequence)
+            if best is None or count < best:
+                best, found = count, set()
+            if count == best:
+                found.add(mirror_key(sequence))
+    return best, found
+
+
+def parallel(count):
+    return [Finger(f"M{i}", "nmos", "a", f"G{i:02d}", "b", 0.3) for i in range(count)]
+
+
+def unjoined(count):
+    return [Finger(f"M{i}", "nmos", f"d{i}", f"G{i}", f"s{i}", 0.3) for i in range(count)]
+
+
+def test_oracle_cases_are_the_small_ones():
+    small = [name for name in ROW_CASES
+             if all(len(row) <= ORACLE_FINGERS for row in case(name).rows().values())]
+    assert small == ORACLE_CASES
+
+
+@pytest.mark.parametrize("name", ORACLE_CASES)
+def test_oracle_agrees_on_breaks(name):
+    for kind, fingers in case(name).rows().items():
+        least, _ = oracle(fingers)
+        assert least == case(name).breaks, f"{name} {kind}: the case's breaks line is wrong"
+        assert {breaks(order) for order in row_orders(fingers)} == {least}, f"{name} {kind}"
+
+
+@pytest.mark.parametrize("name", ORACLE_CASES)
+def test_every_least_order_found_below_limits(name):
+    for kind, fingers in case(name).rows().items():
+        _, found = oracle(fingers)
+        assert {mirror_key(order) for order in row_orders(fingers, keep=10**6)} == found, f"{name} {kind}"
+
+
+@pytest.mark.parametrize("name", ROW_CASES)
+def test_least_breaks(name):
+    for kind, fingers in case(name).rows().items():
+        orders = row_orders(fingers)
+        assert orders, f"{name} {kind}"
+        assert [breaks(order) for order in orders] == [case(name).breaks] * len(orders), f"{name} {kind}"
+
+
+@pytest.mark.parametrize("name", ROW_CASES)
+def test_orders_keep_every_finger(name):
+    for kind, fingers in case(name).rows().items():
+        for order in row_orders(fingers, keep=10**6):
+            assert terminals(order) == terminals(fingers), f"{name} {kind}"
+
+
+@pytest.mark.parametrize("name", ROW_CASES)
+def test_row_orders_deterministic(name):
+    for fingers in case(name).rows().values():
+        first = row_orders(fingers)
+        assert row_orders(fingers) == first
+        assert row_orders(list(reversed(fingers))) == first
+        assert row_orders([f.flipped() for f in fingers]) == first
+
+
+def test_row_orders_independent_of_hash_seed():
+    script = (
+        "from pathlib import Path\n"
+        "from erdiv.circuits.domino import and2\n"
+        "from erdiv.devices import build_template\n"
+        "from erdiv.place import placements, row_orders\n"
+        "from tests.test_place import ROW_CASES, case\n"
+        "for name in ROW_CASES:\n"
+        "    for fingers in case(name).rows().values():\n"
+        "        print(row_orders(fingers))\n"
+        "print(placements(and2(), build_template()))\n"
+    )
+    outputs = []
+    for seed in ("1", "2"):
+        environment = dict(os.environ, PYTHONHASHSEED=seed)
+        result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=environment,
+                                capture_output=True, text=True, check=True)
+        outputs.append(result.stdout)
+    assert outputs[0]
+    assert outputs[0] == outputs[1]
+
+
+def test_empty_row_has_one_empty_order():
+    assert row_orders([]) == [()]
+
+
+# ==========================================================================
+# Count limits
+# ==========================================================================
+
+def counted_circuits(monkeypatch):
+    """Count the Euler circuits that the placer builds."""
+    built = []
+    original = place.circuits
+
+    def counting(*arguments):
+        for steps in original(*arguments):
+            built.append(len(steps))
+            yield steps
+
+    monkeypatch.setattr(place, "circuits", counting)
+    return built
+
+
+def test_large_row_within_counts(monkeypatch):
+    built = counted_circuits(monkeypatch)
+    fingers = parallel(16)
+    orders = row_orders(fingers, keep=10**6)
+    assert 0 < len(built) <= place.PART_COVERS
+    assert len(orders) == place.PART_COVERS
+    assert all(breaks(order) == 0 and terminals(order) == terminals(fingers) for order in orders)
+    assert len(row_orders(fingers)) == 24
+
+
+@pytest.mark.parametrize("limit, count", [(5, 5), (6, 6), (7, 6)])
+def test_part_covers_limit(monkeypatch, limit, count):
+    # three parallel fingers make one trail in 3! = 6 orders
+    monkeypatch.setattr(place, "PART_COVERS", limit)
+    built = counted_circuits(monkeypatch)
+    assert len(row_orders(parallel(3), keep=10**6)) == count
+    assert len(built) <= limit
+
+
+@pytest.mark.parametrize("limit, count", [(11, 44), (12, 48), (13, 48)])
+def test_row_covers_limit(monkeypatch, limit, count):
+    # 6 covers of three parallel fingers times 2 of a closed pair, 4 arrangements each
+    monkeypatch.setattr(place, "ROW_COVERS", limit)
+    loop = [Finger("MC", "nmos", "c", "C", "d", 0.3), Finger("MD", "nmos", "d", "D", "c", 0.3)]
+    fingers = parallel(3) + loop
+    orders = row_orders(fingers, keep=10**6)
+    assert len(orders) == count
+    assert {breaks(order) for order in orders} == {1}
+
+
+@pytest.mark.parametrize("limit, count", [(23, 23), (24, 24), (25, 24)])
+def test_arrangements_limit(monkeypatch, limit, count):
+    # three unjoined fingers: 3! orders times 2^3 flips, halved for the mirror
+    monkeypatch.setattr(place, "ARRANGEMENTS", limit)
+    orders = row_orders(unjoined(3), keep=10**6)
+    assert len(orders) == count
+    assert {breaks(order) for order in orders} == {2}
+
+
+@pytest.mark.parametrize("keep, count", [(1, 1), (23, 23), (24, 24), (25, 24)])
+def test_row_orders_keep(monkeypatch, keep, count):
+    monkeypatch.setattr(place, "ARRANGEMENTS", 24)
+    assert len(row_orders(unjoined(3), keep=keep)) == count
+
+
+def row_fingers(lanes):
+    return [lane.finger for lane in lanes if lane.finger]
+
+
+@pytest.mark.parametrize("limit, count", [(11, 11), (12, 12), (13, 12)])
+def test_paired_orders_limit(monkeypatch, template, limit, count):
+    # the odd branch row has 12 orders of one break
+    monkeypatch.setattr(place, "PAIRED_ORDERS", limit)
+    circuit = case_circuit(case("odd_branch"))
+    circuit.devices.append(Device("MP", "pmos", "n", "A", "VDD", 0.3, MIN_LENGTH))
+    pairs = placements(circuit, template, keep=10**6)
+    assert len({mirror_key(row_fingers(bottom)) for _, bottom in pairs}) == count
+
+
+@pytest.mark.parametrize("limit, count", [(5, 5), (6, 6), (7, 6)])
+def test_pairs_limit(monkeypatch, template, limit, count):
+    # one PMOS order, an NMOS order and its mirror, three shifts
+    monkeypatch.setattr(place, "PAIRS", limit)
+    measured = []
+    original = place.pair_density
+
+    def counting(*arguments):
+        measured.append(1)
+        return original(*arguments)
+
+    monkeypatch.setattr(place, "pair_density", counting)
+    assert len(placements(case_circuit(case("inverter_both_rows")), template, keep=10**6)) == count
+    assert len(measured) == count
+
+
+@pytest.mark.parametrize("keep, count", [(1, 1), (2, 2), (3, 3), (6, 6), (7, 6)])
+def test_placements_keep(template, keep, count):
+    # one PMOS order, an NMOS order and its mirror, three shifts
+    assert len(placements(case_circuit(case("inverter_both_rows")), template, keep=keep)) == count
+
+
+# ==========================================================================
+# Placements
+# ==========================================================================
+
+def domino_or8():
+    length = MIN_LENGTH
+    inputs = [f"A{i}" for i in range(8)]
+    circuit = Circuit("test_domino_or8", inputs + ["CLK", "X", "VDD", "VSS"])
+    circuit.devices = [
+        Device("MP_pre",  "pmos", "dyn", "CLK", "VDD", width(5), length),
+        Device("MP_keep", "pmos", "dyn", "X",   "VDD", width(1), length),
+    ] + [Device(f"MN_a{i}", "nmos", "dyn", net, "n1", width(3), length) for i, net in enumerate(inputs)] + [
+        Device("MN_foot", "nmos", "n1",  "CLK", "VSS", width(6), length),
+        Device("MP_out",  "pmos", "X",   "dyn", "VDD", width(6), length),
+        Device("MN_out",  "nmos", "X",   "dyn", "VSS", width(2), length),
     ]
+    return circuit
 
 
-def test_series_stack_has_no_breaks():
-    orders = row_orders(series_stack())
-    assert orders
-    assert all(breaks(order) == 0 for order in orders)
-    assert all(sorted(f.device for f in order) == ["MN_a", "MN_b", "MN_foot"] for order in orders)
+def aligned(pair, upper, lower):
+    """Columns where a finger of device upper stands over one of device lower."""
+    top, bottom = pair
+    return [index for index, (a, b) in enumerate(zip(top, bottom))
+            if a.finger and b.finger and a.finger.device == upper and b.finger.device == lower]
 
 
-def test_unjoined_devices_need_one_break():
-    fingers = [Finger("M1", "nmos", "a", "g1", "b", 0.3), Finger("M2", "nmos", "c", "g2", "d", 0.3)]
-    orders = row_orders(fingers)
-    assert orders
-    assert all(breaks(order) == 1 for order in orders)
+def folded(circuit, template):
+    limits = {"pmos": template.pmos_finger_max, "nmos": template.nmos_finger_max}
+    return {kind: [f for d in circuit.devices if d.kind == kind for f in fold(d, limits[kind])]
+            for kind in ("pmos", "nmos")}
 
 
-def test_row_orders_deterministic():
-    assert row_orders(series_stack()) == row_orders(series_stack())
+def test_and2_aligns_output_inverter(template):
+    pairs = placements(and2(), template)
+    assert any(aligned(pair, "MP_out", "MN_out") for pair in pairs)
+
+
+def test_inverter_aligned_in_one_column(template):
+    top, bottom = placements(case_circuit(case("inverter_both_rows")), template)[0]
+    assert len(top) == 3
+    assert aligned((top, bottom), "MP", "MN") == [1]
+    assert [lane.diffusion for lane in top].index("X") == [lane.diffusion for lane in bottom].index("X")
+
+
+def test_or8_places(template):
+    circuit = domino_or8()
+    pairs = placements(circuit, template)
+    fingers = folded(circuit, template)
+    assert len(fingers["nmos"]) == 11
+    assert pairs
+    for top, bottom in pairs:
+        assert len(top) == len(bottom) >= 2 * 11 + 1
+        assert terminals(row_fingers(top)) == terminals(fingers["pmos"])
+        assert terminals(row_fingers(bottom)) == terminals(fingers["nmos"])
+
+
+def chain_tracks(channel):
+    """Tracks the split columns need, by a longest path over (upper, lower) pairs."""
+    floor = {}
+    for _ in range(len(channel.split) + 1):
+        for _, lower, upper in channel.split:
+            floor[upper] = max(floor.get(upper, 0), floor.get(lower, 0) + 2)
+    return max(floor.values(), default=0) + 1
+
+
+@pytest.mark.parametrize("window", [0, 3])
+def test_placements_ranked(template, window):
+    window = windows(template)[window]
+    circuit = domino_or8()
+    ports = [port for port in circuit.ports if port not in ("VDD", "VSS")]
+    scores = []
+    for top, bottom in placements(circuit, window):
+        channel = channel_terminals(top, bottom, ports)
+        spans = {net: (min(t.lane for t in ts), max(t.lane for t in ts)) for net, ts in channel.nets.items()}
+        needed = max(density(spans), chain_tracks(channel))
+        scores.append((needed > len(window.tracks), len(top), needed, density(spans), len(channel.split)))
+    assert scores == sorted(scores)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_split_tracks_chain_and_cycle(reverse):
+    # X over dyn in column 1 and dyn over CLK in column 3: two gaps of two tracks
+    above, below = ["", "X", "", "dyn", ""], ["", "dyn", "", "CLK", ""]
+    if reverse:
+        above, below = above[::-1], below[::-1]
+    assert split_tracks(above, below, 0) == 5
+    # dyn over CLK in one column and CLK over dyn in another can never route
+    assert split_tracks(["dyn", "", "CLK"], ["CLK", "", "dyn"], 0) == math.inf
+    assert split_tracks(["dyn"], ["dyn"], 0) == 1
 
 
 def test_placements_deterministic(template):
-    first = placements(and2(), template)
-    second = placements(and2(), template)
-    assert first
-    assert first == second
+    for circuit in (and2(), domino_or8()):
+        first = placements(circuit, template)
+        assert first
+        assert placements(circuit, template) == first
+
+
+def test_nothing_to_place(template):
+    with pytest.raises(PlaceError, match="empty_cell"):
+        placements(Circuit("empty_cell", ["A", "VDD", "VSS"]), template)
+
+
+def test_rail_in_wrong_row(template):
+    circuit = Circuit("wrong_rail", ["A", "X", "VDD", "VSS"],
+                      [Device("MN", "nmos", "X", "A", "VDD", 0.3, MIN_LENGTH)])
+    with pytest.raises(PlaceError, match="wrong_rail.*rail net in the wrong row"):
+        placements(circuit, template)

@@ -6,28 +6,37 @@ import re
 
 import pytest
 
+from erdiv import devices
 from erdiv.cell import clashes
 from erdiv.circuits import registry
 from erdiv.devices import Rect
 from erdiv.errors import RouteError
 from erdiv.place import Finger, Lane
-from erdiv.route import Route, Terminal, assign, channel_terminals, density, report, stub_blocked
+from erdiv.route import (SEARCH_LIMIT, Channel, Route, Terminal, assign, break_cycles, channel_terminals,
+                         constraint_graph, cyclic_trunks, density, jog_spans, report, search_order,
+                         stub_blocked)
 
 REPORT = re.compile(
-    r"(?P<name>\S+): tracks needed (?P<needed>\d+) \(channel density\), "
-    r"used (?P<used>\d+), available (?P<available>\d+), Metal2 crossings (?P<crossings>\d+)")
+    r"(?P<name>\S+): window (?P<low>[0-9.]+)-(?P<high>[0-9.]+) um, "
+    r"finger limit NMOS (?P<nmos>[0-9.]+) um PMOS (?P<pmos>[0-9.]+) um, "
+    r"tracks needed (?P<needed>\d+) \(channel density\), used (?P<used>\d+), "
+    r"available (?P<available>\d+), Metal2 crossings (?P<crossings>\d+), "
+    r"doglegs (?P<doglegs>\d+), width (?P<width>[0-9.]+) um")
 
 
-def report_problems(line):
+def report_problems(line, pitch=0.42):
     match = REPORT.fullmatch(line)
     if not match:
         raise ValueError(f"track report line not understood: {line!r}")
     needed, used, available = (int(match.group(key)) for key in ("needed", "used", "available"))
+    window = round((float(match.group("high")) - float(match.group("low"))) / pitch) + 1
     problems = []
     if needed > available:
         problems.append(f"{needed} tracks needed, {available} available")
     if used > available:
         problems.append(f"{used} tracks used, {available} available")
+    if window != available:
+        problems.append(f"window of {window} tracks, {available} available")
     return problems
 
 
@@ -44,28 +53,99 @@ def test_every_cell_generated(layouts):
 
 
 def test_track_report_every_cell(layouts, template):
+    windows = {w.window: w for w in devices.windows(template)}
     for name, layout in sorted(layouts.items()):
-        line = report(name, layout.route)
+        line = report(name, layout.route, layout.template, layout.width)
         print(line)
         assert report_problems(line) == []
-        assert layout.route.available == len(template.tracks)
+        window = windows[layout.template.window]
+        assert layout.route.available == len(window.tracks)
         assert layout.route.used == len(set(layout.route.tracks.values()))
+        match = REPORT.fullmatch(line)
+        assert float(match.group("nmos")) == pytest.approx(window.nmos_finger_max)
+        assert float(match.group("pmos")) == pytest.approx(window.pmos_finger_max)
+
+
+def test_fingers_within_window_limits(layouts):
+    for name, layout in sorted(layouts.items()):
+        for lanes, limit in ((layout.top, layout.template.pmos_finger_max),
+                             (layout.bottom, layout.template.nmos_finger_max)):
+            widths = [lane.finger.width for lane in lanes if lane.finger]
+            assert widths and max(widths) <= limit + 1e-9, (name, widths, limit)
 
 
 @pytest.mark.parametrize("needed, used, available, count", [
-    (4, 4, 4, 0),
-    (5, 4, 4, 1),
-    (4, 5, 4, 1),
-    (5, 5, 4, 2),
+    (3, 3, 3, 0),
+    (4, 3, 3, 1),
+    (3, 4, 3, 1),
+    (4, 4, 3, 2),
 ])
-def test_report_check_limits(needed, used, available, count):
+def test_report_check_limits(template, needed, used, available, count):
+    window = devices.windows(template)[1]
+    assert len(window.tracks) == 3
     route = Route({}, {}, [], needed, used, available)
-    assert len(report_problems(report("cell", route))) == count
+    assert len(report_problems(report("cell", route, window, 3.36))) == count
 
 
-def test_report_check_rejects_garbled_line():
+def test_report_check_window_against_available(template):
+    window = devices.windows(template)[0]
+    route = Route({}, {}, [], 3, 3, 3)
+    assert report_problems(report("cell", route, window, 3.36)) == ["window of 4 tracks, 3 available"]
+
+
+def test_report_check_rejects_garbled_line(template):
+    line = report("cell", Route({}, {}, [], 4, 4, 4), devices.windows(template)[0], 4.32)
     with pytest.raises(ValueError, match="not understood"):
-        report_problems("cell: tracks needed four, used 4, available 4, Metal2 crossings 0")
+        report_problems(line.replace("tracks needed 4", "tracks needed four"))
+    with pytest.raises(ValueError, match="not understood"):
+        report_problems(line.replace(", width 4.32 um", ""))
+
+
+# ==========================================================================
+# Track windows
+# ==========================================================================
+
+# hand calculation from the rules: a row edge sits 0.24 um from its outer track
+# (half a 0.16 um wire, 0.18 um spacing, less 0.02 um of contact inset), within
+# the NMOS row 0.48 to 1.44 um and the PMOS row 2.34 to 3.30 um
+WINDOWS = [
+    ((1.26, 1.68, 2.10, 2.52), 0.54, 0.54),
+    ((1.26, 1.68, 2.10),       0.54, 0.96),
+    ((1.68, 2.10, 2.52),       0.96, 0.54),
+    ((1.68, 2.10),             0.96, 0.96),
+]
+
+
+def test_windows_and_finger_limits(template):
+    found = [(w.tracks, w.nmos_finger_max, w.pmos_finger_max) for w in devices.windows(template)]
+    assert len(found) == len(WINDOWS)
+    for (tracks, nmos, pmos), (want_tracks, want_nmos, want_pmos) in zip(found, WINDOWS):
+        assert tracks == pytest.approx(want_tracks)
+        assert nmos == pytest.approx(want_nmos)
+        assert pmos == pytest.approx(want_pmos)
+
+
+@pytest.mark.parametrize("track, fits", [(1.02, True), (1.015, False)])
+def test_window_nmos_row_limit(template, track, fits):
+    if fits:
+        assert devices.window(template, (track,)).nmos_finger_max == pytest.approx(template.contact_row)
+    else:
+        with pytest.raises(ValueError, match="no NMOS row"):
+            devices.window(template, (track,))
+
+
+@pytest.mark.parametrize("track, fits", [(2.76, True), (2.765, False)])
+def test_window_pmos_row_limit(template, track, fits):
+    if fits:
+        assert devices.window(template, (track,)).pmos_finger_max == pytest.approx(template.contact_row)
+    else:
+        with pytest.raises(ValueError, match="no PMOS row"):
+            devices.window(template, (track,))
+
+
+def test_window_needs_a_track(template):
+    with pytest.raises(ValueError, match="at least one track"):
+        devices.window(template, ())
 
 
 # ==========================================================================
@@ -259,3 +339,88 @@ def test_clashes_overlap_of_different_nets(template):
 def test_no_clashes_in_generated_cells(layouts, template):
     for name, layout in sorted(layouts.items()):
         assert clashes(template, layout.shapes) == [], name
+
+
+# ==========================================================================
+# Vertical constraints and doglegs
+# ==========================================================================
+
+def crossed_channel():
+    """a must lie over b at lane 2 and under it at lane 6: a constraint cycle."""
+    return Channel(7, nets={
+        "a": [Terminal(2, "top"), Terminal(6, "bottom")],
+        "b": [Terminal(0, "bottom"), Terminal(6, "top")],
+    })
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_constraint_graph_edges(order):
+    channel = Channel(5, nets={
+        "hi": [Terminal(1, "top"), Terminal(3, "gate")],
+        "lo": [Terminal(0, "gate"), Terminal(2, "bottom"), Terminal(4, "gate")],
+    })
+    if order == "ba":
+        channel.nets = dict(reversed(list(channel.nets.items())))
+    spans = {n: (min(t.lane for t in ts), max(t.lane for t in ts)) for n, ts in channel.nets.items()}
+    assert constraint_graph(channel, spans) == {("hi", "lo"): 1}
+
+
+def test_constraint_graph_split_gate_gap():
+    channel = Channel(3, nets={"p": [Terminal(1, "gate_top")], "n": [Terminal(1, "gate_bottom")]},
+                      split=[(1, "n", "p")])
+    spans = {"p": (1, 1), "n": (1, 1)}
+    assert constraint_graph(channel, spans) == {("p", "n"): 2}
+
+
+def test_cycle_found_and_broken_by_one_dogleg():
+    channel = crossed_channel()
+    spans = {n: (min(t.lane for t in ts), max(t.lane for t in ts)) for n, ts in channel.nets.items()}
+    assert cyclic_trunks(sorted(channel.nets), constraint_graph(channel, spans)) == {"a", "b"}
+    assert break_cycles(channel, limit=0) is None
+    split = break_cycles(channel, limit=1)
+    assert split is not None and len(split.jogs) == 1
+    assert cyclic_trunks(sorted(split.nets), constraint_graph(split, jog_spans(split))) == set()
+
+
+def test_dogleg_routes_cycle_without_crossing():
+    routes = assign(crossed_channel(), [], 3)
+    assert routes
+    for route in routes:
+        assert route.m2 == [] and len(route.jogs) == 1
+        net, lane, left, right = route.jogs[0]
+        assert route.channel.net_of(left) == route.channel.net_of(right) == net
+        other = "a" if net == "b" else "b"
+        low, high = sorted((route.tracks[left], route.tracks[right]))
+        assert low < route.tracks[other] < high
+
+
+def test_cycle_in_two_tracks_takes_a_crossing():
+    routes = assign(crossed_channel(), [], 2)
+    assert routes
+    assert all(route.jogs == [] and route.m2 for route in routes)
+    assert len(routes[0].m2) == 1
+    assert [len(route.m2) for route in routes] == sorted(len(route.m2) for route in routes)
+
+
+def test_cycle_in_one_track_names_net():
+    with pytest.raises(RouteError) as caught:
+        assign(crossed_channel(), [], 1)
+    assert caught.value.net in ("a", "b")
+    assert caught.value.needed == 2 and caught.value.available == 1
+
+
+@pytest.mark.parametrize("limit, gives_up", [(3, True), (SEARCH_LIMIT, False)])
+def test_search_bounded_by_count(short_channel, limit, gives_up):
+    if gives_up:
+        with pytest.raises(RouteError, match=f"gave up after {limit} steps"):
+            assign(short_channel, [], 5, limit=limit)
+    else:
+        assert assign(short_channel, [], 5, limit=limit)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_search_order_left_edge_within_level(reverse):
+    names = ["c", "b", "a"] if reverse else ["a", "b", "c"]
+    spans = {"a": (4, 6), "b": (0, 2), "c": (1, 9)}
+    edges = {("a", "c"): 1}
+    assert search_order(names, edges, spans) == ["b", "c", "a"]
