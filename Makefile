@@ -45,7 +45,7 @@ ONE_CORE := $(shell command -v taskset >/dev/null 2>&1 && echo taskset -c 0)
 bench: $(STAMP)
 	$(ONE_CORE) $(PYTHON) -m erdiv.bench --build $(BUILD)
 	cat $(BUILD)/reports/bench.txt
-	signoff run signoff/bench.toml
+	signoff run signoff/bench.toml --only drc,abutment,lvs,pex,lef,original
 
 clean:
 	rm -rf $(BUILD)

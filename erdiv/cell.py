@@ -417,7 +417,8 @@ def generate(circuit, template):
             channel = channel_terminals(top, bottom, ports)
             routes = assign(channel, ports, len(window.tracks))
         except RouteError as error:
-            failure = failure or error
+            failure = failure or RouteError(error.net, error.needed, error.available,
+                                            f"{error} in window {window.window} um")
             continue
         for route in routes[:ROUTES_DRAWN]:
             layout = None

@@ -298,33 +298,42 @@ def split_columns(above, below, shift):
 
 
 def row_terminals(lanes, contacted):
-    """Diffusion and gate lanes of each net in one row."""
-    found = {}
+    """Per net of one row: lowest and highest terminal lane, diffusion terminals, gate lanes."""
+    diffusion, gates = {}, {}
     for index, lane in enumerate(lanes):
         if lane.diffusion and contacted(lane.diffusion):
-            found.setdefault(lane.diffusion, ([], []))[0].append(index)
+            diffusion.setdefault(lane.diffusion, []).append(index)
         if lane.finger:
-            found.setdefault(lane.finger.gate, ([], []))[1].append(index)
+            gates.setdefault(lane.finger.gate, []).append(index)
+    found = {}
+    for net in set(diffusion) | set(gates):
+        every = diffusion.get(net, []) + gates.get(net, [])
+        found[net] = (min(every), max(every), len(diffusion.get(net, [])), tuple(gates.get(net, [])))
     return found
 
 
 def pair_density(upper, lower, shift, ports):
     """Channel density of two rows at a shift, from each row's terminal lanes."""
-    spans = []
-    for net in set(upper) | set(lower):
-        top_diffusion, top_gates = upper.get(net, ((), ()))
-        bottom_diffusion, bottom_gates = lower.get(net, ((), ()))
-        top_offset, bottom_offset = max(-shift, 0), max(shift, 0)
-        lanes = [lane + top_offset for lane in top_diffusion] + [lane + bottom_offset for lane in bottom_diffusion]
-        gates = {lane + top_offset for lane in top_gates} | {lane + bottom_offset for lane in bottom_gates}
-        if len(lanes) + len(gates) < 2 and net not in ports:
+    top_offset, bottom_offset = max(-shift, 0), max(shift, 0)
+    levels = {}
+    for net in upper.keys() | lower.keys():
+        top, bottom = upper.get(net), lower.get(net)
+        if top and bottom:
+            low = min(top[0] + top_offset, bottom[0] + bottom_offset)
+            high = max(top[1] + top_offset, bottom[1] + bottom_offset)
+            count = top[2] + bottom[2] + len(top[3]) + len(bottom[3])
+            if count == 2 and not top[2] and not bottom[2] and top[3][0] + top_offset == bottom[3][0] + bottom_offset:
+                count = 1
+        else:
+            row, offset = (top, top_offset) if top else (bottom, bottom_offset)
+            low, high, count = row[0] + offset, row[1] + offset, row[2] + len(row[3])
+        if count < 2 and net not in ports:
             continue
-        every = lanes + sorted(gates)
-        spans.append((min(every), max(every)))
-    events = sorted([(low, 1) for low, _ in spans] + [(high + 1, -1) for _, high in spans])
+        levels[low] = levels.get(low, 0) + 1
+        levels[high + 1] = levels.get(high + 1, 0) - 1
     most = level = 0
-    for _, step in events:
-        level += step
+    for lane in sorted(levels):
+        level += levels[lane]
         most = max(most, level)
     return most
 

@@ -398,8 +398,12 @@ def assign(channel, ports, available, minimum_split=2, limit=SEARCH_LIMIT):
         if gave_up:
             raise RouteError(name, max(needed, available), available,
                              f"net {name}: track search gave up after {limit} steps "
-                             f"({needed} tracks needed, {available} available)")
-        raise RouteError(name, max(needed, available + 1), available)
+                             f"(channel density {needed}, {available} tracks available)")
+        if needed > available:
+            raise RouteError(name, needed, available)
+        raise RouteError(name, available + 1, available,
+                         f"net {name}: no track assignment keeps split gates and facing stubs apart "
+                         f"in {available} tracks (channel density {needed})")
     solutions.sort(key=lambda s: (s[0], s[1], s[2], sorted(s[3].items())))
     return [Route(s[3], s[4], s[5], needed, s[6], available, routed, steps) for s in solutions]
 

@@ -282,8 +282,9 @@ def test_split_gate_tracks_two_apart(upper, lower):
 @pytest.mark.parametrize("upper, lower", [("P", "N"), ("N", "P")])
 def test_split_gate_needs_three_tracks(upper, lower):
     channel = split_channel(upper, lower)
-    with pytest.raises(RouteError):
+    with pytest.raises(RouteError, match="split gates") as caught:
         assign(channel, [upper, lower, "Y"], 2)
+    assert caught.value.needed == 3 and caught.value.available == 2
     routes = assign(channel, [upper, lower, "Y"], 3)
     assert split_gaps(channel, routes) == [2] * len(routes)
 
