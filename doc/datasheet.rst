@@ -51,32 +51,140 @@ the ihp-sg13g2 kit on this machine.
 Rule values are read from the kit's DRC deck by the layout rules document's
 names. The NMOS row starts 0.48 um above the cell origin, where the tie's pSD
 is 0.30 um from an NFET gate (pSD.j). The PMOS row ends at 3.30 um, where the
-PMOS pSD encloses a PFET gate by 0.30 um (pSD.i). Between them lie four
-Metal1 channel tracks on the pin rows at 1.26, 1.68, 2.10 and 2.52 um, which
-leaves fingers of up to 0.54 um in both rows. A device wider than that is
-folded into equal fingers.
+PMOS pSD encloses a PFET gate by 0.30 um (pSD.i). The channel between the rows
+holds Metal1 tracks on the block's pin rows, every 0.42 um from the origin, so
+that each pin lies on a routing row of the block. A pin row is a track only
+where both rows keep room for a finger of three minimum widths, which leaves
+four tracks at 1.26, 1.68, 2.10 and 2.52 um.
+
+A window is a run of these tracks, and it sets the finger limit of each row
+separately. A row's edge keeps 0.24 um from the window's track nearest to it
+(half a 0.16 um wire and 0.18 um of spacing, less 0.02 um of contact inset).
+Four windows are candidates: every track, every track but the top one, every
+track but the bottom one, and every track but both. The table gives the
+windows with their finger limits, as the generator derives them from the kit
+on this machine. The tests of ``make test`` compare them with a calculation
+from the rules.
+
+.. list-table:: Track windows
+   :header-rows: 1
+
+   * - Window (um)
+     - Tracks
+     - NMOS finger limit (um)
+     - PMOS finger limit (um)
+   * - 1.26 to 2.52
+     - 4
+     - 0.54
+     - 0.54
+   * - 1.26 to 2.10
+     - 3
+     - 0.54
+     - 0.96
+   * - 1.68 to 2.52
+     - 3
+     - 0.96
+     - 0.54
+   * - 1.68 to 2.10
+     - 2
+     - 0.96
+     - 0.96
+
+A device wider than its row's limit in a window is folded into equal fingers.
+The placer and the router are run for each window, and the narrowest clean
+cell over all windows is kept.
 
 Lanes 0.34 um apart alternate diffusion and gate, so every lane can carry a
-minimum-width Metal1 wire at minimum spacing. A gate contact sits on its
-net's track, on a poly pad in the channel. Where the NMOS and PMOS gates of a
-lane belong to different nets, the poly is split and their pads lie at least
-two tracks apart.
+minimum-width Metal1 wire at minimum spacing, and the gates of a series stack
+lie 0.68 um apart. A gate contact sits on its net's track, on a poly pad in
+the channel. Where the NMOS and PMOS gates of a lane belong to different nets,
+the poly is split and their pads lie at least two tracks apart.
+
+The first lane lies 0.26 um from the left cell side, and the last lane keeps
+at least the same margin from the right side. The margin is half a contact,
+its Activ enclosure and 0.11 um more, so that the pSD that runs 0.07 um past
+the cell side encloses PMOS Activ by pSD.c (0.18 um). The cell width is
+rounded up to whole sites.
 
 1.3 Placement and routing
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The placer keeps the orders of each row with the fewest diffusion breaks and
-pairs every PMOS order with every NMOS order at every even lane offset. For
-each pair the router searches every assignment of one trunk track per net,
-trunks on one track kept a lane apart and split gate pads two tracks apart,
-and ranks them by Metal2 crossings, then by the highest track used. A
-diffusion stub that would cross another net's trunk on Metal1 is taken on
-Metal2 through Via1 at both ends. The generator draws the best candidates,
-checks the spacing of its own Metal1, Metal2, Via1, Cont and GatPoly, and
-keeps the narrowest clean cell. Metal2 stubs are shifted, where the cell's
-slack allows, so that they keep off the block's Metal2 columns. When no
-assignment exists the router stops with the name of the net it could not
-place and the tracks needed against those available.
+Each row is ordered from its diffusion graph, in which nets are vertices and
+fingers are edges. A trail through the graph is a run of fingers that share
+diffusion, so the fewest diffusion breaks of a row is one less than the least
+count of trails that cover its edges. That count is half the odd vertices of
+each connected part, and at least one for each part. The placer builds such
+covers as Euler trails and enumerates alternatives only up to fixed counts
+(64 covers of each connected part, 64 combinations of them in a row, and 64
+orders and flips of one row's trails), and keeps 24 orders of each row. Every
+limit is a count, never a time, so a netlist always gives the same layout.
+
+Every PMOS order is paired with every NMOS order and its mirror at every even
+lane offset that keeps the rows overlapping, up to 20000 pairs. A pair needs
+as many tracks as the larger of its channel density and the longest chain of
+split columns, where each PMOS gate pad lies two tracks above the NMOS pad of
+its column. Pairs whose needed tracks fit the window are ranked first, then
+the narrowest, then those needing the fewest tracks, and then the least dense
+with the fewest split columns. The best 24 pairs of each window go to the
+router.
+
+The router joins each net with one Metal1 trunk on a track, Metal1 stubs from
+its contacted source and drain lanes, and gate pads on the trunk's track. A
+diffusion lane is contacted where its net is a port, drives a gate, or lies in
+more than one lane, and a rail lane is contacted and joined to its rail. A
+port with a single terminal gets a trunk one lane longer than the terminal.
+Trunks on one track keep at least a lane apart.
+
+A vertical constraint graph orders the trunks. One trunk must lie above
+another where one of its stubs from the PMOS row falls within the other's span,
+or where a stub of the other from the NMOS row falls within its own. The pad
+of a split column's PMOS gate lies two tracks above that of its NMOS gate.
+Where a cycle of the graph forbids one trunk for a net, the trunk is split at
+a lane between two of its terminals (a dogleg), at most three times, and the
+two parts are joined in Metal2 through Via1. Tracks are assigned bottom-up in
+the graph and by left edge within a level, by a search bounded to 20000 steps
+that keeps up to 12 assignments. In this first search every stub keeps clear
+of every other trunk.
+
+Where no such assignment exists, the search is run again with only the stubs
+that face each other in one lane kept apart. A stub that must then cross
+another trunk takes Metal2 through Via1 from its contact to its own track.
+Assignments are ranked by their Metal2 crossings, then by the highest track
+used. When no assignment is found, the router stops with the name of the net
+it could not place and the tracks needed against those available, in the form
+``net NAME: channel short of tracks (N needed, M available)``. When the search
+ended at its step count, the message says so.
+
+Internal Metal2 is drawn only on the centrelines of the block's Metal2
+columns, which lie every 0.48 um from the origin. A crossing stub reaches its
+column through a Metal1 bridge from its contact, and a dogleg's Metal2 lies on
+the column nearest its lane. Within the slack that the site rounding leaves,
+the lanes are shifted so that those carrying Metal2 lie nearest their columns.
+Each port's trunk is its Metal1 pin, and every pin must keep a crossing of
+the block's track grid where a Via1_YY (Metal2 0.20 by 0.29 um, read from the
+kit's tech LEF) clears every other net's Metal2 by M2.b (0.21 um). The pin's
+label is placed on the first such site.
+
+The generator draws the candidates from the narrowest upward, with up to six
+track assignments of each pair at up to four lane positions each. A drawing is
+rejected where a pin has no clear Via1 site, or where the generator's own
+check of Metal1, Metal2, Via1, Cont and GatPoly spacing finds a clash. The
+narrowest clean cell is kept, and among cells of one width the one with the
+fewest Metal2 crossings and doglegs, then the fewest tracks used.
+
+``make`` writes one line for each cell to build/reports/tracks.txt. It gives
+the window, both finger limits, the tracks needed, used and available, the
+Metal2 crossings, the doglegs, the width, the area and the count of candidates
+drawn. The line below is the one for erdiv_domino_and2_p5k1_1 from ``make`` on
+this machine.
+
+.. code-block:: text
+
+   erdiv_domino_and2_p5k1_1: window 1.26-2.10 um, finger limit NMOS 0.54 um PMOS 0.96 um, tracks needed 3 (channel density), used 3, available 3, Metal2 crossings 1, doglegs 0, width 3.36 um (7 sites), area 12.70 um2, candidates 2
+
+The generator benchmark (``make bench``, not run in CI) draws every netlist of
+tests/cases/bench in one process on one core and writes the seconds,
+candidates and width of each to build/reports/bench.txt.
 
 2 Cells
 -------
@@ -118,7 +226,7 @@ The devices are given in the table below, as the circuit definition sets them.
      - Connection
    * - precharge
      - PMOS
-     - 0.75 (5 x minimum, two fingers)
+     - 0.75 (5 x minimum)
      - VDD to node, gate CLK
    * - keeper
      - PMOS
@@ -130,18 +238,21 @@ The devices are given in the table below, as the circuit definition sets them.
      - node to VSS in series, foot gate CLK
    * - output pull-up
      - PMOS
-     - 0.90 (6 x minimum, two fingers)
+     - 0.90 (6 x minimum)
      - VDD to X, gate node, strong for the rising evaluation edge
    * - output pull-down
      - NMOS
      - 0.30 (2 x minimum)
      - X to VSS, gate node
 
-The figures below are from `make` (build/reports/tracks.txt) and the CI run
-of `signoff run signoff/erdiv.toml`. The cell is 4.32 um wide (9 sites) with
-an area of 16.33 um2, against 9.07 um2 for the kit's static sg13g2_and2_1. It
-uses all four channel tracks and two Metal2 crossings. drc, abutment, lvs,
-pex, lef, original and logic pass in that run.
+The figures below are from ``make`` on this machine
+(build/reports/tracks.txt) and a run of ``signoff run signoff/erdiv.toml``
+on this machine. The cell is 3.36 um wide (7 sites) with an area of
+12.70 um2, against 9.07 um2 for the kit's static sg13g2_and2_1 (2.40 by
+3.78 um in the kit's LEF). It is drawn in the window 1.26 to 2.10 um, whose
+PMOS row holds fingers of up to 0.96 um, so no device of the cell is folded.
+It uses all three tracks of that window and one Metal2 crossing. drc,
+abutment, lvs, pex, lef, original and logic pass in that run.
 
 3 Verilog models
 ----------------

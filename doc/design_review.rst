@@ -11,13 +11,17 @@ until the part that carries its fix is built, and that part is named in the
 last column.
 
 The generator and the first cell, erdiv_domino_and2_p5k1_1, are built. The
-drc, abutment, lvs, pex, lef, original and logic checks of signoff pass on
-that cell in the CI run.
-No other cell, bench, Liberty file or routed block exists yet.
+generator orders each row by Euler trails over its diffusion graph, sizes the
+channel of each cell from a set of track windows, and routes it with a
+constraint-graph router. erdiv_domino_and2_p5k1_1 is 7 sites (3.36 um) wide
+with an area of 12.70 um2, from ``make`` on this machine. The drc, abutment,
+lvs, pex, lef, original and logic checks of signoff pass on that cell in a run
+on this machine. No other library cell, circuit bench, Liberty file or routed
+block exists yet.
 
 The circuit figures in the failing cases are from schematic-level ngspice runs
 with the kit's models, not from extracted cells. Table 1 lists the eleven
-findings.
+findings with the numbers that the plan's design review gives them.
 
 .. list-table:: Table 1. Findings on the plan
    :header-rows: 1
@@ -159,27 +163,28 @@ findings.
        tracks each cell needs against those available, and the block uses
        tracks of 0.48 um in x and 0.42 um in y. See the ERDIV architecture,
        sections 3.4 and 7.
-     - Partly covered. The rows that the kit's rules leave (pSD.j sets the
-       NMOS row 0.48 um above the cell origin, pSD.i sets the PMOS row top
-       at 3.30 um) hold fingers of up to 0.54 um under four channel tracks
-       at 1.26 to 2.52 um, so the generator folds devices over 0.54 um. The
-       track report in tests/test_route.py prints tracks needed against
-       available for every cell. erdiv_domino_and2_p5k1_1 needs four of the
-       four tracks and two Metal2 crossings, and passes the drc and lvs
-       checks of signoff. Open for erdiv_doe_nand2_p5k1_1, the first cell
-       expected to be short of tracks, which is drawn later.
+     - Partly covered. Instead of four fixed tracks, the channel is sized
+       for each cell by track windows (finding 13), and a device is folded
+       only where it is wider than its row's limit in the window kept.
+       erdiv_domino_and2_p5k1_1 is drawn in the window 1.26 to
+       2.10 um, with NMOS fingers of up to 0.54 um and PMOS fingers of up to
+       0.96 um, and needs 3 tracks of 3 with one Metal2 crossing (from
+       ``make`` on this machine). The track report in tests/test_route.py
+       prints tracks needed against available for every cell, and the cell
+       passes the drc and lvs checks of signoff. Open for
+       erdiv_doe_nand2_p5k1_1, the first cell expected to be short of
+       tracks, which is drawn later.
 
-2 Further cases
----------------
+2 Second-round findings on the plan
+-----------------------------------
 
-Five further cases concern the Verilog models, the input constraints in
-Liberty, the hold bench of the parked-clock cells, the prescaler bench and the
-block flow. The first is fixed for the Domino AND2. For each of the others the
-rule that its part must follow is stated, and the case stays on the pending
-list until that part is built. Table 2 lists the cases, numbered on from
-Table 1.
+After the first cell was drawn and measured, the ERDIV architecture changed in
+sections 3.3, 3.4, 4.1, 4.4, 4.6, 5, 6 and 7. The plan's design review gives
+five findings on the changed sections in a second round, numbered 12 to 16.
+Their layout figures come from the kit's rules. Table 2 lists them with those
+numbers and in the same columns as Table 1.
 
-.. list-table:: Table 2. Further cases
+.. list-table:: Table 2. Second-round findings on the plan
    :header-rows: 1
    :widths: 4 34 8 30 24
 
@@ -189,6 +194,118 @@ Table 1.
      - Fix
      - Test or status
    * - 12
+     - A compressed series stack has its gates 0.31 um apart, while a
+       centred gate pad is 0.30 um wide. Pads on one track are then 0.01 um
+       apart, and pads on neighbouring tracks sit 0.095 um from the next
+       poly line (Gat.b). A stack aligned with a contacted PMOS pair, such as
+       the node and CLKD gates of the DOE NAND, needs a gate pitch of
+       0.51 um.
+     - high
+     - A stack is compressed only where every gate keeps a legal pad, with
+       pads offset on tracks two apart or pads on the end gates only. A stack
+       aligned with a contacted pair keeps full lanes, and the candidate loop
+       draws both forms. See the ERDIV architecture, section 3.3.
+     - Open. The generator draws every series stack at full lanes today
+       (lanes 0.34 um apart, a gate pitch of 0.68 um), so no two pads
+       collide. Compressed stacks come with the sizing of the central cells,
+       to be judged by the drc and lvs checks of signoff on every cell and by
+       the track report naming the form kept. Listed as
+       project:review:12_compressed_stack_pads.
+   * - 13
+     - Channel tracks on the 0.42 um pin rows cannot leave 0.9 um fingers in
+       both rows with three tracks. Tracks at 1.26 to 2.10 um leave 0.54 um
+       NMOS and 0.96 um PMOS fingers.
+     - medium
+     - Each window of tracks sets the finger limit of each row separately,
+       both three-track windows are tried, and the track report prints both
+       limits. See the ERDIV architecture, section 3.4.
+     - Covered by the generator. test_windows_and_finger_limits in
+       tests/test_route.py compares the four windows with a hand calculation
+       from the rules. Four tracks at 1.26 to 2.52 um leave
+       0.54 um NMOS and 0.54 um PMOS fingers, 1.26 to 2.10 um leaves 0.54 and
+       0.96 um, 1.68 to 2.52 um leaves 0.96 and 0.54 um, and 1.68 to 2.10 um
+       leaves 0.96 and 0.96 um. test_window_nmos_row_limit and
+       test_window_pmos_row_limit place a track at each row's limit and
+       0.005 um past it. The track report of every cell gives the window,
+       both finger limits, the tracks used and the width
+       (test_track_report_every_cell, test_fingers_within_window_limits), and
+       the generator benchmark (``make bench``) runs every window for every
+       case.
+   * - 14
+     - Internal Metal2 off a column centreline blocks both neighbouring
+       columns, because Via1_YY carries Metal2 of 0.20 by 0.29 um and M2.b is
+       0.21 um (0.41 um centre to centre). A pin of two lanes crossed by
+       another net's Metal2 can be left with no Via1 on the track grid, and
+       the block then fails to route.
+     - high
+     - Internal Metal2 lies on column centrelines only, every pin keeps a
+       crossing whose Via1 clears internal Metal2, and pin access is checked
+       in OpenROAD before the block is routed. See the ERDIV architecture,
+       section 3.4.
+     - Covered in the generator, open in the block. Internal Metal2 is drawn
+       on column centrelines only, with a Metal1 bridge from the contact to
+       the column, and tests/test_pins.py::test_metal2_on_column_centrelines
+       checks every cell. Every pin keeps a grid crossing whose Via1_YY
+       (Metal2 0.20 by 0.29 um, read from the kit's tech LEF) clears other
+       nets' Metal2 by M2.b, and the generator rejects a candidate with a
+       blocked pin. test_every_pin_keeps_a_clear_site checks every cell.
+       test_site_clearance_limit passes at 0.21 um and fails at 0.205 um with
+       the shapes in both orders. test_site_clearance_beside places another
+       net's Metal2 in the pin's column and in the next one, and
+       test_own_metal2_does_not_block shows that the pin's own Metal2 leaves
+       the site clear. The pin-access run of every cell in OpenROAD before the
+       block is routed comes with the routed block. Listed as
+       project:review:14_pin_access_openroad.
+   * - 15
+     - In a held-node model, B is unknown while A = 1 and the node is
+       precharged. The plan could be read as holding the node at 1 in that
+       case.
+     - medium
+     - The model writer makes the node unknown when the pull-down is unknown
+       and the node is not already 0, and the plan now says so. See the
+       ERDIV architecture, section 6.
+     - Already handled by the writer. test_unknown_clock_or_input in
+       tests/test_verilog_chain.py drives A unknown with B high over a
+       precharged node while CLK is high and expects X unknown, and drives
+       both inputs unknown after a discharge.
+       test_unknown_inputs_give_known_output_where_circuit_does in
+       tests/test_verilog_review.py drives A unknown and floating with B low
+       and after a discharge, and CLK unknown with the pull-down off and on. The model's pull-down is A & B, so A
+       unknown with B high gives the same pull-down as B unknown with A
+       high. B alone is not driven unknown in either test.
+   * - 16
+     - Section 6 of the plan reads a minimum CLK-low time from Liberty, but
+       section 5 gave pulse widths only to the flip-flop and made the DOE CLK
+       a pin with capacitance only.
+     - medium
+     - Every Domino and DOE cell carries min_pulse_width low and high on CLK
+       at tt and ss. The low width is the time a discharged node takes to
+       return to 90% of VDD at the largest load. See the ERDIV architecture,
+       section 5.
+     - Open, to be carried by the characteriser and judged by the arcs check
+       of signoff, which simulates each pulse width and 30% short of it.
+       Listed as project:review:16_clk_pulse_widths.
+
+3 Further cases
+---------------
+
+Five further cases concern the Verilog models, the input constraints in
+Liberty, the hold bench of the parked-clock cells, the prescaler bench and the
+block flow. The first is fixed for the Domino AND2. For each of the others the
+rule that its part must follow is stated, and the case stays on the pending
+list until that part is built. Table 3 lists the cases, numbered on from
+Table 2.
+
+.. list-table:: Table 3. Further cases
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or status
+   * - 17
      - The Verilog models lose data in the library's own three-phase
        pipeline. In a Domino chain that carries a one, CLK1 is high from 0 to
        T/2, CLK2 from T/3 to 5T/6 and CLK3 from 2T/3, and the output of stage
@@ -207,9 +324,10 @@ Table 1.
        Icarus Verilog, with the combinational model A & B & CLK as a foil
        that must lose the one. The case is kept in the sign-off
        configuration as the planted fault combinational_domino_model, a
-       patch to the model writer that the chain test must catch. Open for the DOE NAND2 model and its chain,
-       which come with erdiv_doe_nand2_p5k1_1, and listed as pending.
-   * - 13
+       patch to the model writer that the chain test must catch. Open for
+       the DOE NAND2 model and its chain, which come with
+       erdiv_doe_nand2_p5k1_1. Listed as project:review:17_doe_model_chain.
+   * - 18
      - Liberty has no input timing checks for the Domino and DOE cells. In a
        Domino AND2 with B high, A should be 0 in a cycle, but a late path
        makes it fall 60 ps after CLK rises. If the node has discharged by
@@ -222,8 +340,9 @@ Table 1.
        the rising edge of CLKD.
      - Open, not built. To be carried by the characteriser and judged by the
        arcs check of signoff, which simulates the cell at each setup and
-       hold and 30% short of it. Listed as pending.
-   * - 14
+       hold and 30% short of it. Listed as
+       project:review:18_input_setup_hold.
+   * - 19
      - The hold bench never parks the clock low, where a TSPC node floats. In
        a rising-edge TSPC flip-flop the node before the output inverter
        floats while CLK is low. With the feedback on that node missing from
@@ -234,8 +353,8 @@ Table 1.
        high, from each stored state, changes each input both ways after
        parking, and judges the storage nodes as well as the outputs.
      - Open, not built. To be carried by the hold bench of the parked-clock
-       cells. Listed as pending.
-   * - 15
+       cells. Listed as project:review:19_park_hold_both_phases.
+   * - 20
      - The mode-change row of the prescaler names no input rate. At 5 GHz MC
        has at most 200 ps to settle, and a bench at 1 GHz never exercises
        that.
@@ -244,8 +363,9 @@ Table 1.
        MC held, at tt and ss, and MC changes a stated delay after the output
        edge.
      - Open, not built. To be carried by the bench of
-       tspc_prescaler23_mode_change. Listed as pending.
-   * - 16
+       tspc_prescaler23_mode_change. Listed as
+       project:review:20_mode_change_rate.
+   * - 21
      - The flow may buffer CLKD apart from CLKE, and no check would see the
        skew. A 60 ps buffer on CLKD alone makes Y pulse during precharge into
        the evaluation of the next stage.
@@ -254,22 +374,23 @@ Table 1.
        instructions for users. The lag and precharge-peak benches take the
        parasitics of those nets from the routed block at the DOE pins.
      - Open, not built. To be carried by the block flow and the benches of
-       delayed_clock_fall_lag and the precharge_peak rows. Listed as pending.
+       delayed_clock_fall_lag and the precharge_peak rows. Listed as
+       project:review:21_clkd_dont_touch.
 
-3 Review of the held-node Verilog models
+4 Review of the held-node Verilog models
 ----------------------------------------
 
-Case 12 changes the plan's Verilog models. A Domino or DOE model keeps its
+Case 17 changes the plan's Verilog models. A Domino or DOE model keeps its
 dynamic node as state, set while CLK is low, cleared when CLK is high and the
 pull-down network conducts, and held otherwise. A Domino output is the inverse
 of the node and a DOE output is CLKD and the node. The change was given, with
 the requirements only, to a separate review that wrote its own models to the
 changed plan and tried to break them in Icarus Verilog and, for the circuit
 side, in schematic-level ngspice runs at tt with sizes of its own choosing
-(not the library's). Table 3 lists what it found. The held-node Domino AND2
+(not the library's). Table 4 lists what it found. The held-node Domino AND2
 model is built now, and the DOE model comes with the DOE cell.
 
-.. list-table:: Table 3. Cases against the held-node models
+.. list-table:: Table 4. Cases against the held-node models
    :header-rows: 1
    :widths: 4 34 8 30 24
 
@@ -278,7 +399,7 @@ model is built now, and the DOE model comes with the DOE cell.
      - Severity
      - Fix
      - Test or status
-   * - 17
+   * - 22
      - A DOE model Y = CLKD & node pulses high when CLKD falls after CLK,
        also when both fall in the same time step but a user's bench applies
        CLKD after CLK (175 wrong samples of 400 in a ten-stage DOE chain).
@@ -293,8 +414,8 @@ model is built now, and the DOE model comes with the DOE cell.
        overlaps are ignored.
      - Open, with the DOE cell. A DOE chain with the same-step fall and
        single-cell cases at the lag limit plus and minus 1 ps. Listed as
-       project:review:17_doe_model_late_clkd.
-   * - 18
+       project:review:22_doe_model_late_clkd.
+   * - 23
      - The model precharges in zero time. The circuit needed more than 40 ps
        of CLK low to recharge a discharged node (50 ps was enough), while a
        model chain at a 96 ps period reported no error.
@@ -302,18 +423,19 @@ model is built now, and the DOE model comes with the DOE cell.
      - A minimum CLK-low time, taken from the pulse width in Liberty, in the
        model's own code, after which a node that was low becomes unknown at
        the next rising edge.
-     - Open until Liberty exists. tests/test_verilog_review.py keeps the
-       case (CLK low for 5 ps) as a listed miss. Listed as
-       project:review:18_model_precharge_time.
-   * - 19
+     - Open until Liberty carries the CLK pulse widths of finding 16.
+       tests/test_verilog_review.py keeps the case (CLK low for 5 ps) as a
+       listed miss. Listed as
+       project:review:23_model_precharge_time.
+   * - 24
      - Icarus Verilog ignores timing checks, so a specify block cannot
        guard a minimum pulse or a clock lag in the chain simulations, which
        run at zero delay.
      - medium
      - Limits that a user's simulation must see go into the model's
        behavioural code, not only into the specify block.
-     - Carried by the fixes of cases 17 and 18.
-   * - 20
+     - Carried by the fixes of cases 22 and 23.
+   * - 25
      - A model whose process is triggered by CLK and the inputs but reads a
        separately assigned pull-down net misses a discharge when CLK and an
        input rise in the same time step. A ten-stage chain never shows it,
@@ -324,7 +446,7 @@ model is built now, and the DOE model comes with the DOE cell.
      - Already handled by the writer. tests/test_verilog_review.py drives
        CLK and A in the same step in both orders and with non-blocking
        assignments.
-   * - 21
+   * - 26
      - Taken literally, "unknown inputs give an unknown node" is pessimistic
        where the circuit's value is known (A unknown with B low while
        evaluating, A unknown after the node discharged, CLK unknown over a
@@ -334,7 +456,7 @@ model is built now, and the DOE model comes with the DOE cell.
        discharge outcomes differ.
      - Already handled by the writer. tests/test_verilog_review.py and
        tests/test_verilog_chain.py drive each case.
-   * - 22
+   * - 27
      - Under the precharge rule the logic check of signoff cannot tell the
        held model from the combinational one (no mismatch in 2204 legal
        steps for either). The two differ only where an input falls while

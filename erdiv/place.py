@@ -15,6 +15,7 @@ ROW_COVERS    = 64        # combinations of part covers in one row
 ARRANGEMENTS  = 64        # orders and flips of one row cover's trails
 PAIRED_ORDERS = 24        # orders of each row that placements pairs
 PAIRS         = 20000     # row pairs whose channel density is measured
+CHECKED       = 2000      # best of them whose columns are checked against the window
 OTHER_RAIL    = {"pmos": "VSS", "nmos": "VDD"}
 HUB           = ""        # virtual vertex, joined to every odd vertex
 
@@ -338,20 +339,40 @@ def pair_density(upper, lower, shift, ports):
     return most
 
 
-def split_tracks(above, below, shift, gap=2):
-    """Tracks that the split columns alone need: each upper gate pad two tracks over the
-    lower one, along the longest chain; a cycle of split columns can never route."""
-    edges = {(gate, below[index - shift]) for index, gate in enumerate(above)
-             if gate and 0 <= index - shift < len(below) and below[index - shift] not in ("", gate)}
+def row_elements(lanes, contacted):
+    """What each lane of a row brings into the channel: (net, is_gate), or None."""
+    found = []
+    for lane in lanes:
+        if lane.finger:
+            found.append((lane.finger.gate, True))
+        elif lane.diffusion and contacted(lane.diffusion):
+            found.append((lane.diffusion, False))
+        else:
+            found.append(None)
+    return found
+
+
+def column_tracks(upper, lower, shift):
+    """Tracks that the columns alone need: where a top stub or gate faces a different bottom
+    one, the top net's track lies above, two tracks above for two gate pads (a split column).
+    A cycle can never route on one trunk a net, so it needs more than any window holds."""
+    edges = {}
+    for index, top in enumerate(upper):
+        other = index - shift
+        if top is None or not 0 <= other < len(lower) or lower[other] is None:
+            continue
+        bottom = lower[other]
+        if bottom[0] != top[0]:
+            gap = 2 if top[1] and bottom[1] else 1
+            edges[(top[0], bottom[0])] = max(edges.get((top[0], bottom[0]), 0), gap)
     if not edges:
         return 1
-    nets = sorted({net for edge in edges for net in edge})
-    floor = {net: 0 for net in nets}
-    for _ in range(len(nets)):
+    floor = {net: 0 for edge in edges for net in edge}
+    for _ in range(len(floor)):
         changed = False
-        for upper, lower in sorted(edges):
-            if floor[upper] < floor[lower] + gap:
-                floor[upper] = floor[lower] + gap
+        for (high, low), gap in edges.items():
+            if floor[high] < floor[low] + gap:
+                floor[high] = floor[low] + gap
                 changed = True
         if not changed:
             return max(floor.values()) + 1
@@ -359,9 +380,9 @@ def split_tracks(above, below, shift, gap=2):
 
 
 def placements(circuit, template, keep=24):
-    """Pairs of PMOS and NMOS lanes: those whose tracks needed (channel density, and the
-    chains of split columns) fit the window first, then narrowest, then fewest tracks
-    needed, then least dense, then fewest split columns.
+    """Pairs of PMOS and NMOS lanes: first those whose channel density and column chains
+    fit the window's tracks, then the rest, each narrowest first, then least dense, then
+    with fewest split columns.
 
     Each NMOS order is paired in mirror too, so that an inverter's PMOS and
     NMOS can share a gate column whichever end of its row each one lies at.
@@ -405,7 +426,7 @@ def placements(circuit, template, keep=24):
     upper_gates = [[lane.finger.gate if lane.finger else "" for lane in top] for top in tops]
     lower_gates = [[lane.finger.gate if lane.finger else "" for lane in bottom] for bottom in bottoms]
 
-    # every pair measured, at most PAIRS
+    # every pair measured by channel density, at most PAIRS
     tracks = len(template.tracks)
     ranked, measured = [], 0
     for t, top in enumerate(tops):
@@ -417,7 +438,19 @@ def placements(circuit, template, keep=24):
                 width = max(len(top) + max(-shift, 0), len(bottom) + max(shift, 0))
                 dense = pair_density(upper[t], lower[b], shift, ports)
                 split = split_columns(upper_gates[t], lower_gates[b], shift)
-                needed = max(dense, split_tracks(upper_gates[t], lower_gates[b], shift))
-                ranked.append((needed > tracks, width, needed, dense, split, t, b, shift))
+                ranked.append((dense > tracks, width, dense, split, t, b, shift))
     ranked.sort()
-    return [paired(tops[t], bottoms[b], shift) for *_, t, b, shift in ranked[:keep]]
+
+    # the best of them checked column by column, at most CHECKED
+    upper_elements = [row_elements(top, contacted) for top in tops]
+    lower_elements = [row_elements(bottom, contacted) for bottom in bottoms]
+    fitting = []
+    for entry in ranked[:CHECKED]:
+        if len(fitting) >= keep:
+            break
+        dense, t, b, shift = entry[2], entry[4], entry[5], entry[6]
+        if max(dense, column_tracks(upper_elements[t], lower_elements[b], shift)) <= tracks:
+            fitting.append(entry)
+    chosen = set(fitting)
+    ordered = fitting + [entry for entry in ranked if entry not in chosen][:max(keep - len(fitting), 0)]
+    return [paired(tops[t], bottoms[b], shift) for *_, t, b, shift in ordered[:keep]]

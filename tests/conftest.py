@@ -26,7 +26,7 @@ from erdiv.circuits import registry               # noqa: E402
 KNOWN_MISSES = [
     ("tests/test_verilog_review.py::test_short_precharge_leaves_output_unknown",
      "the Domino model precharges in zero time; a minimum CLK-low time from Liberty's "
-     "pulse width is open in signoff/pending as project:review:18_model_precharge_time"),
+     "pulse width is open in signoff/pending as project:review:23_model_precharge_time"),
 ]
 
 MISS_REASONS = dict(KNOWN_MISSES)

@@ -19,8 +19,8 @@ from erdiv.circuits.domino import and2
 from erdiv.errors import PlaceError
 from erdiv.netlist import Circuit, Device
 from erdiv.devices import windows
-from erdiv.place import Finger, breaks, fold, placements, row_orders, split_tracks
-from erdiv.route import channel_terminals, density
+from erdiv.place import Finger, breaks, column_tracks, fold, placements, row_orders
+from erdiv.route import channel_terminals, constraint_graph, density
 
 LIMIT          = 0.54
 ROOT           = Path(__file__).resolve().parents[1]
@@ -447,11 +447,13 @@ def test_or8_places(template):
 
 
 def chain_tracks(channel):
-    """Tracks the split columns need, by a longest path over (upper, lower) pairs."""
-    floor = {}
-    for _ in range(len(channel.split) + 1):
-        for _, lower, upper in channel.split:
-            floor[upper] = max(floor.get(upper, 0), floor.get(lower, 0) + 2)
+    """Tracks the columns need, by a longest path over the router's column constraints."""
+    spans = {net: (min(t.lane for t in ts), max(t.lane for t in ts)) for net, ts in channel.nets.items()}
+    edges = constraint_graph(channel, spans, column=True)
+    floor = {net: 0 for net in channel.nets}
+    for _ in range(len(floor) + 1):
+        for (upper, lower), gap in edges.items():
+            floor[upper] = max(floor[upper], floor[lower] + gap)
     return max(floor.values(), default=0) + 1
 
 
@@ -464,21 +466,31 @@ def test_placements_ranked(template, window):
     for top, bottom in placements(circuit, window):
         channel = channel_terminals(top, bottom, ports)
         spans = {net: (min(t.lane for t in ts), max(t.lane for t in ts)) for net, ts in channel.nets.items()}
-        needed = max(density(spans), chain_tracks(channel))
-        scores.append((needed > len(window.tracks), len(top), needed, density(spans), len(channel.split)))
+        fits = max(density(spans), chain_tracks(channel)) <= len(window.tracks)
+        scores.append((not fits, len(top), density(spans), len(channel.split)))
     assert scores == sorted(scores)
 
 
+def elements(text):
+    """Lane elements from a string: a capital letter is a gate, a small one a diffusion net."""
+    return [None if c == "." else (c.lower(), c.isupper()) for c in text]
+
+
 @pytest.mark.parametrize("reverse", [False, True])
-def test_split_tracks_chain_and_cycle(reverse):
-    # X over dyn in column 1 and dyn over CLK in column 3: two gaps of two tracks
-    above, below = ["", "X", "", "dyn", ""], ["", "dyn", "", "CLK", ""]
+def test_column_tracks_chain_and_cycle(reverse):
+    # gate X two tracks over gate D in column 1, diffusion a over b in column 3
+    above, below = elements(".X.a"), elements(".D.b")
     if reverse:
         above, below = above[::-1], below[::-1]
-    assert split_tracks(above, below, 0) == 5
-    # dyn over CLK in one column and CLK over dyn in another can never route
-    assert split_tracks(["dyn", "", "CLK"], ["CLK", "", "dyn"], 0) == math.inf
-    assert split_tracks(["dyn"], ["dyn"], 0) == 1
+    assert column_tracks(above, below, 0) == 3
+    # a chain: x over d by one and by two tracks, d over c by one, so c, d, x on tracks 0, 1, 3
+    assert column_tracks(elements("xXd"), elements("dDc"), 0) == 4
+    # d over c in one column and c over d in another can never route on one trunk each
+    assert column_tracks(elements("d.c"), elements("c.d"), 0) == math.inf
+    assert column_tracks(elements("x"), elements("x"), 0) == 1
+    # the lower row one lane to the right puts b over b
+    assert column_tracks(elements("ab"), elements("bc"), 0) == 3
+    assert column_tracks(elements("ab"), elements("bc"), 1) == 1
 
 
 def test_placements_deterministic(template):

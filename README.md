@@ -1,6 +1,6 @@
 # ERDIV
 
-ERDIV is a cell library of precharged (Domino and Delayed Output Evaluation) logic and true single-phase clock (TSPC) cells for the IHP SG13G2 process. A Python generator on gdstk draws every cell from its circuit definition with its own device primitives, row placer and channel router, and writes the schematic, layout, LEF abstract and Verilog model. The plan is the ERDIV architecture; the state of its review is in doc/design_review.rst.
+ERDIV is a cell library of precharged (Domino and Delayed Output Evaluation) logic and true single-phase clock (TSPC) cells for the IHP SG13G2 process. A Python generator on gdstk draws every cell from its circuit definition with its own device primitives, row placer and channel router, and writes the schematic, layout, LEF abstract and Verilog model. The plan is the ERDIV architecture, and the project's Design Review gives the state of its review.
 
 ## Build and test
 
@@ -10,6 +10,7 @@ Two commands do all the set-up. Both create a Python environment in build/venv w
 |---|---|
 | `make` | the main job: builds every cell's schematic, layout, LEF and Verilog into build/ and prints the channel track report |
 | `make test` | builds the cells, runs the pytest tests, then runs `signoff run signoff/erdiv.toml` whole |
+| `make bench` | the generator benchmark, which CI does not run. It draws every netlist in tests/cases/bench/ in one process on one core, writes build/reports/bench.txt, then runs `signoff run signoff/bench.toml` (the drawn checks of those cases) |
 
 `make views` copies the built schematics, LEF and Verilog over the committed ones in cells/, lef/ and verilog/, after a change to a circuit or to the generator. Sign-off compares the committed views with the ones just built.
 
@@ -29,7 +30,7 @@ The table lists the cells drawn so far.
 
 | Folder | Contents |
 |---|---|
-| erdiv/ | generator: kit frame, layers, rules, devices, placer, router, cell assembly, LEF writer, circuits |
+| erdiv/ | generator: kit frame and layer map, rules, devices, placer, router, cell assembly, LEF writer, benchmark, circuits |
 | erdiv/characterise/ | Verilog model writer and the model chain runner |
 | benches/ | testbenches: the ten-stage chain of Verilog models on three phases |
 | cells/, lef/, verilog/ | committed schematics, LEF abstracts and Verilog models, each generated |
