@@ -12,7 +12,7 @@ from .errors import PlaceError, RouteError
 from .kit import read_layers
 from .netlist import read_spice
 from .place import placements
-from .route import assign, channel_terminals
+from .route import assign, channel_terminals, respan_chain, span_choices
 
 DRAWN = {
     "Activ": "Activ.drawing", "GatPoly": "GatPoly.drawing", "Cont": "Cont.drawing",
@@ -341,7 +341,20 @@ def pin_sites(template, shapes, net, seed, width):
 # assembly
 # --------------------------------------------------------------------------
 
-def draw(template, top, bottom, route, name, ports, origin=None):
+def fixed_shapes(template, top, bottom, channel, xs, width):
+    """Shapes that the route does not change: frame, rows and rail stubs."""
+    frame = template.frame
+    rows = {"top": row_shapes(template, top, "top", xs, channel.contacted),
+            "bottom": row_shapes(template, bottom, "bottom", xs, channel.contacted)}
+    if any(lane.finger for lane in top):
+        rows["top"].append(span("pSD", -frame.psd_overhang, frame.psd_pmos.low,
+                                width + frame.psd_overhang, frame.psd_pmos.high))
+    shapes = frame_shapes(template, width) + rows["top"] + rows["bottom"]
+    shapes += rail_shapes(template, channel.rails, rows, xs)
+    return rows, shapes
+
+
+def draw(template, top, bottom, route, name, ports, origin=None, cache=None):
     r = template.rules
     frame = template.frame
     channel = route.channel
@@ -350,13 +363,14 @@ def draw(template, top, bottom, route, name, ports, origin=None):
         origin = origins(template, len(top), route)[0]
     xs = lane_xs(template, len(top), origin)
     columns = {lane: column_x(frame, xs[lane]) for lane in metal2_lanes(route)}
-    rows = {"top": row_shapes(template, top, "top", xs, channel.contacted),
-            "bottom": row_shapes(template, bottom, "bottom", xs, channel.contacted)}
-    if any(lane.finger for lane in top):
-        rows["top"].append(span("pSD", -frame.psd_overhang, frame.psd_pmos.low,
-                                width + frame.psd_overhang, frame.psd_pmos.high))
-    shapes = frame_shapes(template, width) + rows["top"] + rows["bottom"]
-    shapes += rail_shapes(template, channel.rails, rows, xs)
+    key = (id(top), id(bottom), origin)
+    if cache is None or key not in cache:
+        found = fixed_shapes(template, top, bottom, channel, xs, width)
+        if cache is None:
+            cache = {}
+        cache[key] = found
+    rows, fixed = cache[key]
+    shapes = list(fixed)
     wiring, reach = channel_shapes(template, channel, route, xs, rows, columns)
     shapes += wiring
     shapes += gate_shapes(template, top, bottom, xs, channel, route)
@@ -383,7 +397,7 @@ def draw(template, top, bottom, route, name, ports, origin=None):
 
 # at most this many track assignments, and lane origins for each, are drawn for one placement
 ROUTES_DRAWN  = 6
-ORIGINS_DRAWN = 4
+ORIGINS_DRAWN = 2
 
 
 def origins(template, lanes, route):
@@ -391,6 +405,48 @@ def origins(template, lanes, route):
     width = cell_width(template, lanes)
     slack = width - (lowest + (lanes - 1) * template.lane_pitch + edge)
     return place_origins(template, lowest, slack, metal2_lanes(route))
+
+
+def free_pins(template, top, bottom, route, circuit, origin, layout, cache=None):
+    """Move each blocked pin of one lane to its other side, with the pins in its way,
+    where that clears it and blocks no other pin."""
+    ports = [p for p in circuit.ports if p not in ("VDD", "VSS")]
+    for net in list(layout.blocked):
+        current = layout.route
+        for span in span_choices(net, current.channel.nets[net], ports, current.channel.lanes):
+            moved = respan_chain(current, net, span, ports) if span != current.spans[net] else None
+            if moved is None:
+                continue
+            trial = draw(template, top, bottom, moved, circuit.name, circuit.ports, origin, cache)
+            if net not in trial.blocked and set(trial.blocked) <= set(layout.blocked):
+                layout = trial
+                break
+    return layout
+
+
+def draw_routes(template, top, bottom, routes, circuit):
+    """The first clean drawing of a placement's routes, the count drawn, and why others failed."""
+    tried, reasons, cache = 0, [], {}
+    for route in routes[:ROUTES_DRAWN]:
+        for origin in origins(template, len(top), route)[:ORIGINS_DRAWN]:
+            tried += 1
+            try:
+                trial = draw(template, top, bottom, route, circuit.name, circuit.ports, origin, cache)
+            except RouteError as error:
+                reasons.append(str(error))
+                continue
+            if trial.blocked:
+                trial = free_pins(template, top, bottom, route, circuit, origin, trial, cache)
+            if trial.blocked:
+                reasons.append(f"pins {', '.join(trial.blocked)} without a clear Via1 site")
+                continue
+            found = clashes(template, trial.shapes)
+            if found:
+                layer, first, second, gap = found[0]
+                reasons.append(f"{layer} of {first.net} and {second.net} {gap:.3f} um apart")
+                continue
+            return trial, tried, reasons
+    return None, tried, reasons
 
 
 def generate(circuit, template):
@@ -420,31 +476,24 @@ def generate(circuit, template):
             failure = failure or RouteError(error.net, error.needed, error.available,
                                             f"{error} in window {window.window} um")
             continue
-        for route in routes[:ROUTES_DRAWN]:
-            layout = None
-            for origin in origins(window, len(top), route)[:ORIGINS_DRAWN]:
-                tried += 1
-                try:
-                    trial = draw(window, top, bottom, route, circuit.name, circuit.ports, origin)
-                except RouteError as error:
-                    failure = failure or error
-                    continue
-                if trial.blocked:
-                    rejected.append(f"pins {', '.join(trial.blocked)} without a clear Via1 site")
-                    continue
-                found = clashes(window, trial.shapes)
-                if found:
-                    layer, first, second, gap = found[0]
-                    rejected.append(f"{layer} of {first.net} and {second.net} {gap:.3f} um apart")
-                    continue
-                layout = trial
-                break
-            if layout is None:
-                continue
-            score = (width, len(route.m2) + len(route.jogs), route.used, index, order)
-            if best is None or score < best[0]:
-                best = (score, layout)
-            break
+        layout, count, reasons = draw_routes(window, top, bottom, routes, circuit)
+        tried += count
+        if layout is None and any(reason.startswith("pins") for reason in reasons):
+            try:
+                routes = assign(channel, ports, len(window.tracks), pins_high=True, limit=2500)
+            except RouteError as error:
+                routes = []
+                reasons.append(str(error))
+            layout, count, more = draw_routes(window, top, bottom, routes, circuit)
+            tried += count
+            reasons += more
+        rejected += reasons
+        if layout is None:
+            continue
+        route = layout.route
+        score = (width, len(route.m2) + len(route.jogs), route.used, index, order)
+        if best is None or score < best[0]:
+            best = (score, layout)
     if best is None:
         if rejected:
             raise PlaceError(f"{circuit.name}: none of {tried} drawn candidates is clean, "

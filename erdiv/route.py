@@ -8,8 +8,10 @@ from .errors import RouteError
 
 RAIL_OF       = {"top": "VDD", "bottom": "VSS"}
 SEARCH_LIMIT  = 20000          # search steps for one channel
-SOLUTIONS     = 12             # assignments kept for one channel
+SOLUTIONS     = 6              # assignments kept for one channel
 DOGLEGS       = 3              # trunks split to break constraint cycles
+DOGLEG_TRIALS = 8              # splits tried for each dogleg
+HARD_SHARE    = 10             # the search without crossings gets this fraction of the steps
 
 
 @dataclass(frozen=True)
@@ -158,6 +160,7 @@ class Constraints:
         self.bottoms = {n: sorted({t.lane for t in ts if t.side == "bottom"})
                         for n, ts in channel.nets.items()}
         self.faces = {}
+        self.known = {}
         if column:
             for a in channel.nets:
                 for b in channel.nets:
@@ -167,10 +170,14 @@ class Constraints:
     def above(self, upper, lower, upper_span, lower_span):
         if self.column:
             return (upper, lower) in self.faces
-        if self.net[upper] == self.net[lower]:
-            return False
-        return (any(lower_span[0] <= lane <= lower_span[1] for lane in self.tops[upper])
+        key = (upper, lower, upper_span, lower_span)
+        found = self.known.get(key)
+        if found is None:
+            found = self.net[upper] != self.net[lower] and (
+                any(lower_span[0] <= lane <= lower_span[1] for lane in self.tops[upper])
                 or any(upper_span[0] <= lane <= upper_span[1] for lane in self.bottoms[lower]))
+            self.known[key] = found
+        return found
 
 
 def split_pairs(channel, minimum_split):
@@ -274,7 +281,7 @@ def break_cycles(channel, minimum_split=2, limit=DOGLEGS, column=False):
         if len(channel.jogs) >= limit:
             return None
         best = None
-        for trunk, lane in dogleg_options(channel, cyclic):
+        for trunk, lane in dogleg_options(channel, cyclic)[:DOGLEG_TRIALS]:
             trial = dogleg(channel, trunk, lane)
             left = cyclic_trunks(sorted(trial.nets),
                                  constraint_graph(trial, jog_spans(trial), minimum_split, column))
@@ -311,7 +318,7 @@ def search_order(names, edges, spans):
     return sorted(names, key=lambda n: (floor[n], spans[n][0], -(spans[n][1] - spans[n][0]), n))
 
 
-def search(channel, ports, available, minimum_split, hard, limit):
+def search(channel, ports, available, minimum_split, hard, limit, pins_high=False):
     """Bounded depth-first track assignment. Hard keeps every stub clear of other trunks;
     otherwise only facing stubs are kept apart, and a stub that crosses a trunk is counted
     as a Metal2 crossing."""
@@ -327,26 +334,36 @@ def search(channel, ports, available, minimum_split, hard, limit):
                                                             ports, channel.lanes)
     pairs = split_pairs(channel, minimum_split)
     rule = Constraints(channel, not hard)
+
+    # with pins_high, a pin of one lane is tried from the top track down, away from Metal2
+    # crossings that rise from the NMOS row and would block its Via1 sites
+    tracks_order = {}
+    for n in names:
+        tracks = list(range(available - ceiling[n]))
+        single = n in ports and base_span(channel.nets[n])[0] == base_span(channel.nets[n])[1]
+        tracks_order[n] = tracks[::-1] if single and pins_high else tracks
     solutions = []
     deepest = [0, order[0] if order else ""]
     steps = [0]
 
-    def legal(net, track, span, tracks, spans):
+    def legal_tracks(net, span, tracks, spans):
+        """Tracks left to a trunk on a span, given the trunks already placed."""
+        low, high, taken = 0, available - 1, set()
         for other, other_track in tracks.items():
-            if other_track == track and rule.net[other] != rule.net[net]:
-                low, high = spans[other]
-                if not (span[1] + 1 <= low or high + 1 <= span[0]):
-                    return False
-            if track <= other_track and rule.above(net, other, span, spans[other]):
-                return False
-            if other_track <= track and rule.above(other, net, spans[other], span):
-                return False
+            if rule.net[other] != rule.net[net]:
+                other_low, other_high = spans[other]
+                if not (span[1] + 1 <= other_low or other_high + 1 <= span[0]):
+                    taken.add(other_track)
+            if rule.above(net, other, span, spans[other]):
+                low = max(low, other_track + 1)
+            if rule.above(other, net, spans[other], span):
+                high = min(high, other_track - 1)
         for lower, upper, gap in pairs:
-            if net == lower and upper in tracks and tracks[upper] - track < gap:
-                return False
-            if net == upper and lower in tracks and track - tracks[lower] < gap:
-                return False
-        return True
+            if net == lower and upper in tracks:
+                high = min(high, tracks[upper] - gap)
+            if net == upper and lower in tracks:
+                low = max(low, tracks[lower] + gap)
+        return [track for track in tracks_order[net] if low <= track <= high and track not in taken]
 
     def visit(depth, tracks, spans):
         steps[0] += 1
@@ -364,31 +381,32 @@ def search(channel, ports, available, minimum_split, hard, limit):
             return
         net = order[depth]
         for span in choices[net]:
-            for track in range(available - ceiling[net]):
-                if legal(net, track, span, tracks, spans):
-                    tracks[net], spans[net] = track, span
-                    visit(depth + 1, tracks, spans)
-                    del tracks[net], spans[net]
+            for track in legal_tracks(net, span, tracks, spans):
+                tracks[net], spans[net] = track, span
+                visit(depth + 1, tracks, spans)
+                del tracks[net], spans[net]
 
     visit(0, {}, {})
     return solutions, channel.net_of(deepest[1]), steps[0]
 
 
-def assign(channel, ports, available, minimum_split=2, limit=SEARCH_LIMIT):
+def assign(channel, ports, available, minimum_split=2, limit=SEARCH_LIMIT, pins_high=False):
     """Track assignments, best first: stubs clear of other trunks where the constraint
     graph allows (with doglegs on its cycles), else Metal2 crossings."""
     needed = density({n: base_span(ts) for n, ts in channel.nets.items()})
     solutions, steps, deepest = [], 0, ""
     routed = break_cycles(channel, minimum_split)
     if routed is not None:
-        solutions, deepest, steps = search(routed, ports, available, minimum_split, True, limit)
+        solutions, deepest, steps = search(routed, ports, available, minimum_split, True, limit // HARD_SHARE,
+                                            pins_high)
         names = list(routed.nets)
         floor, _ = heights(names, constraint_graph(routed, jog_spans(routed), minimum_split))
         needed = max(needed, max(floor.values(), default=-1) + 1)
     gave_up = False
     if not solutions:
         routed = break_cycles(channel, minimum_split, column=True) or channel
-        solutions, deepest_soft, more = search(routed, ports, available, minimum_split, False, limit)
+        solutions, deepest_soft, more = search(routed, ports, available, minimum_split, False, limit,
+                                              pins_high)
         steps += more
         gave_up = more > limit
         deepest = deepest or deepest_soft
@@ -406,6 +424,48 @@ def assign(channel, ports, available, minimum_split=2, limit=SEARCH_LIMIT):
                          f"in {available} tracks (channel density {needed})")
     solutions.sort(key=lambda s: (s[0], s[1], s[2], sorted(s[3].items())))
     return [Route(s[3], s[4], s[5], needed, s[6], available, routed, steps) for s in solutions]
+
+
+def respan(route, trunk, span):
+    """The route with one trunk moved to another span on its track, with its Metal2
+    crossings counted again, or None where the span meets another trunk on the track."""
+    channel = route.channel
+    track = route.tracks[trunk]
+    for other, other_track in route.tracks.items():
+        if other_track == track and channel.net_of(other) != channel.net_of(trunk):
+            low, high = route.spans[other]
+            if not (span[1] + 1 <= low or high + 1 <= span[0]):
+                return None
+    spans = dict(route.spans)
+    spans[trunk] = span
+    m2 = [(n, t) for n in sorted(channel.nets) for t in channel.nets[n]
+          if t.side in ("top", "bottom") and stub_blocked(n, t, route.tracks, spans, channel)]
+    return replace(route, spans=spans, m2=m2)
+
+
+def respan_chain(route, trunk, span, ports, depth=8):
+    """respan, moving pins of one lane that stand in the way to their other side first,
+    at most depth of them."""
+    moved = respan(route, trunk, span)
+    if moved is not None or depth == 0:
+        return moved
+    channel = route.channel
+    track = route.tracks[trunk]
+    blocking = [other for other, other_track in route.tracks.items()
+                if other_track == track and channel.net_of(other) != channel.net_of(trunk)
+                and not (span[1] + 1 <= route.spans[other][0] or route.spans[other][1] + 1 <= span[0])]
+    if len(blocking) != 1:
+        return None
+    other = blocking[0]
+    choices = [s for s in span_choices(channel.net_of(other), channel.nets[other], ports, channel.lanes)
+               if s != route.spans[other]]
+    for choice in choices:
+        cleared = respan_chain(route, other, choice, ports, depth - 1)
+        if cleared is not None:
+            moved = respan(cleared, trunk, span)
+            if moved is not None:
+                return moved
+    return None
 
 
 def report(name, route, template=None, width=None):

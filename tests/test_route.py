@@ -13,7 +13,8 @@ from erdiv.devices import Rect
 from erdiv.errors import RouteError
 from erdiv.place import Finger, Lane
 from erdiv.route import (SEARCH_LIMIT, Channel, Route, Terminal, assign, break_cycles, channel_terminals,
-                         constraint_graph, cyclic_trunks, density, jog_spans, report, search_order,
+                         constraint_graph, cyclic_trunks, density, jog_spans, report, respan, respan_chain,
+                         search_order,
                          stub_blocked)
 
 REPORT = re.compile(
@@ -425,3 +426,55 @@ def test_search_order_left_edge_within_level(reverse):
     spans = {"a": (4, 6), "b": (0, 2), "c": (1, 9)}
     edges = {("a", "c"): 1}
     assert search_order(names, edges, spans) == ["b", "c", "a"]
+
+
+# ==========================================================================
+# Pins moved to their other side
+# ==========================================================================
+
+def pin_row():
+    """Three one-lane input pins on gate lanes 1, 3 and 5, and a net n on a lower track."""
+    channel = Channel(8, nets={
+        "P": [Terminal(1, "gate")], "Q": [Terminal(3, "gate")], "R": [Terminal(5, "gate")],
+        "n": [Terminal(0, "bottom"), Terminal(2, "bottom"), Terminal(6, "bottom")],
+    })
+    tracks = {"P": 1, "Q": 1, "R": 1, "n": 0}
+    spans = {"P": (1, 2), "Q": (3, 4), "R": (5, 6), "n": (0, 6)}
+    return Route(tracks, spans, [], 2, 2, 2, channel)
+
+
+def test_respan_to_a_free_side():
+    moved = respan(pin_row(), "R", (4, 5))
+    assert moved is None
+    route = pin_row()
+    route.spans["R"] = (5, 6)
+    moved = respan(route, "P", (0, 1))
+    assert moved is not None and moved.spans["P"] == (0, 1) and route.spans["P"] == (1, 2)
+
+
+def test_respan_counts_crossings_again():
+    # with n over the pins, its stubs cross the pins that cover lanes 0, 2 and 6
+    route = pin_row()
+    route.tracks = {"P": 0, "Q": 0, "R": 0, "n": 1}
+    assert respan(route, "P", (1, 2)).m2 == [("n", Terminal(2, "bottom")), ("n", Terminal(6, "bottom"))]
+    assert respan(route, "P", (0, 1)).m2 == [("n", Terminal(0, "bottom")), ("n", Terminal(6, "bottom"))]
+
+
+@pytest.mark.parametrize("depth, moves", [(0, False), (1, False), (2, True)])
+def test_respan_chain_depth(depth, moves):
+    # R to (4, 5) must push Q to (2, 3) and then P to (0, 1)
+    route = pin_row()
+    moved = respan_chain(route, "R", (4, 5), ["P", "Q", "R"], depth)
+    if moves:
+        assert moved.spans == {"P": (0, 1), "Q": (2, 3), "R": (4, 5), "n": (0, 6)}
+    else:
+        assert moved is None
+
+
+@pytest.mark.parametrize("pins_high, track", [(False, 0), (True, 2)])
+def test_pins_high_tries_top_track_first(pins_high, track):
+    channel = Channel(6, nets={"P": [Terminal(3, "gate")],
+                               "n": [Terminal(0, "bottom"), Terminal(2, "top")]})
+    found = [route.tracks["P"] for route in assign(channel, ["P"], 3, pins_high=pins_high)]
+    assert track in found
+    assert (max(found) if pins_high else min(found)) == track
