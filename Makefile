@@ -40,7 +40,7 @@ signoff: cells
 	signoff run $(CONFIG)
 
 # generator benchmark on one core, then the drawn checks of its cases
-ONE_CORE := $(shell command -v taskset >/dev/null 2>&1 && echo taskset -c 0)
+ONE_CORE := $(shell command -v taskset >/dev/null 2>&1 && echo taskset -c $$(( $$(nproc) - 1 )))
 
 bench: $(STAMP)
 	$(ONE_CORE) $(PYTHON) -m erdiv.bench --build $(BUILD)

@@ -120,13 +120,15 @@ orders and flips of one row's trails), and keeps 24 orders of each row. Every
 limit is a count, never a time, so a netlist always gives the same layout.
 
 Every PMOS order is paired with every NMOS order and its mirror at every even
-lane offset that keeps the rows overlapping, up to 20000 pairs. A pair needs
-as many tracks as the larger of its channel density and the longest chain of
-split columns, where each PMOS gate pad lies two tracks above the NMOS pad of
-its column. Pairs whose needed tracks fit the window are ranked first, then
-the narrowest, then those needing the fewest tracks, and then the least dense
-with the fewest split columns. The best 24 pairs of each window go to the
-router.
+lane offset that keeps the rows overlapping, up to 20000 pairs, and the channel
+density of each pair is measured. The pairs are ranked with those whose
+density fits the window first, then the narrowest, then the least dense, then
+those with the fewest split columns. The best 2000 are then checked column by
+column. Where a PMOS stub or gate faces a stub or gate of another net from the
+NMOS row, the PMOS net's track must lie above, two tracks above where both are
+gate pads. A pair whose longest chain of such columns, or whose density, needs
+more tracks than the window holds goes after those that fit. The best 24 pairs
+of each window go to the router.
 
 The router joins each net with one Metal1 trunk on a track, Metal1 stubs from
 its contacted source and drain lanes, and gate pads on the trunk's track. A
@@ -140,20 +142,23 @@ another where one of its stubs from the PMOS row falls within the other's span,
 or where a stub of the other from the NMOS row falls within its own. The pad
 of a split column's PMOS gate lies two tracks above that of its NMOS gate.
 Where a cycle of the graph forbids one trunk for a net, the trunk is split at
-a lane between two of its terminals (a dogleg), at most three times, and the
-two parts are joined in Metal2 through Via1. Tracks are assigned bottom-up in
-the graph and by left edge within a level, by a search bounded to 20000 steps
-that keeps up to 12 assignments. In this first search every stub keeps clear
-of every other trunk.
+a lane between two of its terminals (a dogleg), at most three times with eight
+splits tried for each, and the two parts are joined in Metal2 through Via1.
+Tracks are assigned bottom-up in the graph and by left edge within a level, by
+a depth-first search that keeps up to six assignments. In this first search
+every stub keeps clear of every other trunk, within 2000 search steps.
 
-Where no such assignment exists, the search is run again with only the stubs
-that face each other in one lane kept apart. A stub that must then cross
-another trunk takes Metal2 through Via1 from its contact to its own track.
-Assignments are ranked by their Metal2 crossings, then by the highest track
-used. When no assignment is found, the router stops with the name of the net
-it could not place and the tracks needed against those available, in the form
-``net NAME: channel short of tracks (N needed, M available)``. When the search
-ended at its step count, the message says so.
+Where no such assignment exists, the search is run again within 20000 steps
+with only the stubs that face each other in one lane kept apart. A stub that
+must then cross another trunk takes Metal2 through Via1 from its contact to
+its own track. Assignments are ranked by their Metal2 crossings, then by the
+highest track used. When no assignment is found, the router stops with the
+name of the net it could not place, in the form ``net NAME: channel short of
+tracks (N needed, M available)`` where the channel density exceeds the
+window, and otherwise with the message that no assignment keeps split gates
+and facing stubs apart. When the search ended at its step count, the message
+says so. The generator reports the failure of the first placement it could
+not route, with its window.
 
 Internal Metal2 is drawn only on the centrelines of the block's Metal2
 columns, which lie every 0.48 um from the origin. A crossing stub reaches its
@@ -165,22 +170,28 @@ the block's track grid where a Via1_YY (Metal2 0.20 by 0.29 um, read from the
 kit's tech LEF) clears every other net's Metal2 by M2.b (0.21 um). The pin's
 label is placed on the first such site.
 
-The generator draws the candidates from the narrowest upward, with up to six
-track assignments of each pair at up to four lane positions each. A drawing is
-rejected where a pin has no clear Via1 site, or where the generator's own
-check of Metal1, Metal2, Via1, Cont and GatPoly spacing finds a clash. The
-narrowest clean cell is kept, and among cells of one width the one with the
-fewest Metal2 crossings and doglegs, then the fewest tracks used.
+The generator draws the candidates from the narrowest upward, with up to three
+track assignments of each pair at up to two lane positions each. A drawing is
+rejected where the generator's own check of Metal1, Metal2, Via1, Cont and
+GatPoly spacing finds a clash. Where a pin has no clear Via1 site, a pin of one
+lane is first moved to the other side of its gate, with up to eight pins in
+its way moved along with it, provided no other pin loses its site. If the
+pins of a pair are still blocked, the pair is routed once more within 2500
+steps with the pins of one lane tried from the top track down, away from the
+Metal2 crossings that rise from the NMOS row. The narrowest clean cell is
+kept, and among cells of one width the one with the fewest Metal2 crossings
+and doglegs, then the fewest tracks used.
 
 ``make`` writes one line for each cell to build/reports/tracks.txt. It gives
-the window, both finger limits, the tracks needed, used and available, the
-Metal2 crossings, the doglegs, the width, the area and the count of candidates
-drawn. The line below is the one for erdiv_domino_and2_p5k1_1 from ``make`` on
+the window, both finger limits, the tracks needed (the channel density, or
+the longest chain of the constraint graph where that is more), the channel
+density, the tracks used and available, the Metal2 crossings, the doglegs, the
+width, the area and the count of candidates drawn. The line below is the one for erdiv_domino_and2_p5k1_1 from ``make`` on
 this machine.
 
 .. code-block:: text
 
-   erdiv_domino_and2_p5k1_1: window 1.26-2.10 um, finger limit NMOS 0.54 um PMOS 0.96 um, tracks needed 3 (channel density), used 3, available 3, Metal2 crossings 1, doglegs 0, width 3.36 um (7 sites), area 12.70 um2, candidates 2
+   erdiv_domino_and2_p5k1_1: window 1.26-2.10 um, finger limit NMOS 0.54 um PMOS 0.96 um, tracks needed 3, channel density 3, used 3, available 3, Metal2 crossings 1, doglegs 0, width 3.36 um (7 sites), area 12.70 um2, candidates 1
 
 The generator benchmark (``make bench``, not run in CI) draws every netlist of
 tests/cases/bench in one process on one core and writes the seconds,

@@ -396,8 +396,9 @@ def draw(template, top, bottom, route, name, ports, origin=None, cache=None):
 
 
 # at most this many track assignments, and lane origins for each, are drawn for one placement
-ROUTES_DRAWN  = 6
-ORIGINS_DRAWN = 2
+ROUTES_DRAWN    = 3
+ORIGINS_DRAWN   = 2
+PIN_RETRY_STEPS = 2500      # search steps of the second routing with pins high
 
 
 def origins(template, lanes, route):
@@ -480,7 +481,7 @@ def generate(circuit, template):
         tried += count
         if layout is None and any(reason.startswith("pins") for reason in reasons):
             try:
-                routes = assign(channel, ports, len(window.tracks), pins_high=True, limit=2500)
+                routes = assign(channel, ports, len(window.tracks), pins_high=True, limit=PIN_RETRY_STEPS)
             except RouteError as error:
                 routes = []
                 reasons.append(str(error))

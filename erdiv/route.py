@@ -45,6 +45,7 @@ class Route:
     available: int
     channel:   Channel = None
     steps:     int = 0
+    density:   int = 0
 
     @property
     def jogs(self):
@@ -390,18 +391,26 @@ def search(channel, ports, available, minimum_split, hard, limit, pins_high=Fals
     return solutions, channel.net_of(deepest[1]), steps[0]
 
 
+def lower_bound(channel, minimum_split, column):
+    """Tracks the constraint graph needs at least: its longest path, or None with a cycle."""
+    names = list(channel.nets)
+    edges = constraint_graph(channel, jog_spans(channel), minimum_split, column)
+    if cyclic_trunks(sorted(names), edges):
+        return None
+    floor, _ = heights(names, edges)
+    return max(floor.values(), default=-1) + 1
+
+
 def assign(channel, ports, available, minimum_split=2, limit=SEARCH_LIMIT, pins_high=False):
     """Track assignments, best first: stubs clear of other trunks where the constraint
     graph allows (with doglegs on its cycles), else Metal2 crossings."""
-    needed = density({n: base_span(ts) for n, ts in channel.nets.items()})
-    solutions, steps, deepest = [], 0, ""
+    dense = density({n: base_span(ts) for n, ts in channel.nets.items()})
+    solutions, steps, deepest, needed = [], 0, "", dense
     routed = break_cycles(channel, minimum_split)
     if routed is not None:
-        solutions, deepest, steps = search(routed, ports, available, minimum_split, True, limit // HARD_SHARE,
-                                            pins_high)
-        names = list(routed.nets)
-        floor, _ = heights(names, constraint_graph(routed, jog_spans(routed), minimum_split))
-        needed = max(needed, max(floor.values(), default=-1) + 1)
+        solutions, deepest, steps = search(routed, ports, available, minimum_split, True,
+                                            limit // HARD_SHARE, pins_high)
+        needed = max(dense, lower_bound(routed, minimum_split, False))
     gave_up = False
     if not solutions:
         routed = break_cycles(channel, minimum_split, column=True) or channel
@@ -410,20 +419,21 @@ def assign(channel, ports, available, minimum_split=2, limit=SEARCH_LIMIT, pins_
         steps += more
         gave_up = more > limit
         deepest = deepest or deepest_soft
-        needed = density({n: base_span(ts) for n, ts in channel.nets.items()})
+        bound = lower_bound(routed, minimum_split, True)
+        needed = max(dense, bound) if bound is not None else available + 1
     if not solutions:
         name = deepest or next(iter(sorted(channel.nets)), "?")
         if gave_up:
             raise RouteError(name, max(needed, available), available,
                              f"net {name}: track search gave up after {limit} steps "
-                             f"(channel density {needed}, {available} tracks available)")
-        if needed > available:
-            raise RouteError(name, needed, available)
-        raise RouteError(name, available + 1, available,
+                             f"(channel density {dense}, {available} tracks available)")
+        if dense > available:
+            raise RouteError(name, dense, available)
+        raise RouteError(name, max(needed, available + 1), available,
                          f"net {name}: no track assignment keeps split gates and facing stubs apart "
-                         f"in {available} tracks (channel density {needed})")
+                         f"in {available} tracks (channel density {dense})")
     solutions.sort(key=lambda s: (s[0], s[1], s[2], sorted(s[3].items())))
-    return [Route(s[3], s[4], s[5], needed, s[6], available, routed, steps) for s in solutions]
+    return [Route(s[3], s[4], s[5], needed, s[6], available, routed, steps, dense) for s in solutions]
 
 
 def respan(route, trunk, span):
@@ -474,7 +484,7 @@ def report(name, route, template=None, width=None):
     if template is not None:
         head += (f" window {template.window} um, finger limit NMOS {template.nmos_finger_max:.2f} um"
                  f" PMOS {template.pmos_finger_max:.2f} um,")
-    line = (f"{head} tracks needed {route.needed} (channel density), used {route.used}, "
+    line = (f"{head} tracks needed {route.needed}, channel density {route.density}, used {route.used}, "
             f"available {route.available}, Metal2 crossings {len(route.m2)}, doglegs {len(route.jogs)}")
     if width is not None:
         line += f", width {width:.2f} um"

@@ -13,14 +13,14 @@ from erdiv.devices import Rect
 from erdiv.errors import RouteError
 from erdiv.place import Finger, Lane
 from erdiv.route import (SEARCH_LIMIT, Channel, Route, Terminal, assign, break_cycles, channel_terminals,
-                         constraint_graph, cyclic_trunks, density, jog_spans, report, respan, respan_chain,
+                         constraint_graph, cyclic_trunks, density, jog_spans, lower_bound, report, respan, respan_chain,
                          search_order,
                          stub_blocked)
 
 REPORT = re.compile(
     r"(?P<name>\S+): window (?P<low>[0-9.]+)-(?P<high>[0-9.]+) um, "
     r"finger limit NMOS (?P<nmos>[0-9.]+) um PMOS (?P<pmos>[0-9.]+) um, "
-    r"tracks needed (?P<needed>\d+) \(channel density\), used (?P<used>\d+), "
+    r"tracks needed (?P<needed>\d+), channel density (?P<density>\d+), used (?P<used>\d+), "
     r"available (?P<available>\d+), Metal2 crossings (?P<crossings>\d+), "
     r"doglegs (?P<doglegs>\d+), width (?P<width>[0-9.]+) um")
 
@@ -29,11 +29,14 @@ def report_problems(line, pitch=0.42):
     match = REPORT.fullmatch(line)
     if not match:
         raise ValueError(f"track report line not understood: {line!r}")
-    needed, used, available = (int(match.group(key)) for key in ("needed", "used", "available"))
+    needed, dense, used, available = (int(match.group(key))
+                                      for key in ("needed", "density", "used", "available"))
     window = round((float(match.group("high")) - float(match.group("low"))) / pitch) + 1
     problems = []
     if needed > available:
         problems.append(f"{needed} tracks needed, {available} available")
+    if dense > needed:
+        problems.append(f"channel density {dense} over the {needed} tracks needed")
     if used > available:
         problems.append(f"{used} tracks used, {available} available")
     if window != available:
@@ -86,6 +89,20 @@ def test_report_check_limits(template, needed, used, available, count):
     assert len(window.tracks) == 3
     route = Route({}, {}, [], needed, used, available)
     assert len(report_problems(report("cell", route, window, 3.36))) == count
+
+
+@pytest.mark.parametrize("needed, dense, count", [(3, 3, 0), (3, 4, 1), (4, 3, 0)])
+def test_report_check_density_within_needed(template, needed, dense, count):
+    window = devices.windows(template)[1]
+    route = Route({}, {}, [], needed, 3, 3, density=dense)
+    problems = report_problems(report("cell", route, window, 3.36))
+    assert len([p for p in problems if p.startswith("channel density")]) == count
+
+
+def test_lower_bound_of_graph():
+    assert lower_bound(crossed_channel(), 2, False) is None
+    assert lower_bound(break_cycles(crossed_channel(), limit=1), 2, False) == 3
+    assert lower_bound(crossed_channel(), 2, True) == 2
 
 
 def test_report_check_window_against_available(template):
