@@ -265,14 +265,13 @@ numbers and in the same columns as Table 1.
        and the node is not already 0, and the plan now says so. See the
        ERDIV architecture, section 6.
      - Already handled by the writer. test_unknown_clock_or_input in
-       tests/test_verilog_chain.py drives A unknown with B high over a
-       precharged node while CLK is high and expects X unknown, and drives
-       both inputs unknown after a discharge.
+       tests/test_verilog_chain.py drives A unknown with B high, and B
+       unknown with A high, over a precharged node while CLK is high and
+       expects X unknown, drives B unknown with A low and expects X low, and
+       drives both inputs unknown after a discharge.
        test_unknown_inputs_give_known_output_where_circuit_does in
        tests/test_verilog_review.py drives A unknown and floating with B low
-       and after a discharge, and CLK unknown with the pull-down off and on. The model's pull-down is A & B, so A
-       unknown with B high gives the same pull-down as B unknown with A
-       high. B alone is not driven unknown in either test.
+       and after a discharge, and CLK unknown with the pull-down off and on.
    * - 16
      - Section 6 of the plan reads a minimum CLK-low time from Liberty, but
        section 5 gave pulse widths only to the flip-flop and made the DOE CLK

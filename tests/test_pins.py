@@ -2,10 +2,15 @@
 # test_pins.py   Metal2 on column centrelines and pin access
 # ==========================================================================
 
+from pathlib import Path
+
 import pytest
 
-from erdiv.cell import column_x, lane_origin, pin_sites, place_origins
+from erdiv.cell import clashes, column_x, generate, lane_origin, pin_sites, place_origins
 from erdiv.devices import Rect
+from erdiv.netlist import read_spice
+
+CASES = Path(__file__).resolve().parent / "cases" / "bench"
 
 SIGNAL_LAYERS = ("Metal1", "Metal2")
 
@@ -123,3 +128,24 @@ def test_lane_origin_hand_calculation(template):
     assert template.frame.psd_overhang == pytest.approx(0.07)
     assert edge == pytest.approx(0.26)
     assert origin == pytest.approx(0.26)
+
+
+# ==========================================================================
+# A case that needs its pins freed
+# ==========================================================================
+
+def test_or8_case_draws_with_every_pin_clear(template):
+    # the OR8's Metal2 crossings rise between its eight input pins, so it draws
+    # only where pins are moved to their free side or routed from the top track
+    circuit = read_spice(CASES / "bench_domino_or8.spice")
+    layout = generate(circuit, template)
+    assert layout.blocked == []
+    assert clashes(layout.template, layout.shapes) == []
+    for shape in layout.shapes:
+        if shape.layer == "Metal2":
+            centre = round((shape.x0 + shape.x1) / 2, 4)
+            assert centre == pytest.approx(column_x(template.frame, centre), abs=1e-6)
+    for net, x, y in signal_ports(layout):
+        seed = next(s for s in layout.shapes if s.layer == "Metal1.pin" and s.net == net)
+        seed = Rect("Metal1", seed.x0, seed.y0, seed.x1, seed.y1, net)
+        assert (x, y) in pin_sites(layout.template, layout.shapes, net, seed, layout.width), net

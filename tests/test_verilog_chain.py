@@ -251,8 +251,9 @@ def test_unknown_clock_or_input(tmp_path):
         ("000", "0"), ("x00", "0"), ("x11", "x"), ("011", "0"),
         ("z00", "0"), ("z11", "x"), ("000", "0"),
 
-        # unknown input while evaluating
+        # unknown input while evaluating, A and then B
         ("0x1", "0"), ("1x1", "x"), ("000", "0"), ("1x0", "0"),
+        ("000", "0"), ("11x", "x"), ("000", "0"), ("10x", "0"),
 
         # unknown after discharge
         ("011", "0"), ("111", "1"), ("1x1", "1"), ("1xx", "1"),
