@@ -224,9 +224,8 @@ numbers and in the same columns as Table 1.
        from the rules. Four tracks at 1.26 to 2.52 um leave
        0.54 um NMOS and 0.54 um PMOS fingers, 1.26 to 2.10 um leaves 0.54 and
        0.96 um, 1.68 to 2.52 um leaves 0.96 and 0.54 um, and 1.68 to 2.10 um
-       leaves 0.96 and 0.96 um. test_window_nmos_row_limit and
-       test_window_pmos_row_limit place a track at each row's limit and
-       0.005 um past it. The track report of every cell gives the window,
+       leaves 0.96 and 0.96 um. test_window_row_limits places a track at
+       each row's limit and 0.005 um past it. The track report of every cell gives the window,
        both finger limits, the tracks used and the width
        (test_track_report_every_cell, test_fingers_within_window_limits), and
        the generator benchmark (``make bench``) runs every window for every

@@ -408,14 +408,14 @@ def origins(template, lanes, route):
     return place_origins(template, lowest, slack, metal2_lanes(route))
 
 
-def free_pins(template, top, bottom, route, circuit, origin, layout, cache=None):
+def free_pins(template, top, bottom, circuit, origin, layout, cache=None):
     """Move each blocked pin of one lane to its other side, with the pins in its way,
     where that clears it and blocks no other pin."""
     ports = [p for p in circuit.ports if p not in ("VDD", "VSS")]
     for net in list(layout.blocked):
         current = layout.route
-        for span in span_choices(net, current.channel.nets[net], ports, current.channel.lanes):
-            moved = respan_chain(current, net, span, ports) if span != current.spans[net] else None
+        for choice in span_choices(net, current.channel.nets[net], ports, current.channel.lanes):
+            moved = respan_chain(current, net, choice, ports) if choice != current.spans[net] else None
             if moved is None:
                 continue
             trial = draw(template, top, bottom, moved, circuit.name, circuit.ports, origin, cache)
@@ -437,7 +437,7 @@ def draw_routes(template, top, bottom, routes, circuit):
                 reasons.append(str(error))
                 continue
             if trial.blocked:
-                trial = free_pins(template, top, bottom, route, circuit, origin, trial, cache)
+                trial = free_pins(template, top, bottom, circuit, origin, trial, cache)
             if trial.blocked:
                 reasons.append(f"pins {', '.join(trial.blocked)} without a clear Via1 site")
                 continue

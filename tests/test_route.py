@@ -143,21 +143,20 @@ def test_windows_and_finger_limits(template):
         assert pmos == pytest.approx(want_pmos)
 
 
-@pytest.mark.parametrize("track, fits", [(1.02, True), (1.015, False)])
-def test_window_nmos_row_limit(template, track, fits):
+@pytest.mark.parametrize("row, track, fits", [
+    ("NMOS", 1.02,  True),
+    ("NMOS", 1.015, False),
+    ("PMOS", 2.76,  True),
+    ("PMOS", 2.765, False),
+])
+def test_window_row_limits(template, row, track, fits):
+    # a one-track window at a row's limit leaves it a finger of one contact row
     if fits:
-        assert devices.window(template, (track,)).nmos_finger_max == pytest.approx(template.contact_row)
+        found = devices.window(template, (track,))
+        limit = found.nmos_finger_max if row == "NMOS" else found.pmos_finger_max
+        assert limit == pytest.approx(template.contact_row)
     else:
-        with pytest.raises(ValueError, match="no NMOS row"):
-            devices.window(template, (track,))
-
-
-@pytest.mark.parametrize("track, fits", [(2.76, True), (2.765, False)])
-def test_window_pmos_row_limit(template, track, fits):
-    if fits:
-        assert devices.window(template, (track,)).pmos_finger_max == pytest.approx(template.contact_row)
-    else:
-        with pytest.raises(ValueError, match="no PMOS row"):
+        with pytest.raises(ValueError, match=f"no {row} row"):
             devices.window(template, (track,))
 
 

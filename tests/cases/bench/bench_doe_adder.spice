@@ -1,4 +1,4 @@
-* bench_doe_adder schematic, an input of the generator benchmark, written by hand for it
+* bench_doe_adder schematic, an input of the generator benchmark
 * ==========================================================================
 * bench_doe_adder.spice   DOE full-adder slice, carry and sum gates
 * ==========================================================================

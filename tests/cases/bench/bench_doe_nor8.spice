@@ -1,4 +1,4 @@
-* bench_doe_nor8 schematic, an input of the generator benchmark, written by hand for it
+* bench_doe_nor8 schematic, an input of the generator benchmark
 * ==========================================================================
 * bench_doe_nor8.spice   Delayed Output Evaluation NOR8
 * ==========================================================================

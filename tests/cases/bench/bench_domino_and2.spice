@@ -1,4 +1,4 @@
-* bench_domino_and2 schematic, an input of the generator benchmark, written by hand for it
+* bench_domino_and2 schematic, an input of the generator benchmark
 * ==========================================================================
 * bench_domino_and2.spice   footed Domino AND2 with keeper
 * ==========================================================================

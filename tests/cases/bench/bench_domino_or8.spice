@@ -1,4 +1,4 @@
-* bench_domino_or8 schematic, an input of the generator benchmark, written by hand for it
+* bench_domino_or8 schematic, an input of the generator benchmark
 * ==========================================================================
 * bench_domino_or8.spice   footed Domino OR8 with keeper
 * ==========================================================================

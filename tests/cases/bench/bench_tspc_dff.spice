@@ -1,4 +1,4 @@
-* bench_tspc_dff schematic, an input of the generator benchmark, written by hand for it
+* bench_tspc_dff schematic, an input of the generator benchmark
 * ==========================================================================
 * bench_tspc_dff.spice   TSPC D flip-flop, rising edge
 * ==========================================================================

@@ -1,4 +1,4 @@
-* bench_tspc_prescaler23 schematic, an input of the generator benchmark, written by hand for it
+* bench_tspc_prescaler23 schematic, an input of the generator benchmark
 * ==========================================================================
 * bench_tspc_prescaler23.spice   TSPC 2/3 prescaler, mode gate in the latch
 * ==========================================================================
