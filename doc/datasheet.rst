@@ -195,7 +195,77 @@ this machine.
 
 The generator benchmark (``make bench``, not run in CI) draws every netlist of
 tests/cases/bench in one process on one core and writes the seconds,
-candidates and width of each to build/reports/bench.txt.
+candidates and width of each to build/reports/bench.txt. It then runs the
+drawn checks of signoff on the cases with their own configuration,
+signoff/bench.toml. The table gives the last run of ``make bench`` on this
+machine. The seconds vary by about a third from run to run, and the NOR8 took
+12 to 16 s in the runs made.
+
+.. list-table:: Generator benchmark
+   :header-rows: 1
+
+   * - Case
+     - Devices
+     - Seconds
+     - Candidates
+     - Window (um)
+     - Width (um)
+     - Drawn checks
+   * - bench_domino_and2
+     - 7
+     - 0.05
+     - 1
+     - 1.26 to 2.10
+     - 3.36
+     - pass
+   * - bench_doe_nand2
+     - 13
+     - 1.58
+     - 16
+     - 1.26 to 2.52
+     - 6.24
+     - pass
+   * - bench_tspc_dff
+     - 11
+     - 1.09
+     - 4
+     - 1.26 to 2.10
+     - 5.28
+     - pass
+   * - bench_domino_or8
+     - 13
+     - 4.75
+     - 168
+     - 1.68 to 2.52
+     - 10.08
+     - pass
+   * - bench_doe_nor8
+     - 19
+     - 13.41
+     - 124
+     - 1.26 to 2.52
+     - 12.96
+     - pass
+   * - bench_tspc_prescaler23
+     - 24
+     - 5.74
+     - 0
+     - none
+     - not drawn
+     - open
+   * - bench_doe_adder
+     - 35
+     - 9.09
+     - 0
+     - none
+     - not drawn
+     - open
+
+The drawn checks are drc, abutment, lvs, pex, lef and original. The NOR8
+misses its 10 s limit. The prescaler and the adder are not drawn, because the
+least channel density among the 20000 row pairs measured in each window is 8
+and 12 tracks, while the tallest window holds 4. One channel between two rows
+cannot hold them, and each stays open in signoff/pending.
 
 2 Cells
 -------
