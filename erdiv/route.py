@@ -126,33 +126,17 @@ def span_choices(net, terminals, ports, lanes):
 # vertical constraints
 # --------------------------------------------------------------------------
 
-def facing(channel, upper, lower):
-    """Lanes where upper has a stub from the top row and lower one from the bottom row."""
-    tops = {t.lane for t in channel.nets[upper] if t.side == "top"}
-    return any(t.side == "bottom" and t.lane in tops for t in channel.nets[lower])
+def apart(span, other):
+    """Two trunk spans on one track keep at least a lane between them."""
+    return span[1] + 1 <= other[0] or other[1] + 1 <= span[0]
 
 
-def above(channel, upper, lower, upper_span, lower_span, column=False):
-    """Gap that upper's track must keep over lower's, or 0 where they do not constrain.
+class Constraints:
+    """Which trunk must lie above which, with each trunk's stub lanes looked up once.
 
     Stubs must clear every trunk that passes their lane; with column set, only stubs
     that face each other in one lane are counted, which no Metal2 crossing can mend.
     """
-    if channel.net_of(upper) == channel.net_of(lower):
-        return 0
-    if column:
-        return 1 if facing(channel, upper, lower) else 0
-    for terminal in channel.nets[upper]:
-        if terminal.side == "top" and lower_span[0] <= terminal.lane <= lower_span[1]:
-            return 1
-    for terminal in channel.nets[lower]:
-        if terminal.side == "bottom" and upper_span[0] <= terminal.lane <= upper_span[1]:
-            return 1
-    return 0
-
-
-class Constraints:
-    """The above() relation with each trunk's stub lanes looked up once."""
 
     def __init__(self, channel, column):
         self.column = column
@@ -195,13 +179,12 @@ def split_pairs(channel, minimum_split):
 def constraint_graph(channel, spans, minimum_split=2, column=False):
     """Edges (upper, lower, gap) between trunks: stubs that must not cross, and split gates."""
     names = sorted(channel.nets)
+    rule = Constraints(channel, column)
     edges = {}
     for a in names:
         for b in names:
-            if a != b:
-                gap = above(channel, a, b, spans[a], spans[b], column)
-                if gap:
-                    edges[(a, b)] = max(edges.get((a, b), 0), gap)
+            if a != b and rule.above(a, b, spans[a], spans[b]):
+                edges[(a, b)] = 1
     for lower, upper, gap in split_pairs(channel, minimum_split):
         edges[(upper, lower)] = max(edges.get((upper, lower), 0), gap)
     return edges
@@ -351,10 +334,8 @@ def search(channel, ports, available, minimum_split, hard, limit, pins_high=Fals
         """Tracks left to a trunk on a span, given the trunks already placed."""
         low, high, taken = 0, available - 1, set()
         for other, other_track in tracks.items():
-            if rule.net[other] != rule.net[net]:
-                other_low, other_high = spans[other]
-                if not (span[1] + 1 <= other_low or other_high + 1 <= span[0]):
-                    taken.add(other_track)
+            if rule.net[other] != rule.net[net] and not apart(span, spans[other]):
+                taken.add(other_track)
             if rule.above(net, other, span, spans[other]):
                 low = max(low, other_track + 1)
             if rule.above(other, net, spans[other], span):
@@ -442,10 +423,9 @@ def respan(route, trunk, span):
     channel = route.channel
     track = route.tracks[trunk]
     for other, other_track in route.tracks.items():
-        if other_track == track and channel.net_of(other) != channel.net_of(trunk):
-            low, high = route.spans[other]
-            if not (span[1] + 1 <= low or high + 1 <= span[0]):
-                return None
+        if other_track == track and channel.net_of(other) != channel.net_of(trunk) \
+                and not apart(span, route.spans[other]):
+            return None
     spans = dict(route.spans)
     spans[trunk] = span
     m2 = [(n, t) for n in sorted(channel.nets) for t in channel.nets[n]
@@ -463,7 +443,7 @@ def respan_chain(route, trunk, span, ports, depth=8):
     track = route.tracks[trunk]
     blocking = [other for other, other_track in route.tracks.items()
                 if other_track == track and channel.net_of(other) != channel.net_of(trunk)
-                and not (span[1] + 1 <= route.spans[other][0] or route.spans[other][1] + 1 <= span[0])]
+                and not apart(span, route.spans[other])]
     if len(blocking) != 1:
         return None
     other = blocking[0]
