@@ -9,7 +9,7 @@ CONFIG  := signoff/erdiv.toml
 STAMP   := $(VENV)/.installed
 TIMED    = /usr/bin/time -f "step $(1): %e s wall"
 
-.PHONY: all cells views test pytest signoff bench clean
+.PHONY: all cells views test pytest signoff bench sizing clean
 
 # main job: every view that exists
 all: cells
@@ -46,6 +46,10 @@ bench: $(STAMP)
 	$(ONE_CORE) $(PYTHON) -m erdiv.bench --build $(BUILD)
 	cat $(BUILD)/reports/bench.txt
 	signoff run signoff/bench.toml --only drc,abutment,lvs,pex,lef,original
+
+# sizing sweep of the Domino AND2 on extracted cells, outside CI
+sizing: $(STAMP)
+	$(PYTHON) -m erdiv.characterise.sizing --build $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

@@ -108,14 +108,14 @@ def test_schematic_round_trip(tmp_path, name):
 # Schematic reader rejects damaged input
 # ==========================================================================
 
-GOOD_DEVICE = "XMN_a dyn A s1 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1"
+GOOD_DEVICE = "XMN_a dyn A s1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1"
 
 DAMAGED_LINES = {
     "garbled_line":  "this line is not SPICE",
-    "unknown_model": "XMN_a dyn A s1 VSS nomodel w=0.45u l=0.13u ng=1 m=1",
-    "wrong_bulk":    "XMN_a dyn A s1 VDD sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1",
+    "unknown_model": "XMN_a dyn A s1 VSS nomodel w=1.5u l=0.13u ng=1 m=1",
+    "wrong_bulk":    "XMN_a dyn A s1 VDD sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1",
     "short_device":  "XMN_a dyn A s1",
-    "garbled_width": "XMN_a dyn A s1 VSS sg13_lv_nmos w=0.4.5u l=0.13u ng=1 m=1",
+    "garbled_width": "XMN_a dyn A s1 VSS sg13_lv_nmos w=1.5.0u l=0.13u ng=1 m=1",
     "missing_width": "XMN_a dyn A s1 VSS sg13_lv_nmos l=0.13u ng=1 m=1",
 }
 

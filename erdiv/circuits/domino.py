@@ -5,10 +5,32 @@
 from ..netlist import Circuit, Device
 from . import MIN_LENGTH, multiple, width
 
-# fixed device multiples
-PULLDOWN = 3          # series NMOS and foot
-INV_P    = 6          # output inverter, high-skewed for the rising evaluation edge
+# fixed device multiples, from the sizing sweep on extracted cells
+PULLDOWN = 10         # series NMOS and foot
+INV_P    = 12         # output inverter, high-skewed for the rising evaluation edge
 INV_N    = 2
+
+PORTS    = ["A", "B", "CLK", "X", "VDD", "VSS"]
+
+
+def footed_and2(name, precharge, keeper, pulldown, out_p, out_n, origin="erdiv.circuits.domino"):
+    """The footed Domino AND2 with every device multiple given."""
+    for label, value in (("precharge", precharge), ("keeper", keeper), ("pulldown", pulldown),
+                         ("output PMOS", out_p), ("output NMOS", out_n)):
+        multiple(label, value)
+    circuit = Circuit(name, list(PORTS), origin=origin,
+                      model={"inputs": ["A", "B"], "pulldown": "A & B", "clock": "CLK", "output": "X"})
+    length = MIN_LENGTH
+    circuit.devices = [
+        Device("MP_pre",  "pmos", "dyn", "CLK", "VDD", width(precharge), length),
+        Device("MP_keep", "pmos", "dyn", "X",   "VDD", width(keeper), length),
+        Device("MN_a",    "nmos", "dyn", "A",   "s1",  width(pulldown), length),
+        Device("MN_b",    "nmos", "s1",  "B",   "s2",  width(pulldown), length),
+        Device("MN_foot", "nmos", "s2",  "CLK", "VSS", width(pulldown), length),
+        Device("MP_out",  "pmos", "X",   "dyn", "VDD", width(out_p), length),
+        Device("MN_out",  "nmos", "X",   "dyn", "VSS", width(out_n), length),
+    ]
+    return circuit
 
 
 def and2(precharge=5, keeper=1, drive=1):
@@ -16,19 +38,7 @@ def and2(precharge=5, keeper=1, drive=1):
     keeper = multiple("keeper", keeper)
     drive = multiple("drive", drive)
     name = f"erdiv_domino_and2_p{precharge}k{keeper}_{drive}"
-    circuit = Circuit(name, ["A", "B", "CLK", "X", "VDD", "VSS"], origin="erdiv.circuits.domino",
-                      model={"inputs": ["A", "B"], "pulldown": "A & B", "clock": "CLK", "output": "X"})
-    length = MIN_LENGTH
-    circuit.devices = [
-        Device("MP_pre",  "pmos", "dyn", "CLK", "VDD", width(precharge), length),
-        Device("MP_keep", "pmos", "dyn", "X",   "VDD", width(keeper), length),
-        Device("MN_a",    "nmos", "dyn", "A",   "s1",  width(PULLDOWN), length),
-        Device("MN_b",    "nmos", "s1",  "B",   "s2",  width(PULLDOWN), length),
-        Device("MN_foot", "nmos", "s2",  "CLK", "VSS", width(PULLDOWN), length),
-        Device("MP_out",  "pmos", "X",   "dyn", "VDD", width(INV_P * drive), length),
-        Device("MN_out",  "nmos", "X",   "dyn", "VSS", width(INV_N * drive), length),
-    ]
-    return circuit
+    return footed_and2(name, precharge, keeper, PULLDOWN, INV_P * drive, INV_N * drive)
 
 
 CELLS = {"erdiv_domino_and2_p5k1_1": lambda: and2(5, 1, 1)}

@@ -1,0 +1,429 @@
+# ==========================================================================
+# test_sizing.py   sizing choice, hold verdict, ngspice runs and hashes
+# ==========================================================================
+
+import hashlib
+import itertools
+import re
+import subprocess
+from pathlib import Path
+
+import numpy
+import pytest
+
+from erdiv.characterise import measure, sizing, spice
+from erdiv.characterise.sizing import CELL, Point, SizingError, choose, hold_figures
+
+ROOT       = Path(__file__).resolve().parents[1]
+WAVES      = ROOT / "tests" / "cases" / "waves"
+CYCLE      = WAVES / "domino_cycle_wrdata.txt"
+SCHEMATIC  = ROOT / "cells" / f"{CELL}.spice"
+SIZING_DOC = ROOT / "doc" / "sizing.rst"
+LIMITS     = ROOT / "signoff" / "erdiv.limits.toml"
+CONFIG     = ROOT / "signoff" / "erdiv.toml"
+GDS        = ROOT / "build" / "gds" / f"{CELL}.gds"
+EXTRACTED  = ROOT / "build" / "extracted" / f"{CELL}.spice"
+
+HASH_LINE  = re.compile(rf"Schematic hash \(SHA-256\) of {re.escape(CELL)} at the chosen point: "
+                        r"``(?P<hash>[0-9a-f]{64})``")
+
+
+# ==========================================================================
+# Hold verdict
+# ==========================================================================
+
+VDD_SS    = 1.08
+PARKED    = sizing.PARK_AT + sizing.RAMP
+HOLD_END  = PARKED + sizing.HOLD
+LABELS    = {"xa": "X (A held)", "xb": "X (B held)"}
+
+
+def hold_waves(peaks, stop=HOLD_END, early=0.0):
+    """CLK parked high at PARK_AT, each output peaking at 5 us; `early` is X before the park."""
+    corners = [0.0, 1e-9, sizing.PARK_AT, PARKED, 1e-6, 5e-6, 10e-6, 15e-6]
+    time = numpy.array([t for t in corners if t < stop] + [stop])
+    clock = numpy.where(time >= PARKED, VDD_SS, 0.0)
+    waves = {"time": time, "v(clk)": clock}
+    for name in ("xa", "xb"):
+        values = numpy.where(time == 5e-6, peaks[name], 0.0)
+        values[time == 1e-9] = early
+        waves[f"v({name})"] = values
+    return waves
+
+
+@pytest.mark.parametrize("fraction, holds", [(0.0999, True), (0.1001, False)], ids=["just-under", "just-over"])
+@pytest.mark.parametrize("worse", ["xa", "xb"])
+def test_hold_verdict(worse, fraction, holds):
+    other = "xb" if worse == "xa" else "xa"
+    peaks = {worse: fraction * VDD_SS, other: 0.05 * VDD_SS}
+    figures = hold_figures(hold_waves(peaks), VDD_SS)
+    assert figures["holds"] is holds
+    assert figures["hold_output"] == LABELS[worse]
+    assert figures["hold_worst"] == pytest.approx(fraction * VDD_SS, abs=1e-12)
+
+
+def test_hold_ignores_precharge():
+    figures = hold_figures(hold_waves({"xa": 0.02, "xb": 0.01}, early=0.5 * VDD_SS), VDD_SS)
+    assert figures["holds"] is True
+    assert figures["hold_worst"] == pytest.approx(0.02, abs=1e-12)
+
+
+@pytest.mark.parametrize("stop", [10e-6, HOLD_END - 1e-12], ids=["half-hold", "one-ps-short"])
+def test_hold_short_run_raises(stop):
+    with pytest.raises(measure.MeasureError):
+        hold_figures(hold_waves({"xa": 0.01, "xb": 0.01}, stop=stop), VDD_SS)
+
+
+# ==========================================================================
+# Choice of the point
+# ==========================================================================
+
+KIT_DELAY = 200e-12
+
+
+def measured(pulldown, area, clk_x, holds=True, status="measured"):
+    return Point(pulldown, 6, 2, status, "", {"area": area, "clk_x": clk_x, "holds": holds})
+
+
+def orders(points):
+    return [list(order) for order in itertools.permutations(points)]
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["given", "reversed"])
+def test_choose_smallest_area_among_meeting(order):
+    faster = measured(8, area=12.0, clk_x=150e-12)
+    smaller = measured(4, area=10.0, clk_x=190e-12)
+    assert choose(orders([faster, smaller])[order], KIT_DELAY) == (smaller, True)
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["given", "reversed"])
+def test_choose_equal_area_takes_faster(order):
+    slower = measured(4, area=10.0, clk_x=190e-12)
+    faster = measured(5, area=10.0, clk_x=180e-12)
+    assert choose(orders([slower, faster])[order], KIT_DELAY) == (faster, True)
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["given", "reversed"])
+def test_choose_never_takes_point_that_does_not_hold(order):
+    leaky = measured(3, area=8.0, clk_x=150e-12, holds=False)
+    held = measured(6, area=11.0, clk_x=190e-12)
+    assert choose(orders([leaky, held])[order], KIT_DELAY) == (held, True)
+
+
+@pytest.mark.parametrize("order", range(6))
+def test_choose_none_meets_takes_fastest_holding(order):
+    slow = measured(4, area=10.0, clk_x=250e-12)
+    fast = measured(9, area=12.0, clk_x=230e-12)
+    leaky = measured(3, area=8.0, clk_x=210e-12, holds=False)
+    assert choose(orders([slow, fast, leaky])[order], KIT_DELAY) == (fast, False)
+
+
+@pytest.mark.parametrize("over, meets", [(0.0, True), (1e-15, False)], ids=["at-limit", "one-fs-over"])
+def test_choose_delay_limit_single_point(over, meets):
+    point = measured(4, area=10.0, clk_x=KIT_DELAY + over)
+    assert choose([point], KIT_DELAY) == (point, meets)
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["given", "reversed"])
+@pytest.mark.parametrize("over", [0.0, 1e-15], ids=["at-limit", "one-fs-over"])
+def test_choose_delay_limit_against_larger_point(over, order):
+    edge = measured(4, area=10.0, clk_x=KIT_DELAY + over)
+    larger = measured(8, area=12.0, clk_x=150e-12)
+    expected = edge if over == 0.0 else larger
+    assert choose(orders([edge, larger])[order], KIT_DELAY) == (expected, True)
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["given", "reversed"])
+def test_choose_without_holding_point_raises(order):
+    leaky = measured(3, area=8.0, clk_x=150e-12, holds=False)
+    leakier = measured(6, area=11.0, clk_x=250e-12, holds=False)
+    with pytest.raises(SizingError, match="holds"):
+        choose(orders([leaky, leakier])[order], KIT_DELAY)
+
+
+def test_choose_ignores_points_not_measured():
+    undrawn = measured(3, area=1.0, clk_x=1e-12, status="not drawn")
+    point = measured(4, area=10.0, clk_x=190e-12)
+    assert choose([undrawn, point], KIT_DELAY) == (point, True)
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [Point(3, 6, 2), Point(4, 6, 2, "not drawn", "no route")],
+], ids=["empty", "none-measured"])
+def test_choose_without_measured_point_raises(points):
+    with pytest.raises(SizingError):
+        choose(points, KIT_DELAY)
+
+
+# ==========================================================================
+# Waveform files
+# ==========================================================================
+
+CYCLE_NAMES = ["v(clk)", "v(xdut.dyn)", "v(x)"]
+
+
+def test_read_waves_good_file():
+    """domino_cycle_wrdata.txt is one hand-written Domino cycle in wrdata form (the reader forbids comments)."""
+    waves = spice.read_waves(CYCLE, CYCLE_NAMES)
+    assert list(waves) == ["time"] + CYCLE_NAMES
+    assert len(waves["time"]) == 12
+    assert waves["time"][4] == pytest.approx(1.5e-9, abs=1e-21)
+    assert waves["v(xdut.dyn)"][3] == pytest.approx(0.9)
+    assert waves["v(x)"][9] == pytest.approx(0.96)
+    assert waves["v(clk)"][7] == 0.0
+    assert list(spice.read_waves(CYCLE, ["v(x)"])) == ["time", "v(x)"]
+
+
+def test_read_waves_good_file_criteria():
+    waves = spice.read_waves(CYCLE, CYCLE_NAMES)
+
+    # clock 50% at 1.05 and 3.05 ns, the file's corners give the rest
+    found = measure.criteria(waves["time"], waves["v(clk)"], waves["v(xdut.dyn)"], waves["v(x)"], 1.2)
+    hand = {"nod_e": 0.41e-9, "out_e": 0.51e-9, "nod_p": 0.23e-9, "out_p": 0.60e-9}
+    for name, value in hand.items():
+        assert found[name] == pytest.approx(value, abs=1e-15), name
+
+
+def test_read_waves_repeated_breakpoint_keeps_later(tmp_path):
+    (tmp_path / "wave.txt").write_text(" time v(x)\n 0 0\n 1e-9 0.2\n 1e-9 0.4\n 2e-9 1\n")
+    waves = spice.read_waves(tmp_path / "wave.txt", ["v(x)"])
+    assert list(waves["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(waves["v(x)"]) == [0.0, 0.4, 1.0]
+
+
+HEADING = " time v(clk) v(x)\n"
+DAMAGED = {
+    "text-in-number": (HEADING + " 0 0 0\n 1e-9 abc 0.5\n 2e-9 1 1\n", ["v(x)"]),
+    "short-row":      (HEADING + " 0 0 0\n 1e-9 0.5\n 2e-9 1 1\n", ["v(x)"]),
+    "long-row":       (HEADING + " 0 0 0\n 1e-9 0.5 0.5 0.5\n 2e-9 1 1\n", ["v(x)"]),
+    "missing-column": (HEADING + " 0 0 0\n 1e-9 0.5 0.5\n 2e-9 1 1\n", ["v(y)"]),
+    "backwards-time": (HEADING + " 0 0 0\n 2e-9 1 1\n 1e-9 0.5 0.5\n", ["v(x)"]),
+    "not-finite":     (HEADING + " 0 0 0\n 1e-9 nan 0.5\n 2e-9 1 1\n", ["v(x)"]),
+    "no-heading":     (" 0 0 0\n 1e-9 0.5 0.5\n 2e-9 1 1\n", ["v(x)"]),
+    "one-point":      (HEADING + " 0 0 0\n", ["v(x)"]),
+    "empty":          ("", ["v(x)"]),
+}
+
+
+@pytest.mark.parametrize("case", list(DAMAGED))
+def test_read_waves_damaged_file_raises(case, tmp_path):
+    text, names = DAMAGED[case]
+    (tmp_path / "wave.txt").write_text(text)
+    with pytest.raises(spice.SpiceError):
+        spice.read_waves(tmp_path / "wave.txt", names)
+
+
+def test_read_waves_missing_file_raises(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no waveform file"):
+        spice.read_waves(tmp_path / "wave.txt", ["v(x)"])
+
+
+# ==========================================================================
+# Corners and ngspice runs
+# ==========================================================================
+
+def test_corners_from_limits():
+    found = spice.corners(LIMITS)
+    assert (found["tt"].process, found["tt"].vdd, found["tt"].temp) == ("tt", 1.2, 25.0)
+    assert (found["ss"].process, found["ss"].vdd, found["ss"].temp) == ("ss", 1.08, 125.0)
+
+
+BAD_LIMITS = {
+    "no-corner":     'kind = "cells"\nkit  = "ihp-sg13g2"\n',
+    "garbled":       '[[corner]\nname = "tt"\n',
+    "corner-no-vdd": '[[corner]]\nname    = "tt"\nprocess = "tt"\ntemp    = 25\n',
+}
+
+
+@pytest.mark.parametrize("case", list(BAD_LIMITS))
+def test_corners_bad_limits_raise(case, tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(BAD_LIMITS[case])
+    with pytest.raises(spice.SpiceError):
+        spice.corners(path)
+
+
+def test_corners_missing_file_raises(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.corners(tmp_path / "limits.toml")
+
+
+# each deck's title line says what is wrong with it
+BAD_DECKS = {
+    "broken-expression":  "* deck with a broken expression\nV1 a 0 1\nR1 a 0 {2*}\n.op\n.end\n",
+    "unknown-subcircuit": "* deck calling an unknown subcircuit\nV1 a 0 1\nX1 a 0 no_such_cell\n.op\n.end\n",
+    "resistor-no-value":  "* deck with a resistor line missing its value\nV1 a 0 1\nR1 a 0\nR2 a 0 1k\n.op\n.end\n",
+}
+
+
+@pytest.mark.parametrize("case", list(BAD_DECKS))
+def test_run_bad_deck_raises(case, tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.run(tmp_path / case, BAD_DECKS[case], "deck")
+
+
+def test_run_good_deck(tmp_path):
+    log = spice.run(tmp_path / "good", "* one resistor across one volt\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n", "deck")
+    assert "num_threads=1" in (tmp_path / "good" / ".spiceinit").read_text()
+    assert (tmp_path / "good" / "deck.log").read_text() == log
+
+
+# ==========================================================================
+# Schematic hash in the sizing report
+# ==========================================================================
+
+def report_hashes(text):
+    return [match.group("hash") for match in map(HASH_LINE.fullmatch, text.splitlines()) if match]
+
+
+def test_sizing_report_hash_matches_cell():
+    if not SIZING_DOC.is_file():
+        pytest.fail(f"{SIZING_DOC} missing; make sizing writes it", pytrace=False)
+    found = report_hashes(SIZING_DOC.read_text())
+    if len(found) != 1:
+        pytest.fail(f"{SIZING_DOC}: expected one schematic hash line for {CELL}, found {len(found)}", pytrace=False)
+    assert found[0] == hashlib.sha256(SCHEMATIC.read_bytes()).hexdigest(), \
+        f"{SCHEMATIC} is not the schematic that {SIZING_DOC} chose"
+
+
+GOOD_HASH = hashlib.sha256(b"schematic").hexdigest()
+PREFIX    = f"Schematic hash (SHA-256) of {CELL} at the chosen point: "
+GARBLED   = {
+    "short-hash":    f"{PREFIX}``{GOOD_HASH[:-1]}``",
+    "long-hash":     f"{PREFIX}``{GOOD_HASH}0``",
+    "not-hex":       f"{PREFIX}``{GOOD_HASH[:-1]}g``",
+    "upper-case":    f"{PREFIX}``{GOOD_HASH.upper()}``",
+    "no-quotes":     f"{PREFIX}{GOOD_HASH}",
+    "other-cell":    f"Schematic hash (SHA-256) of erdiv_domino_and2_p3k1_1 at the chosen point: ``{GOOD_HASH}``",
+    "trailing-text": f"{PREFIX}``{GOOD_HASH}`` (old)",
+}
+
+
+def test_hash_line_reads_good_line():
+    assert report_hashes(f"text\n{PREFIX}``{GOOD_HASH}``\n") == [GOOD_HASH]
+    assert report_hashes(f"{PREFIX}``{sizing.schematic_hash('schematic')}``") == [GOOD_HASH]
+
+
+@pytest.mark.parametrize("case", list(GARBLED))
+def test_hash_line_rejects_garbled_line(case):
+    assert report_hashes(GARBLED[case]) == []
+
+
+# ==========================================================================
+# Node discharge against a hand estimate
+# ==========================================================================
+
+EPSILON_OXIDE = 3.9 * 8.854e-12
+OXIDE         = {"sg13_lv_nmos": 2.2404e-9, "sg13_lv_pmos": 1.9704e-9}
+
+# bottom (F/m2) and sidewall (F/m) junction capacitance
+JUNCTION      = {"sg13_lv_nmos": (0.97636e-3, 2.5279e-11), "sg13_lv_pmos": (0.86306e-3, 3.1915e-11)}
+SCALE         = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+DEVICE        = re.compile(r"X\S+\s+(?P<drain>\S+)\s+(?P<gate>\S+)\s+(?P<source>\S+)\s+\S+\s+"
+                           r"(?P<model>sg13_lv_[np]mos)\s+(?P<parameters>.*)")
+WIRING        = re.compile(r"(Cw\S*)\s+(\S+)\s+(\S+)\s+(\S+)")
+
+
+def value(text):
+    match = re.fullmatch(r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)", text)
+    if not match:
+        pytest.fail(f"not a SPICE number: {text}", pytrace=False)
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def extracted_netlist():
+    """The extracted library cell, extracted here only when build/extracted lacks it."""
+    if not EXTRACTED.is_file():
+        if not GDS.is_file():
+            pytest.fail(f"{GDS} missing; make cells writes it", pytrace=False)
+        done = subprocess.run(["signoff", "extract", str(CONFIG), CELL], cwd=ROOT, capture_output=True, text=True)
+        if done.returncode != 0 or not EXTRACTED.is_file():
+            pytest.fail(f"signoff extract gave no {EXTRACTED}: {done.stdout[-400:]}{done.stderr[-400:]}",
+                        pytrace=False)
+    return EXTRACTED
+
+
+def node_capacitance(text, node="dyn"):
+    wiring, gates, junctions = 0.0, 0.0, 0.0
+    devices = 0
+    for line in text.splitlines():
+        wire = WIRING.fullmatch(line.strip())
+        if wire and node in (wire.group(2), wire.group(3)):
+            wiring += value(wire.group(4))
+        device = DEVICE.fullmatch(line.strip())
+        if not device:
+            continue
+        model = device.group("model")
+        parameters = {key: value(number) for key, number in re.findall(r"(\w+)=(\S+)", device.group("parameters"))}
+        bottom, side = JUNCTION[model]
+        if device.group("gate") == node:
+            gates += EPSILON_OXIDE / OXIDE[model] * parameters["w"] * parameters["l"]
+            devices += 1
+        for terminal, area, perimeter in (("drain", "ad", "pd"), ("source", "as", "ps")):
+            if device.group(terminal) == node:
+                junctions += parameters[area] * bottom + parameters[perimeter] * side
+                devices += 1
+    if wiring == 0.0 or devices == 0:
+        pytest.fail(f"the extracted netlist shows no wiring or device on {node}", pytrace=False)
+    return wiring + gates + junctions, (wiring, gates, junctions)
+
+
+def node_current(text, corner, folder):
+    """Net discharge current of the node at VDD and at VDD/2, stack on and keeper fighting."""
+    ported, count = re.subn(rf"^(\.subckt\s+{CELL}\s.*)$", r"\1 dyn", text, count=1, flags=re.M | re.I)
+    if count != 1:
+        pytest.fail(f"the extracted netlist has no .subckt {CELL} line", pytrace=False)
+    deck = (f"* {CELL} dynamic node current with A, B and CLK high and X held low\n"
+            + spice.header(corner)
+            + ported + "\n"
+            + "\n".join([
+                "Vdd   vdd  0 {vdd}",
+                "Vin   in   0 {vdd}",
+                "Vx    x    0 0",
+                f"Vhigh high 0 {corner.vdd:g}",
+                f"Vhalf half 0 {corner.vdd / 2:g}",
+                f"Xhigh in in in x vdd 0 high {CELL}",
+                f"Xhalf in in in x vdd 0 half {CELL}",
+                ".control",
+                "op",
+                "print i(vhigh) i(vhalf)",
+                "quit",
+                ".endc",
+                ".end",
+            ]) + "\n")
+    log = spice.run(folder, deck, "current")
+    currents = []
+    for source in ("vhigh", "vhalf"):
+        match = re.search(rf"^i\({source}\)\s*=\s*(\S+)", log, re.M)
+        if not match:
+            pytest.fail(f"{folder}: no current through {source} in the log", pytrace=False)
+
+        # the source feeds what the node loses, so its current is negative
+        currents.append(-float(match.group(1)))
+    return currents
+
+
+def test_node_discharge_against_hand_estimate(tmp_path):
+    path = extracted_netlist()
+    text = path.read_text()
+    tt = spice.corners(LIMITS)["tt"]
+
+    # simulated NOD_E
+    spice.run(tmp_path / "point", sizing.point_deck(CELL, path, tt), "point")
+    waves = spice.read_waves(tmp_path / "point" / "wave.txt", sizing.POINT_VECTORS)
+    simulated = sizing.point_figures(waves, tt.vdd)["nod_e"]
+
+    # hand estimate
+    capacitance, parts = node_capacitance(text)
+    currents = node_current(text, tt, tmp_path / "current")
+    assert all(current > 0 for current in currents), currents
+    current = sum(currents) / 2
+    estimate = capacitance * 0.9 * tt.vdd / current
+
+    print(f"node: wiring {parts[0] * 1e15:.3f} fF, gates {parts[1] * 1e15:.3f} fF, junctions {parts[2] * 1e15:.3f} fF, "
+          f"total {capacitance * 1e15:.3f} fF")
+    print(f"current at VDD {currents[0] * 1e6:.2f} uA, at VDD/2 {currents[1] * 1e6:.2f} uA, mean {current * 1e6:.2f} uA")
+    print(f"NOD_E simulated {simulated * 1e12:.1f} ps, estimate {estimate * 1e12:.1f} ps, "
+          f"ratio {simulated / estimate:.3f}")
+    assert 0.6 < simulated / estimate < 1.7
