@@ -191,7 +191,7 @@ this machine.
 
 .. code-block:: text
 
-   erdiv_domino_and2_p5k1_1: window 1.26-2.10 um, finger limit NMOS 0.54 um PMOS 0.96 um, tracks needed 3, channel density 3, used 3, available 3, Metal2 crossings 1, doglegs 0, width 3.36 um (7 sites), area 12.70 um2, candidates 1
+   erdiv_domino_and2_p5k1_1: window 1.26-2.52 um, finger limit NMOS 0.54 um PMOS 0.54 um, tracks needed 4, channel density 4, used 4, available 4, Metal2 crossings 4, doglegs 0, width 9.60 um (20 sites), area 36.29 um2, candidates 64
 
 The generator benchmark (``make bench``, not run in CI) draws every netlist of
 tests/cases/bench in one process on one core and writes the seconds,
@@ -315,25 +315,85 @@ The devices are given in the table below, as the circuit definition sets them.
      - VDD to node, gate X
    * - A, B, foot
      - NMOS
-     - 0.45 each (3 x minimum)
+     - 1.50 each (10 x minimum)
      - node to VSS in series, foot gate CLK
    * - output pull-up
      - PMOS
-     - 0.90 (6 x minimum)
+     - 1.80 (12 x minimum)
      - VDD to X, gate node, strong for the rising evaluation edge
    * - output pull-down
      - NMOS
      - 0.30 (2 x minimum)
      - X to VSS, gate node
 
+The precharge and keeper multiples are the parameters of the cell's name. The
+pull-down, foot and output inverter multiples were chosen by the sizing sweep
+(``make sizing``), whose report is Sizing of the Domino AND2. It drew,
+extracted and simulated the cell at 210 points of pull-down multiple 3 to 12,
+output PMOS 4 to 16 and output NMOS 2 to 4. Its rule takes the smallest area
+whose CLK to X delay into 5 fF is at most that of the kit's sg13g2_and2_1
+from A in the same run, and whose keeper holds at ss. No drawn point met it,
+so the fastest point that holds was taken, and the miss stays open in
+signoff/pending. The table gives the chosen point beside the first sizing
+(pull-down 3, output 6 and 2) and sg13g2_and2_1, from the ``make sizing``
+run of 2026-12-19 on this machine at tt, with 50 ps clock and input edges
+from 10 to 90%.
+
+.. list-table:: Sizing at tt
+   :header-rows: 1
+
+   * - Cell
+     - CLK to X into 5 fF (ps)
+     - NOD_E (ps)
+     - OUT_E (ps)
+     - NOD_P (ps)
+     - OUT_P (ps)
+     - Area (um2)
+   * - erdiv_domino_and2_p5k1_1, pull-down 10, output 12 and 2
+     - 96.3
+     - 103.8
+     - 114.3
+     - 127.5
+     - 208.0
+     - 36.29
+   * - the same cell at pull-down 3, output 6 and 2
+     - 205.6
+     - 220.5
+     - 220.1
+     - 65.3
+     - 125.0
+     - 12.70
+   * - sg13g2_and2_1, A to X with B high
+     - 80.8
+     - --
+     - --
+     - --
+     - --
+     - 9.07
+
+The four delays are measured with the chain load on X (the input A of a
+second copy in precharge, plus 2 fF), and follow the criteria of the paper,
+Robust Dynamic Logic Pipelines, Section IV. The chosen point is 1.19 times as
+slow as sg13g2_and2_1 and 4.0 times as large, so it is listed as a miss, not
+a result. Its precharge is slower than at the first sizing, because the same
+precharge device now lifts a larger node. With the extracted wiring capacitance
+removed, the same devices take 69.9 ps from CLK to X. A hand estimate of the
+node discharge in tests/test_sizing.py puts about a third of the charge that
+the stack removes on its two inner nodes, which are precharged through A and
+B. In the hold bench at ss, with one input at 0.25 V for 20 us and CLK
+parked high, X moved 7.6 mV at worst.
+
 The figures below are from ``make`` on this machine
 (build/reports/tracks.txt) and a run of ``signoff run signoff/erdiv.toml``
-on this machine. The cell is 3.36 um wide (7 sites) with an area of
-12.70 um2, against 9.07 um2 for the kit's static sg13g2_and2_1 (2.40 by
-3.78 um in the kit's LEF). It is drawn in the window 1.26 to 2.10 um, whose
-PMOS row holds fingers of up to 0.96 um, so no device of the cell is folded.
-It uses all three tracks of that window and one Metal2 crossing. drc,
-abutment, lvs, pex, lef, original and logic pass in that run.
+on this machine. The cell is 9.60 um wide (20 sites) with an area of
+36.29 um2, against 9.07 um2 for the kit's static sg13g2_and2_1 (2.40 by
+3.78 um in the kit's LEF). It is drawn in the window 1.26 to 2.52 um, whose
+rows hold fingers of up to 0.54 um, so each device of the stack is folded
+into three 0.50 um fingers, the output PMOS into four 0.45 um fingers and the
+precharge device into two 0.375 um fingers. The NMOS row sets the width, and
+the PMOS row fills about half of it. The cell uses all four tracks of that
+window and four Metal2 crossings. drc, abutment, lvs, pex, lef, original and
+logic pass in that run.
 
 3 Verilog models
 ----------------

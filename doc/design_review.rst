@@ -13,8 +13,9 @@ last column.
 The generator and the first cell, erdiv_domino_and2_p5k1_1, are built. The
 generator orders each row by Euler trails over its diffusion graph, sizes the
 channel of each cell from a set of track windows, and routes it with a
-constraint-graph router. erdiv_domino_and2_p5k1_1 is 7 sites (3.36 um) wide
-with an area of 12.70 um2, from ``make`` on this machine. The drc, abutment,
+constraint-graph router. erdiv_domino_and2_p5k1_1, at the sizing chosen by
+the sizing sweep, is 20 sites (9.60 um) wide with an area of 36.29 um2, from
+``make`` on this machine. The drc, abutment,
 lvs, pex, lef, original and logic checks of signoff pass on that cell in a run
 on this machine. No other library cell, circuit bench, Liberty file or routed
 block exists yet.
@@ -207,8 +208,9 @@ numbers and in the same columns as Table 1.
        draws both forms. See the ERDIV architecture, section 3.3.
      - Open. The generator draws every series stack at full lanes today
        (lanes 0.34 um apart, a gate pitch of 0.68 um), so no two pads
-       collide. Compressed stacks come with the sizing of the central cells,
-       to be judged by the drc and lvs checks of signoff on every cell and by
+       collide. The sizing sweep drew every point at full lanes too, so the
+       stack's two inner nodes carry a contact each. Compressed stacks are to
+       be judged by the drc and lvs checks of signoff on every cell and by
        the track report naming the form kept. Listed as
        project:review:12_compressed_stack_pads.
    * - 13

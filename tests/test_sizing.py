@@ -35,7 +35,7 @@ HASH_LINE  = re.compile(rf"Schematic hash \(SHA-256\) of {re.escape(CELL)} at th
 VDD_SS    = 1.08
 PARKED    = sizing.PARK_AT + sizing.RAMP
 HOLD_END  = PARKED + sizing.HOLD
-LABELS    = {"xa": "X (A held)", "xb": "X (B held)"}
+LABELS    = {"xa": "X with A held", "xb": "X with B held"}
 
 
 def hold_waves(peaks, stop=HOLD_END, early=0.0):
@@ -333,18 +333,18 @@ def value(text):
 
 
 def extracted_netlist():
-    """The extracted library cell, extracted here only when build/extracted lacks it."""
-    if not EXTRACTED.is_file():
-        if not GDS.is_file():
-            pytest.fail(f"{GDS} missing; make cells writes it", pytrace=False)
-        done = subprocess.run(["signoff", "extract", str(CONFIG), CELL], cwd=ROOT, capture_output=True, text=True)
-        if done.returncode != 0 or not EXTRACTED.is_file():
-            pytest.fail(f"signoff extract gave no {EXTRACTED}: {done.stdout[-400:]}{done.stderr[-400:]}",
-                        pytrace=False)
+    """The library cell as just drawn, extracted afresh, because an older netlist may lie in build/extracted."""
+    if not GDS.is_file():
+        pytest.fail(f"{GDS} missing; make cells writes it", pytrace=False)
+    EXTRACTED.unlink(missing_ok=True)
+    done = subprocess.run(["signoff", "extract", str(CONFIG), CELL], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not EXTRACTED.is_file():
+        pytest.fail(f"signoff extract gave no {EXTRACTED}: {done.stdout[-400:]}{done.stderr[-400:]}",
+                    pytrace=False)
     return EXTRACTED
 
 
-def node_capacitance(text, node="dyn"):
+def node_capacitance(text, node="dyn", wired=True):
     wiring, gates, junctions = 0.0, 0.0, 0.0
     devices = 0
     for line in text.splitlines():
@@ -364,13 +364,14 @@ def node_capacitance(text, node="dyn"):
             if device.group(terminal) == node:
                 junctions += parameters[area] * bottom + parameters[perimeter] * side
                 devices += 1
-    if wiring == 0.0 or devices == 0:
+    if (wired and wiring == 0.0) or devices == 0:
         pytest.fail(f"the extracted netlist shows no wiring or device on {node}", pytrace=False)
     return wiring + gates + junctions, (wiring, gates, junctions)
 
 
 def node_current(text, corner, folder):
-    """Net discharge current of the node at VDD and at VDD/2, stack on and keeper fighting."""
+    """Net discharge current of the node at VDD and at VDD/2, stack on and keeper fighting,
+    and the levels of the stack's inner nodes after a precharge with A and B high."""
     ported, count = re.subn(rf"^(\.subckt\s+{CELL}\s.*)$", r"\1 dyn", text, count=1, flags=re.M | re.I)
     if count != 1:
         pytest.fail(f"the extracted netlist has no .subckt {CELL} line", pytrace=False)
@@ -385,9 +386,10 @@ def node_current(text, corner, folder):
                 f"Vhalf half 0 {corner.vdd / 2:g}",
                 f"Xhigh in in in x vdd 0 high {CELL}",
                 f"Xhalf in in in x vdd 0 half {CELL}",
+                f"Xpre  in in 0  x vdd 0 high {CELL}",
                 ".control",
                 "op",
-                "print i(vhigh) i(vhalf)",
+                "print i(vhigh) i(vhalf) v(xpre.s1) v(xpre.s2)",
                 "quit",
                 ".endc",
                 ".end",
@@ -401,7 +403,13 @@ def node_current(text, corner, folder):
 
         # the source feeds what the node loses, so its current is negative
         currents.append(-float(match.group(1)))
-    return currents
+    levels = []
+    for node in ("s1", "s2"):
+        match = re.search(rf"^v\(xpre\.{node}\)\s*=\s*(\S+)", log, re.M)
+        if not match:
+            pytest.fail(f"{folder}: no level of {node} in the log", pytrace=False)
+        levels.append(float(match.group(1)))
+    return currents, levels
 
 
 def test_node_discharge_against_hand_estimate(tmp_path):
@@ -414,16 +422,20 @@ def test_node_discharge_against_hand_estimate(tmp_path):
     waves = spice.read_waves(tmp_path / "point" / "wave.txt", sizing.POINT_VECTORS)
     simulated = sizing.point_figures(waves, tt.vdd)["nod_e"]
 
-    # hand estimate
+    # hand estimate: the node's charge and the stack's inner charge over the mean
+    # current, from the moment the clock is fully high (half its ramp after 50%)
     capacitance, parts = node_capacitance(text)
-    currents = node_current(text, tt, tmp_path / "current")
+    currents, levels = node_current(text, tt, tmp_path / "current")
     assert all(current > 0 for current in currents), currents
+    inner = sum(node_capacitance(text, node, wired=False)[0] * level
+                for node, level in zip(("s1", "s2"), levels))
     current = sum(currents) / 2
-    estimate = capacitance * 0.9 * tt.vdd / current
+    estimate = (capacitance * 0.9 * tt.vdd + inner) / current + sizing.RAMP / 2
 
     print(f"node: wiring {parts[0] * 1e15:.3f} fF, gates {parts[1] * 1e15:.3f} fF, junctions {parts[2] * 1e15:.3f} fF, "
           f"total {capacitance * 1e15:.3f} fF")
     print(f"current at VDD {currents[0] * 1e6:.2f} uA, at VDD/2 {currents[1] * 1e6:.2f} uA, mean {current * 1e6:.2f} uA")
+    print(f"inner nodes at {levels[0]:.3f} and {levels[1]:.3f} V hold {inner * 1e15:.3f} fC")
     print(f"NOD_E simulated {simulated * 1e12:.1f} ps, estimate {estimate * 1e12:.1f} ps, "
           f"ratio {simulated / estimate:.3f}")
-    assert 0.6 < simulated / estimate < 1.7
+    assert 0.75 < simulated / estimate < 1.33

@@ -212,7 +212,7 @@ def hold_figures(waves, vdd):
                                               {"xa": 0.0, "xb": 0.0}, start)
     if waves["time"][-1] < PARK_AT + RAMP + HOLD - 1e-15:
         raise measure.MeasureError(f"the run stops at {waves['time'][-1]:.4g} s, before the 20 us hold ends")
-    return {"hold_output": {"xa": "X (A held)", "xb": "X (B held)"}[name], "hold_worst": deviation,
+    return {"hold_output": {"xa": "X with A held", "xb": "X with B held"}[name], "hold_worst": deviation,
             "holds": deviation <= HELD * vdd}
 
 
@@ -415,7 +415,7 @@ def report(points, kit, chosen, meets, run, corners):
         "",
         f"The delay of {CELL} is CLK to X, and that of {KIT_CELL} is A to X (its falling output takes "
         f"{ps(kit['a_x_fall'])} ps). The ratio is {ratio:.2f}. At {ss.name} the chosen point's output moved "
-        f"{figures['hold_worst'] * 1e3:.1f} mV at worst ({figures['hold_output']}).",
+        f"{figures['hold_worst'] * 1e3:.1f} mV at worst, on {figures['hold_output']}.",
         "",
         f"Schematic hash (SHA-256) of {CELL} at the chosen point: ``{schematic_hash(text)}``",
         "",

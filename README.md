@@ -11,6 +11,7 @@ Two commands do all the set-up. Both create a Python environment in build/venv w
 | `make` | the main job: builds every cell's schematic, layout, LEF and Verilog into build/ and prints the channel track report |
 | `make test` | builds the cells, runs the pytest tests, then runs `signoff run signoff/erdiv.toml` whole |
 | `make bench` | the generator benchmark, which CI does not run. It draws every netlist in tests/cases/bench/ in one process on one core, writes build/reports/bench.txt, then runs `signoff run signoff/bench.toml` (the drawn checks of those cases) |
+| `make sizing` | the sizing sweep of the Domino AND2, which CI does not run. It draws, extracts (`signoff extract`) and simulates every point of a grid of fixed device multiples beside the kit's sg13g2_and2_1, and writes doc/sizing.rst |
 
 `make views` copies the built schematics, LEF and Verilog over the committed ones in cells/, lef/ and verilog/, after a change to a circuit or to the generator. Sign-off compares the committed views with the ones just built.
 
@@ -24,16 +25,16 @@ The table lists the cells drawn so far.
 
 | Cell | Function | Ports |
 |---|---|---|
-| erdiv_domino_and2_p5k1_1 | footed Domino AND2 with keeper, precharge 5 and keeper 1 times the minimum device | A B CLK X VDD VSS |
+| erdiv_domino_and2_p5k1_1 | footed Domino AND2 with keeper, precharge 5 and keeper 1 times the minimum device, pull-down 10 and output inverter 12 and 2 from the sizing sweep | A B CLK X VDD VSS |
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | erdiv/ | generator: kit frame and layer map, rules, devices, placer, router, cell assembly, LEF writer, benchmark, circuits |
-| erdiv/characterise/ | Verilog model writer and the model chain runner |
+| erdiv/characterise/ | Verilog model writer, the model chain runner, ngspice runs and measurements, and the sizing sweep |
 | benches/ | testbenches: the ten-stage chain of Verilog models on three phases |
 | cells/, lef/, verilog/ | committed schematics, LEF abstracts and Verilog models, each generated |
 | signoff/ | erdiv.toml, the locked erdiv.limits.toml and the pending list |
 | tests/ | pytest tests, tests/cases (inputs the project writes), tests/fixtures (files from elsewhere) |
-| doc/ | design review and datasheet |
+| doc/ | design review, datasheet and the sizing sweep's report |
