@@ -4,6 +4,7 @@
 
 import hashlib
 import itertools
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -332,6 +333,11 @@ def value(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
+@pytest.fixture(scope="module")
+def library_netlist():
+    return extracted_netlist()
+
+
 def extracted_netlist():
     """The library cell as just drawn, extracted afresh, because an older netlist may lie in build/extracted."""
     if not GDS.is_file():
@@ -412,15 +418,10 @@ def node_current(text, corner, folder):
     return currents, levels
 
 
-def test_node_discharge_against_hand_estimate(tmp_path):
-    path = extracted_netlist()
-    text = path.read_text()
+def test_node_discharge_against_hand_estimate(tmp_path, library_netlist, library_point):
+    text = library_netlist.read_text()
     tt = spice.corners(LIMITS)["tt"]
-
-    # simulated NOD_E
-    spice.run(tmp_path / "point", sizing.point_deck(CELL, path, tt), "point")
-    waves = spice.read_waves(tmp_path / "point" / "wave.txt", sizing.POINT_VECTORS)
-    simulated = sizing.point_figures(waves, tt.vdd)["nod_e"]
+    simulated = library_point[0]["nod_e"]
 
     # hand estimate: the node's charge and the stack's inner charge over the mean
     # current, from the moment the clock is fully high (half its ramp after 50%)
@@ -439,3 +440,104 @@ def test_node_discharge_against_hand_estimate(tmp_path):
     print(f"NOD_E simulated {simulated * 1e12:.1f} ps, estimate {estimate * 1e12:.1f} ps, "
           f"ratio {simulated / estimate:.3f}")
     assert 0.75 < simulated / estimate < 1.33
+
+
+# ==========================================================================
+# Figures against ngspice's own measurements of the same run
+# ==========================================================================
+
+def measured_lines(corner):
+    """.meas cards for the second evaluation and precharge of the point deck."""
+    half, low, high = corner.vdd / 2, 0.1 * corner.vdd, 0.9 * corner.vdd
+    start = sizing.FIRST + sizing.PERIOD + sizing.RAMP / 2 - sizing.PERIOD / 8
+    return [
+        f".meas tran clk_x trig v(clk) val={half:g} rise=2 targ v(x5) val={half:g} rise=2",
+        f".meas tran nod_e trig v(clk) val={half:g} rise=2 targ v(xdut.dyn) val={low:g} fall=2",
+        f".meas tran out_e trig v(clk) val={half:g} rise=2 targ v(x) val={high:g} rise=2",
+        f".meas tran nod_p trig v(clk) val={half:g} fall=2 targ v(xdut.dyn) val={high:g} rise=2",
+        f".meas tran out_p trig v(clk) val={half:g} fall=2 targ v(x) val={low:g} fall=2",
+        f".meas tran supply integ i(vdut) from={start:g} to={start + sizing.PERIOD:g}",
+        f".meas tran input integ i(va) from={sizing.CIN_AT - sizing.PERIOD / 8:g} "
+        f"to={sizing.CIN_AT + sizing.PERIOD / 4:g}",
+    ]
+
+
+@pytest.fixture(scope="module")
+def library_point(tmp_path_factory, library_netlist):
+    """One run of the sweep's point deck on the library cell, with ngspice's own measures added."""
+    tt = spice.corners(LIMITS)["tt"]
+    folder = tmp_path_factory.mktemp("point")
+    deck = sizing.point_deck(CELL, library_netlist, tt)
+    deck = deck.replace(".control\n", "\n".join(measured_lines(tt)) + "\n.control\n", 1)
+    log = spice.run(folder, deck, "point")
+    return sizing.point_figures(spice.read_waves(folder / "wave.txt", sizing.POINT_VECTORS), tt.vdd), log
+
+
+def test_point_figures_match_ngspice_measures(library_point):
+    tt = spice.corners(LIMITS)["tt"]
+    ours, log = library_point
+
+    theirs = {}
+    for name in ("clk_x", "nod_e", "out_e", "nod_p", "out_p", "supply", "input"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if not match:
+            pytest.fail(f"ngspice printed no measure {name}", pytrace=False)
+        theirs[name] = float(match.group(1))
+    theirs["energy"] = -theirs.pop("supply") * tt.vdd
+    theirs["cin_a"] = -theirs.pop("input") / tt.vdd
+
+    for name, value in theirs.items():
+        print(f"{name}: ours {ours[name]:.5g}, ngspice {value:.5g}")
+        assert ours[name] == pytest.approx(value, rel=0.01), name
+
+
+# ==========================================================================
+# Energy and input capacitance by other means
+# ==========================================================================
+
+def test_energy_against_hand_estimate(tmp_path, library_netlist, library_point):
+    """Charge drawn per cycle: the node, the stack's inner nodes and the output with its load."""
+    tt = spice.corners(LIMITS)["tt"]
+    text = library_netlist.read_text()
+    figures = library_point[0]
+    node, _ = node_capacitance(text)
+    output, _ = node_capacitance(text, "X")
+    _, levels = node_current(text, tt, tmp_path / "current")
+    inner = sum(node_capacitance(text, name, wired=False)[0] * level
+                for name, level in zip(("s1", "s2"), levels))
+    load = figures["cin_a"] + sizing.WIRE
+    estimate = tt.vdd * ((node + output + load) * tt.vdd + inner)
+    print(f"energy simulated {figures['energy'] * 1e15:.2f} fJ, estimate {estimate * 1e15:.2f} fJ, "
+          f"ratio {figures['energy'] / estimate:.3f}")
+    assert 0.75 < figures["energy"] / estimate < 1.33
+
+
+def test_input_capacitance_against_time_constant(tmp_path, library_netlist, library_point):
+    """A second simulation: A charged through 100 kOhm reaches half of VDD after R C ln 2."""
+    tt = spice.corners(LIMITS)["tt"]
+    resistance = 100e3
+    figures = library_point[0]
+    deck = (f"* {CELL} input A charged through a resistor\n"
+            + spice.header(tt)
+            + f".include {library_netlist}\n"
+            + "\n".join([
+                "Vdd  vdd 0 {vdd}",
+                f"Vs   s   0 pwl(0 0 1n 0 1.001n {tt.vdd:g})",
+                f"Rs   s   a {resistance:g}",
+                f"Xcin a vdd 0 xc vdd 0 {CELL}",
+                f".meas tran half trig v(s) val={tt.vdd / 2:g} rise=1 targ v(a) val={tt.vdd / 2:g} rise=1",
+                ".tran 1p 3n",
+                ".control",
+                "run",
+                "quit",
+                ".endc",
+                ".end",
+            ]) + "\n")
+    log = spice.run(tmp_path / "rc", deck, "rc")
+    match = re.search(r"^half\s*=\s*(\S+)", log, re.M)
+    if not match:
+        pytest.fail("ngspice printed no measure half", pytrace=False)
+    capacitance = float(match.group(1)) / (resistance * math.log(2))
+    print(f"Cin A by charge {figures['cin_a'] * 1e15:.3f} fF, by time constant {capacitance * 1e15:.3f} fF, "
+          f"ratio {figures['cin_a'] / capacitance:.3f}")
+    assert 0.75 < figures["cin_a"] / capacitance < 1.33
