@@ -459,6 +459,7 @@ def measured_lines(corner):
         f".meas tran supply integ i(vdut) from={start:g} to={start + sizing.PERIOD:g}",
         f".meas tran input integ i(va) from={sizing.CIN_AT - sizing.PERIOD / 8:g} "
         f"to={sizing.CIN_AT + sizing.PERIOD / 4:g}",
+        f".meas tran clock integ i(vclkd) from={start:g} to={start + sizing.PERIOD / 8 + sizing.PERIOD / 4:g}",
     ]
 
 
@@ -478,13 +479,14 @@ def test_point_figures_match_ngspice_measures(library_point):
     ours, log = library_point
 
     theirs = {}
-    for name in ("clk_x", "nod_e", "out_e", "nod_p", "out_p", "supply", "input"):
+    for name in ("clk_x", "nod_e", "out_e", "nod_p", "out_p", "supply", "input", "clock"):
         match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
         if not match:
             pytest.fail(f"ngspice printed no measure {name}", pytrace=False)
         theirs[name] = float(match.group(1))
     theirs["energy"] = -theirs.pop("supply") * tt.vdd
     theirs["cin_a"] = -theirs.pop("input") / tt.vdd
+    theirs["cin_clk"] = -theirs.pop("clock") / tt.vdd
 
     for name, value in theirs.items():
         print(f"{name}: ours {ours[name]:.5g}, ngspice {value:.5g}")
@@ -541,3 +543,83 @@ def test_input_capacitance_against_time_constant(tmp_path, library_netlist, libr
     print(f"Cin A by charge {figures['cin_a'] * 1e15:.3f} fF, by time constant {capacitance * 1e15:.3f} fF, "
           f"ratio {figures['cin_a'] / capacitance:.3f}")
     assert 0.75 < figures["cin_a"] / capacitance < 1.33
+
+
+def test_clock_capacitance_against_hand_estimate(library_netlist, library_point):
+    """The gates on CLK (foot and precharge device) at full oxide capacitance, and CLK's wiring."""
+    tt = spice.corners(LIMITS)["tt"]
+    estimate, parts = node_capacitance(library_netlist.read_text(), "CLK")
+    measured = library_point[0]["cin_clk"]
+    print(f"Cin CLK simulated {measured * 1e15:.3f} fF, estimate {estimate * 1e15:.3f} fF "
+          f"(wiring {parts[0] * 1e15:.3f}, gates {parts[1] * 1e15:.3f}, junctions {parts[2] * 1e15:.3f}), "
+          f"ratio {measured / estimate:.3f}")
+    assert parts[2] == 0.0
+    assert 0.75 < measured / estimate < 1.33
+    assert library_point[0]["clock_energy"] == pytest.approx(measured * tt.vdd ** 2, rel=1e-9)
+
+
+# ==========================================================================
+# Pipeline period from the five bounds
+# ==========================================================================
+
+def delays(nod_e, out_e, nod_p, out_p):
+    return {"nod_e": nod_e * 1e-12, "out_e": out_e * 1e-12, "nod_p": nod_p * 1e-12, "out_p": out_p * 1e-12}
+
+
+@pytest.mark.parametrize("figures, period", [
+    (delays(100, 120, 50, 60), 360e-12),
+    (delays(130, 120, 50, 110), 390e-12),
+    (delays(100, 120, 50, 190), 380e-12),
+    (delays(100, 120, 190, 60), 380e-12),
+    (delays(200, 10, 10, 10), 1140e-12),
+], ids=["rst1", "rst2", "rst3", "rst4", "rst5"])
+def test_shortest_period_takes_largest_bound(figures, period):
+    assert sizing.shortest_period(figures) == pytest.approx(period, rel=1e-12)
+
+
+def test_shortest_period_skips_bound_at_or_below_zero():
+    figures = delays(100, 120, 50, 100)
+    assert sizing.bounds(figures)["RST 5"] == pytest.approx(0.0, abs=1e-24)
+    assert sizing.shortest_period(figures) == pytest.approx(360e-12, rel=1e-12)
+
+
+def test_shortest_period_without_binding_bound_raises():
+    with pytest.raises(measure.MeasureError):
+        sizing.shortest_period(delays(-1, 0, 0, 0))
+
+
+# ==========================================================================
+# Noise margin with the clock parked
+# ==========================================================================
+
+def noise_waves(cross_a, cross_b, vdd=1.08, stop=None):
+    """An input ramp over the hold and two outputs that step to VDD at the given input levels."""
+    start = sizing.PARK_AT + sizing.RAMP
+    stop = stop or start + sizing.HOLD
+    time = numpy.linspace(0.0, stop, 20001)
+    noise = numpy.clip((time - start) / sizing.HOLD, 0.0, 1.0) * vdd
+    waves = {"time": time, "v(noise)": noise}
+    for name, level in (("xa", cross_a), ("xb", cross_b)):
+        waves[f"v({name})"] = numpy.where(noise >= level, vdd, 0.0) if level is not None else 0.0 * time
+    return waves
+
+
+@pytest.mark.parametrize("cross_a, cross_b, level, name", [
+    (0.60, 0.50, 0.50, "B"),
+    (0.50, 0.60, 0.50, "A"),
+], ids=["b-lower", "a-lower"])
+def test_noise_margin_takes_lower_input(cross_a, cross_b, level, name):
+    figures = sizing.noise_figures(noise_waves(cross_a, cross_b), 1.08)
+    assert figures["noise_input"] == name
+    assert figures["noise"] == pytest.approx(level, abs=2e-3)
+
+
+def test_noise_margin_output_that_never_leaves_raises():
+    with pytest.raises(measure.MeasureError, match="does not evaluate"):
+        sizing.noise_figures(noise_waves(0.5, None), 1.08)
+
+
+def test_noise_margin_short_run_raises():
+    short = sizing.PARK_AT + sizing.RAMP + sizing.HOLD / 2
+    with pytest.raises(measure.MeasureError, match="before the 20 us ramp ends"):
+        sizing.noise_figures(noise_waves(0.1, 0.2, stop=short), 1.08)

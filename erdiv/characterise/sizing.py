@@ -13,6 +13,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 from .. import cell, devices, netlist
 from ..circuits.domino import footed_and2
 from ..errors import KitError, ParameterError, PlaceError, RouteError
@@ -116,11 +118,15 @@ def control(vectors, stop, step, tmax=None):
     ]) + "\n"
 
 
-POINT_VECTORS = ["v(clk)", "v(xdut.dyn)", "v(x)", "v(x5)", "i(vdut)", "v(a)", "i(va)"]
+POINT_VECTORS = ["v(clk)", "v(xdut.dyn)", "v(x)", "v(x5)", "i(vdut)", "v(a)", "i(va)", "i(vclkd)"]
 
 
 def point_deck(name, netlist_path, corner):
-    """Chain-loaded stage, a stage into 5 fF, and the input capacitance of A."""
+    """Chain-loaded stage, a stage into 5 fF, and the input capacitance of A.
+
+    The chain-loaded stage has a clock source of its own, so that its CLK pin's
+    charge and energy can be read.
+    """
     vdd = corner.vdd
     return (f"* {name} sizing point at {corner.name}, delays, energy and input capacitance\n"
             + spice.header(corner)
@@ -130,7 +136,8 @@ def point_deck(name, netlist_path, corner):
                 "Vdut  vdut  0 {vdd}",
                 "Vfive vfive 0 {vdd}",
                 f"Vclk  clk   0 {pulse(vdd)}",
-                f"Xdut  vdd vdd clk x  vdut  0 {name}",
+                f"Vclkd clkd  0 {pulse(vdd)}",
+                f"Xdut  vdd vdd clkd x vdut  0 {name}",
                 f"Xnext x   vdd 0   xn vdd   0 {name}",
                 f"Cwire x 0 {WIRE:g}",
                 f"Xfive vdd vdd clk x5 vfive 0 {name}",
@@ -177,6 +184,26 @@ def hold_deck(name, netlist_path, corner):
             + control(HOLD_VECTORS, PARK_AT + RAMP + HOLD, 10e-12, HOLD_STEP))
 
 
+NOISE_VECTORS = ["v(noise)", "v(xa)", "v(xb)"]
+
+
+def noise_deck(name, netlist_path, corner):
+    """Precharge, park CLK high, and ramp A (then B) from 0 V to VDD over 20 us."""
+    vdd = corner.vdd
+    start = PARK_AT + RAMP
+    return (f"* {name} noise margin at {corner.name}, one input ramped over 20 us\n"
+            + spice.header(corner)
+            + f".include {netlist_path}\n"
+            + "\n".join([
+                "Vdd   vdd   0 {vdd}",
+                f"Vclk  clk   0 pwl(0 0 {PARK_AT:g} 0 {start:g} {vdd:g})",
+                f"Vn    noise 0 pwl(0 0 {start:g} 0 {start + HOLD:g} {vdd:g})",
+                f"Xa    noise vdd clk xa vdd 0 {name}",
+                f"Xb    vdd noise clk xb vdd 0 {name}",
+            ]) + "\n"
+            + control(NOISE_VECTORS, start + HOLD, 10e-12, HOLD_STEP))
+
+
 # ==========================================================================
 # Measurements
 # ==========================================================================
@@ -191,9 +218,33 @@ def point_figures(waves, vdd):
     rise = measure.crossing(time, waves["v(clk)"], vdd / 2, "rise", after)
     start = rise - PERIOD / 8
     figures["energy"] = vdd * measure.charge(time, waves["i(vdut)"], start, start + PERIOD)
+    figures["cin_clk"] = measure.charge(time, waves["i(vclkd)"], start, rise + PERIOD / 4) / vdd
+
+    # a CMOS clock driver draws the pin's charge from its supply once a cycle
+    figures["clock_energy"] = figures["cin_clk"] * vdd * vdd
     figures["cin_a"] = measure.charge(time, waves["i(va)"], CIN_AT - PERIOD / 8,
                                       CIN_AT + PERIOD / 4) / vdd
+    figures["period"] = shortest_period(figures)
     return figures
+
+
+def bounds(figures):
+    """The five bounds on the period T of a three-phase pipeline from one stage's delays."""
+    return {
+        "RST 1": 3 * figures["out_e"],
+        "RST 2": 3 * figures["nod_e"],
+        "RST 3": 2 * figures["out_p"],
+        "RST 4": 2 * figures["nod_p"],
+        "RST 5": 6 * (figures["nod_e"] - figures["out_p"]),
+    }
+
+
+def shortest_period(figures):
+    """The largest bound; one at or below zero is not binding."""
+    binding = [value for value in bounds(figures).values() if value > 0]
+    if not binding:
+        raise measure.MeasureError("no bound on the period is above zero")
+    return max(binding)
 
 
 def kit_figures(waves, vdd):
@@ -214,6 +265,23 @@ def hold_figures(waves, vdd):
         raise measure.MeasureError(f"the run stops at {waves['time'][-1]:.4g} s, before the 20 us hold ends")
     return {"hold_output": {"xa": "X with A held", "xb": "X with B held"}[name], "hold_worst": deviation,
             "holds": deviation <= HELD * vdd}
+
+
+def noise_figures(waves, vdd):
+    """The lowest input level at which an output leaves 10% of VDD, with the clock parked high."""
+    time, start = waves["time"], PARK_AT + RAMP
+    if time[-1] < start + HOLD - 1e-15:
+        raise measure.MeasureError(f"the run stops at {time[-1]:.4g} s, before the 20 us ramp ends")
+    levels = {}
+    for name in ("xa", "xb"):
+        try:
+            moment = measure.crossing(time, waves[f"v({name})"], HELD * vdd, "rise", start)
+        except measure.MeasureError:
+            raise measure.MeasureError(f"{name} stays within 10% of VSS with its input at VDD; "
+                                       f"the cell does not evaluate") from None
+        levels[name] = float(numpy.interp(moment, time, waves["v(noise)"]))
+    name = min(sorted(levels), key=lambda key: levels[key])
+    return {"noise": levels[name], "noise_input": {"xa": "A", "xb": "B"}[name]}
 
 
 # ==========================================================================
@@ -276,6 +344,8 @@ def run_point(point, build, config, tt, ss):
     point.figures.update(point_figures(spice.read_waves(folder / "tt" / "wave.txt", POINT_VECTORS), tt.vdd))
     spice.run(folder / "ss", hold_deck(point.name, path, ss), "hold")
     point.figures.update(hold_figures(spice.read_waves(folder / "ss" / "wave.txt", HOLD_VECTORS), ss.vdd))
+    spice.run(folder / "noise", noise_deck(point.name, path, ss), "noise")
+    point.figures.update(noise_figures(spice.read_waves(folder / "noise" / "wave.txt", NOISE_VECTORS), ss.vdd))
     point.status = "measured"
     return point
 
@@ -323,13 +393,15 @@ def ps(value):
 def point_row(point, chosen):
     mark = "chosen" if point is chosen else ""
     if point.status != "measured":
-        return [str(point.pulldown), str(point.out_p), str(point.out_n)] + ["--"] * 10 + [point.status]
+        return [str(point.pulldown), str(point.out_p), str(point.out_n)] + ["--"] * 14 + [point.status]
     figures = point.figures
     return [str(point.pulldown), str(point.out_p), str(point.out_n),
             ps(figures["nod_e"]), ps(figures["out_e"]), ps(figures["nod_p"]), ps(figures["out_p"]),
-            ps(figures["clk_x"]), f"{figures['energy'] * 1e15:.1f}", f"{figures['cin_a'] * 1e15:.2f}",
-            f"{figures['area']:.2f}", f"{figures['width']:.2f}",
-            f"{figures['hold_worst'] * 1e3:.1f}", mark or ("holds" if figures["holds"] else "does not hold")]
+            ps(figures["period"]), ps(figures["clk_x"]), f"{figures['energy'] * 1e15:.1f}",
+            f"{figures['clock_energy'] * 1e15:.1f}", f"{figures['cin_a'] * 1e15:.2f}",
+            f"{figures['cin_clk'] * 1e15:.2f}", f"{figures['area']:.2f}", f"{figures['width']:.2f}",
+            f"{figures['hold_worst'] * 1e3:.1f}", f"{figures['noise'] * 1e3:.0f}",
+            mark or ("holds" if figures["holds"] else "does not hold")]
 
 
 def table(headings, rows):
@@ -343,10 +415,14 @@ def table(headings, rows):
 def report(points, kit, chosen, meets, run, corners):
     tt, ss = corners
     figures = chosen.figures
+    fastest = min((point for point in points if point.status == "measured"),
+                  key=lambda point: (point.figures["period"], point.figures["area"], point.name))
+    shortest = dict(fastest.figures, pulldown=fastest.pulldown, out_p=fastest.out_p, out_n=fastest.out_n)
     ratio = figures["clk_x"] / kit["a_x_rise"]
     text = library_schematic(chosen)
-    headings = ["Pull-down", "Out P", "Out N", "NOD_E ps", "OUT_E ps", "NOD_P ps", "OUT_P ps",
-                "CLK-X ps", "Energy fJ", "Cin A fF", "Area um2", "Width um", "Hold mV", "Verdict"]
+    headings = ["Pull-down", "Out P", "Out N", "NOD_E ps", "OUT_E ps", "NOD_P ps", "OUT_P ps", "T ps",
+                "CLK-X ps", "Energy fJ", "Clock fJ", "Cin A fF", "Cin CLK fF", "Area um2", "Width um",
+                "Hold mV", "Noise mV", "Verdict"]
     drawn_out = [point for point in points if point.status != "measured"]
     lines = [
         f".. generated by {COMMAND} (make sizing); edit the generator, not this file",
@@ -370,13 +446,20 @@ def report(points, kit, chosen, meets, run, corners):
         "chain load on X, which is a second copy of the point in precharge (CLK low, B high) with its A on X, "
         "plus 2 fF of wire. CLK-X runs from 50% of the rising clock to 50% of the rising output of a copy loaded "
         "by 5 fF alone. Energy is the charge drawn from the chain-loaded copy's VDD over one 4 ns clock period in "
-        "which the node discharges and precharges, times VDD, without the clock pin's own charge. Cin A is the "
-        "charge into A over its rising edge divided by VDD, in the chain load's state. Area is the drawn width "
-        "times the cell height.",
+        "which the node discharges and precharges, times VDD. Cin CLK is the charge into the same copy's CLK "
+        "over its rising edge (from a clock source of its own) divided by VDD, and Clock fJ is that charge times "
+        "VDD, which a CMOS clock driver draws from its supply once a cycle. Cin A is the charge into A over its rising edge divided by VDD, in the chain load's state. "
+        "T is the shortest period of a three-phase pipeline of such stages, the largest of the study's five "
+        "bounds (3 OUT_E, 3 NOD_E, 2 OUT_P, 2 NOD_P and 6 (NOD_E - OUT_P)). Area is the drawn width times the "
+        "cell height.",
         "",
         f"The hold bench precharges the point, parks CLK high, and holds A (with B high) or B (with A high) at "
         f"{NOISE:g} V for 20 us. Hold mV is the furthest that either output moves from VSS after the clock is "
-        f"parked, and a point holds when that stays within {HELD * 100:.0f}% of VDD ({HELD * ss.vdd * 1e3:.0f} mV).",
+        f"parked, and a point holds when that stays within {HELD * 100:.0f}% of VDD ({HELD * ss.vdd * 1e3:.0f} mV). "
+        f"That figure is set by the clock edge coupling onto X as CLK parks, because the keeper holds X near VSS "
+        f"for the rest of the 20 us. Noise mV is the keeper's margin instead. With CLK parked high, A (with B "
+        f"high) or B (with A high) is ramped from 0 V to VDD over 20 us at {ss.name}, and the lower of the two "
+        f"input levels at which X leaves {HELD * 100:.0f}% of VDD is given.",
         "",
         f"The run: ``make sizing`` on {run['date']}, tree {run['commit']}, {run['workers']} workers, "
         f"{run['ngspice']}. Table 1 lists every point of the grid.",
@@ -415,7 +498,11 @@ def report(points, kit, chosen, meets, run, corners):
         "",
         f"The delay of {CELL} is CLK to X, and that of {KIT_CELL} is A to X (its falling output takes "
         f"{ps(kit['a_x_fall'])} ps). The ratio is {ratio:.2f}. At {ss.name} the chosen point's output moved "
-        f"{figures['hold_worst'] * 1e3:.1f} mV at worst, on {figures['hold_output']}.",
+        f"{figures['hold_worst'] * 1e3:.1f} mV at worst, on {figures['hold_output']}, and its noise margin is "
+        f"{figures['noise'] * 1e3:.0f} mV on {figures['noise_input']}. The rule does not look at the pipeline "
+        f"period T, which is {ps(figures['period'])} ps at the chosen point, while the shortest T of the sweep "
+        f"is {ps(shortest['period'])} ps at pull-down {shortest['pulldown']}, output {shortest['out_p']} and "
+        f"{shortest['out_n']}, {shortest['area']:.2f} um2.",
         "",
         f"Schematic hash (SHA-256) of {CELL} at the chosen point: ``{schematic_hash(text)}``",
         "",
@@ -462,8 +549,9 @@ def sweep(build, workers, points=None, doc=DOC):
             done.append(point)
             if point.status == "measured":
                 figures = point.figures
-                print(f"{point.name}: CLK-X {ps(figures['clk_x'])} ps, NOD_E {ps(figures['nod_e'])} ps, "
-                      f"area {figures['area']:.2f} um2, hold {figures['hold_worst'] * 1e3:.1f} mV", flush=True)
+                print(f"{point.name}: CLK-X {ps(figures['clk_x'])} ps, T {ps(figures['period'])} ps, "
+                      f"area {figures['area']:.2f} um2, hold {figures['hold_worst'] * 1e3:.1f} mV, "
+                      f"noise {figures['noise'] * 1e3:.0f} mV", flush=True)
             else:
                 print(f"{point.name}: {point.status} ({point.reason})", flush=True)
     chosen, meets = choose(done, kit["a_x_rise"])
