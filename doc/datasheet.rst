@@ -343,28 +343,45 @@ from 10 to 90%.
    :header-rows: 1
 
    * - Cell
-     - CLK to X into 5 fF (ps)
+     - CLK to X, 5 fF (ps)
      - NOD_E (ps)
      - OUT_E (ps)
      - NOD_P (ps)
      - OUT_P (ps)
+     - T (ps)
+     - Cin CLK (fF)
      - Area (um2)
-   * - erdiv_domino_and2_p5k1_1, pull-down 10, output 12 and 2
+   * - chosen: pull-down 10, output 12 and 2
      - 96.3
      - 103.8
      - 114.3
      - 127.5
      - 208.0
+     - 415.9
+     - 5.16
      - 36.29
-   * - the same cell at pull-down 3, output 6 and 2
+   * - pull-down 6, output 10 and 2
+     - 106.5
+     - 118.2
+     - 121.0
+     - 91.2
+     - 155.2
+     - 363.1
+     - 2.95
+     - 18.14
+   * - first sizing: pull-down 3, output 6 and 2
      - 205.6
      - 220.5
      - 220.1
      - 65.3
      - 125.0
+     - 661.6
+     - 2.18
      - 12.70
    * - sg13g2_and2_1, A to X with B high
      - 80.8
+     - --
+     - --
      - --
      - --
      - --
@@ -373,15 +390,21 @@ from 10 to 90%.
 
 The four delays are measured with the chain load on X (the input A of a
 second copy in precharge, plus 2 fF), and follow the criteria of the paper,
-Robust Dynamic Logic Pipelines, Section IV. The chosen point is 1.19 times as
-slow as sg13g2_and2_1 and 4.0 times as large, so it is listed as a miss, not
-a result. Its precharge is slower than at the first sizing, because the same
-precharge device now lifts a larger node. With the extracted wiring capacitance
-removed, the same devices take 69.9 ps from CLK to X. A hand estimate of the
-node discharge in tests/test_sizing.py puts about a third of the charge that
-the stack removes on its two inner nodes, which are precharged through A and
-B. In the hold bench at ss, with one input at 0.25 V for 20 us and CLK
-parked high, X moved 7.6 mV at worst.
+Robust Dynamic Logic Pipelines, Section IV. T is the shortest period of a
+three-phase pipeline of such stages, the largest of the paper's five bounds.
+The chosen point is 1.19 times as slow as sg13g2_and2_1 and 4.0 times as
+large, so it is listed as a miss, not a result. Its weak output NMOS makes
+OUT_P set its period, so pull-down 6 with output 10 and 2 gives a shorter
+period at half the area. The rule looks at neither, and the design review
+(Table 5) lists both as open. The precharge is slower than at the first
+sizing, because the same precharge device now lifts a larger node. With the
+extracted wiring capacitance removed, the chosen devices take 69.9 ps from
+CLK to X. A hand estimate of the node discharge in tests/test_sizing.py puts
+about a third of the charge that the stack removes on its two inner nodes,
+which are precharged through A and B. In the hold bench at ss, with one input
+at 0.25 V for 20 us and CLK parked high, X moved 7.6 mV at worst, on the
+clock edge. Ramped slowly at ss, A moves X past 10% of VDD at 607 mV, against
+819 mV at the first sizing.
 
 The figures below are from ``make`` on this machine
 (build/reports/tracks.txt) and a run of ``signoff run signoff/erdiv.toml``

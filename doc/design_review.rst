@@ -465,3 +465,126 @@ model is built now, and the DOE model comes with the DOE cell.
      - None in the check. The ten-stage chain with the combinational foil
        is the test that tells them apart.
      - tests/test_verilog_chain.py, whose foil must lose the ones.
+
+5 Review of the sized central cells
+-----------------------------------
+
+The fixed multiples of the Domino AND2 changed with the sizing sweep
+(``make sizing``, reported in Sizing of the Domino AND2). The pull-down
+devices and the foot went from 3 to 10 times the minimum device and the
+output PMOS from 6 to 12, with the output NMOS at 2 and the precharge and
+keeper multiples kept as the cell's parameters. The sweep's rule takes the
+smallest area whose CLK to X delay into 5 fF is at most that of sg13g2_and2_1
+in the same run and whose keeper holds at ss, and otherwise the fastest point
+that holds. No point met it, so the fastest point was taken. The DOE NAND2 is
+to take the same dynamic stage.
+
+Before the change was committed, the requirements and the changed plan went
+to a separate review run with no part in the change. It worked cases with
+ngspice on the extracted netlists of the chosen point (pull-down 10, output
+12 and 2), of pull-down 6 with output 12 and 2, of the first sizing, and of
+the kit's sg13g2_and2_1, at tt and ss and at fs and ff at 125 C and sf at
+-40 C. It reproduced the sweep's figures at tt first. Table 5 gives its six
+findings, numbered on from Table 4. Its OR8 figures come from a netlist with
+no layout parasitics.
+
+.. list-table:: Table 5. Findings on the sized central cells
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or status
+   * - 28
+     - The chosen point is slower than sg13g2_and2_1 and 4.0 times its area
+       (36.29 against 9.07 um2). CLK to X into 5 fF takes 96.3 ps at tt and
+       150.5 ps at ss against 80.8 and 123.5 ps from A for the kit's cell,
+       and A to X with CLK already high takes 84.3 and 130.9 ps. The
+       fallback of the rule ignores area, and doubled it over pull-down 6
+       (18.14 um2, 104.7 ps) for 8.4 ps on one figure with an ideal clock.
+     - high
+     - None in this change. The rule and its fallback are the
+       specification's, so the fastest point that holds stays chosen. The
+       sweep now reports the pipeline period, the CLK pin's charge and the
+       noise margin of every point, so that another rule can be judged on
+       the same run.
+     - Open. The miss against sg13g2_and2_1 is
+       project:sizing:domino_and2_clk_x, and the rule is
+       project:review:28_sizing_rule. test_choose_* in tests/test_sizing.py
+       cover the rule as it stands.
+   * - 29
+     - The output NMOS sets the pipeline period, and the rule never sees it.
+       With the chain load at tt OUT_P is 208 ps, so T/2 > OUT_P needs a
+       period of 416 ps, against 363 ps at pull-down 6 with output 10 and
+       2. The NMOS stays at 2 because CLK to X times only the rising
+       output. A copy of the chosen point with a 0.6 um NMOS, width edited
+       and not extracted again, gives 353 ps.
+     - high
+     - The sweep reports the shortest period T of every point from the
+       five bounds at tt. The rule is unchanged, as in 28.
+     - test_shortest_period_* in tests/test_sizing.py give each bound in
+       turn and a bound at zero. The rule stays open in
+       project:review:28_sizing_rule.
+   * - 30
+     - The CLK pin grew 2.4 times over the first sizing, behind the sweep's
+       ideal clock, and the energy left it out. Driven from sg13g2_inv_4
+       with eight cells on the net, the chosen point takes 149.6 ps from the
+       driver's input to X against 139.5 ps at pull-down 6, the clock edge
+       at the pins slows to 74.4 ps (from 35.1 ps), and the driver draws
+       8.71 fJ a cell and cycle (from 4.28 fJ).
+     - medium
+     - The sweep reports the charge into CLK over its rising edge of every
+       point and the energy that a CMOS clock driver draws for it. A bench
+       with a kit clock driver at a fixed fan-out is not built.
+     - test_clock_capacitance_against_hand_estimate and
+       test_point_figures_match_ngspice_measures. The driven clock is open
+       as project:review:30_driven_clock.
+   * - 31
+     - The precharge time doubles at ss. With the chain load NOD_P is
+       187.5 ps against 90.6 ps for the first sizing. On the same stage
+       p3k1 takes 301.9 ps and p3k3 305.4 ps, so p3k3 needs a period of at
+       least 872 ps at ss.
+     - medium
+     - The minimum CLK-low width of every Domino and DOE cell is to be
+       characterised on the cell as drawn (finding 16), and the p3 variants
+       are to be judged on this stage when they are built.
+     - Open as project:review:31_precharge_width, beside
+       project:review:16_clk_pulse_widths.
+   * - 32
+     - An OR8 cannot take pull-down 10 and meet its area goal of
+       29.03 um2. Folded as the chosen AND2 is, its NMOS row needs 28
+       gates and 71.97 um2, and with two fingers an input 48.84 um2. A
+       schematic OR8 with one input switching and seven low does not
+       evaluate against keeper 5 below pull-down 6 at sf and -40 C, and
+       pull-down 6 leaves 25.70 um2 before the cell's edges.
+     - high
+     - The multiples chosen here are the AND2's and the DOE NAND2's. The
+       OR8 and NOR8 take multiples of their own from a sizing run of their
+       own, which includes sf at -40 C.
+     - Open as project:review:32_or8_multiples, with the OR8 cells.
+   * - 33
+     - The hold figure of the sweep is the clock edge coupling onto X as
+       CLK parks, not the keeper. The 7.6 mV of the chosen point occurs on
+       the clock edge, and after 20 us X is at 0.0026 mV, so every point
+       passes and the bench cannot rank them. Ramped slowly, the noise on A
+       that moves X past 10% of VDD is 0.607 V at ss and 0.516 V at fs
+       (1.08 V, 125 C) for the chosen point, and 0.729 V at fs for the
+       first sizing.
+     - medium
+     - The sweep reports that noise margin of every point at ss (an input
+       ramped from 0 V to VDD over 20 us with CLK parked high), and its
+       report says what sets the hold figure. The fs corner is not among
+       the specification's corners, so it is not run.
+     - test_noise_margin_* in tests/test_sizing.py. The margin at fs and a
+       limit for it are open as project:review:33_hold_margin_fs.
+
+The review also worked cases that hold. With the keeper intact the chosen
+point holds 0.25 V on A and on B for 20 us at tt, ss, and fs and ff at
+125 C, with the node at 1.068 V at worst. With the keeper's gate tied to VDD,
+X goes to the rail at all six corners. With A rising, B low and the inner
+node discharged, the node droops 3.2% and X peaks at 15.2 mV at ss with the
+chain load. A DOE NAND2 on this stage with CLKD 30 ps late peaks at 2.6 mV at
+tt and ss. The bound T/6 + OUT_P > NOD_E holds for the chosen point, and the
+p3k3 and p5k3 copies evaluate at sf and -40 C.

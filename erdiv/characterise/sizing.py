@@ -461,7 +461,8 @@ def report(points, kit, chosen, meets, run, corners):
         f"high) or B (with A high) is ramped from 0 V to VDD over 20 us at {ss.name}, and the lower of the two "
         f"input levels at which X leaves {HELD * 100:.0f}% of VDD is given.",
         "",
-        f"The run: ``make sizing`` on {run['date']}, tree {run['commit']}, {run['workers']} workers, "
+        f"The run: ``make sizing`` on {run['date']}, generator and limits of commit {run['commit']}, "
+        f"{run['workers']} workers, "
         f"{run['ngspice']}. Table 1 lists every point of the grid.",
         "",
         ".. table:: Table 1. Every point of the sweep",
@@ -518,13 +519,15 @@ def run_info(workers):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                "erdiv", "signoff/erdiv.limits.toml"], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "unknown", ""
     version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
     found = re.search(r"ngspice-\d+", version)
-    return {"date": datetime.date.today().isoformat(), "commit": commit + (" with local changes" if dirty else ""),
+    return {"date": datetime.date.today().isoformat(),
+            "commit": commit + (" with local changes to the generator or the limits" if dirty else ""),
             "workers": workers, "ngspice": found.group(0) if found else "ngspice"}
 
 
