@@ -102,9 +102,14 @@ def pulse(vdd):
     return f"pulse(0 {vdd:g} {FIRST:g} {RAMP:g} {RAMP:g} {high:g} {PERIOD:g})"
 
 
-def control(vectors, stop, step, tmax=None):
+def deck(title, corner, netlist_path, lines, vectors, stop, step, tmax=None):
+    """A transient deck that writes the named vectors to wave.txt."""
     limit = f" 0 {tmax:g}" if tmax else ""
     return "\n".join([
+        f"* {title} at {corner.name}",
+        spice.header(corner).rstrip("\n"),
+        f".include {netlist_path}",
+        *lines,
         f".tran {step:g} {stop:g}{limit}",
         ".control",
         "set wr_singlescale",
@@ -125,27 +130,23 @@ def point_deck(name, netlist_path, corner):
     """Chain-loaded stage, a stage into 5 fF, and the input capacitance of A.
 
     The chain-loaded stage has a clock source of its own, so that its CLK pin's
-    charge and energy can be read.
+    charge can be read.
     """
     vdd = corner.vdd
-    return (f"* {name} sizing point at {corner.name}, delays, energy and input capacitance\n"
-            + spice.header(corner)
-            + f".include {netlist_path}\n"
-            + "\n".join([
-                "Vdd   vdd   0 {vdd}",
-                "Vdut  vdut  0 {vdd}",
-                "Vfive vfive 0 {vdd}",
-                f"Vclk  clk   0 {pulse(vdd)}",
-                f"Vclkd clkd  0 {pulse(vdd)}",
-                f"Xdut  vdd vdd clkd x vdut  0 {name}",
-                f"Xnext x   vdd 0   xn vdd   0 {name}",
-                f"Cwire x 0 {WIRE:g}",
-                f"Xfive vdd vdd clk x5 vfive 0 {name}",
-                f"Cfive x5 0 {LOAD:g}",
-                f"Va    a 0 pwl(0 0 {CIN_AT:g} 0 {CIN_AT + RAMP:g} {vdd:g})",
-                f"Xcin  a vdd 0 xc vdd 0 {name}",
-            ]) + "\n"
-            + control(POINT_VECTORS, STOP, STEP))
+    return deck(f"{name} sizing point, delays, energy and input capacitance", corner, netlist_path, [
+        "Vdd   vdd   0 {vdd}",
+        "Vdut  vdut  0 {vdd}",
+        "Vfive vfive 0 {vdd}",
+        f"Vclk  clk   0 {pulse(vdd)}",
+        f"Vclkd clkd  0 {pulse(vdd)}",
+        f"Xdut  vdd vdd clkd x vdut  0 {name}",
+        f"Xnext x   vdd 0   xn vdd   0 {name}",
+        f"Cwire x 0 {WIRE:g}",
+        f"Xfive vdd vdd clk x5 vfive 0 {name}",
+        f"Cfive x5 0 {LOAD:g}",
+        f"Va    a 0 pwl(0 0 {CIN_AT:g} 0 {CIN_AT + RAMP:g} {vdd:g})",
+        f"Xcin  a vdd 0 xc vdd 0 {name}",
+    ], POINT_VECTORS, STOP, STEP)
 
 
 KIT_VECTORS = ["v(a)", "v(x)"]
@@ -153,16 +154,12 @@ KIT_VECTORS = ["v(a)", "v(x)"]
 
 def kit_deck(netlist_path, corner):
     vdd = corner.vdd
-    return (f"* {KIT_CELL} from A with B high into 5 fF at {corner.name}\n"
-            + spice.header(corner)
-            + f".include {netlist_path}\n"
-            + "\n".join([
-                "Vdd  vdd 0 {vdd}",
-                f"Va   a   0 {pulse(vdd)}",
-                f"Xkit x a vdd vdd 0 {KIT_CELL}",
-                f"Cx   x 0 {LOAD:g}",
-            ]) + "\n"
-            + control(KIT_VECTORS, STOP, STEP))
+    return deck(f"{KIT_CELL} from A with B high into 5 fF", corner, netlist_path, [
+        "Vdd  vdd 0 {vdd}",
+        f"Va   a   0 {pulse(vdd)}",
+        f"Xkit x a vdd vdd 0 {KIT_CELL}",
+        f"Cx   x 0 {LOAD:g}",
+    ], KIT_VECTORS, STOP, STEP)
 
 
 HOLD_VECTORS = ["v(clk)", "v(xa)", "v(xb)"]
@@ -171,17 +168,13 @@ HOLD_VECTORS = ["v(clk)", "v(xa)", "v(xb)"]
 def hold_deck(name, netlist_path, corner):
     """Precharge, park CLK high, and hold A (then B) at the noise level."""
     vdd = corner.vdd
-    return (f"* {name} hold at {corner.name}, one input at {NOISE:g} V for 20 us\n"
-            + spice.header(corner)
-            + f".include {netlist_path}\n"
-            + "\n".join([
-                "Vdd   vdd   0 {vdd}",
-                f"Vclk  clk   0 pwl(0 0 {PARK_AT:g} 0 {PARK_AT + RAMP:g} {vdd:g})",
-                f"Vn    noise 0 {NOISE:g}",
-                f"Xa    noise vdd clk xa vdd 0 {name}",
-                f"Xb    vdd noise clk xb vdd 0 {name}",
-            ]) + "\n"
-            + control(HOLD_VECTORS, PARK_AT + RAMP + HOLD, 10e-12, HOLD_STEP))
+    return deck(f"{name} hold, one input at {NOISE:g} V for 20 us", corner, netlist_path, [
+        "Vdd   vdd   0 {vdd}",
+        f"Vclk  clk   0 pwl(0 0 {PARK_AT:g} 0 {PARK_AT + RAMP:g} {vdd:g})",
+        f"Vn    noise 0 {NOISE:g}",
+        f"Xa    noise vdd clk xa vdd 0 {name}",
+        f"Xb    vdd noise clk xb vdd 0 {name}",
+    ], HOLD_VECTORS, PARK_AT + RAMP + HOLD, 10e-12, HOLD_STEP)
 
 
 NOISE_VECTORS = ["v(noise)", "v(xa)", "v(xb)"]
@@ -191,17 +184,13 @@ def noise_deck(name, netlist_path, corner):
     """Precharge, park CLK high, and ramp A (then B) from 0 V to VDD over 20 us."""
     vdd = corner.vdd
     start = PARK_AT + RAMP
-    return (f"* {name} noise margin at {corner.name}, one input ramped over 20 us\n"
-            + spice.header(corner)
-            + f".include {netlist_path}\n"
-            + "\n".join([
-                "Vdd   vdd   0 {vdd}",
-                f"Vclk  clk   0 pwl(0 0 {PARK_AT:g} 0 {start:g} {vdd:g})",
-                f"Vn    noise 0 pwl(0 0 {start:g} 0 {start + HOLD:g} {vdd:g})",
-                f"Xa    noise vdd clk xa vdd 0 {name}",
-                f"Xb    vdd noise clk xb vdd 0 {name}",
-            ]) + "\n"
-            + control(NOISE_VECTORS, start + HOLD, 10e-12, HOLD_STEP))
+    return deck(f"{name} noise margin, one input ramped over 20 us", corner, netlist_path, [
+        "Vdd   vdd   0 {vdd}",
+        f"Vclk  clk   0 pwl(0 0 {PARK_AT:g} 0 {start:g} {vdd:g})",
+        f"Vn    noise 0 pwl(0 0 {start:g} 0 {start + HOLD:g} {vdd:g})",
+        f"Xa    noise vdd clk xa vdd 0 {name}",
+        f"Xb    vdd noise clk xb vdd 0 {name}",
+    ], NOISE_VECTORS, start + HOLD, 10e-12, HOLD_STEP)
 
 
 # ==========================================================================
