@@ -479,8 +479,8 @@ in the same run and whose keeper holds at ss, and otherwise the fastest point
 that holds. No point met it, so the fastest point was taken. The DOE NAND2 is
 to take the same dynamic stage.
 
-Before the change was committed, the requirements and the changed plan went
-to a separate review run with no part in the change. It worked cases with
+The requirements and the changed plan went to a separate review run with no
+part in the change, once the sweep had chosen its point. It worked cases with
 ngspice on the extracted netlists of the chosen point (pull-down 10, output
 12 and 2), of pull-down 6 with output 12 and 2, of the first sizing, and of
 the kit's sg13g2_and2_1, at tt and ss and at fs and ff at 125 C and sf at

@@ -445,8 +445,9 @@ def report(points, kit, chosen, meets, run, corners):
         f"The hold bench precharges the point, parks CLK high, and holds A (with B high) or B (with A high) at "
         f"{NOISE:g} V for 20 us. Hold mV is the furthest that either output moves from VSS after the clock is "
         f"parked, and a point holds when that stays within {HELD * 100:.0f}% of VDD ({HELD * ss.vdd * 1e3:.0f} mV). "
-        f"That figure is set by the clock edge coupling onto X as CLK parks, because the keeper holds X near VSS "
-        f"for the rest of the 20 us. Noise mV is the keeper's margin instead. With CLK parked high, A (with B "
+        f"At the chosen point that figure comes from the clock edge coupling onto X as CLK parks, and the keeper "
+        f"holds X near VSS for the rest of the 20 us (Design Review, finding 33). Noise mV gives the keeper's "
+        f"margin instead. With CLK parked high, A (with B "
         f"high) or B (with A high) is ramped from 0 V to VDD over 20 us at {ss.name}, and the lower of the two "
         f"input levels at which X leaves {HELD * 100:.0f}% of VDD is given.",
         "",
