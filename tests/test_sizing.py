@@ -6,7 +6,6 @@ import hashlib
 import itertools
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import numpy
@@ -23,7 +22,6 @@ SIZING_DOC = ROOT / "doc" / "sizing.rst"
 LIMITS     = ROOT / "signoff" / "erdiv.limits.toml"
 CONFIG     = ROOT / "signoff" / "erdiv.toml"
 GDS        = ROOT / "build" / "gds" / f"{CELL}.gds"
-EXTRACTED  = ROOT / "build" / "extracted" / f"{CELL}.spice"
 
 HASH_LINE  = re.compile(rf"Schematic hash \(SHA-256\) of {re.escape(CELL)} at the chosen point: "
                         r"``(?P<hash>[0-9a-f]{64})``")
@@ -339,15 +337,13 @@ def library_netlist():
 
 
 def extracted_netlist():
-    """The library cell as just drawn, extracted afresh, because an older netlist may lie in build/extracted."""
+    """The library cell as just drawn, extracted afresh by the sweep's own step."""
     if not GDS.is_file():
         pytest.fail(f"{GDS} missing; make cells writes it", pytrace=False)
-    EXTRACTED.unlink(missing_ok=True)
-    done = subprocess.run(["signoff", "extract", str(CONFIG), CELL], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0 or not EXTRACTED.is_file():
-        pytest.fail(f"signoff extract gave no {EXTRACTED}: {done.stdout[-400:]}{done.stderr[-400:]}",
-                    pytrace=False)
-    return EXTRACTED
+    try:
+        return sizing.extract(CONFIG, CELL)
+    except SizingError as error:
+        pytest.fail(str(error), pytrace=False)
 
 
 def node_capacitance(text, node="dyn", wired=True):

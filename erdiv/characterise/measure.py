@@ -72,7 +72,7 @@ def criteria(time, clock, node, output, vdd, after=0.0):
 
 
 # --------------------------------------------------------------------------
-# charge, energy and held levels
+# charge and held levels
 # --------------------------------------------------------------------------
 
 def charge(time, current, start, stop):

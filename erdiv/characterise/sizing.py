@@ -78,8 +78,8 @@ def grid():
     return [Point(d, p, n) for d in PULLDOWNS for p in OUT_PMOS for n in OUT_NMOS]
 
 
-def circuit(point, name=None):
-    return footed_and2(name or point.name, PRECHARGE, KEEPER, point.pulldown, point.out_p,
+def circuit(point):
+    return footed_and2(point.name, PRECHARGE, KEEPER, point.pulldown, point.out_p,
                        point.out_n, origin="erdiv.characterise.sizing")
 
 
@@ -310,8 +310,10 @@ def start_worker():
 
 
 def extract(config, name):
-    done = subprocess.run(["signoff", "extract", str(config), name], cwd=ROOT, capture_output=True, text=True)
+    """A fresh netlist from signoff extract, because one from an older drawing may lie in its place."""
     path = ROOT / "build" / "extracted" / f"{name}.spice"
+    path.unlink(missing_ok=True)
+    done = subprocess.run(["signoff", "extract", str(config), name], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0 or not path.is_file():
         tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
         raise SizingError(f"signoff extract gave no netlist for {name}: {' | '.join(tail)}")
