@@ -27,9 +27,7 @@ def build_cells(names, build, committed):
         start = time.time()
         circuit = cells[name]()
         netlist.write_spice(circuit, build / "cells" / f"{name}.spice")
-        model = circuit.model
-        text = verilog.domino_model(name, model["inputs"], model["pulldown"],
-                                    model["clock"], model["output"])
+        text = verilog.cell_model(name, **circuit.model)
         verilog.write_model(build / "verilog" / f"{name}.v", text)
         schematic = committed / "cells" / f"{name}.spice"
         gds = build / "gds" / f"{name}.gds"

@@ -269,8 +269,37 @@ def row_orders(fingers, keep=24):
         for sequence in arrangements(trails):
             forward, backward = order_key(sequence), mirror_key(sequence)
             found.setdefault(min(forward, backward), (sequence, backward < forward))
-    kept = [found[key] for key in sorted(found)[:keep]]
+    ranked = sorted(found, key=lambda key: (row_density(row_lanes(found[key][0])), key))
+    kept = [found[key] for key in ranked[:keep]]
     return [mirrored(sequence) if flip else sequence for sequence, flip in kept]
+
+
+def row_density(lanes):
+    """The most channel nets of one row over any lane: gates, and diffusion nets
+    contacted more than once or also driving a gate.
+
+    Orders are kept least dense first, because a large row has more orders than
+    the pairing takes, and the rest are never measured against the other row.
+    """
+    count, gates = {}, set()
+    for lane in lanes:
+        if lane.diffusion:
+            count[lane.diffusion] = count.get(lane.diffusion, 0) + 1
+        if lane.finger:
+            gates.add(lane.finger.gate)
+    levels = {}
+    for net in set(count) | gates:
+        if net in ("VDD", "VSS") or (net not in gates and count[net] < 2):
+            continue
+        where = [index for index, lane in enumerate(lanes)
+                 if (lane.finger and lane.finger.gate == net) or lane.diffusion == net]
+        levels[min(where)] = levels.get(min(where), 0) + 1
+        levels[max(where) + 1] = levels.get(max(where) + 1, 0) - 1
+    most = level = 0
+    for lane in sorted(levels):
+        level += levels[lane]
+        most = max(most, level)
+    return most
 
 
 # --------------------------------------------------------------------------

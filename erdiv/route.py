@@ -8,7 +8,9 @@ from .errors import RouteError
 
 RAIL_OF       = {"top": "VDD", "bottom": "VSS"}
 SEARCH_LIMIT  = 20000          # search steps for one channel
-SOLUTIONS     = 6              # assignments kept for one channel
+SOLUTIONS     = 48             # assignments found for one channel, before the best are drawn
+FIRST_FOUND   = 6              # after this many, a search whose assignments all have crowded
+MORE_STEPS    = 5000           # Metal2 crossings goes on for this many more steps
 DOGLEGS       = 3              # trunks split to break constraint cycles
 DOGLEG_TRIALS = 8              # splits tried for each dogleg
 HARD_SHARE    = 10             # the search without crossings gets this fraction of the steps
@@ -329,6 +331,8 @@ def search(channel, ports, available, minimum_split, hard, limit, pins_high=Fals
     solutions = []
     deepest = [0, order[0] if order else ""]
     steps = [0]
+    found_at = [0]
+    clear = [False]
 
     def legal_tracks(net, span, tracks, spans):
         """Tracks left to a trunk on a span, given the trunks already placed."""
@@ -351,6 +355,8 @@ def search(channel, ports, available, minimum_split, hard, limit, pins_high=Fals
         steps[0] += 1
         if steps[0] > limit or len(solutions) >= SOLUTIONS:
             return
+        if len(solutions) >= FIRST_FOUND and (clear[0] or steps[0] > found_at[0] + MORE_STEPS):
+            return
         if depth > deepest[0]:
             deepest[0] = depth
             deepest[1] = order[depth] if depth < len(order) else ""
@@ -358,6 +364,9 @@ def search(channel, ports, available, minimum_split, hard, limit, pins_high=Fals
             stubs = [(n, t) for n in order for t in channel.nets[n]
                      if t.side in ("top", "bottom") and stub_blocked(n, t, tracks, spans, channel)]
             used = len(set(tracks.values()))
+            if len(solutions) + 1 == FIRST_FOUND:
+                found_at[0] = steps[0]
+            clear[0] = clear[0] or not crowded(stubs)
             solutions.append((len(stubs), max(tracks.values(), default=-1), sum(tracks.values()),
                               dict(tracks), dict(spans), stubs, used))
             return
@@ -370,6 +379,16 @@ def search(channel, ports, available, minimum_split, hard, limit, pins_high=Fals
 
     visit(0, {}, {})
     return solutions, channel.net_of(deepest[1]), steps[0]
+
+
+def crowded(stubs):
+    """Metal2 crossings from one row two lanes apart. Their landing vias lie on the
+    0.48 um Metal2 columns, off the 0.34 um lanes, and the Metal1 that bridges them
+    rarely clears the neighbour's, so such assignments are drawn last."""
+    lanes = {}
+    for _, terminal in stubs:
+        lanes.setdefault(terminal.side, set()).add(terminal.lane)
+    return sum(1 for side in lanes.values() for lane in side if lane + 2 in side)
 
 
 def lower_bound(channel, minimum_split, column):
@@ -413,7 +432,7 @@ def assign(channel, ports, available, minimum_split=2, limit=SEARCH_LIMIT, pins_
         raise RouteError(name, max(needed, available + 1), available,
                          f"net {name}: no track assignment keeps split gates and facing stubs apart "
                          f"in {available} tracks (channel density {dense})")
-    solutions.sort(key=lambda s: (s[0], s[1], s[2], sorted(s[3].items())))
+    solutions.sort(key=lambda s: (crowded(s[5]), s[0], s[1], s[2], sorted(s[3].items())))
     return [Route(s[3], s[4], s[5], needed, s[6], available, routed, steps, dense) for s in solutions]
 
 

@@ -7,6 +7,7 @@ import pytest
 import erdiv.__main__ as command
 from erdiv import netlist
 from erdiv.circuits import registry
+from erdiv.circuits.doe import nand2
 from erdiv.circuits.domino import and2
 from erdiv.errors import ParameterError
 from erdiv.netlist import read_spice, to_spice, write_spice
@@ -156,3 +157,51 @@ def test_read_spice_rejects_missing_file(tmp_path):
     with pytest.raises(ParameterError) as caught:
         read_spice(tmp_path / "absent.spice")
     assert str(tmp_path / "absent.spice") in str(caught.value)
+
+
+# ==========================================================================
+# DOE NAND2
+# ==========================================================================
+
+DOE_SIZES = ("precharge", "keeper", "drive")
+
+
+@pytest.mark.parametrize("value", BAD_SIZES, ids=["zero", "negative", "fraction", "text", "bool"])
+@pytest.mark.parametrize("parameter", DOE_SIZES)
+def test_doe_nand2_rejects_bad_size(parameter, value):
+    with pytest.raises(ParameterError) as caught:
+        nand2(**{parameter: value})
+    message = str(caught.value)
+    assert parameter in message
+    assert all(other not in message for other in DOE_SIZES if other != parameter)
+
+
+def test_doe_nand2_stage_is_the_domino_and2s():
+    domino = {d.name: d for d in and2().devices}
+    doe = {d.name: d for d in nand2().devices}
+    for name in ("MP_pre", "MN_a", "MN_b", "MN_foot"):
+        assert doe[name] == domino[name]
+    assert doe["MP_keep"].width == domino["MP_keep"].width
+    assert doe["MP_keep"].gate == "fb"
+    assert (doe["MP_fb"].gate, doe["MP_fb"].drain) == ("dyn", "fb")
+
+
+def test_doe_nand2_nand_of_node_and_clkd():
+    doe = {d.name: d for d in nand2().devices}
+    assert {doe["MN_nd_dyn"].gate, doe["MN_nd_clkd"].gate} == {"dyn", "CLKD"}
+    assert doe["MN_nd_dyn"].drain == "nd" and doe["MN_nd_clkd"].source == "VSS"
+    assert {doe["MP_nd_dyn"].gate, doe["MP_nd_clkd"].gate} == {"dyn", "CLKD"}
+    assert (doe["MP_out"].gate, doe["MP_out"].drain, doe["MN_out"].drain) == ("nd", "Y", "Y")
+
+
+def test_doe_nand2_drive_scales_output_only():
+    one = {d.name: d.width for d in nand2().devices}
+    two = {d.name: d.width for d in nand2(drive=2).devices}
+    assert nand2(drive=2).name == "erdiv_doe_nand2_p5k1_2"
+    assert [name for name in one if one[name] != two[name]] == ["MP_out", "MN_out"]
+    assert two["MP_out"] == round(2 * one["MP_out"], 4)
+
+
+def test_registry_holds_both_central_cells():
+    assert {"erdiv_domino_and2_p5k1_1", "erdiv_doe_nand2_p5k1_1"} <= set(registry())
+    assert registry()["erdiv_doe_nand2_p5k1_1"]().ports == ["A", "B", "CLK", "CLKD", "Y", "VDD", "VSS"]

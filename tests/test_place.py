@@ -510,3 +510,45 @@ def test_rail_in_wrong_row(template):
                       [Device("MN", "nmos", "X", "A", "VDD", 0.3, MIN_LENGTH)])
     with pytest.raises(PlaceError, match="wrong_rail.*rail net in the wrong row"):
         placements(circuit, template)
+
+
+# ==========================================================================
+# Row density ranking
+# ==========================================================================
+
+def stack_finger(name, gate, left, right):
+    return Finger(name, "nmos", left, gate, right, 0.5)
+
+
+# a folded two-high stack, fingers of one gate grouped or spread
+GROUPED = [stack_finger("MN_a", "A", "dyn", "s1"), stack_finger("MN_a", "A", "s1", "dyn"),
+           stack_finger("MN_a", "A", "dyn", "s1"), stack_finger("MN_b", "B", "s1", "VSS")]
+SPREAD  = [stack_finger("MN_b", "B", "VSS", "s1"), stack_finger("MN_a", "A", "s1", "dyn"),
+           stack_finger("MN_a", "A", "dyn", "s1"), stack_finger("MN_a", "A", "s1", "dyn")]
+
+
+@pytest.mark.parametrize("sequence, expected", [
+    ((), 0),
+    (GROUPED[:1], 1),                 # one gate; dyn and s1 each contacted once
+    (GROUPED, 3),                     # A over lanes 1-5, dyn 0-4 and s1 2-6 all meet at lane 2 to 4
+    (SPREAD, 3),
+    (tuple(reversed([f.flipped() for f in GROUPED])), 3),
+])
+def test_row_density_hand_count(sequence, expected):
+    assert place.row_density(place.row_lanes(sequence)) == expected
+
+
+def test_row_density_ignores_rails_and_single_contacts():
+    inverter = (Finger("MN", "nmos", "VSS", "in", "out", 0.3),)
+    assert place.row_density(place.row_lanes(inverter)) == 1
+
+
+def test_row_orders_least_dense_first():
+    fingers = [finger for name, gate, d, s in (("MN_a", "A", "dyn", "s1"), ("MN_b", "B", "s1", "s2"),
+                                               ("MN_f", "CLK", "s2", "VSS"))
+               for finger in fold(Device(name, "nmos", d, gate, s, 1.5, 0.13), 0.54)]
+    orders = row_orders(fingers, keep=10**6)
+    densities = [place.row_density(place.row_lanes(order)) for order in orders]
+    assert densities == sorted(densities)
+    assert densities[0] < densities[-1]
+    assert row_orders(fingers, keep=3) == orders[:3]

@@ -12,7 +12,7 @@ from erdiv.circuits import registry
 from erdiv.devices import Rect
 from erdiv.errors import RouteError
 from erdiv.place import Finger, Lane
-from erdiv.route import (SEARCH_LIMIT, Channel, Route, Terminal, assign, break_cycles, channel_terminals,
+from erdiv.route import (SEARCH_LIMIT, Channel, Route, Terminal, assign, break_cycles, channel_terminals, crowded,
                          constraint_graph, cyclic_trunks, density, jog_spans, lower_bound, report, respan, respan_chain,
                          search_order,
                          stub_blocked)
@@ -494,3 +494,34 @@ def test_pins_high_tries_top_track_first(pins_high, track):
     found = [route.tracks["P"] for route in assign(channel, ["P"], 3, pins_high=pins_high)]
     assert track in found
     assert (max(found) if pins_high else min(found)) == track
+
+
+# ==========================================================================
+# Crowded Metal2 crossings
+# ==========================================================================
+
+def crossing(lane, side="bottom"):
+    return ("n", Terminal(lane, side))
+
+
+@pytest.mark.parametrize("stubs, expected", [
+    ([], 0),
+    ([crossing(4)], 0),
+    ([crossing(2), crossing(4)], 1),
+    ([crossing(4), crossing(2)], 1),
+    ([crossing(2), crossing(5)], 0),
+    ([crossing(2), crossing(6)], 0),
+    ([crossing(2), crossing(4, "top")], 0),
+    ([crossing(2, "top"), crossing(4, "top")], 1),
+    ([crossing(2), crossing(4), crossing(6)], 2),
+    ([crossing(6), crossing(2), crossing(4)], 2),
+])
+def test_crowded_crossings(stubs, expected):
+    assert crowded(stubs) == expected
+
+
+def test_doe_nand2_draws_in_four_tracks(layouts):
+    layout = layouts["erdiv_doe_nand2_p5k1_1"]
+    assert layout.route.used <= 4
+    assert layout.route.available == 4
+    assert crowded(layout.route.m2) == 0

@@ -22,5 +22,5 @@ def width(count):
 
 
 def registry():
-    from . import domino
-    return {name: builder for name, builder in domino.CELLS.items()}
+    from . import doe, domino
+    return {**domino.CELLS, **doe.CELLS}

@@ -19,7 +19,8 @@ def footed_and2(name, precharge, keeper, pulldown, out_p, out_n, origin="erdiv.c
                          ("output PMOS", out_p), ("output NMOS", out_n)):
         multiple(label, value)
     circuit = Circuit(name, list(PORTS), origin=origin,
-                      model={"inputs": ["A", "B"], "pulldown": "A & B", "clock": "CLK", "output": "X"})
+                      model={"kind": "domino", "inputs": ["A", "B"], "pulldown": "A & B", "clock": "CLK",
+                             "output": "X"})
     length = MIN_LENGTH
     circuit.devices = [
         Device("MP_pre",  "pmos", "dyn", "CLK", "VDD", width(precharge), length),
