@@ -27,6 +27,10 @@ KNOWN_MISSES = [
     ("tests/test_verilog_review.py::test_short_precharge_leaves_output_unknown",
      "the Domino model precharges in zero time; a minimum CLK-low time from Liberty's "
      "pulse width is open in signoff/pending as project:review:23_model_precharge_time"),
+    ("tests/test_verilog_doe.py::test_clkd_falling_one_delta_after_clk_propagates",
+     "the DOE model makes Y unknown for any overlap of CLKD high and CLK low; a filter for "
+     "overlaps shorter than the characterised CLKD fall lag is open in signoff/pending as "
+     "project:review:22_doe_model_late_clkd"),
 ]
 
 MISS_REASONS = dict(KNOWN_MISSES)

@@ -17,11 +17,12 @@ from pathlib import Path
 # Files and tools
 # ==========================================================================
 
-COMMAND  = "erdiv.characterise.chain"
-ROOT     = Path(__file__).resolve().parents[2]
-BENCH    = ROOT / "benches" / "model_chain_domino_and2.v"
-SAMPLES  = "model_chain_samples.txt"
-STAGES   = 10
+COMMAND   = "erdiv.characterise.chain"
+ROOT      = Path(__file__).resolve().parents[2]
+BENCH     = ROOT / "benches" / "model_chain_domino_and2.v"
+DOE_BENCH = ROOT / "benches" / "model_chain_doe_nand2.v"
+SAMPLES   = "model_chain_samples.txt"
+STAGES    = 10
 
 # guard against a hung tool, never a pass
 TIMEOUT  = 300
@@ -32,6 +33,9 @@ PACKAGES = {
 }
 
 Verdict = namedtuple("Verdict", "propagates first_losing_stage pattern losses")
+
+# stage polarity a bench may state; a bench that states none is buffering
+POLARITIES = {"buffering": False, "inverting": True}
 
 
 class ChainError(Exception):
@@ -70,7 +74,7 @@ def run(command, folder):
     return result.stdout
 
 
-def simulate(folder, *sources):
+def simulate(folder, *sources, parameters=None):
     """Compile the sources in Icarus, run them and return the output."""
     files = [Path(source).resolve() for source in sources]
     for path in files:
@@ -81,7 +85,12 @@ def simulate(folder, *sources):
     vvp      = tool("vvp")
     binary   = Path(folder).resolve() / "simulation.vvp"
 
-    run([iverilog, "-g2005", "-o", str(binary), *map(str, files)], folder)
+    # top-level parameters, named as top.NAME
+    overrides = [f"-P{name}={value}"
+                 for name, value in (parameters or {}).items()]
+
+    run([iverilog, "-g2005", *overrides, "-o", str(binary),
+         *map(str, files)], folder)
     return run([vvp, "-n", str(binary)], folder)
 
 
@@ -90,10 +99,11 @@ def simulate(folder, *sources):
 # ==========================================================================
 
 def parse_chain(text):
-    """Return the pattern and {(stage, window): value} of the bench output."""
-    pattern = None
-    samples = {}
-    done    = False
+    """Return the pattern, {(stage, window): value} and the stage polarity."""
+    pattern  = None
+    polarity = None
+    samples  = {}
+    done     = False
 
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
@@ -104,6 +114,11 @@ def parse_chain(text):
         if (len(fields) == 2 and fields[0] == "pattern" and pattern is None
                 and re.fullmatch(r"[01]+", fields[1])):
             pattern = fields[1]
+
+        # stage polarity, at most once
+        elif (len(fields) == 2 and fields[0] == "polarity"
+                and polarity is None and fields[1] in POLARITIES):
+            polarity = fields[1]
 
         # one output sample
         elif (len(fields) == 4 and fields[0] == "sample"
@@ -124,20 +139,24 @@ def parse_chain(text):
         raise ChainOutputError("no pattern line in the bench output")
     if not done:
         raise ChainOutputError("bench output ends before done")
-    return pattern, samples
+    return pattern, samples, POLARITIES[polarity or "buffering"]
 
 
 # ==========================================================================
 # Verdict
 # ==========================================================================
 
-def stage_losses(pattern, samples, stage):
+def stage_losses(pattern, samples, stage, inverting=False):
     """Return (bit, expected, sampled) for every bit the stage loses."""
     # each stage lags the last by a third of a period
     latency = (stage - 1) // 3
 
+    # an inverting chain gives the pattern's complement at odd stages
+    flipped = inverting and stage % 2 == 1
+
     losses = []
-    for bit, expected in enumerate(pattern):
+    for bit, value in enumerate(pattern):
+        expected = {"0": "1", "1": "0"}[value] if flipped else value
         key = (stage, bit + latency)
         if key not in samples:
             raise ChainOutputError(
@@ -147,27 +166,29 @@ def stage_losses(pattern, samples, stage):
     return losses
 
 
-def first_losing_stage(pattern, samples):
+def first_losing_stage(pattern, samples, inverting=False):
     for stage in range(1, STAGES + 1):
-        if stage_losses(pattern, samples, stage):
+        if stage_losses(pattern, samples, stage, inverting):
             return stage
     return None
 
 
 def chain_losses(text):
     """Return the pattern, the last stage's losses and every sample."""
-    pattern, samples = parse_chain(text)
-    return pattern, stage_losses(pattern, samples, STAGES), samples
+    pattern, samples, inverting = parse_chain(text)
+    losses = stage_losses(pattern, samples, STAGES, inverting)
+    return pattern, losses, samples
 
 
 def chain_verdict(text):
-    pattern, losses, samples = chain_losses(text)
+    pattern, samples, inverting = parse_chain(text)
+    losses = stage_losses(pattern, samples, STAGES, inverting)
 
     # a pattern of one value cannot show a lost bit
     if "0" not in pattern or "1" not in pattern:
         raise ChainOutputError(f"pattern {pattern} lacks a 0 or a 1")
 
-    first = first_losing_stage(pattern, samples)
+    first = first_losing_stage(pattern, samples, inverting)
     return Verdict(not losses, first or 0, pattern, losses)
 
 
