@@ -18,7 +18,7 @@ import numpy
 from .. import cell, devices, netlist
 from ..circuits.domino import footed_and2
 from ..errors import KitError, ParameterError, PlaceError, RouteError
-from . import measure, spice
+from . import hold, measure, spice
 
 ROOT      = Path(__file__).resolve().parents[2]
 CELL      = "erdiv_domino_and2_p5k1_1"
@@ -45,11 +45,11 @@ WIRE      = 2e-15
 CIN_AT    = 2e-9
 
 # hold: precharge, park CLK high, one input at the noise level for 20 us
-NOISE     = 0.25
-PARK_AT   = 2e-9
-HOLD      = 20e-6
-HOLD_STEP = 2e-9
-HELD      = 0.10
+NOISE     = hold.NOISE
+PARK_AT   = hold.PARK_AT
+HOLD      = hold.HOLD
+HOLD_STEP = hold.HOLD_STEP
+HELD      = hold.HELD
 
 
 @dataclass
@@ -247,13 +247,11 @@ def kit_figures(waves, vdd):
 
 def hold_figures(waves, vdd):
     """The output that moves furthest from VSS once CLK is parked high."""
-    start = PARK_AT + RAMP / 2
-    name, deviation = measure.worst_deviation(waves["time"], {"xa": waves["v(xa)"], "xb": waves["v(xb)"]},
-                                              {"xa": 0.0, "xb": 0.0}, start)
-    if waves["time"][-1] < PARK_AT + RAMP + HOLD - 1e-15:
-        raise measure.MeasureError(f"the run stops at {waves['time'][-1]:.4g} s, before the 20 us hold ends")
+    name, deviation, holds = hold.verdict(waves["time"], {"xa": waves["v(xa)"], "xb": waves["v(xb)"]},
+                                          {"xa": 0.0, "xb": 0.0}, PARK_AT + RAMP / 2,
+                                          PARK_AT + RAMP + HOLD, vdd)
     return {"hold_output": {"xa": "X with A held", "xb": "X with B held"}[name], "hold_worst": deviation,
-            "holds": deviation <= HELD * vdd}
+            "holds": holds}
 
 
 def noise_figures(waves, vdd):
