@@ -116,7 +116,11 @@ count of trails that cover its edges. That count is half the odd vertices of
 each connected part, and at least one for each part. The placer builds such
 covers as Euler trails and enumerates alternatives only up to fixed counts
 (64 covers of each connected part, 64 combinations of them in a row, and 64
-orders and flips of one row's trails), and keeps 24 orders of each row. Every
+orders and flips of one row's trails), and keeps 24 orders of each row, the
+least dense first. A row's density is the most channel nets over any of its
+lanes, counting its gate nets and the diffusion nets that are contacted more
+than once or drive a gate. A folded stack has more orders than the pairing
+takes, and only the kept ones are ever measured against the other row. Every
 limit is a count, never a time, so a netlist always gives the same layout.
 
 Every PMOS order is paired with every NMOS order and its mirror at every even
@@ -145,14 +149,18 @@ Where a cycle of the graph forbids one trunk for a net, the trunk is split at
 a lane between two of its terminals (a dogleg), at most three times with eight
 splits tried for each, and the two parts are joined in Metal2 through Via1.
 Tracks are assigned bottom-up in the graph and by left edge within a level, by
-a depth-first search that keeps up to six assignments. In this first search
+a depth-first search that stops at six assignments. In this first search
 every stub keeps clear of every other trunk, within 2000 search steps.
 
 Where no such assignment exists, the search is run again within 20000 steps
 with only the stubs that face each other in one lane kept apart. A stub that
 must then cross another trunk takes Metal2 through Via1 from its contact to
-its own track. Assignments are ranked by their Metal2 crossings, then by the
-highest track used. When no assignment is found, the router stops with the
+its own track. This search also stops at six assignments, unless every one of
+them has two crossings from one row two lanes apart. It then goes on for
+5000 more steps, up to 48 assignments. The landing vias of such a pair lie on
+the 0.48 um Metal2 columns, off the 0.34 um lanes, and their Metal1 bridges
+rarely clear each other, so assignments are ranked first by the count of
+such pairs, then by their Metal2 crossings, then by the highest track used. When no assignment is found, the router stops with the
 name of the net it could not place, in the form ``net NAME: channel short of
 tracks (N needed, M available)`` where the channel density exceeds the
 window, and otherwise with the message that no assignment keeps split gates
@@ -418,6 +426,164 @@ the PMOS row fills about half of it. The cell uses all four tracks of that
 window and four Metal2 crossings. drc, abutment, lvs, pex, lef, original and
 logic pass in that run.
 
+2.2 erdiv_doe_nand2_p5k1_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A Delayed Output Evaluation (DOE) NAND2 with keeper. Its dynamic stage is the
+Domino AND2's, with the keeper driven by a feedback inverter of the node. A
+static NAND2 of the node and CLKD drives an output inverter, so
+Y = CLKD & !(A & B) while the inputs only rise during evaluation. Y is low
+while CLKD is low, and once CLKD rises Y is high exactly when the node did not
+discharge. CLKD must never be high while CLK is low, because the precharge
+would then lift a discharged node while the NAND still sees CLKD high. The
+table gives its ports.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A, B
+     - input
+     - data, monotonic rising while CLK is high
+   * - CLK
+     - input
+     - precharge while low, evaluate while high
+   * - CLKD
+     - input
+     - delayed clock, high only while CLK is high
+   * - Y
+     - output
+     - low while CLKD is low, then high unless the node discharged
+   * - VDD, VSS
+     - supply
+     - 1.20 V and ground
+
+The devices are given in the table below, as the circuit definition sets them.
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W (um)
+     - Connection
+   * - precharge
+     - PMOS
+     - 0.75 (5 x minimum)
+     - VDD to node, gate CLK
+   * - keeper
+     - PMOS
+     - 0.15 (1 x minimum)
+     - VDD to node, gate fb
+   * - A, B, foot
+     - NMOS
+     - 1.50 each (10 x minimum)
+     - node to VSS in series, foot gate CLK
+   * - feedback inverter
+     - PMOS, NMOS
+     - 0.30, 0.15
+     - fb from the node
+   * - NAND2
+     - PMOS, NMOS
+     - 0.30 each, 0.45 each
+     - nd from the node and CLKD, NMOS in series
+   * - output inverter
+     - PMOS, NMOS
+     - 0.90, 0.45
+     - Y from nd
+
+The figures below are from ``make`` on this machine
+(build/reports/tracks.txt) and a run of ``signoff run signoff/erdiv.toml``
+on this machine. The cell is 10.08 um wide (21 sites) with an area of
+38.10 um2. It is drawn in the window 1.26 to 2.52 um, with each stack device
+folded into three 0.50 um fingers as in the AND2. It uses all four tracks of
+that window and six Metal2 crossings. Three changes made it fit. With the
+row orders kept by name, every pair in every window needed six tracks, and
+keeping the least dense orders brings that to four. The NAND2's NMOS is
+0.45 um, because at 0.60 um it folds and its inner node joins the channel,
+which then needs five. The first six track assignments all had crossings
+from the NMOS row two lanes apart, whose drawings clash, so the router then
+searches on for assignments without them. drc, abutment, lvs, pex, lef,
+original and logic pass in that run at tt and ss.
+
+The logic check runs this cell on a stated sequence of inputs, given in
+signoff/erdiv.toml. Its own walk keeps every input monotonic while CLK is
+high and never lets CLKD be high while CLK is low, so it never raises CLKD,
+which could then neither fall nor let CLK fall. The sequence takes each input
+state through evaluation with CLKD low and high, raises inputs during
+evaluation, drops them after a discharge, and lowers CLKD before CLK.
+
+The DOE NAND2 is slower and larger than sg13g2_nand2_1, the static cell it
+replaces, and that miss stands in signoff/pending. The table gives one
+ngspice run at tt on the ``signoff extract`` netlists of both cells, into
+5 fF with 50 ps edges from 10 to 90% and CLKD 100 ps after CLK. This run was
+a scratch deck outside the repository, and the characteriser's arcs will take
+its place.
+
+.. list-table:: DOE NAND2 beside sg13g2_nand2_1 at tt
+   :header-rows: 1
+
+   * - Cell
+     - Rising Y (ps)
+     - Falling Y (ps)
+     - Area (um2)
+   * - erdiv_doe_nand2_p5k1_1
+     - 105.5 (CLKD)
+     - 174.9 (A), 138.5 (CLKD)
+     - 38.10
+   * - sg13g2_nand2_1
+     - 41.4 (A)
+     - 52.4 (A)
+     - 7.26
+
+2.3 Hold bench
+~~~~~~~~~~~~~~
+
+The hold bench (``python -m erdiv.characterise.hold CELL``) shows that a
+central cell keeps its output while its clock is parked in evaluation and an
+input that should be off sits at a noise level. It precharges the cell with
+CLK low, raises CLK (and CLKD 100 ps later) and parks them high, and holds one
+input at 0.25 V with the other at VDD for 20 us, then the other way round.
+The Domino X must stay within 10% of VDD of VSS from the middle of the clock
+edge on, so the edge's coupling onto X counts. The DOE Y must stay within 10%
+of VDD of VDD from 1 ns after CLKD is high. The transient uses Gear
+integration, because trapezoidal steps of up to 2 ns rang by 21 mV on Y. The
+bench writes its instances by port name from the netlist's own subcircuit
+line. Sign-off runs it as a bench on the netlists of ``signoff extract`` at tt
+and ss for the rows domino_and2_p5k1_holds and doe_nand2_p5k1_holds. The
+table gives the worst output of each cell from that run.
+
+.. list-table:: Worst held output
+   :header-rows: 1
+
+   * - Cell
+     - tt (mV)
+     - ss (mV)
+   * - erdiv_domino_and2_p5k1_1, X from VSS
+     - 3.91
+     - 8.63
+   * - erdiv_doe_nand2_p5k1_1, Y from VDD
+     - 0.003
+     - 0.029
+
+The DOE figure shows little of the keeper's margin, because the static NAND2
+holds Y until the node falls past its switching level. A hand estimate in
+tests/test_hold.py, from the stack's off current at ss against the keeper's
+current, gives a node droop of 1.24 mV for the AND2, against 1.23 mV in the
+bench.
+
+The keeper fault removes the Cont of the keeper's gate pad in the generator
+(tests/faults/keeper_contact.patch), so the keeper's gate floats. ``signoff
+extract`` writes no netlist for such a layout, so the fault's command
+(``python -m erdiv.characterise.keeper CELL``) extracts the faulty cell with
+Magic (erdiv/magic/extract.tcl, devices and wiring capacitance) and runs the
+same hold bench on that netlist at tt and ss. In the sign-off run, X of the
+faulty AND2 and Y of the faulty DOE NAND2 moved by the whole supply at both
+corners (1200 mV at tt and 1080 mV at ss), and the intact cells hold in the
+same command.
+
 3 Verilog models
 ----------------
 
@@ -430,7 +596,18 @@ makes the node unknown only where the precharge, hold and discharge outcomes
 differ. A ten-stage chain of the AND2 model on three overlapping phases
 (benches/model_chain_domino_and2.v, run by erdiv.characterise.chain in Icarus
 Verilog) carries every bit of its input pattern, and the sign-off run plants
-a combinational model as a fault that this chain must catch. The models carry
+a combinational model as a fault that this chain must catch.
+
+A DOE model keeps the same node and gives Y = CLKD & node. Y is 0 whenever
+CLKD or the node is 0, follows the node while CLK and CLKD are both 1, and is
+unknown otherwise, which includes CLKD high while CLK is low. A ten-stage
+chain of the NAND2 model (benches/model_chain_doe_nand2.v) raises each
+stage's CLKD a quarter phase after its CLK and lowers it with CLK, and
+carries every bit of its pattern, inverted at every other stage. A
+combinational foil with no held node loses the pattern from stage 2. When
+CLKD falls one step after CLK, the model makes the lost bits unknown, never a
+wrong level, and that case is a listed miss until the delayed-clock cell's
+lag is characterised. The models carry
 no specify block yet, because their delays will be
 read from the typical Liberty file. They simulate at zero delay, and the
 precharge takes no time in them (listed as open in signoff/pending).

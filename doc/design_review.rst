@@ -10,15 +10,17 @@ architecture and the test or run that covers the fix. A finding stays open
 until the part that carries its fix is built, and that part is named in the
 last column.
 
-The generator and the first cell, erdiv_domino_and2_p5k1_1, are built. The
-generator orders each row by Euler trails over its diffusion graph, sizes the
-channel of each cell from a set of track windows, and routes it with a
-constraint-graph router. erdiv_domino_and2_p5k1_1, at the sizing chosen by
-the sizing sweep, is 20 sites (9.60 um) wide with an area of 36.29 um2, from
-``make`` on this machine. The drc, abutment,
-lvs, pex, lef, original and logic checks of signoff pass on that cell in a run
-on this machine. No other library cell, circuit bench, Liberty file or routed
-block exists yet.
+The generator and the two central cells, erdiv_domino_and2_p5k1_1 and
+erdiv_doe_nand2_p5k1_1, are built. The generator orders each row by Euler
+trails over its diffusion graph, sizes the channel of each cell from a set of
+track windows, and routes it with a constraint-graph router.
+erdiv_domino_and2_p5k1_1, at the sizing chosen by the sizing sweep, is 20
+sites (9.60 um) wide with an area of 36.29 um2, and erdiv_doe_nand2_p5k1_1
+is 21 sites (10.08 um) wide with an area of 38.10 um2, from ``make`` on this
+machine. The drc, abutment, lvs, pex, lef, original and logic checks of
+signoff pass on both cells, and their hold rows pass at tt and ss, in a run on
+this machine. No other library cell, chain bench on transistors, Liberty file
+or routed block exists yet.
 
 The circuit figures in the failing cases are from schematic-level ngspice runs
 with the kit's models, not from extracted cells. Table 1 lists the eleven
@@ -96,8 +98,16 @@ findings with the numbers that the plan's design review gives them.
        entry with its own command, which extracts the faulty cell with Magic
        and runs the same bench on it. See the ERDIV architecture, sections 8.6
        and 9.
-     - Open, to be carried by the hold bench and the keeper faults of the
-       Domino AND2 and the DOE NAND2, with the holds spec rows at tt and ss.
+     - Covered. The hold bench (erdiv.characterise.hold, tests/test_hold.py)
+       runs in sign-off as the benches hold_domino_and2_p5k1 and
+       hold_doe_nand2_p5k1 on the extracted cells. In the sign-off run of
+       the DOE NAND2's issue, the rows domino_and2_p5k1_holds and
+       doe_nand2_p5k1_holds pass at tt and ss (X 3.91 and 8.63 mV, Y 0.003
+       and 0.029 mV). The fault entries keeper_contact_domino_and2 and
+       keeper_contact_doe_nand2 apply tests/faults/keeper_contact.patch,
+       which leaves out the Cont of the keeper's gate pad; their command
+       (erdiv.characterise.keeper) extracts the cell with Magic and runs the
+       same bench, and X and Y moved by the whole supply at both corners.
    * - 6
      - A TSPC divide-by-2 stops dividing at tt with clock ramps of 3 ns and
        more, while the kit's slew index reaches 2.5 ns from 20% to 80%.
@@ -172,9 +182,17 @@ findings with the numbers that the plan's design review gives them.
        0.96 um, and needs 3 tracks of 3 with one Metal2 crossing (from
        ``make`` on this machine). The track report in tests/test_route.py
        prints tracks needed against available for every cell, and the cell
-       passes the drc and lvs checks of signoff. Open for
-       erdiv_doe_nand2_p5k1_1, the first cell expected to be short of
-       tracks, which is drawn later.
+       passes the drc and lvs checks of signoff. erdiv_doe_nand2_p5k1_1, at
+       the sizing of section 5, was first short of tracks in every window
+       (six needed, four at most). The placer now keeps the least dense row
+       orders for pairing, the NAND2's NMOS stays unfolded at 0.45 um, and
+       the router searches on past assignments whose Metal2 crossings from
+       one row lie two lanes apart. The cell is drawn in the window 1.26 to
+       2.52 um with four tracks of four and six Metal2 crossings, 10.08 um
+       wide, and passes drc, abutment, lvs, pex, lef, original and logic.
+       tests/test_place.py and tests/test_route.py cover the ranking and the
+       crossing count, and test_doe_nand2_draws_in_four_tracks the cell.
+       No cell needed a wider frame or a second channel.
 
 2 Second-round findings on the plan
 -----------------------------------
@@ -324,9 +342,11 @@ Table 2.
        Icarus Verilog, with the combinational model A & B & CLK as a foil
        that must lose the one. The case is kept in the sign-off
        configuration as the planted fault combinational_domino_model, a
-       patch to the model writer that the chain test must catch. Open for
-       the DOE NAND2 model and its chain, which come with
-       erdiv_doe_nand2_p5k1_1. Listed as project:review:17_doe_model_chain.
+       patch to the model writer that the chain test must catch. The DOE
+       NAND2 model keeps the same node, and tests/test_verilog_doe.py runs a
+       ten-stage chain of it (benches/model_chain_doe_nand2.v), which
+       carries every bit, against a combinational foil, which loses the
+       pattern from stage 2.
    * - 18
      - Liberty has no input timing checks for the Domino and DOE cells. In a
        Domino AND2 with B high, A should be 0 in a cycle, but a late path
@@ -388,7 +408,7 @@ the requirements only, to a separate review that wrote its own models to the
 changed plan and tried to break them in Icarus Verilog and, for the circuit
 side, in schematic-level ngspice runs at tt with sizes of its own choosing
 (not the library's). Table 4 lists what it found. The held-node Domino AND2
-model is built now, and the DOE model comes with the DOE cell.
+and DOE NAND2 models are built.
 
 .. list-table:: Table 4. Cases against the held-node models
    :header-rows: 1
@@ -412,9 +432,12 @@ model is built now, and the DOE model comes with the DOE cell.
      - Y = CLK & CLKD & node, with Y unknown when CLKD stays high longer
        than a characterised lag after CLK falls, filtered so that shorter
        overlaps are ignored.
-     - Open, with the DOE cell. A DOE chain with the same-step fall and
-       single-cell cases at the lag limit plus and minus 1 ps. Listed as
-       project:review:22_doe_model_late_clkd.
+     - Partly covered. The DOE NAND2 model makes Y unknown whenever CLKD is
+       high while CLK is low, so a late CLKD fall gives unknown samples,
+       never a wrong level (tests/test_verilog_doe.py). The filter that
+       ignores overlaps shorter than the characterised lag waits for the
+       delayed-clock cell, and the chain with CLKD falling one step after
+       CLK is a listed miss. Listed as project:review:22_doe_model_late_clkd.
    * - 23
      - The model precharges in zero time. The circuit needed more than 40 ps
        of CLK low to recharge a discharged node (50 ps was enough), while a

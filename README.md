@@ -17,7 +17,7 @@ Two commands do all the set-up. Both create a Python environment in build/venv w
 
 ## Tools the project needs
 
-The kit ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk), Python 3 with venv, GNU make, Icarus Verilog and Yosys for the model tests, and `signoff`, the sign-off command of this machine. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Every item that is not met yet stands in signoff/pending with its reason, and the run then ends with SIGNOFF OPEN.
+The kit ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk), Python 3 with venv, GNU make, Icarus Verilog and Yosys for the model tests, ngspice and Magic for the hold bench and the keeper fault, and `signoff`, the sign-off command of this machine. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Every item that is not met yet stands in signoff/pending with its reason, and the run then ends with SIGNOFF OPEN.
 
 ## Cells
 
@@ -26,14 +26,15 @@ The table lists the cells drawn so far.
 | Cell | Function | Ports |
 |---|---|---|
 | erdiv_domino_and2_p5k1_1 | footed Domino AND2 with keeper, precharge 5 and keeper 1 times the minimum device, pull-down 10 and output inverter 12 and 2 from the sizing sweep | A B CLK X VDD VSS |
+| erdiv_doe_nand2_p5k1_1 | Delayed Output Evaluation NAND2 (Y = CLKD & !(A & B)) on the same dynamic stage, with a feedback inverter driving the keeper, a static NAND2 of the node and CLKD, and an output inverter | A B CLK CLKD Y VDD VSS |
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| erdiv/ | generator: kit frame and layer map, rules, devices, placer, router, cell assembly, LEF writer, benchmark, circuits |
-| erdiv/characterise/ | Verilog model writer, the model chain runner, ngspice runs and measurements, and the sizing sweep |
-| benches/ | testbenches: the ten-stage chain of Verilog models on three phases |
+| erdiv/ | generator: kit frame and layer map, rules, devices, placer, router, cell assembly, LEF writer, benchmark, circuits; erdiv/magic holds the Magic extraction script of the keeper fault |
+| erdiv/characterise/ | Verilog model writers, the model chain runner, ngspice runs and measurements, the sizing sweep, the hold bench and the keeper fault's command |
+| benches/ | testbenches: the ten-stage chains of the Domino and DOE Verilog models on three phases |
 | cells/, lef/, verilog/ | committed schematics, LEF abstracts and Verilog models, each generated |
 | signoff/ | erdiv.toml, the locked erdiv.limits.toml and the pending list |
 | tests/ | pytest tests, tests/cases (inputs the project writes), tests/fixtures (files from elsewhere) |
