@@ -206,8 +206,9 @@ tests/cases/bench in one process on one core and writes the seconds,
 candidates and width of each to build/reports/bench.txt. It then runs the
 drawn checks of signoff on the cases with their own configuration,
 signoff/bench.toml. The table gives the last run of ``make bench`` on this
-machine. The seconds vary by about a third from run to run, and the NOR8 took
-12 to 16 s in the runs made.
+machine, after the router began to search on past crowded Metal2 crossings
+(section 1.3). The seconds vary by about a third from run to run. The NOR8
+took 12 to 16 s before that change and 18.7 s in this run.
 
 .. list-table:: Generator benchmark
    :header-rows: 1
@@ -221,49 +222,49 @@ machine. The seconds vary by about a third from run to run, and the NOR8 took
      - Drawn checks
    * - bench_domino_and2
      - 7
-     - 0.05
+     - 0.07
      - 1
      - 1.26 to 2.10
      - 3.36
      - pass
    * - bench_doe_nand2
      - 13
-     - 1.58
-     - 16
+     - 2.05
+     - 41
      - 1.26 to 2.52
      - 6.24
      - pass
    * - bench_tspc_dff
      - 11
-     - 1.09
+     - 1.29
      - 4
      - 1.26 to 2.10
      - 5.28
      - pass
    * - bench_domino_or8
      - 13
-     - 4.75
+     - 6.25
      - 168
      - 1.68 to 2.52
      - 10.08
      - pass
    * - bench_doe_nor8
      - 19
-     - 13.41
+     - 18.66
      - 124
      - 1.26 to 2.52
      - 12.96
      - pass
    * - bench_tspc_prescaler23
      - 24
-     - 5.74
+     - 10.62
      - 0
      - none
      - not drawn
      - open
    * - bench_doe_adder
      - 35
-     - 9.09
+     - 16.97
      - 0
      - none
      - not drawn
@@ -271,8 +272,8 @@ machine. The seconds vary by about a third from run to run, and the NOR8 took
 
 The drawn checks are drc, abutment, lvs, pex, lef and original. The NOR8
 misses its 10 s limit. The prescaler and the adder are not drawn, because the
-least channel density among the 20000 row pairs measured in each window is 8
-and 12 tracks, while the tallest window holds 4. One channel between two rows
+least channel density among the 24 row pairs kept for routing in each window
+is 7 and 11 tracks, while the tallest window holds 4. One channel between two rows
 cannot hold them, and each stays open in signoff/pending.
 
 2 Cells

@@ -4,7 +4,7 @@
 
 from ..netlist import Circuit, Device
 from . import MIN_LENGTH, multiple, width
-from .domino import PULLDOWN
+from .domino import PULLDOWN, dynamic_stage
 
 # fixed device multiples; the dynamic stage is the Domino AND2's
 FB_P     = 2          # feedback inverter, drives the keeper only
@@ -26,13 +26,7 @@ def doe_nand2(name, precharge, keeper, pulldown, out_p=OUT_P, out_n=OUT_N, origi
                       model={"kind": "doe", "inputs": ["A", "B"], "pulldown": "A & B", "clock": "CLK",
                              "delayed": "CLKD", "output": "Y"})
     length = MIN_LENGTH
-    circuit.devices = [
-        # dynamic stage
-        Device("MP_pre",      "pmos", "dyn", "CLK",  "VDD", width(precharge), length),
-        Device("MP_keep",     "pmos", "dyn", "fb",   "VDD", width(keeper), length),
-        Device("MN_a",        "nmos", "dyn", "A",    "s1",  width(pulldown), length),
-        Device("MN_b",        "nmos", "s1",  "B",    "s2",  width(pulldown), length),
-        Device("MN_foot",     "nmos", "s2",  "CLK",  "VSS", width(pulldown), length),
+    circuit.devices = dynamic_stage(precharge, keeper, pulldown, "fb") + [
         # feedback inverter
         Device("MP_fb",       "pmos", "fb",  "dyn",  "VDD", width(FB_P), length),
         Device("MN_fb",       "nmos", "fb",  "dyn",  "VSS", width(FB_N), length),

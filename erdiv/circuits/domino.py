@@ -22,16 +22,23 @@ def footed_and2(name, precharge, keeper, pulldown, out_p, out_n, origin="erdiv.c
                       model={"kind": "domino", "inputs": ["A", "B"], "pulldown": "A & B", "clock": "CLK",
                              "output": "X"})
     length = MIN_LENGTH
-    circuit.devices = [
-        Device("MP_pre",  "pmos", "dyn", "CLK", "VDD", width(precharge), length),
-        Device("MP_keep", "pmos", "dyn", "X",   "VDD", width(keeper), length),
-        Device("MN_a",    "nmos", "dyn", "A",   "s1",  width(pulldown), length),
-        Device("MN_b",    "nmos", "s1",  "B",   "s2",  width(pulldown), length),
-        Device("MN_foot", "nmos", "s2",  "CLK", "VSS", width(pulldown), length),
+    circuit.devices = dynamic_stage(precharge, keeper, pulldown, "X") + [
         Device("MP_out",  "pmos", "X",   "dyn", "VDD", width(out_p), length),
         Device("MN_out",  "nmos", "X",   "dyn", "VSS", width(out_n), length),
     ]
     return circuit
+
+
+def dynamic_stage(precharge, keeper, pulldown, keeper_gate):
+    """Precharge, keeper and the footed A-B stack of the node dyn, shared with the DOE gates."""
+    length = MIN_LENGTH
+    return [
+        Device("MP_pre",  "pmos", "dyn", "CLK",       "VDD", width(precharge), length),
+        Device("MP_keep", "pmos", "dyn", keeper_gate, "VDD", width(keeper), length),
+        Device("MN_a",    "nmos", "dyn", "A",         "s1",  width(pulldown), length),
+        Device("MN_b",    "nmos", "s1",  "B",         "s2",  width(pulldown), length),
+        Device("MN_foot", "nmos", "s2",  "CLK",       "VSS", width(pulldown), length),
+    ]
 
 
 def and2(precharge=5, keeper=1, drive=1):
