@@ -517,27 +517,37 @@ state through evaluation with CLKD low and high, raises inputs during
 evaluation, drops them after a discharge, and lowers CLKD before CLK.
 
 The DOE NAND2 is slower and larger than sg13g2_nand2_1, the static cell it
-replaces, and that miss stands in signoff/pending. The table gives one
-ngspice run at tt on the ``signoff extract`` netlists of both cells, into
-5 fF with 50 ps edges from 10 to 90% and CLKD 100 ps after CLK. This run was
-a scratch deck outside the repository, and the characteriser's arcs will take
-its place.
+replaces, and that miss stands in signoff/pending. The bench
+benches/compare_doe_nand2.sp runs both cells on their ``signoff extract``
+netlists into 5 fF, with 50 ps edges from 10 to 90% and CLKD 100 ps after
+CLK, and two stretch rows of signoff/erdiv.toml print the ratios of their
+delays in every sign-off run without gating it. The table gives the figures
+of ``signoff sim signoff/erdiv.toml compare_doe_nand2`` on this machine.
 
-.. list-table:: DOE NAND2 beside sg13g2_nand2_1 at tt
+.. list-table:: DOE NAND2 beside sg13g2_nand2_1
    :header-rows: 1
 
    * - Cell
-     - Rising Y (ps)
-     - Falling Y (ps)
+     - Rising Y, tt (ps)
+     - Falling Y, tt (ps)
+     - Rising Y, ss (ps)
+     - Falling Y, ss (ps)
      - Area (um2)
    * - erdiv_doe_nand2_p5k1_1
      - 105.5 (CLKD)
      - 174.9 (A), 138.5 (CLKD)
+     - 166.0 (CLKD)
+     - 282.2 (A), 218.2 (CLKD)
      - 38.10
    * - sg13g2_nand2_1
      - 41.4 (A)
      - 52.4 (A)
+     - 57.0 (A)
+     - 78.2 (A)
      - 7.26
+
+The same delays measured from the waveforms of a separate deck, with the
+project's own crossing code, agreed to 0.1 ps at both corners.
 
 2.3 Hold bench
 ~~~~~~~~~~~~~~
@@ -554,7 +564,8 @@ integration, because trapezoidal steps of up to 2 ns rang by 21 mV on Y. The
 bench writes its instances by port name from the netlist's own subcircuit
 line. Sign-off runs it as a bench on the netlists of ``signoff extract`` at tt
 and ss for the rows domino_and2_p5k1_holds and doe_nand2_p5k1_holds. The
-table gives the worst output of each cell from that run.
+table gives the worst output of each cell from the sign-off run of
+``.ci/run`` on a clean clone of commit 1a24ef4 on this machine.
 
 .. list-table:: Worst held output
    :header-rows: 1

@@ -34,7 +34,7 @@ The table lists the cells drawn so far.
 |---|---|
 | erdiv/ | generator: kit frame and layer map, rules, devices, placer, router, cell assembly, LEF writer, benchmark, circuits; erdiv/magic holds the Magic extraction script of the keeper fault |
 | erdiv/characterise/ | Verilog model writers, the model chain runner, ngspice runs and measurements, the sizing sweep, the hold bench and the keeper fault's command |
-| benches/ | testbenches: the ten-stage chains of the Domino and DOE Verilog models on three phases |
+| benches/ | testbenches: the ten-stage chains of the Domino and DOE Verilog models on three phases, and the SPICE bench of the DOE NAND2 beside sg13g2_nand2_1 |
 | cells/, lef/, verilog/ | committed schematics, LEF abstracts and Verilog models, each generated |
 | signoff/ | erdiv.toml, the locked erdiv.limits.toml and the pending list |
 | tests/ | pytest tests, tests/cases (inputs the project writes), tests/fixtures (files from elsewhere) |
