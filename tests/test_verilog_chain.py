@@ -53,11 +53,11 @@ def _run(command, folder):
         pytest.fail(str(error), pytrace=False)
 
 
-def _simulate(folder, *sources):
+def _simulate(folder, *sources, parameters=None):
     _tool("iverilog")
     _tool("vvp")
     try:
-        return chain.simulate(folder, *sources)
+        return chain.simulate(folder, *sources, parameters=parameters)
     except ChainError as error:
         pytest.fail(str(error), pytrace=False)
 

@@ -4,7 +4,6 @@
 
 import itertools
 import re
-import shutil
 import subprocess
 import sys
 from collections import deque
@@ -14,10 +13,11 @@ import pytest
 
 from erdiv.characterise import chain
 from erdiv.characterise.chain import (
-    STAGES, ChainError, ChainOutputError, chain_verdict, parse_chain)
+    STAGES, ChainOutputError, chain_verdict, parse_chain)
 from erdiv.characterise.verilog import (
     CELLS, DYNAMIC, GENERATOR, cell_model, doe_model, domino_model,
     write_model)
+from tests.test_verilog_chain import _run, _simulate, _tool
 
 
 # ==========================================================================
@@ -34,37 +34,6 @@ TOP       = "model_chain_doe_nand2"
 
 # guard against a hung tool, never a pass
 TIMEOUT   = 300
-
-PACKAGES  = {
-    "iverilog": "Icarus Verilog",
-    "vvp":      "Icarus Verilog",
-    "yosys":    "Yosys",
-}
-
-
-def _tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(
-            f"{name} not found on PATH; this test needs {PACKAGES[name]} "
-            f"and cannot pass without it", pytrace=False)
-    return path
-
-
-def _simulate(folder, *sources, parameters=None):
-    _tool("iverilog")
-    _tool("vvp")
-    try:
-        return chain.simulate(folder, *sources, parameters=parameters)
-    except ChainError as error:
-        pytest.fail(str(error), pytrace=False)
-
-
-def _run(command, folder):
-    try:
-        return chain.run(command, folder)
-    except ChainError as error:
-        pytest.fail(str(error), pytrace=False)
 
 
 # ==========================================================================
