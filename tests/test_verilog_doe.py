@@ -15,8 +15,9 @@ from erdiv.characterise import chain
 from erdiv.characterise.chain import (
     STAGES, ChainOutputError, chain_verdict, parse_chain)
 from erdiv.characterise.verilog import (
-    CELLS, DYNAMIC, GENERATOR, cell_model, doe_model, domino_model,
+    DYNAMIC, GENERATOR, cell_model, doe_model, domino_model,
     write_model)
+from erdiv.circuits import registry
 from tests.test_verilog_chain import _run, _simulate, _tool
 
 
@@ -501,7 +502,7 @@ def test_model_reads_in_yosys_and_verilog_2001(tmp_path):
          tmp_path)
 
 
-@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("cell", sorted(registry()))
 def test_command_line_writes_committed_model(tmp_path, cell):
     folder = tmp_path / "verilog"
     subprocess.run(
@@ -512,7 +513,7 @@ def test_command_line_writes_committed_model(tmp_path, cell):
 
 
 def test_kind_picks_writer():
-    assert CELLS[CELL]["kind"] == "doe"
+    assert registry()[CELL]().model["kind"] == "doe"
     assert "CLKD" in cell_model(CELL, "doe", inputs=["A", "B"],
                                 pulldown="A & B")
     assert "CLKD" not in cell_model(CELL, "domino", inputs=["A", "B"],

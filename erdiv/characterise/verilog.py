@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from ..circuits import registry
+
 
 # ==========================================================================
 # Names
@@ -37,14 +39,6 @@ KEYWORDS = frozenset("""
 DISCHARGE = "discharge"
 DYNAMIC   = "dynamic"
 INTERNAL  = (DISCHARGE, DYNAMIC)
-
-# cells known to the command line, each written by the writer of its kind
-CELLS = {
-    "erdiv_domino_and2_p5k1_1": dict(kind="domino", inputs=("A", "B"),
-                                     pulldown="A & B"),
-    "erdiv_doe_nand2_p5k1_1":   dict(kind="doe",    inputs=("A", "B"),
-                                     pulldown="A & B"),
-}
 
 INDENT = "    "
 RULE   = "// " + "=" * 74
@@ -305,16 +299,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog=f"python -m {GENERATOR}",
         description="Write the Verilog model of a Domino or DOE cell.")
-    parser.add_argument("cell", help="cell name, one of " + ", ".join(CELLS))
+    cells = registry()
+    parser.add_argument("cell", help="cell name, one of " + ", ".join(sorted(cells)))
     parser.add_argument("folder", help="folder for CELL.v")
     arguments = parser.parse_args(argv)
 
-    if arguments.cell not in CELLS:
-        parser.error(f"no model function known for {arguments.cell!r}")
+    if arguments.cell not in cells:
+        parser.error(f"no circuit definition known for {arguments.cell!r}")
 
-    entry = dict(CELLS[arguments.cell])
-    entry["inputs"] = list(entry["inputs"])
-    text = cell_model(arguments.cell, **entry)
+    # the model's terms come from the cell's circuit definition
+    text = cell_model(arguments.cell, **cells[arguments.cell]().model)
     path = write_model(Path(arguments.folder) / f"{arguments.cell}.v", text)
     print(f"wrote {path}")
     return 0
