@@ -9,12 +9,12 @@ import time
 from pathlib import Path
 
 from . import cell, devices, lef, netlist
-from .characterise import verilog
 from .circuits import registry
 from .errors import KitError, ParameterError, PlaceError, RouteError
 from .route import report
 
 VIEWS = {"cells": "spice", "lef": "lef", "verilog": "v"}
+LIBRARIES = "lib"
 
 
 def build_cells(names, build, committed):
@@ -27,8 +27,6 @@ def build_cells(names, build, committed):
         start = time.time()
         circuit = cells[name]()
         netlist.write_spice(circuit, build / "cells" / f"{name}.spice")
-        text = verilog.cell_model(name, **circuit.model)
-        verilog.write_model(build / "verilog" / f"{name}.v", text)
         schematic = committed / "cells" / f"{name}.spice"
         gds = build / "gds" / f"{name}.gds"
         layout = cell.build(schematic, gds, template)
@@ -53,6 +51,16 @@ def update_views(names, build, committed):
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(source, target)
             print(f"{source} -> {target}")
+
+    # Liberty holds every cell, one file a corner
+    libraries = sorted((build / LIBRARIES).glob("*.lib"))
+    if not libraries:
+        raise KitError(f"{build / LIBRARIES}: no Liberty built; run the characterisation step first")
+    for source in libraries:
+        target = committed / LIBRARIES / source.name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source, target)
+        print(f"{source} -> {target}")
 
 
 def schematics(names, committed):

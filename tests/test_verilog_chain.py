@@ -13,7 +13,9 @@ import pytest
 from erdiv.characterise import chain
 from erdiv.characterise.chain import (
     STAGES, ChainError, ChainOutputError, chain_losses, first_losing_stage)
-from erdiv.characterise.verilog import GENERATOR, domino_model, write_model
+from erdiv.characterise.verilog import (
+    GENERATOR, domino_model, liberty_timing, typical_liberty, write_model,
+)
 
 
 # ==========================================================================
@@ -278,7 +280,8 @@ def test_or_and_pulldown_with_own_pin_names(tmp_path):
 # ==========================================================================
 
 def test_committed_model_matches_writer():
-    assert MODEL.read_text() == domino_model(CELL, ["A", "B"], "A & B")
+    timing = liberty_timing(typical_liberty(), CELL)
+    assert MODEL.read_text() == domino_model(CELL, ["A", "B"], "A & B", timing=timing)
 
 
 def test_first_line_names_generator():

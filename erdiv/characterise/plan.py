@@ -1,0 +1,269 @@
+# ==========================================================================
+# plan.py   what the characteriser simulates for each cell
+# ==========================================================================
+
+import itertools
+from dataclasses import dataclass, field
+
+from ..circuits import registry
+from .verilog import _pulldown_tokens
+
+
+class PlanError(Exception):
+    pass
+
+
+# ==========================================================================
+# Indexes
+# ==========================================================================
+
+# input slew (20 to 80%) in ns and output load in pF, 5 x 5 for each cell
+SLEWS = {
+    "domino": (0.0186, 0.05, 0.1, 0.2, 0.4),
+    "doe":    (0.0186, 0.05, 0.1, 0.2, 0.4),
+}
+LOADS = {
+    "domino": (0.001, 0.004, 0.01, 0.02, 0.04),
+    "doe":    (0.001, 0.004, 0.01, 0.02, 0.04),
+}
+
+# edges that only lead up to a measurement, 20 to 80% in ns
+QUICK = 0.0186
+
+
+@dataclass(frozen=True)
+class Event:
+    """One input edge; `output` and `edge` name the switching output, if measured."""
+    pin:    str
+    level:  int
+    output: str = ""
+    edge:   str = ""
+
+
+@dataclass(frozen=True)
+class Arc:
+    """A timing arc: the related pin, the output, and the runs that show it."""
+    related: str
+    output:  str
+    sense:   str
+    edges:   tuple                 # "rise", "fall" or both, of the output
+    runs:    tuple                 # one Run for each side state
+    kind:    str = "combinational" # Liberty timing_type
+
+
+@dataclass(frozen=True)
+class Run:
+    """Start levels, edges at the quick slew, then measured edges at the point's slew."""
+    name:    str
+    start:   tuple                 # ((pin, level), ...)
+    lead:    tuple                 # Events at the quick slew
+    events:  tuple                 # Events at the point's slew
+
+
+@dataclass(frozen=True)
+class State:
+    """A leakage state: the input levels and the edges that reach it."""
+    when:    str
+    start:   tuple
+    lead:    tuple
+
+
+@dataclass(frozen=True)
+class Toggle:
+    """An input that rises and falls while no output switches, for capacitance and energy.
+
+    `when` is the Liberty condition of its energy, or "" where one figure serves.
+    """
+    pin:     str
+    start:   tuple
+    lead:    tuple
+    when:    str = ""
+
+
+@dataclass
+class Plan:
+    cell:     str
+    kind:     str
+    inputs:   list                 # every input pin, in port order
+    output:   str
+    function: str
+    clocks:   list
+    slews:    tuple
+    loads:    tuple
+    arcs:     list = field(default_factory=list)
+    states:   list = field(default_factory=list)
+    toggles:  list = field(default_factory=list)
+    storage:  dict = field(default_factory=dict)
+
+    def points(self):
+        """Delay points of the plan: every side-state run at every slew and load."""
+        return sum(len(arc.runs) for arc in self.arcs) * len(self.slews) * len(self.loads)
+
+    def runs(self):
+        """Every side-state run of every arc, once (arcs may share a run)."""
+        found = {}
+        for arc in self.arcs:
+            for run in arc.runs:
+                found.setdefault(run.name, run)
+        return list(found.values())
+
+
+# ==========================================================================
+# Pull-down network
+# ==========================================================================
+
+def pulldown_conducts(pulldown, inputs, levels):
+    """Whether the pull-down expression conducts at the given input levels."""
+    tokens = _pulldown_tokens(pulldown, inputs)
+    words = {"&": " and ", "|": " or ", "(": "(", ")": ")"}
+    text = "".join(words.get(token, f"levels[{token!r}]") for token in tokens)
+    return bool(eval(text, {"__builtins__": {}}, {"levels": levels}))
+
+
+def input_states(inputs):
+    for values in itertools.product((0, 1), repeat=len(inputs)):
+        yield dict(zip(inputs, values))
+
+
+def when_text(levels):
+    return "&".join(name if value else f"!{name}" for name, value in levels.items())
+
+
+def levels_tuple(levels):
+    return tuple(sorted(levels.items()))
+
+
+def on_when(pulldown):
+    """Liberty condition under which the pull-down conducts."""
+    return f"({pulldown.replace(' ', '')})"
+
+
+def off_when(pulldown):
+    return f"!({pulldown.replace(' ', '')})"
+
+
+# ==========================================================================
+# Domino
+# ==========================================================================
+
+def domino_plan(cell, inputs, pulldown, clock="CLK", output="X"):
+    plan = Plan(cell, "domino", list(inputs) + [clock], output, "",
+                [clock], SLEWS["domino"], LOADS["domino"])
+    plan.function = f"{clock}&({pulldown.replace(' ', '')})"
+
+    # clock arc: evaluation rises, precharge falls, for every discharging state
+    runs = []
+    for levels in input_states(inputs):
+        if pulldown_conducts(pulldown, inputs, levels):
+            start = levels_tuple({**levels, clock: 0})
+            runs.append(Run(f"{clock}_{when_text(levels).replace('&', '_').replace('!', 'n')}", start, (),
+                            (Event(clock, 1, output, "rise"), Event(clock, 0, output, "fall"))))
+    plan.arcs.append(Arc(clock, output, "positive_unate", ("rise", "fall"), tuple(runs)))
+
+    # data arcs: an input that completes the pull-down during evaluation
+    for pin in inputs:
+        runs = []
+        for levels in input_states(inputs):
+            if levels[pin] or pulldown_conducts(pulldown, inputs, levels):
+                continue
+            if not pulldown_conducts(pulldown, inputs, {**levels, pin: 1}):
+                continue
+            start = levels_tuple({**levels, clock: 0})
+            side = when_text({name: value for name, value in levels.items() if name != pin})
+            runs.append(Run(f"{pin}_{side.replace('&', '_').replace('!', 'n')}", start,
+                            (Event(clock, 1),), (Event(pin, 1, output, "rise"),)))
+        if not runs:
+            raise PlanError(f"{cell}: input {pin} never discharges the node")
+        plan.arcs.append(Arc(pin, output, "positive_unate", ("rise",), tuple(runs)))
+
+    # leakage states: the clock parked each way with every input state
+    for clock_level in (0, 1):
+        for levels in input_states(inputs):
+            lead = (Event(clock, 1),) if clock_level else ()
+            plan.states.append(State(when_text({**levels, clock: clock_level}),
+                                     levels_tuple({**levels, clock: 0}), lead))
+
+    # toggles: inputs in precharge, the clock with the pull-down off
+    low = {name: 0 for name in inputs}
+    for pin in inputs:
+        plan.toggles.append(Toggle(pin, levels_tuple({**low, clock: 0}), ()))
+    plan.toggles.append(Toggle(clock, levels_tuple({**low, clock: 0}), (), off_when(pulldown)))
+    return plan
+
+
+# ==========================================================================
+# DOE
+# ==========================================================================
+
+def doe_plan(cell, inputs, pulldown, clock="CLK", delayed="CLKD", output="Y"):
+    plan = Plan(cell, "doe", list(inputs) + [clock, delayed], output, "",
+                [clock, delayed], SLEWS["doe"], LOADS["doe"])
+
+    # the node is a latch set in precharge and cleared by the pull-down, because
+    # an input that falls after a discharge leaves Y low until the next precharge
+    plan.storage = {"names": ("IQ", "IQN"), "preset": f"!{clock}", "clear": f"{clock}&{on_when(pulldown)}"}
+    plan.function = f"{delayed}&IQ"
+
+    # delayed clock arc: Y rises with CLKD on a held node, falls with CLKD before CLK
+    runs = []
+    for levels in input_states(inputs):
+        if not pulldown_conducts(pulldown, inputs, levels):
+            start = levels_tuple({**levels, clock: 0, delayed: 0})
+            runs.append(Run(f"{delayed}_{when_text(levels).replace('&', '_').replace('!', 'n')}", start,
+                            (Event(clock, 1),),
+                            (Event(delayed, 1, output, "rise"), Event(delayed, 0, output, "fall"))))
+    plan.arcs.append(Arc(delayed, output, "positive_unate", ("rise", "fall"), tuple(runs)))
+
+    # data arcs: an input that completes the pull-down once CLKD is high
+    for pin in inputs:
+        runs = []
+        for levels in input_states(inputs):
+            if levels[pin] or pulldown_conducts(pulldown, inputs, levels):
+                continue
+            if not pulldown_conducts(pulldown, inputs, {**levels, pin: 1}):
+                continue
+            start = levels_tuple({**levels, clock: 0, delayed: 0})
+            side = when_text({name: value for name, value in levels.items() if name != pin})
+            runs.append(Run(f"{pin}_{side.replace('&', '_').replace('!', 'n')}", start,
+                            (Event(clock, 1), Event(delayed, 1)), (Event(pin, 1, output, "fall"),)))
+        if not runs:
+            raise PlanError(f"{cell}: input {pin} never discharges the node")
+        plan.arcs.append(Arc(pin, output, "negative_unate", ("fall",), tuple(runs), "clear"))
+
+    # leakage states: precharge, evaluation with CLKD low, and with CLKD high
+    for clocks in ((0, 0), (1, 0), (1, 1)):
+        for levels in input_states(inputs):
+            lead = tuple(Event(pin, 1) for pin, level in zip((clock, delayed), clocks) if level)
+            plan.states.append(State(when_text({**levels, clock: clocks[0], delayed: clocks[1]}),
+                                     levels_tuple({**levels, clock: 0, delayed: 0}), lead))
+
+    # toggles: inputs in precharge; CLK on a node that discharges and is precharged
+    # again while Y stays low; CLKD on a discharged node. The pins cannot show at
+    # the falling CLK whether the node discharged, since an input may fall after
+    # the discharge, so CLK takes the energy of the discharging cycle.
+    low = {name: 0 for name in inputs}
+    high = {name: 1 for name in inputs}
+    for pin in inputs:
+        plan.toggles.append(Toggle(pin, levels_tuple({**low, clock: 0, delayed: 0}), ()))
+    plan.toggles.append(Toggle(clock, levels_tuple({**high, clock: 0, delayed: 0}), ()))
+    plan.toggles.append(Toggle(delayed, levels_tuple({**high, clock: 0, delayed: 0}), (Event(clock, 1),)))
+    return plan
+
+
+# ==========================================================================
+# Cells
+# ==========================================================================
+
+PLANNERS = {"domino": domino_plan, "doe": doe_plan}
+
+
+def plan_of(cell):
+    """The plan of a cell, from the model terms of its circuit definition."""
+    cells = registry()
+    if cell not in cells:
+        raise PlanError(f"no circuit definition for {cell}; known: {', '.join(sorted(cells))}")
+    terms = dict(cells[cell]().model)
+    kind = terms.pop("kind", None)
+    if kind not in PLANNERS:
+        raise PlanError(f"{cell}: no characterisation plan for kind {kind!r}")
+    return PLANNERS[kind](cell, **terms)
