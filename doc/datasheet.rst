@@ -619,7 +619,178 @@ carries every bit of its pattern, inverted at every other stage. A
 combinational foil with no held node loses the pattern from stage 2. When
 CLKD falls one step after CLK, the model makes the lost bits unknown, never a
 wrong level, and that case is a listed miss until the delayed-clock cell's
-lag is characterised. The models carry
-no specify block yet, because their delays will be
-read from the typical Liberty file. They simulate at zero delay, and the
-precharge takes no time in them (listed as open in signoff/pending).
+lag is characterised.
+
+Each model carries a specify block whose path delays are read from the typical
+Liberty file (section 4) at the middle point of the cell's index, an input
+slew of 0.1 ns and a load of 0.01 pF. A path with a rise and a fall table
+gives both delays, and a path with one table (A and B to X, A and B to Y)
+gives that delay for both edges. The first line of each model names the
+Liberty file and the point. The precharge still takes no time in the models
+(listed as open in signoff/pending).
+
+4 Liberty
+---------
+
+4.1 Characterisation
+~~~~~~~~~~~~~~~~~~~~
+
+The Liberty files lib/erdiv_tt_1p20V_25C.lib and lib/erdiv_ss_1p08V_125C.lib
+are written by ``python -m erdiv.characterise.library`` (``make lib``) from the
+netlists that ``signoff extract`` writes, with the kit's models at the two
+corners of the specification. Units and thresholds are the kit's: time in ns,
+capacitance in pF, leakage in pW, internal energy in pJ, 50% for delay and 20%
+and 80% for slew. Each cell has its own index, given in the table below.
+
+.. list-table:: Table 4.1. Index of each cell
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Cell
+     - Input slew (ns)
+     - Load (pF)
+   * - erdiv_domino_and2_p5k1_1
+     - 0.0186, 0.05, 0.1, 0.2, 0.4
+     - 0.001, 0.004, 0.01, 0.02, 0.04
+   * - erdiv_doe_nand2_p5k1_1
+     - 0.0186, 0.05, 0.1, 0.2, 0.4
+     - 0.001, 0.004, 0.01, 0.02, 0.04
+
+Every pin states a max_transition of 0.4 ns, the last slew of the index. Each
+output's max_capacitance is the largest load at which none of its transition
+tables exceeds that max_transition, read by straight lines between the loads
+of the index. It is 0.04 pF for both outputs at tt and for Y at ss, and
+0.0275 pF for X at ss, whose precharge fall is the slowest edge of the library
+(0.559 ns at an input slew of 0.2 ns into 0.04 pF).
+
+Each arc and side state is one ngspice deck. The deck holds every point of the
+index and runs them one after the other with ``alter`` on the input sources
+and the load, so the models load once for 25 points. An input edge is a
+straight ramp whose 20 to 80% time is the slew. The edges that lead up to the
+measured one (the clock of a data arc, for example) have a slew of 18.6 ps and
+1 ns to settle. A measured edge has a window of its ramp plus
+(0.4 ns + 60 kohm times the load), doubled at ss. The time step is at most a
+tenth of the input ramp and 20 ps, and ngspice's truncation error control
+(gear integration, reltol 1e-4, trtol 1) refines it along the output edge.
+A run fails, and no Liberty is written, when the output does not start at its
+rail, has not settled within 10% of VDD at the end of its window, or lacks a
+crossing. Runs are spread over a pool of ``-j`` workers, each in its own
+folder with one ngspice thread.
+
+The table lists the arcs.
+
+.. list-table:: Table 4.2. Timing arcs
+   :header-rows: 1
+   :widths: 26 20 18 36
+
+   * - Cell
+     - Arc
+     - Type and sense
+     - Run
+   * - erdiv_domino_and2_p5k1_1
+     - CLK to X, rise and fall
+     - combinational, positive
+     - A and B high, CLK rises (evaluation) and falls (precharge)
+   * - erdiv_domino_and2_p5k1_1
+     - A to X and B to X, rise
+     - combinational, positive
+     - the other input high, CLK high, the input rises
+   * - erdiv_doe_nand2_p5k1_1
+     - CLKD to Y, rise and fall
+     - combinational, positive
+     - each of the three input states that leave the node high, CLK high,
+       CLKD rises and falls
+   * - erdiv_doe_nand2_p5k1_1
+     - A to Y and B to Y, fall
+     - clear, negative
+     - the other input high, CLK and CLKD high, the input rises
+
+Where several input states give one arc, each state is its own run, and every
+table point takes the state with the greatest delay, with that state's slew
+and energy. The sign-off check compares a table with the slowest state that
+its conditions allow, in the same way.
+
+The DOE NAND2 holds its node as a set-reset latch (IQ) in Liberty, set while
+CLK is low and cleared while CLK is high and A and B are high, and Y is
+CLKD & IQ. An input that falls after the node has discharged, which happens in
+a three-phase pipeline while the previous stage precharges, leaves Y low until
+the next precharge, and the combinational function CLKD & !(A & B) would give
+Y = 1 there (the logic check failed on it). The A and B arcs are therefore
+clear arcs. The Domino AND2 keeps the combinational function CLK & A & B,
+because X shows the node.
+
+Internal energy is the supply energy over the window of a measured edge, less
+the load's C V\ :sup:`2` on a rising output. An input pin's energy is taken
+from edges that move no output. The Domino CLK pin's figure holds while the
+pull-down is off (when !(A & B)), since X switches otherwise. The DOE CLK
+pin's figure is that of a cycle whose node discharges and is precharged again,
+the larger case, because at the falling CLK edge the pins cannot show whether
+the node discharged. Leakage is the supply power in each input and clock
+state, averaged over the last 1 us of 10 us with the clock parked, so the
+inputs' gate leakage is left out.
+
+4.2 Figures
+~~~~~~~~~~~
+
+The table gives each arc's delay at the middle point of the index (0.1 ns,
+0.01 pF), with the input capacitance and the mean leakage, from ``make lib``
+on commit ba4579d on this machine. The Verilog models carry the tt delays.
+
+.. list-table:: Table 4.3. Delays at 0.1 ns and 0.01 pF
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Cell and arc
+     - tt (ps)
+     - ss (ps)
+     - ss / tt
+   * - AND2, CLK to X rise
+     - 134.2
+     - 200.5
+     - 1.49
+   * - AND2, CLK to X fall
+     - 220.7
+     - 337.7
+     - 1.53
+   * - AND2, A to X rise
+     - 121.5
+     - 173.9
+     - 1.43
+   * - AND2, B to X rise
+     - 129.9
+     - 191.4
+     - 1.47
+   * - NAND2, CLKD to Y rise
+     - 146.7
+     - 222.0
+     - 1.51
+   * - NAND2, CLKD to Y fall
+     - 187.8
+     - 282.2
+     - 1.50
+   * - NAND2, A to Y fall
+     - 221.7
+     - 343.0
+     - 1.55
+   * - NAND2, B to Y fall
+     - 231.4
+     - 362.3
+     - 1.57
+
+At tt the input capacitance is 2.00 fF on A, 2.28 fF on B and 4.02 fF on CLK
+of the AND2, and 1.85, 2.18, 4.61 and 1.36 fF on A, B, CLK and CLKD of the
+NAND2. The mean leakage is 123.9 pW (AND2) and 114.7 pW (NAND2) at tt, and
+783.1 and 639.2 pW at ss.
+
+In the sign-off run on the same tree, the arcs check of signoff found every
+delay and slew within its limit of 5% or 2 ps. The largest differences from
+its own ngspice runs were +1.19% (tt) and +1.32% (ss) on the NAND2's B to Y
+fall, and -0.44% (tt, A to X rise slew) and -0.23% (ss, CLK to X fall slew)
+on the AND2. The B arc's figure is the largest because its run precharges the
+stack's inner node through A, while the check reaches the same state by
+another sequence of edges.
+
+The characterisation runs 24 decks. Sixteen hold the 400 runs of the delay
+points, 75 at each corner for the AND2 and 125 for the NAND2, whose CLKD arc
+has three side states. The other eight hold the input toggles and the leakage
+states, one deck of each for every cell at every corner.

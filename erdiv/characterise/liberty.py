@@ -126,6 +126,39 @@ def input_pin(cell_plan, pin, figures):
     return group
 
 
+def capacitance_limit(loads, slews, limit):
+    """Largest load at which no transition table exceeds `limit`.
+
+    `slews` holds the output transition tables (rows by input slew, columns by
+    load). Each row is read by straight lines between its loads, and the least
+    crossing of any row is the limit; a row that never reaches `limit` allows
+    the last load, and one over it at the first load allows none.
+    """
+    loads = numpy.asarray(loads, dtype=float)
+    if loads.ndim != 1 or len(loads) < 2 or numpy.any(numpy.diff(loads) <= 0):
+        raise LibertyError(f"loads must rise along the index, got {loads.tolist()}")
+    if not slews:
+        raise LibertyError("no transition table to read a capacitance limit from")
+    found = float(loads[-1])
+    for table_values in slews:
+        table_values = numpy.asarray(table_values, dtype=float)
+        if table_values.ndim != 2 or table_values.shape[1] != len(loads):
+            raise LibertyError(f"a transition table of {table_values.shape} for {len(loads)} loads")
+        if not numpy.all(numpy.isfinite(table_values)):
+            raise LibertyError("a transition table holds a value that is not finite")
+        for row in table_values:
+            over = numpy.nonzero(row > limit)[0]
+            if over.size == 0:
+                continue
+            first = int(over[0])
+            if first == 0:
+                raise LibertyError(f"the output slew {row[0]:.4g} exceeds {limit:.4g} at the first load")
+            low, high = row[first - 1], row[first]
+            crossing = loads[first - 1] + (limit - low) * (loads[first] - loads[first - 1]) / (high - low)
+            found = min(found, float(crossing))
+    return found
+
+
 def output_pin(figures):
     cell_plan, arcs = figures["plan"], figures["arcs"]
     name = cell_plan.cell
@@ -150,10 +183,12 @@ def output_pin(figures):
             power.groups.append(table(f"{edge}_power", f"{name}_energy", slews, loads,
                                       found["energy"] * ENERGY_SCALE))
         groups.append(power)
+    transitions = [arcs[(arc.related, edge)]["slew"] * TIME_SCALE for arc in cell_plan.arcs for edge in arc.edges]
+    limit = capacitance_limit(loads, transitions, max(slews))
     return Group("pin", [cell_plan.output], attributes=[
         Attribute("direction", "output"),
         Attribute("function", quoted(cell_plan.function)),
-        Attribute("max_capacitance", number(max(loads))),
+        Attribute("max_capacitance", number(numpy.floor(limit * 1e4) / 1e4)),
         Attribute("max_transition", number(max(slews))),
     ], groups=groups)
 

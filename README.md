@@ -1,6 +1,6 @@
 # ERDIV
 
-ERDIV is a cell library of precharged (Domino and Delayed Output Evaluation) logic and true single-phase clock (TSPC) cells for the IHP SG13G2 process. A Python generator on gdstk draws every cell from its circuit definition with its own device primitives, row placer and channel router, and writes the schematic, layout, LEF abstract and Verilog model. The plan is the ERDIV architecture, and the project's Design Review gives the state of its review.
+ERDIV is a cell library of precharged (Domino and Delayed Output Evaluation) logic and true single-phase clock (TSPC) cells for the IHP SG13G2 process. A Python generator on gdstk draws every cell from its circuit definition with its own device primitives, row placer and channel router, and writes the schematic, layout and LEF abstract. The project's own characteriser simulates the netlists that `signoff extract` writes in ngspice and gives the Liberty of each corner, from which the Verilog models take their path delays. The plan is the ERDIV architecture, and the project's Design Review gives the state of its review.
 
 ## Build and test
 
@@ -8,16 +8,16 @@ Two commands do all the set-up. Both create a Python environment in build/venv w
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: builds every cell's schematic, layout, LEF and Verilog into build/ and prints the channel track report |
-| `make test` | builds the cells, runs the pytest tests, then runs `signoff run signoff/erdiv.toml` whole |
+| `make` | the main job: builds every cell's schematic, layout and LEF into build/ and prints the channel track report, extracts the cells with `signoff extract`, characterises them into the Liberty of each corner (build/lib) and writes the Verilog models with their path delays |
+| `make test` | builds everything that `make` builds, runs the pytest tests, then runs `signoff run signoff/erdiv.toml` whole |
 | `make bench` | the generator benchmark, which CI does not run. It draws every netlist in tests/cases/bench/ in one process on one core, writes build/reports/bench.txt, then runs `signoff run signoff/bench.toml` (the drawn checks of those cases) |
 | `make sizing` | the sizing sweep of the Domino AND2, which CI does not run. It draws, extracts (`signoff extract`) and simulates every point of a grid of fixed device multiples beside the kit's sg13g2_and2_1, and writes doc/sizing.rst |
 
-`make views` copies the built schematics, LEF and Verilog over the committed ones in cells/, lef/ and verilog/, after a change to a circuit or to the generator. Sign-off compares the committed views with the ones just built.
+`make views` copies the built schematics, LEF, Liberty and Verilog over the committed ones in cells/, lef/, lib/ and verilog/, after a change to a circuit, the generator or the characteriser. Sign-off compares the committed views with the ones just built. The steps `make cells`, `make extract`, `make lib` and `make verilog` run the flow up to each view, and each prints its wall time; `make lib` also prints its count of decks and delay points. `CORES=N` sets the number of ngspice workers (default: all cores).
 
 ## Tools the project needs
 
-The kit ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk), Python 3 with venv, GNU make, Icarus Verilog and Yosys for the model tests, ngspice and Magic for the hold bench and the keeper fault, and `signoff`, the sign-off command of this machine. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Every item that is not met yet stands in signoff/pending with its reason, and the run then ends with SIGNOFF OPEN.
+The kit ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk), Python 3 with venv, GNU make, Icarus Verilog and Yosys for the model tests, ngspice for the characterisation and the hold bench, Magic for the keeper fault, and `signoff`, the sign-off command of this machine, which also extracts the cells. The Liberty files are written and read with the Python package liberty-parser, pinned in requirements.txt. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Every item that is not met yet stands in signoff/pending with its reason, and the run then ends with SIGNOFF OPEN.
 
 ## Cells
 
@@ -33,9 +33,9 @@ The table lists the cells drawn so far.
 | Folder | Contents |
 |---|---|
 | erdiv/ | generator: kit frame and layer map, rules, devices, placer, router, cell assembly, LEF writer, benchmark, circuits; erdiv/magic holds the Magic extraction script of the keeper fault |
-| erdiv/characterise/ | Verilog model writers, the model chain runner, ngspice runs and measurements, the sizing sweep, the hold bench and the keeper fault's command |
+| erdiv/characterise/ | the characteriser (plan.py: what each cell is simulated for; decks.py: timelines and ngspice decks; library.py: runs, tables and the command; liberty.py: the Liberty writer), Verilog model writers, the model chain runner, ngspice runs and measurements, the sizing sweep, the hold bench and the keeper fault's command |
 | benches/ | testbenches: the ten-stage chains of the Domino and DOE Verilog models on three phases, and the SPICE bench of the DOE NAND2 beside sg13g2_nand2_1 |
-| cells/, lef/, verilog/ | committed schematics, LEF abstracts and Verilog models, each generated |
+| cells/, lef/, lib/, verilog/ | committed schematics, LEF abstracts, Liberty files (one for each corner) and Verilog models, each generated |
 | signoff/ | erdiv.toml, the locked erdiv.limits.toml and the pending list |
 | tests/ | pytest tests, tests/cases (inputs the project writes), tests/fixtures (files from elsewhere) |
 | doc/ | design review, datasheet and the sizing sweep's report |
