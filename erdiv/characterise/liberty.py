@@ -135,6 +135,8 @@ def capacitance_limit(loads, slews, limit):
     the last load, and one over it at the first load allows none.
     """
     loads = numpy.asarray(loads, dtype=float)
+    if not numpy.all(numpy.isfinite(loads)) or not numpy.isfinite(limit):
+        raise LibertyError(f"loads and limit must be finite, got {loads.tolist()} and {limit!r}")
     if loads.ndim != 1 or len(loads) < 2 or numpy.any(numpy.diff(loads) <= 0):
         raise LibertyError(f"loads must rise along the index, got {loads.tolist()}")
     if not slews:
