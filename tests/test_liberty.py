@@ -2,7 +2,10 @@
 # test_liberty.py   tests of the Liberty writer and the path delays
 # ==========================================================================
 
+import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy
@@ -265,14 +268,43 @@ def test_committed_transition_within_limit_at_max_capacitance(path, cell):
 
 
 @pytest.mark.parametrize("path", LIBERTY, ids=lambda path: path.stem)
-def test_committed_doe_latch_and_clear_arcs(path):
+def test_committed_doe_latch_and_combinational_arcs(path):
     cell = committed_cells(path)[DOE]
     latches = cell.get_groups("latch")
     assert len(latches) == 1
-    assert text_of(latches[0]["preset"]) == "!CLK"
+    assert text_of(latches[0]["enable"]) == "!CLK|(A&B)"
+    assert text_of(latches[0]["data_in"]) == "!CLK"
+    assert "preset" not in latches[0] and "clear" not in latches[0]
     kinds = {text_of(timing["related_pin"]): text_of(timing["timing_type"])
              for timing in output_of(cell).get_groups("timing")}
-    assert kinds["A"] == "clear" and kinds["B"] == "clear"
+    assert kinds == {"CLKD": "combinational", "A": "combinational", "B": "combinational"}
+
+
+# ==========================================================================
+# OpenSTA on a small chain
+# ==========================================================================
+
+@pytest.mark.parametrize("path", LIBERTY, ids=lambda path: path.stem)
+def test_opensta_times_doe_input_and_reports_power(path, tmp_path):
+    """OpenSTA times B to Y of a DOE stage and finishes its power report.
+
+    A latch with preset and clear and no enable made report_power crash, and
+    clear arcs hid the input paths from the timer.
+    """
+    tool = shutil.which("sta")
+    if tool is None:
+        pytest.fail("sta (OpenSTA) is not on PATH", pytrace=False)
+    cases = ROOT / "tests" / "cases" / "liberty"
+    environment = dict(os.environ, ERDIV_LIBERTY=str(path), ERDIV_CASES=str(cases))
+    done = subprocess.run([tool, "-no_splash", "-exit", str(cases / "sta_chain.tcl")], cwd=tmp_path,
+                          env=environment, capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    assert "sta_chain done" in log
+    assert "No paths found" not in log
+    assert re.search(r"doe3/Y \(erdiv_doe_nand2_p5k1_1\)", log), log[-2000:]
+    assert re.search(r"^Total\s+\S+", log, re.M), log[-2000:]
+    assert not re.search(r"^(Warning|Error)", log, re.M), log[-2000:]
 
 
 @pytest.mark.parametrize("garble", ["truncated", "unbalanced"])

@@ -212,7 +212,8 @@ def cell_group(figures, lef_folder):
     if cell_plan.storage:
         storage = cell_plan.storage
         group.groups.append(Group("latch", [quoted(name) for name in storage["names"]], attributes=[
-            Attribute(key, quoted(storage[key])) for key in ("preset", "clear") if key in storage]))
+            Attribute(key, quoted(storage[key])) for key in ("enable", "data_in", "preset", "clear")
+            if key in storage]))
     for pin in cell_plan.inputs:
         group.groups.append(input_pin(cell_plan, pin, figures["pins"][pin]))
     group.groups.append(output_pin(figures))

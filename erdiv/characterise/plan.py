@@ -199,9 +199,11 @@ def doe_plan(cell, inputs, pulldown, clock="CLK", delayed="CLKD", output="Y"):
     plan = Plan(cell, "doe", list(inputs) + [clock, delayed], output, "",
                 [clock, delayed], SLEWS["doe"], LOADS["doe"])
 
-    # the node is a latch set in precharge and cleared by the pull-down, because
-    # an input that falls after a discharge leaves Y low until the next precharge
-    plan.storage = {"names": ("IQ", "IQN"), "preset": f"!{clock}", "clear": f"{clock}&{on_when(pulldown)}"}
+    # The node is a latch, open with data 1 while CLK is low and open with data 0
+    # while the pull-down conducts, because an input that falls after a discharge
+    # leaves Y low until the next precharge. OpenSTA's power report crashes on a
+    # latch with preset and clear and no enable, so the latch has none.
+    plan.storage = {"names": ("IQ", "IQN"), "enable": f"!{clock}|{on_when(pulldown)}", "data_in": f"!{clock}"}
     plan.function = f"{delayed}&IQ"
 
     # delayed clock arc: Y rises with CLKD on a held node, falls with CLKD before CLK
@@ -228,7 +230,7 @@ def doe_plan(cell, inputs, pulldown, clock="CLK", delayed="CLKD", output="Y"):
                             (Event(clock, 1), Event(delayed, 1)), (Event(pin, 1, output, "fall"),)))
         if not runs:
             raise PlanError(f"{cell}: input {pin} never discharges the node")
-        plan.arcs.append(Arc(pin, output, "negative_unate", ("fall",), tuple(runs), "clear"))
+        plan.arcs.append(Arc(pin, output, "negative_unate", ("fall",), tuple(runs)))
 
     # leakage states: precharge, evaluation with CLKD low, and with CLKD high
     for clocks in ((0, 0), (1, 0), (1, 1)):
