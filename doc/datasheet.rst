@@ -702,7 +702,7 @@ The table lists the arcs.
        CLKD rises and falls
    * - erdiv_doe_nand2_p5k1_1
      - A to Y and B to Y, fall
-     - clear, negative
+     - combinational, negative
      - the other input high, CLK and CLKD high, the input rises
 
 Where several input states give one arc, each state is its own run, and every
@@ -710,14 +710,19 @@ table point takes the state with the greatest delay, with that state's slew
 and energy. The sign-off check compares a table with the slowest state that
 its conditions allow, in the same way.
 
-The DOE NAND2 holds its node as a set-reset latch (IQ) in Liberty, set while
-CLK is low and cleared while CLK is high and A and B are high, and Y is
-CLKD & IQ. An input that falls after the node has discharged, which happens in
-a three-phase pipeline while the previous stage precharges, leaves Y low until
-the next precharge, and the combinational function CLKD & !(A & B) would give
-Y = 1 there (the logic check failed on it). The A and B arcs are therefore
-clear arcs. The Domino AND2 keeps the combinational function CLK & A & B,
-because X shows the node.
+The DOE NAND2 holds its node as a latch (IQ) in Liberty, and Y is CLKD & IQ.
+The latch is open with data 1 while CLK is low and with data 0 while A and B
+are high (enable !CLK | (A & B), data_in !CLK), and it holds otherwise, as the
+node does. An input that falls after the node has discharged, which happens
+in a three-phase pipeline while the previous stage precharges, leaves Y low
+until the next precharge, and the combinational function CLKD & !(A & B)
+would give Y = 1 there (signoff's logic check failed on it). The A and B arcs
+stay combinational, so that OpenSTA times them. OpenSTA's vectorless power
+gives Y no activity through the latch, so the power of a block with DOE cells
+needs activities from simulation. The Domino AND2 keeps the combinational
+function CLK & A & B. It has no arc from a falling input, so its timing is the
+same as that of a held node. Findings 42 to 50 of the project's Design Review
+give the cases behind these choices.
 
 Internal energy is the supply energy over the window of a measured edge, less
 the load's C V\ :sup:`2` on a rising output. An input pin's energy is taken
@@ -725,7 +730,8 @@ from edges that move no output. The Domino CLK pin's figure holds while the
 pull-down is off (when !(A & B)), since X switches otherwise. The DOE CLK
 pin's figure is that of a cycle whose node discharges and is precharged again,
 the larger case, because at the falling CLK edge the pins cannot show whether
-the node discharged. Leakage is the supply power in each input and clock
+the node discharged. A cycle whose node stays high takes 21.6 fJ less at ss,
+so the figure is an upper bound (listed as open in signoff/pending). Leakage is the supply power in each input and clock
 state, averaged over the last 1 us of 10 us with the clock parked, so the
 inputs' gate leakage is left out.
 

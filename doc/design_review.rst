@@ -58,8 +58,12 @@ findings with the numbers that the plan's design review gives them.
      - A DOE model is gated by CLKD. Its arcs run from CLKD to Y and from each
        input to Y, and CLK carries capacitance only. See the ERDIV
        architecture, sections 5 and 6.
-     - Open, to be carried by the DOE models on CLKD, judged by the logic,
-       liberty and arcs checks on erdiv_doe_nand2_p5k1_1 at tt and ss.
+     - Covered. The Verilog model is gated by CLKD, and the Liberty of both
+       corners (``make lib``) gives arcs from CLKD and from A and B to Y, with
+       capacitance only on CLK and the node held as a latch (Table 6).
+       signoff's logic, liberty and arcs checks pass on
+       erdiv_doe_nand2_p5k1_1 at tt and ss in the sign-off run of .ci/run on
+       a clean clone (2026-12-20).
    * - 3
      - The ihp-sg13g2 platform of the flow ignores ADDITIONAL_LIBS, so
        synthesis of the block stops with the ERDIV cells reported as not part
@@ -611,3 +615,129 @@ node discharged, the node droops 3.2% and X peaks at 15.2 mV at ss with the
 chain load. A DOE NAND2 on this stage with CLKD 30 ps late peaks at 2.6 mV at
 tt and ss. The bound T/6 + OUT_P > NOD_E holds for the chosen point, and the
 p3k3 and p5k3 copies evaluate at sf and -40 C.
+
+6 Review of the Liberty models of the central cells
+---------------------------------------------------
+
+The characteriser (``make lib``) writes the Liberty of both central cells at
+tt and ss from the netlists of ``signoff extract``. The plan gave the DOE
+NAND2 the combinational function Y = CLKD & !(A & B). On the DOE's own logic
+vectors, where an input falls after the node has discharged, that function
+gives Y = 1 while the transistors hold Y at 0, and signoff's logic check
+failed at tt and ss. The first change modelled the node as a set-reset latch
+(IQ, preset by !CLK, cleared by CLK & A & B), with Y = CLKD & IQ, clear arcs
+from A and B to Y, and one CLK energy figure for a discharging cycle.
+
+The requirements and that change went to a separate review run with no part
+in it. It read the two Liberty files with OpenSTA, OpenROAD and Yosys on a
+netlist of three DOE and three Domino stages on three phases of 3 ns, placed
+and ran clock-tree synthesis on that netlist in OpenROAD, and ran one ngspice
+deck at ss on the extracted DOE NAND2. It did not run the full flow or signoff.
+Table 6 gives its findings, numbered on from the plan's third round, with the
+fix made since. OpenSTA and signoff's liberty, logic and arcs checks were run
+again on the fixed files at tt and ss.
+
+.. list-table:: Table 6. Findings on the Liberty models
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or status
+   * - 42
+     - ``report_power`` crashes OpenSTA and OpenROAD (exit 139, in
+       Power::evalActivity) with either file, because the DOE latch has a
+       preset and a clear and no enable. The flow reports power after
+       routing.
+     - high
+     - The latch has an enable and data instead: open with data 1 while CLK
+       is low, and with data 0 (data_in !CLK) while A & B conducts, so
+       enable is !CLK | (A & B). It holds otherwise, as the node does.
+     - test_opensta_times_doe_input_and_reports_power in
+       tests/test_liberty.py, and signoff's logic check on the DOE at tt
+       and ss.
+   * - 43
+     - OpenSTA disables clear arcs unless sta_preset_clear_arcs_enabled is
+       set, so no path from a port through A or B of a DOE stage is timed,
+       and no warning says so. With the variable set, the B to Y path takes
+       0.3623 ns at ss, the table's value.
+     - high
+     - A and B to Y are combinational, negative unate, with cell_fall only.
+     - test_opensta_times_doe_input_and_reports_power and
+       test_committed_doe_latch_and_combinational_arcs.
+   * - 44
+     - Nothing checks that A and B arrive before CLKD rises. An input that
+       rises after CLKD makes Y pulse high into the next stage, and the
+       timer has no setup arc to flag it.
+     - high
+     - A setup of each DOE input against the rising CLKD, as the plan
+       already gives it (section 5).
+     - Open as project:review:18_input_setup_hold.
+   * - 45
+     - CLK to X and CLKD to Y are combinational arcs from clock ports, so
+       OpenSTA carries the clocks through every Domino and DOE output. The
+       outputs count as clock nets in the power report, CTS took the X and
+       Y nets as clock nets, and the X fall slew of 0.559 ns at ss shows as
+       a max_transition violation only with propagated clocks.
+     - medium
+     - The block's constraints stop the clocks at the cells' outputs and
+       keep CLK and CLKD nets out of buffering, with the block.
+     - Open as project:review:45_clock_through_outputs, with the routed
+       block.
+   * - 46
+     - The X fall slew at ss reaches 0.559 ns into 0.04 pF, the stated
+       max_capacitance, against a max_transition of 0.4 ns.
+     - medium
+     - Each output's max_capacitance is the largest load at which none of
+       its transition tables exceeds max_transition: 0.0275 pF for X at ss,
+       0.04 pF elsewhere.
+     - test_capacitance_limit_* and
+       test_committed_transition_within_limit_at_max_capacitance in
+       tests/test_liberty.py.
+   * - 47
+     - The DOE CLK energy is that of a discharging cycle on every cycle.
+       A cycle in which the node stays high is overstated by 21.6 fJ at ss
+       (7.2 uW for each DOE stage at a 3 ns period in OpenSTA), and when A
+       rises after CLKD the discharge is also in the A to Y energy, counted
+       twice (about 8.7 fJ, inferred, not simulated).
+     - medium
+     - None yet. A split by conditions on the edge that starts the discharge
+       (CLK when A & B, CLK when !(A & B)) fails signoff's energy comparison
+       at ss, which measures a CLK fall with !(A & B) after a discharge
+       (8.1 fJ against 0.04 fJ stated), because Liberty's conditions see
+       only the pins. The discharging figure is kept as the upper bound.
+     - Open as project:review:47_doe_clock_energy.
+   * - 48
+     - With any latch model, OpenSTA's vectorless power gives the DOE Y an
+       activity of 0, so its switching power is left out (a combinational
+       copy gave 0.58 to 3.9 uW for each stage).
+     - medium
+     - None in Liberty, since the held node is needed for the logic check
+       (the case above). Power of a block with DOE cells needs activities
+       from simulation (read_vcd or SAIF).
+     - Open as project:review:48_doe_output_activity.
+   * - 49
+     - The Domino function CLK & A & B says X falls when A falls during
+       evaluation, which happens in the three-phase chain, while the cell
+       and its Verilog model hold X.
+     - low
+     - None. The Liberty has no arc from a falling A, so timing is
+       unaffected, and a latch here would bring cases 42 and 48 to the
+       Domino cells too. signoff's logic walk keeps inputs rising while CLK
+       is high.
+     - signoff's logic check on the AND2 at tt and ss.
+   * - 50
+     - Neither file marks its cells dont_use. In the review's Yosys run abc
+       mapped and-functions to kit cells, not to ERDIV cells, but nothing
+       shows that it never would.
+     - low
+     - None in Liberty. The flow lists every ERDIV cell in DONT_USE_CELLS
+       (the ERDIV architecture, section 7).
+     - Open with the routed block (project:review:14 and erdiv:routed).
+
+The review found these to hold: units (pF, ns, pJ, pW), negative energy only
+on quiet CLK rises with each rise and fall pair positive, leakage states
+that leave out only CLKD high with CLK low, which the DOE's legal rule
+forbids, and no DOE pin taken as a latch enable or register clock in OpenSTA.
