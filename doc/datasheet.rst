@@ -674,7 +674,9 @@ tenth of the input ramp and 20 ps, and ngspice's truncation error control
 (gear integration, reltol 1e-4, trtol 1) refines it along the output edge.
 A run fails, and no Liberty is written, when the output does not start at its
 rail, has not settled within 10% of VDD at the end of its window, or lacks a
-crossing. Runs are spread over a pool of ``-j`` workers, each in its own
+crossing. The sign-off run plants a Liberty writer that swaps the rise and
+fall tables of the clock arcs (tests/faults/swapped_clock_edges.patch) and
+characterises again, and signoff's arcs check must catch it. Runs are spread over a pool of ``-j`` workers, each in its own
 folder with one ngspice thread.
 
 The table lists the arcs.

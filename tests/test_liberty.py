@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy
@@ -415,3 +416,62 @@ def test_committed_model_delays_match_liberty(cell):
     expect = [(related, output, tuple(f"{delay:.3f}" for delay in delays))
               for related, output, delays in liberty_timing(TYPICAL, cell).paths]
     assert found == expect
+
+
+# ==========================================================================
+# Planted fault: swapped clock edges
+# ==========================================================================
+
+SWAP_PATCH = ROOT / "tests" / "faults" / "swapped_clock_edges.patch"
+
+SWAP_PROBE = """
+import numpy
+from erdiv.characterise import liberty, plan
+
+cell = plan.plan_of("erdiv_domino_and2_p5k1_1")
+shape = (len(cell.slews), len(cell.loads))
+arcs = {}
+for number, arc in enumerate(cell.arcs):
+    for side, edge in enumerate(arc.edges):
+        value = 1e-10 * (1 + number + 10 * side)
+        arcs[(arc.related, edge)] = {"delay": numpy.full(shape, value), "slew": numpy.full(shape, 1e-11),
+                                     "energy": numpy.full(shape, 1e-15)}
+pin = liberty.output_pin({"plan": cell, "arcs": arcs})
+for timing in pin.get_groups("timing"):
+    for edge in ("rise", "fall"):
+        for group in timing.get_groups("cell_" + edge):
+            print(timing["related_pin"].value, edge, group.get_array("values")[0][0])
+"""
+
+
+def written_delays(tree):
+    done = subprocess.run([sys.executable, "-c", SWAP_PROBE], cwd=tree, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stderr[-2000:]
+    return {(related, edge): float(value) for related, edge, value in
+            (line.split() for line in done.stdout.split("\n") if line.strip())}
+
+
+def test_swapped_edges_patch_says_deliberate_test_bug():
+    assert SWAP_PATCH.read_text().splitlines()[0].startswith("deliberate test bug")
+
+
+def test_swapped_edges_patch_swaps_only_two_edge_arcs(tmp_path):
+    tool = shutil.which("patch")
+    if tool is None:
+        pytest.fail("patch not found on PATH", pytrace=False)
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "erdiv", tree / "erdiv", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "signoff", tree / "signoff")
+    clean = written_delays(tree)
+    done = subprocess.run([tool, "-p1", "--batch", "-i", str(SWAP_PATCH)], cwd=tree, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    swapped = written_delays(tree)
+
+    # clock arc exchanged, data arcs as before
+    assert clean[("CLK", "rise")] != clean[("CLK", "fall")]
+    assert swapped[("CLK", "rise")] == clean[("CLK", "fall")]
+    assert swapped[("CLK", "fall")] == clean[("CLK", "rise")]
+    assert swapped[("A", "rise")] == clean[("A", "rise")]
+    assert swapped[("B", "rise")] == clean[("B", "rise")]

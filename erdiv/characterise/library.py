@@ -327,7 +327,7 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--extracted", default=None)
     parser.add_argument("--corner", action="append")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)) or 1)
     args = parser.parse_args(argv)
     try:
         from ..circuits import registry
