@@ -19,8 +19,9 @@ sites (9.60 um) wide with an area of 36.29 um2, and erdiv_doe_nand2_p5k1_1
 is 21 sites (10.08 um) wide with an area of 38.10 um2, from ``make`` on this
 machine. The drc, abutment, lvs, pex, lef, original and logic checks of
 signoff pass on both cells, and their hold rows pass at tt and ss, in a run on
-this machine. No other library cell, chain bench on transistors, Liberty file
-or routed block exists yet.
+this machine. The project's characteriser writes the Liberty of both cells at
+tt and ss, and the liberty, arcs and rebuilt checks pass on it. No other
+library cell, chain bench on transistors or routed block exists yet.
 
 The circuit figures in the failing cases are from schematic-level ngspice runs
 with the kit's models, not from extracted cells. Table 1 lists the eleven

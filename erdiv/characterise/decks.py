@@ -132,8 +132,7 @@ def deck(title, header_lines, netlist_path, cell, ports, inputs, output, items, 
     lines += [f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
     lines += [instance("dut", cell, ports, nets), f"cload {node(output)} 0 1f", OPTIONS,
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
-    probes = " ".join([f"v({node(pin)})" for pin in inputs] + [f"v({node(output)})", "i(vvdd)"] +
-                      [f"i(v{node(pin)})" for pin in inputs])
+    probes = " ".join(columns(inputs, output))
     for (line, load, volts), name in zip(items, files):
         missing = [pin for pin in inputs if pin not in line.sources]
         if missing:
@@ -143,7 +142,8 @@ def deck(title, header_lines, netlist_path, cell, ports, inputs, output, items, 
         limit = step_limit(line)
         if hold_step and not line.windows:
             limit = hold_step
-        lines += [f"tran {limit / 10:.6g} {line.end + END_MARGIN:.12g} 0 {limit:.6g}", f"wrdata {name} {probes}", "destroy all"]
+        lines += [f"tran {limit / 10:.6g} {line.end + END_MARGIN:.12g} 0 {limit:.6g}",
+                  f"wrdata {name} {probes}", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

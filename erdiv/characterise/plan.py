@@ -133,6 +133,34 @@ def levels_tuple(levels):
     return tuple(sorted(levels.items()))
 
 
+def run_name(pin, levels):
+    """A run's name: its pin and the levels of the others, such as CLK_A_nB."""
+    return f"{pin}_{when_text(levels).replace('&', '_').replace('!', 'n')}"
+
+
+def data_arcs(cell, inputs, pulldown, clocks, lead, output, edge, sense):
+    """Arcs of the inputs that complete the pull-down, each run from every side state.
+
+    `clocks` holds the clock levels at the start and `lead` the clock edges
+    that come before the input rises.
+    """
+    arcs = []
+    for pin in inputs:
+        runs = []
+        for levels in input_states(inputs):
+            if levels[pin] or pulldown_conducts(pulldown, inputs, levels):
+                continue
+            if not pulldown_conducts(pulldown, inputs, {**levels, pin: 1}):
+                continue
+            side = {name: value for name, value in levels.items() if name != pin}
+            runs.append(Run(run_name(pin, side), levels_tuple({**levels, **clocks}), lead,
+                            (Event(pin, 1, output, edge),)))
+        if not runs:
+            raise PlanError(f"{cell}: input {pin} never discharges the node")
+        arcs.append(Arc(pin, output, sense, (edge,), tuple(runs)))
+    return arcs
+
+
 def on_when(pulldown):
     """Liberty condition under which the pull-down conducts."""
     return f"({pulldown.replace(' ', '')})"
@@ -156,25 +184,13 @@ def domino_plan(cell, inputs, pulldown, clock="CLK", output="X"):
     for levels in input_states(inputs):
         if pulldown_conducts(pulldown, inputs, levels):
             start = levels_tuple({**levels, clock: 0})
-            runs.append(Run(f"{clock}_{when_text(levels).replace('&', '_').replace('!', 'n')}", start, (),
+            runs.append(Run(run_name(clock, levels), start, (),
                             (Event(clock, 1, output, "rise"), Event(clock, 0, output, "fall"))))
     plan.arcs.append(Arc(clock, output, "positive_unate", ("rise", "fall"), tuple(runs)))
 
     # data arcs: an input that completes the pull-down during evaluation
-    for pin in inputs:
-        runs = []
-        for levels in input_states(inputs):
-            if levels[pin] or pulldown_conducts(pulldown, inputs, levels):
-                continue
-            if not pulldown_conducts(pulldown, inputs, {**levels, pin: 1}):
-                continue
-            start = levels_tuple({**levels, clock: 0})
-            side = when_text({name: value for name, value in levels.items() if name != pin})
-            runs.append(Run(f"{pin}_{side.replace('&', '_').replace('!', 'n')}", start,
-                            (Event(clock, 1),), (Event(pin, 1, output, "rise"),)))
-        if not runs:
-            raise PlanError(f"{cell}: input {pin} never discharges the node")
-        plan.arcs.append(Arc(pin, output, "positive_unate", ("rise",), tuple(runs)))
+    plan.arcs += data_arcs(cell, inputs, pulldown, {clock: 0}, (Event(clock, 1),), output, "rise",
+                           "positive_unate")
 
     # leakage states: the clock parked each way with every input state
     for clock_level in (0, 1):
@@ -211,26 +227,14 @@ def doe_plan(cell, inputs, pulldown, clock="CLK", delayed="CLKD", output="Y"):
     for levels in input_states(inputs):
         if not pulldown_conducts(pulldown, inputs, levels):
             start = levels_tuple({**levels, clock: 0, delayed: 0})
-            runs.append(Run(f"{delayed}_{when_text(levels).replace('&', '_').replace('!', 'n')}", start,
+            runs.append(Run(run_name(delayed, levels), start,
                             (Event(clock, 1),),
                             (Event(delayed, 1, output, "rise"), Event(delayed, 0, output, "fall"))))
     plan.arcs.append(Arc(delayed, output, "positive_unate", ("rise", "fall"), tuple(runs)))
 
     # data arcs: an input that completes the pull-down once CLKD is high
-    for pin in inputs:
-        runs = []
-        for levels in input_states(inputs):
-            if levels[pin] or pulldown_conducts(pulldown, inputs, levels):
-                continue
-            if not pulldown_conducts(pulldown, inputs, {**levels, pin: 1}):
-                continue
-            start = levels_tuple({**levels, clock: 0, delayed: 0})
-            side = when_text({name: value for name, value in levels.items() if name != pin})
-            runs.append(Run(f"{pin}_{side.replace('&', '_').replace('!', 'n')}", start,
-                            (Event(clock, 1), Event(delayed, 1)), (Event(pin, 1, output, "fall"),)))
-        if not runs:
-            raise PlanError(f"{cell}: input {pin} never discharges the node")
-        plan.arcs.append(Arc(pin, output, "negative_unate", ("fall",), tuple(runs)))
+    plan.arcs += data_arcs(cell, inputs, pulldown, {clock: 0, delayed: 0},
+                           (Event(clock, 1), Event(delayed, 1)), output, "fall", "negative_unate")
 
     # leakage states: precharge, evaluation with CLKD low, and with CLKD high
     for clocks in ((0, 0), (1, 0), (1, 1)):
