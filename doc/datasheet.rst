@@ -669,7 +669,9 @@ and the load, so the models load once for 25 points. An input edge is a
 straight ramp whose 20 to 80% time is the slew. The edges that lead up to the
 measured one (the clock of a data arc, for example) have a slew of 18.6 ps and
 1 ns to settle. A measured edge has a window of its ramp plus
-(0.4 ns + 60 kohm times the load), doubled at ss. The time step is at most a
+(0.4 ns + 40 kohm times the load), half as long again at ss. The slowest
+edge, the X fall at ss into 0.04 pF, crosses 10% of VDD about 1.5 ns after
+its input starts, in a window of 3.7 ns. The time step is at most a
 tenth of the input ramp and 20 ps, and ngspice's truncation error control
 (gear integration, reltol 1e-4, trtol 1) refines it along the output edge.
 A run fails, and no Liberty is written, when the output does not start at its
@@ -741,8 +743,9 @@ inputs' gate leakage is left out.
 ~~~~~~~~~~~
 
 The table gives each arc's delay at the middle point of the index (0.1 ns,
-0.01 pF), with the input capacitance and the mean leakage, from ``make lib``
-on commit ba4579d on this machine. The Verilog models carry the tt delays.
+0.01 pF), with the input capacitance and the mean leakage, from the run of
+``make views`` on this machine on 2026-12-20 that wrote the committed Liberty.
+The Verilog models carry the tt delays.
 
 .. list-table:: Table 4.3. Delays at 0.1 ns and 0.01 pF
    :header-rows: 1
@@ -778,14 +781,14 @@ on commit ba4579d on this machine. The Verilog models carry the tt delays.
      - 1.50
    * - NAND2, A to Y fall
      - 221.7
-     - 343.0
+     - 342.9
      - 1.55
    * - NAND2, B to Y fall
      - 231.4
      - 362.3
      - 1.57
 
-At tt the input capacitance is 2.00 fF on A, 2.28 fF on B and 4.02 fF on CLK
+At tt the input capacitance is 2.01 fF on A, 2.28 fF on B and 4.02 fF on CLK
 of the AND2, and 1.85, 2.18, 4.61 and 1.36 fF on A, B, CLK and CLKD of the
 NAND2. The mean leakage is 123.9 pW (AND2) and 114.7 pW (NAND2) at tt, and
 783.1 and 639.2 pW at ss.
@@ -794,9 +797,7 @@ In the sign-off run on the same tree, the arcs check of signoff found every
 delay and slew within its limit of 5% or 2 ps. The largest differences from
 its own ngspice runs were +1.19% (tt) and +1.32% (ss) on the NAND2's B to Y
 fall, and -0.44% (tt, A to X rise slew) and -0.23% (ss, CLK to X fall slew)
-on the AND2. The B arc's figure is the largest because its run precharges the
-stack's inner node through A, while the check reaches the same state by
-another sequence of edges.
+on the AND2. The cause of the larger difference on the B arc was not studied.
 
 The characterisation runs 24 decks. Sixteen hold the 400 runs of the delay
 points, 75 at each corner for the AND2 and 125 for the NAND2, whose CLKD arc

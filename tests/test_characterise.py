@@ -511,3 +511,18 @@ def test_separate_deck_agrees(hand_figures, characterised, phase, index, figure)
     print(f"{phase} {figure}: separate deck {hand * 1e12:.2f} ps, characteriser {found * 1e12:.2f} ps, "
           f"off by {100 * (found / hand - 1):+.2f}%")
     assert found == pytest.approx(hand, rel=AGREEMENT, abs=0.0)
+
+
+# ==========================================================================
+# Window scale of a corner
+# ==========================================================================
+
+def test_corner_scale_of_each_specified_corner():
+    for corner in spice.corners().values():
+        assert library.corner_scale(corner) >= 1.0
+
+
+def test_corner_scale_of_an_unknown_process_fails():
+    corner = spice.Corner("unknown", "xx", 1.2, 25.0)
+    with pytest.raises(library.CharacteriseError, match="no window scale"):
+        library.corner_scale(corner)

@@ -11,14 +11,14 @@ from .hold import instance
 SETTLE_START = 0.2e-9      # before the first edge
 LEAD_WINDOW  = 1.0e-9      # after each edge at the quick slew
 BASE_WINDOW  = 0.4e-9      # after a measured edge, plus the load's share
-LOAD_OHMS    = 60e3        # window per farad of load
+LOAD_OHMS    = 40e3        # window per farad of load
 HOLD_WINDOW  = 10e-6       # leakage: clock parked, inputs steady
 LEAK_AVERAGE = 1e-6        # leakage: averaged over the last part
 END_MARGIN   = 1e-12       # runs go this far past their last window
 STEP_CAP     = 20e-12      # largest time step while edges are measured
 
 # slower corners get longer windows
-CORNER_SCALE = {"tt": 1.0, "ff": 1.0, "ss": 2.0, "sf": 1.5, "fs": 1.5}
+CORNER_SCALE = {"tt": 1.0, "ff": 1.0, "ss": 1.5, "sf": 1.25, "fs": 1.25}
 
 # the slew index is 20 to 80%, so a straight ramp lasts slew / 0.6
 SLEW_SHARE   = 0.6

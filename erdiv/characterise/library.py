@@ -40,7 +40,9 @@ class Job:
 # ==========================================================================
 
 def corner_scale(corner):
-    return decks.CORNER_SCALE.get(corner.process, 2.0)
+    if corner.process not in decks.CORNER_SCALE:
+        raise CharacteriseError(f"no window scale for process {corner.process!r}")
+    return decks.CORNER_SCALE[corner.process]
 
 
 def arc_items(cell_plan, run, corner):
