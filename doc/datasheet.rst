@@ -793,13 +793,16 @@ of the AND2, and 1.85, 2.18, 4.61 and 1.36 fF on A, B, CLK and CLKD of the
 NAND2. The mean leakage is 123.9 pW (AND2) and 114.7 pW (NAND2) at tt, and
 783.1 and 639.2 pW at ss.
 
-In the sign-off run on the same tree, the arcs check of signoff found every
-delay and slew within its limit of 5% or 2 ps. The largest differences from
-its own ngspice runs were +1.19% (tt) and +1.32% (ss) on the NAND2's B to Y
-fall, and -0.44% (tt, A to X rise slew) and -0.23% (ss, CLK to X fall slew)
-on the AND2. The cause of the larger difference on the B arc was not studied.
+In the sign-off run of .ci/run on a clean clone (2026-12-20), the arcs check of
+signoff found every delay and slew within its limit of 5% or 2 ps. The largest
+differences from its own ngspice runs were +1.19% (tt) and +1.32% (ss) on the
+NAND2's B to Y fall, and -0.44% (tt, A to X rise slew) and -0.27% (ss, B to X
+rise slew) on the AND2. The cause of the larger difference on the B arc was
+not studied.
 
 The characterisation runs 24 decks. Sixteen hold the 400 runs of the delay
 points, 75 at each corner for the AND2 and 125 for the NAND2, whose CLKD arc
 has three side states. The other eight hold the input toggles and the leakage
-states, one deck of each for every cell at every corner.
+states, one deck of each for every cell at every corner. In the same .ci/run
+under ``taskset -c 0,1`` it took 66.3 s on 2 workers, which is 0.33
+core-seconds for each run or 0.22 for each of the 600 measured edges.

@@ -87,9 +87,15 @@ findings with the numbers that the plan's design review gives them.
        ``make study`` outside CI. A CI test fails when the schematic hashes
        recorded by the study are stale. See the ERDIV architecture, sections
        10 and 11.
-     - Open, to be carried by the characteriser budget. CI prints the count
-       and time of each step, and a run under ``taskset -c 0,1`` must end
-       within 60 minutes.
+     - Partly covered. The characteriser runs every point of an arc in one
+       ngspice session, with a time step set from the input slew under
+       ngspice's error control, and CI prints each step's count and wall
+       time. In .ci/run on a clean clone under ``taskset -c 0,1``
+       (2026-12-20) the two central cells took 24 decks and 400 delay runs
+       at tt and ss in 66.3 s, which is 0.33 core-seconds a run or 0.22 a
+       measured edge against the plan's 0.2 s a point, and ``make test``
+       took 424 s. The 60-minute bound stays open until release 2 is
+       built.
    * - 5
      - The hold bench as first planned cannot catch a removed keeper contact.
        With the keeper gate floating, the off current of the precharge device
