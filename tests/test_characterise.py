@@ -175,7 +175,7 @@ def edge_waves(edge, start_level=0.0, end_level=1.0):
 
 def edge_window(edge):
     event = plan.Event("CLK", 1 if edge == "rise" else 0, "X", edge)
-    return decks.Window(event, 1.0e-9, 1.1e-9, 3.0e-9, 0.12e-9)
+    return decks.Window(event, 1.0e-9, 3.0e-9, 0.12e-9)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -355,7 +355,7 @@ def clock_run(name):
 
 def small_plan(order):
     arc = plan.Arc("CLK", "X", "positive_unate", ("rise", "fall"), tuple(clock_run(name) for name in order))
-    return plan.Plan("hand_cell", "domino", ["A", "CLK"], "X", "CLK&A", ["CLK"], SLEWS, LOADS, [arc])
+    return plan.Plan("hand_cell", ["A", "CLK"], "X", "CLK&A", SLEWS, LOADS, [arc])
 
 
 def point_figures(name, edge, row, column):

@@ -34,7 +34,6 @@ class DeckError(Exception):
 class Window:
     event:  object
     start:  float
-    middle: float
     end:    float
     slew:   float
 
@@ -73,7 +72,7 @@ def timeline(start, lead, events, slew, load, quick, scale, hold=0.0):
         rise = ramp(edge_slew)
         sources[event.pin] += [(now, levels[event.pin]), (now + rise, event.level)]
         levels[event.pin] = event.level
-        return Window(event, now, now + rise / 2, now + length, edge_slew)
+        return Window(event, now, now + length, edge_slew)
 
     for event in lead:
         windows.append(edge(event, quick, ramp(quick) + LEAD_WINDOW * scale))

@@ -170,7 +170,7 @@ def output_pin(figures):
         timing = Group("timing", [], attributes=[
             Attribute("related_pin", quoted(arc.related)),
             Attribute("timing_sense", arc.sense),
-            Attribute("timing_type", arc.kind),
+            Attribute("timing_type", "combinational"),
         ])
         for edge in arc.edges:
             found = arcs[(arc.related, edge)]

@@ -203,7 +203,7 @@ def jobs_of(cells, corners, extracted, build):
 
 
 def run_jobs(jobs, workers):
-    """Every job's figures by job; the first failure stops the whole run."""
+    """Every job's figures by job; every failed job is named in one error at the end."""
     results, failures = {}, []
     if workers == 1:
         outcomes = map(guarded, jobs)
@@ -247,18 +247,22 @@ def arc_tables(cell_plan, figures_of_run):
         for edge in arc.edges:
             table = {key: numpy.zeros(shape) for key in ("delay", "slew", "energy")}
             chosen = numpy.empty(shape, dtype=object)
+
+            # position of this edge among each run's measured edges
+            positions = {}
+            for run in arc.runs:
+                edges = [event for event in run.events if event.output]
+                index = [position for position, event in enumerate(edges)
+                         if event.pin == arc.related and event.edge == edge]
+                if len(index) != 1:
+                    raise CharacteriseError(f"{cell_plan.cell}: run {run.name} does not show "
+                                            f"{arc.related} to {arc.output} {edge} once")
+                positions[run.name] = index[0]
+
             for row in range(shape[0]):
                 for column in range(shape[1]):
-                    states = {}
-                    for run in arc.runs:
-                        points = figures_of_run[run.name]
-                        edges = [event for event in run.events if event.output]
-                        index = [position for position, event in enumerate(edges)
-                                 if event.pin == arc.related and event.edge == edge]
-                        if len(index) != 1:
-                            raise CharacteriseError(f"{cell_plan.cell}: run {run.name} does not show "
-                                                    f"{arc.related} to {arc.output} {edge} once")
-                        states[run.name] = points[row * shape[1] + column][index[0]]
+                    states = {name: figures_of_run[name][row * shape[1] + column][position]
+                              for name, position in positions.items()}
                     name = worst_state(states)
                     chosen[row, column] = name
                     for key in table:

@@ -48,7 +48,6 @@ class Arc:
     sense:   str
     edges:   tuple                 # "rise", "fall" or both, of the output
     runs:    tuple                 # one Run for each side state
-    kind:    str = "combinational" # Liberty timing_type
 
 
 @dataclass(frozen=True)
@@ -83,11 +82,9 @@ class Toggle:
 @dataclass
 class Plan:
     cell:     str
-    kind:     str
     inputs:   list                 # every input pin, in port order
     output:   str
-    function: str
-    clocks:   list
+    function: str                  # Liberty function of the output
     slews:    tuple
     loads:    tuple
     arcs:     list = field(default_factory=list)
@@ -175,9 +172,8 @@ def off_when(pulldown):
 # ==========================================================================
 
 def domino_plan(cell, inputs, pulldown, clock="CLK", output="X"):
-    plan = Plan(cell, "domino", list(inputs) + [clock], output, "",
-                [clock], SLEWS["domino"], LOADS["domino"])
-    plan.function = f"{clock}&({pulldown.replace(' ', '')})"
+    plan = Plan(cell, list(inputs) + [clock], output, f"{clock}&{on_when(pulldown)}",
+                SLEWS["domino"], LOADS["domino"])
 
     # clock arc: evaluation rises, precharge falls, for every discharging state
     runs = []
@@ -212,15 +208,14 @@ def domino_plan(cell, inputs, pulldown, clock="CLK", output="X"):
 # ==========================================================================
 
 def doe_plan(cell, inputs, pulldown, clock="CLK", delayed="CLKD", output="Y"):
-    plan = Plan(cell, "doe", list(inputs) + [clock, delayed], output, "",
-                [clock, delayed], SLEWS["doe"], LOADS["doe"])
+    plan = Plan(cell, list(inputs) + [clock, delayed], output, f"{delayed}&IQ",
+                SLEWS["doe"], LOADS["doe"])
 
     # The node is a latch, open with data 1 while CLK is low and open with data 0
     # while the pull-down conducts, because an input that falls after a discharge
-    # leaves Y low until the next precharge. OpenSTA's power report crashes on a
-    # latch with preset and clear and no enable, so the latch has none.
+    # leaves Y low until the next precharge. It has an enable and no preset or
+    # clear, because OpenSTA's power report crashes on a latch without an enable.
     plan.storage = {"names": ("IQ", "IQN"), "enable": f"!{clock}|{on_when(pulldown)}", "data_in": f"!{clock}"}
-    plan.function = f"{delayed}&IQ"
 
     # delayed clock arc: Y rises with CLKD on a held node, falls with CLKD before CLK
     runs = []
