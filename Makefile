@@ -9,12 +9,16 @@ CONFIG  := signoff/erdiv.toml
 STAMP   := $(VENV)/.installed
 CORES   ?= $(shell nproc)
 TYPICAL := $(BUILD)/lib/erdiv_tt_1p20V_25C.lib
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_RUN  := $(BUILD)/block-flow
+FLOW_OUT  := $(FLOW_RUN)/results/ihp-sg13g2/erdiv_block/base
+FLOW_LOGS := $(FLOW_RUN)/logs/ihp-sg13g2/erdiv_block/base
 TIMED    = /usr/bin/time -f "step $(1): %e s wall"
 
-.PHONY: all cells extract lib verilog views test pytest signoff bench sizing clean
+.PHONY: all cells extract lib verilog block views test pytest signoff bench sizing clean
 
-# main job: every view of every cell
-all: verilog
+# main job: every view of every cell, and the routed block
+all: verilog block
 
 # python environment with pinned packages
 $(STAMP): requirements.txt
@@ -39,19 +43,35 @@ verilog: lib
 	$(call TIMED,verilog) sh -c 'for cell in $$($(PYTHON) -m erdiv list); do \
 	    $(PYTHON) -m erdiv.characterise.verilog $$cell $(BUILD)/verilog --liberty $(TYPICAL) || exit 1; done'
 
+# erdiv_block placed and routed by the flow, in a run folder of its own
+block: lib
+	rm -rf $(FLOW_RUN) $(BUILD)/block
+	mkdir -p $(FLOW_RUN) $(BUILD)/block
+	$(call TIMED,block) sh -c 'cd $(FLOW_RUN) && env -u MAKEFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk ERDIV_ROOT=$(CURDIR) ERDIV_BUILD=$(abspath $(BUILD)) > flow.log 2>&1' \
+	    || { tail -n 40 $(FLOW_RUN)/flow.log; exit 1; }
+	cp $(FLOW_OUT)/6_final.odb $(FLOW_OUT)/6_final.gds $(BUILD)/block/
+	grep -h -E 'Core area:' $(FLOW_LOGS)/2_1_floorplan.log | sed 's/^/block: /'
+	grep -h -E '^#stdCell(GenAp|ValidPlanarAp|ValidViaAp)' $(FLOW_LOGS)/5_2_route.log | sed 's/^/block: /'
+	grep -h -E 'Number of violations =' $(FLOW_LOGS)/5_2_route.log | tail -n 1 | sed 's/^/block: /'
+	grep -h -E 'Total wire length =' $(FLOW_LOGS)/5_2_route.log | head -n 1 | sed 's/^/block: /'
+	grep -h -E 'Design area' $(FLOW_LOGS)/6_report.log | tail -n 1 | sed 's/^/block: /'
+	$(PYTHON) block/picture.py $(BUILD)/block/6_final.gds doc/erdiv_block.png \
+	    --layers $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp --size 800
+
 # copy the built views over the committed ones
 views: verilog
 	$(PYTHON) -m erdiv views --build $(BUILD)
 
 # tests, then the whole sign-off run
-test: verilog
+test: verilog block
 	$(call TIMED,pytest) $(PYTHON) -m pytest tests -q -p no:cacheprovider
 	$(call TIMED,signoff) signoff run $(CONFIG)
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest tests -q -p no:cacheprovider
 
-signoff: verilog
+signoff: verilog block
 	signoff run $(CONFIG)
 
 # generator benchmark on one core, then the drawn checks of its cases

@@ -1,0 +1,343 @@
+# ==========================================================================
+# test_block.py   erdiv_block netlist, flow set-up and picture
+# ==========================================================================
+
+import math
+import os
+import re
+import shutil
+import struct
+import subprocess
+import sys
+import zlib
+from pathlib import Path
+
+import pytest
+
+from erdiv.circuits import registry
+
+ROOT      = Path(__file__).resolve().parents[1]
+BLOCK     = ROOT / "block"
+NETLIST   = BLOCK / "erdiv_block.v"
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+KIT_TYP   = FLOW_HOME / "platforms" / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+SITE      = 0.48
+ROW       = 3.78
+TRACK_X   = 0.48
+TRACK_Y   = 0.42
+PERIOD    = 3.0
+STAGES    = 10
+
+sys.path.insert(0, str(BLOCK))
+import picture  # noqa: E402
+
+CHAINS = {
+    "domino": {"cell": "erdiv_domino_and2_p5k1_1", "prefix": "and2_stage", "output": "X",
+               "input_port": "DOMINO_IN", "output_port": "DOMINO_OUT"},
+    "doe":    {"cell": "erdiv_doe_nand2_p5k1_1", "prefix": "nand2_stage", "output": "Y",
+               "input_port": "DOE_IN", "output_port": "DOE_OUT"},
+}
+
+
+# --------------------------------------------------------------------------
+# netlist reader
+# --------------------------------------------------------------------------
+
+INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*?)\)\s*;", re.MULTILINE | re.DOTALL)
+PIN      = re.compile(r"\.(\w+)\s*\(\s*(\w+)\s*\)")
+
+
+def instances(text):
+    """Name to (master, {pin: net}) of every cell instance in a flat netlist."""
+    body = re.sub(r"//[^\n]*", "", text)
+    body = body[body.index(");") + 2:]
+    found = {}
+    for master, name, pins in INSTANCE.findall(body):
+        if master in ("wire", "input", "output", "module"):
+            continue
+        found[name] = (master, dict(PIN.findall(pins)))
+    return found
+
+
+def phase(stage):
+    return {1: 1, 2: 2, 0: 3}[stage % 3]
+
+
+@pytest.fixture(scope="module")
+def block():
+    return instances(NETLIST.read_text())
+
+
+def test_reader_finds_instances_and_pins():
+    text = "module m (input a);\n    cellx u1 (.A (a), .Y (n1));\n    celly u2 (.A (n1));\nendmodule\n"
+    assert instances(text) == {"u1": ("cellx", {"A": "a", "Y": "n1"}), "u2": ("celly", {"A": "n1"})}
+
+
+# --------------------------------------------------------------------------
+# netlist
+# --------------------------------------------------------------------------
+
+def test_block_uses_every_row_cell(block):
+    masters = {master for master, _ in block.values()}
+    missing = sorted(set(registry()) - masters)
+    assert not missing, f"cells not in erdiv_block: {missing}"
+
+
+@pytest.mark.parametrize("kind", sorted(CHAINS))
+def test_chain_stages_on_their_phases(block, kind):
+    chain = CHAINS[kind]
+    for stage in range(1, STAGES + 1):
+        master, pins = block[f"{chain['prefix']}{stage}"]
+        assert master == chain["cell"]
+        assert pins["CLK"] == f"PH{phase(stage)}"
+        if "CLKD" in pins:
+            assert pins["CLKD"] == f"PH{phase(stage)}D"
+
+
+@pytest.mark.parametrize("kind", sorted(CHAINS))
+def test_chain_runs_from_input_port_to_output_port(block, kind):
+    chain = CHAINS[kind]
+    previous = chain["input_port"]
+    for stage in range(1, STAGES + 1):
+        _, pins = block[f"{chain['prefix']}{stage}"]
+        assert pins["A"] == previous, f"stage {stage} A"
+        previous = pins[chain["output"]]
+    assert previous == chain["output_port"]
+
+
+@pytest.mark.parametrize("kind", sorted(CHAINS))
+def test_second_inputs_each_held_by_a_tie_cell(block, kind):
+    chain = CHAINS[kind]
+    drivers = {pins["L_HI"]: name for name, (master, pins) in block.items() if master == "sg13g2_tiehi"}
+    for stage in range(1, STAGES + 1):
+        _, pins = block[f"{chain['prefix']}{stage}"]
+        assert pins["B"] in drivers, f"stage {stage} B is not tied high"
+        loads = [name for name, (_, other) in block.items() if pins["B"] in other.values()]
+        assert len(loads) == 2, f"net {pins['B']} has {loads}"
+
+
+def test_clkd_port_only_on_doe_pins(block):
+    for name, (master, pins) in block.items():
+        for pin, net in pins.items():
+            if re.fullmatch(r"PH\dD", net):
+                assert (master, pin) == ("erdiv_doe_nand2_p5k1_1", "CLKD"), name
+
+
+def test_no_two_names_differ_only_by_case():
+    words = set(re.findall(r"\b[A-Za-z_]\w*\b", re.sub(r"//[^\n]*", "", NETLIST.read_text())))
+    by_case = {}
+    for word in words:
+        by_case.setdefault(word.lower(), set()).add(word)
+    clashes = {key: names for key, names in by_case.items() if len(names) > 1}
+    assert not clashes
+
+
+# --------------------------------------------------------------------------
+# flow set-up
+# --------------------------------------------------------------------------
+
+def flow_variables(tmp_path, build, *names):
+    """Values of flow variables as the flow reads block/config.mk."""
+    result = subprocess.run(
+        ["make", "-s", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={BLOCK / 'config.mk'}",
+         f"ERDIV_ROOT={ROOT}", f"ERDIV_BUILD={build}", *(f"print-{name}" for name in names)],
+        cwd=tmp_path, capture_output=True, text=True, timeout=120,
+        env={k: v for k, v in os.environ.items() if not k.startswith("MAKE")})
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(": ")
+        if name in names:
+            values[name] = value.split()
+    return result, values
+
+
+@pytest.fixture(scope="module")
+def views(tmp_path_factory):
+    build = tmp_path_factory.mktemp("views")
+    shutil.copytree(ROOT / "lef", build / "lef")
+    shutil.copytree(ROOT / "lib", build / "lib")
+    return build
+
+
+@pytest.fixture(scope="module")
+def flow(tmp_path_factory, views):
+    names = ("DONT_USE_CELLS", "ADDITIONAL_TYP_LIBS", "ADDITIONAL_SLOW_LIBS", "ADDITIONAL_FAST_LIBS",
+             "ADDITIONAL_LEFS", "ADDITIONAL_GDS", "FILL_CELLS", "NUM_CORES", "GPL_TIMING_DRIVEN",
+             "DIE_AREA", "CORE_AREA", "TYP_LIB_FILES", "SLOW_LIB_FILES", "FAST_LIB_FILES")
+    result, values = flow_variables(tmp_path_factory.mktemp("flow"), views, *names)
+    assert result.returncode == 0, result.stderr
+    return values
+
+
+def test_flow_dont_use_holds_every_cell(flow):
+    assert set(registry()) <= set(flow["DONT_USE_CELLS"])
+
+
+def test_flow_liberty_lists(flow, views):
+    assert flow["ADDITIONAL_TYP_LIBS"] == [str(views / "lib" / "erdiv_tt_1p20V_25C.lib")]
+    assert flow["ADDITIONAL_SLOW_LIBS"] == [str(views / "lib" / "erdiv_ss_1p08V_125C.lib")]
+    assert flow["ADDITIONAL_FAST_LIBS"] == [str(views / "lib" / "erdiv_ss_1p08V_125C.lib")]
+    for corner in ("TYP", "SLOW", "FAST"):
+        assert flow[f"ADDITIONAL_{corner}_LIBS"][0] in flow[f"{corner}_LIB_FILES"]
+
+
+def test_flow_views_of_every_cell(flow, views):
+    for cell in registry():
+        assert str(views / "lef" / f"{cell}.lef") in flow["ADDITIONAL_LEFS"]
+        assert str(views / "gds" / f"{cell}.gds") in flow["ADDITIONAL_GDS"]
+
+
+def test_flow_fill_without_decap(flow):
+    assert flow["FILL_CELLS"]
+    assert not [cell for cell in flow["FILL_CELLS"] if "decap" in cell]
+
+
+def test_flow_cores_and_placement(flow):
+    cores = subprocess.run(["nproc"], capture_output=True, text=True).stdout.strip()
+    assert flow["NUM_CORES"] == [cores]
+    assert flow["GPL_TIMING_DRIVEN"] == ["0"]
+
+
+def test_flow_refuses_build_without_lef(tmp_path):
+    empty = tmp_path / "empty"
+    (empty / "lef").mkdir(parents=True)
+    result, _ = flow_variables(tmp_path, empty, "DONT_USE_CELLS")
+    assert result.returncode != 0
+    assert "no ERDIV LEF" in result.stderr
+
+
+# --------------------------------------------------------------------------
+# floorplan and tracks
+# --------------------------------------------------------------------------
+
+def on_grid(value, pitch):
+    return math.isclose(value / pitch, round(value / pitch), abs_tol=1e-6)
+
+
+@pytest.mark.parametrize("value, pitch, expected", [
+    (17.76, 0.48, True), (17.765, 0.48, False), (18.90, 3.78, True), (18.895, 3.78, False),
+    (18.90, 0.42, True), (18.905, 0.42, False)])
+def test_on_grid_limits(value, pitch, expected):
+    assert on_grid(value, pitch) is expected
+
+
+def test_core_on_track_grid_and_whole_rows(flow):
+    x0, y0, x1, y1 = (float(value) for value in flow["CORE_AREA"])
+    for value in (x0, x1):
+        assert on_grid(value, SITE) and on_grid(value, TRACK_X)
+    for value in (y0, y1):
+        assert on_grid(value, ROW) and on_grid(value, TRACK_Y)
+    die = [float(value) for value in flow["DIE_AREA"]]
+    assert die[0] == 0 and die[1] == 0 and die[2] > x1 and die[3] > y1
+
+
+def test_tracks_on_metal1_to_metal5():
+    script = ('proc make_tracks {layer args} {puts "$layer $args"}\n'
+              f'source {BLOCK / "make_tracks.tcl"}\n')
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=30)
+    assert result.returncode == 0, result.stderr
+    tracks = {}
+    for line in result.stdout.splitlines():
+        layer, *words = line.split()
+        options = dict(zip(words[0::2], words[1::2]))
+        tracks[layer] = (float(options["-x_pitch"]), float(options["-y_pitch"]))
+    for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        assert tracks[layer] == (TRACK_X, TRACK_Y), layer
+    assert {"TopMetal1", "TopMetal2"} <= set(tracks)
+
+
+# --------------------------------------------------------------------------
+# constraints
+# --------------------------------------------------------------------------
+
+def clock_waveforms(tmp_path):
+    script = tmp_path / "clocks.tcl"
+    script.write_text(
+        f"read_liberty {KIT_TYP}\n"
+        f"read_liberty {ROOT / 'lib' / 'erdiv_tt_1p20V_25C.lib'}\n"
+        f"read_verilog {NETLIST}\n"
+        "link_design erdiv_block\n"
+        f"read_sdc {BLOCK / 'constraint.sdc'}\n"
+        "foreach clock [all_clocks] {\n"
+        "    puts \"clock [get_name $clock] [get_property $clock period] "
+        "[get_full_name [get_property $clock sources]] [$clock waveform]\"\n"
+        "}\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    waveforms = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if words[:1] == ["clock"]:
+            name, period, source, *edges = words[1:]
+            waveforms[name] = (float(period), source, [float(edge) * 1e9 for edge in edges])
+    return result, waveforms
+
+
+def test_phases_and_delayed_clocks(tmp_path):
+    result, waveforms = clock_waveforms(tmp_path)
+    assert set(waveforms) == {"ph1", "ph2", "ph3", "ph1d", "ph2d", "ph3d"}, result.stdout + result.stderr
+    for number in (1, 2, 3):
+        period, source, (rise, fall) = waveforms[f"ph{number}"]
+        assert (period, source) == (PERIOD, f"PH{number}")
+        assert rise == pytest.approx((number - 1) * PERIOD / 3)
+        assert fall - rise == pytest.approx(PERIOD / 2)
+        _, source, (delayed_rise, delayed_fall) = waveforms[f"ph{number}d"]
+        assert source == f"PH{number}D"
+        assert rise < delayed_rise < fall
+        assert delayed_fall == pytest.approx(fall)
+
+
+# --------------------------------------------------------------------------
+# picture
+# --------------------------------------------------------------------------
+
+def tiny_png():
+    header = struct.pack(">IIBBBBB", 1, 1, 8, 0, 0, 0, 0)
+    chunks = b""
+    for kind, body in ((b"IHDR", header), (b"IDAT", zlib.compress(b"\0\0")), (b"IEND", b"")):
+        crc = zlib.crc32(kind + body) & 0xFFFFFFFF
+        chunks += struct.pack(">I", len(body)) + kind + body + struct.pack(">I", crc)
+    return picture.SIGNATURE + chunks
+
+
+def test_text_chunk_round_trip():
+    png = picture.with_text(tiny_png(), "Comment", "generated by block/picture.py")
+    assert picture.texts(png) == {"Comment": "generated by block/picture.py"}
+    assert png[12:16] == b"IHDR"
+    assert png.endswith(tiny_png()[-12:])
+
+
+def test_text_chunk_refuses_other_data():
+    with pytest.raises(ValueError):
+        picture.with_text(b"GIF89a" + bytes(40), "Comment", "x")
+    with pytest.raises(ValueError):
+        picture.with_text(picture.SIGNATURE + bytes(20), "Comment", "x")
+
+
+def test_picture_missing_gds_fails(tmp_path, capsys):
+    layers = tmp_path / "layers.lyp"
+    layers.write_text("<layer-properties/>")
+    assert picture.main([str(tmp_path / "none.gds"), str(tmp_path / "out.png"), "--layers", str(layers)]) == 1
+    assert "no file" in capsys.readouterr().err
+    assert not (tmp_path / "out.png").exists()
+
+
+def test_picture_size_just_under_limit_fails(tmp_path):
+    gds = tmp_path / "a.gds"
+    gds.write_bytes(b"")
+    assert picture.main([str(gds), str(tmp_path / "out.png"), "--layers", str(gds), "--size", "15"]) == 1
+
+
+def test_picture_of_a_small_layout(tmp_path):
+    import gdstk
+
+    library = gdstk.Library()
+    top = library.new_cell("top")
+    top.add(gdstk.rectangle((0, 0), (2, 1), layer=8, datatype=0))
+    library.write_gds(tmp_path / "top.gds")
+    layers = FLOW_HOME / "platforms" / "ihp-sg13g2" / "sg13g2.lyp"
+    out = tmp_path / "top.png"
+    assert picture.main([str(tmp_path / "top.gds"), str(out), "--layers", str(layers), "--size", "16"]) == 0
+    data = out.read_bytes()
+    assert data.startswith(picture.SIGNATURE)
+    assert picture.texts(data)["Comment"].startswith("generated by block/picture.py")

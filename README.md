@@ -8,8 +8,9 @@ Two commands do all the set-up. Both create a Python environment in build/venv w
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: builds every cell's schematic, layout and LEF into build/ and prints the channel track report, extracts the cells with `signoff extract`, characterises them into the Liberty of each corner (build/lib) and writes the Verilog models with their path delays |
+| `make` | the main job: builds every cell's schematic, layout and LEF into build/ and prints the channel track report, extracts the cells with `signoff extract`, characterises them into the Liberty of each corner (build/lib), writes the Verilog models with their path delays, and places and routes the block erdiv_block |
 | `make test` | builds everything that `make` builds, runs the pytest tests, then runs `signoff run signoff/erdiv.toml` whole |
+| `make block` | places and routes erdiv_block (block/) with OpenROAD-flow-scripts in build/block-flow, on the cells just built and characterised, copies 6_final.odb and 6_final.gds to build/block, prints the core area, pin access, violations and wire length, and draws doc/erdiv_block.png |
 | `make bench` | the generator benchmark, which CI does not run. It draws every netlist in tests/cases/bench/ in one process on one core, writes build/reports/bench.txt, then runs `signoff run signoff/bench.toml` (the drawn checks of those cases) |
 | `make sizing` | the sizing sweep of the Domino AND2, which CI does not run. It draws, extracts (`signoff extract`) and simulates every point of a grid of fixed device multiples beside the kit's sg13g2_and2_1, and writes doc/sizing.rst |
 
@@ -17,7 +18,7 @@ Two commands do all the set-up. Both create a Python environment in build/venv w
 
 ## Tools the project needs
 
-The kit ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk), Python 3 with venv, GNU make, Icarus Verilog and Yosys for the model tests, ngspice for the characterisation and the hold bench, Magic for the keeper fault, and `signoff`, the sign-off command of this machine, which also extracts the cells. The Liberty files are written and read with the Python package liberty-parser, pinned in requirements.txt. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Every item that is not met yet stands in signoff/pending with its reason, and the run then ends with SIGNOFF OPEN.
+The kit ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk), OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD, Yosys and the OpenSTA command `sta`, Python 3 with venv, GNU make, Tcl (tclsh), Icarus Verilog and Yosys for the model tests, ngspice for the characterisation and the hold bench, Magic for the keeper fault, and `signoff`, the sign-off command of this machine, which also extracts the cells. The Liberty files are written and read with the Python package liberty-parser, pinned in requirements.txt. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Every item that is not met yet stands in signoff/pending with its reason, and the run then ends with SIGNOFF OPEN.
 
 ## Cells
 
@@ -34,8 +35,9 @@ The table lists the cells drawn so far.
 |---|---|
 | erdiv/ | generator: kit frame and layer map, rules, devices, placer, router, cell assembly, LEF writer, benchmark, circuits; erdiv/magic holds the Magic extraction script of the keeper fault |
 | erdiv/characterise/ | the characteriser (plan.py: what each cell is simulated for; decks.py: timelines and ngspice decks; library.py: runs, tables and the command; liberty.py: the Liberty writer), Verilog model writers, the model chain runner, ngspice runs and measurements, the sizing sweep, the hold bench and the keeper fault's command |
+| block/ | erdiv_block: the structural netlist of both chains, the flow's configuration, constraints, tracks and step scripts, and the KLayout script that draws its picture |
 | benches/ | testbenches: the ten-stage chains of the Domino and DOE Verilog models on three phases, and the SPICE bench of the DOE NAND2 beside sg13g2_nand2_1 |
 | cells/, lef/, lib/, verilog/ | committed schematics, LEF abstracts, Liberty files (one for each corner) and Verilog models, each generated |
 | signoff/ | erdiv.toml, the locked erdiv.limits.toml and the pending list |
 | tests/ | pytest tests, tests/cases (inputs the project writes), tests/fixtures (files from elsewhere) |
-| doc/ | design review, datasheet and the sizing sweep's report |
+| doc/ | design review, datasheet with the picture of the routed block, and the sizing sweep's report |
