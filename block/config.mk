@@ -55,7 +55,8 @@ export PRE_FLOORPLAN_TCL    = $(ERDIV_ROOT)/block/clock_nets.tcl
 
 # The phases stay ideal: a tree would buffer CLK apart from CLKD, and the
 # tree builder stops on the phase nets' dont_touch (ODB-0372). The clocks are
-# taken away for the tree step only and read again after it.
+# taken away for the tree step only and read again after it, so that step's
+# own repair and metrics see no phase clock.
 export PRE_CTS_TCL          = $(ERDIV_ROOT)/block/phases_ideal.tcl
 export POST_CTS_TCL         = $(ERDIV_ROOT)/block/phases_restore.tcl
 export ERDIV_SDC            = $(SDC_FILE)

@@ -19,13 +19,39 @@ foreach phase {1 2 3} {
 }
 
 # --------------------------------------------------------------------------
+# phase drivers and the CLKD rule
+# --------------------------------------------------------------------------
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {PH1 PH2 PH3 PH1D PH2D PH3D}]
+
+# CLKD must rise after CLK and fall no later than it at every DOE stage, or Y
+# pulses high during precharge into the next stage's evaluation. The rise is
+# checked against CLK's rise of the same cycle, one period after the edge that
+# a hold check takes by default.
+foreach clkd [get_pins */CLKD] {
+    set clk [get_pins [file dirname [get_full_name $clkd]]/CLK]
+    set_data_check -rise_from $clk -rise_to $clkd -hold  0.0
+    set_data_check -fall_from $clk -fall_to $clkd -setup 0.0
+    set_multicycle_path -hold -1 -rise_through $clkd
+}
+
+# --------------------------------------------------------------------------
 # chain ends, as if a stage on phase 3 fed each chain and one on phase 2 took it
 # --------------------------------------------------------------------------
 
-# A chain moves one stage for each phase, so the combinational path from its
-# input to its output through ten stages is no path of the circuit.
-set_input_delay  0.0 -clock ph3 [get_ports {DOMINO_IN DOE_IN}]
-set_output_delay 0.0 -clock ph2 [get_ports {DOMINO_OUT DOE_OUT}]
-set_false_path -from [get_ports {DOMINO_IN DOE_IN}] -to [get_ports {DOMINO_OUT DOE_OUT}]
-
+set_input_delay  0.0 -clock ph3  [get_ports {DOMINO_IN DOE_IN}]
+set_output_delay 0.0 -clock ph2  [get_ports DOMINO_OUT]
+set_output_delay 0.0 -clock ph2d [get_ports DOE_OUT]
 set_load 0.01 [get_ports {DOMINO_OUT DOE_OUT}]
+
+# The outputs carry data on their rise only and fall when their stage
+# precharges. An early rise waits at the next stage's foot, which is off
+# until that stage's clock rises.
+set_false_path -fall_to [get_ports {DOMINO_OUT DOE_OUT}]
+set_false_path -hold -to [get_ports {DOMINO_OUT DOE_OUT}]
+
+# A static timer would carry data through several stages within one phase.
+# Each stage evaluates on its own phase, so only paths of one stage are timed
+# here, and the timing of the chain as a whole is left to the chain benches.
+set stage_inputs [get_pins -of_objects [get_cells -filter "ref_name =~ erdiv_*" *] -filter "direction == input"]
+set_false_path -through $stage_inputs -through $stage_inputs

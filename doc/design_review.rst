@@ -20,8 +20,10 @@ is 21 sites (10.08 um) wide with an area of 38.10 um2, from ``make`` on this
 machine. The drc, abutment, lvs, pex, lef, original and logic checks of
 signoff pass on both cells, and their hold rows pass at tt and ss, in a run on
 this machine. The project's characteriser writes the Liberty of both cells at
-tt and ss, and the liberty, arcs and rebuilt checks pass on it. No other
-library cell, chain bench on transistors or routed block exists yet.
+tt and ss, and the liberty, arcs and rebuilt checks pass on it. The block
+erdiv_block places and routes both cells in ten-stage chains on three phases
+with OpenROAD-flow-scripts, and signoff's routed check passes on it. No other
+library cell or chain bench on transistors exists yet.
 
 The circuit figures in the failing cases are from schematic-level ngspice runs
 with the kit's models, not from extracted cells. Table 1 lists the eleven
@@ -74,8 +76,14 @@ findings with the numbers that the plan's design review gives them.
      - The ERDIV Liberty files go into ADDITIONAL_TYP_LIBS,
        ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, and the ERDIV cells are
        listed in DONT_USE_CELLS. See the ERDIV architecture, section 7.
-     - Open, to be carried by the block flow, run in CI and judged by the
-       routed check of signoff.
+     - Covered. ``make block`` synthesises, places and routes erdiv_block
+       with the ERDIV Liberty in the three lists and every ERDIV cell in
+       DONT_USE_CELLS, and the routed check of signoff passed on its GDS
+       (DRC, LVS of 296 devices, both cells used as drawn) in the sign-off
+       run of .ci/run on a clean clone (2026-12-20).
+       tests/test_block.py::test_flow_liberty_lists and
+       test_flow_dont_use_holds_every_cell read the flow's own values of
+       these variables.
    * - 4
      - CI cannot end within 60 minutes on 2 cores. At 0.52 s for a
        characterisation point and 10.8 s for a chain run, release 2 needs
@@ -283,9 +291,11 @@ numbers and in the same columns as Table 1.
        the shapes in both orders. test_site_clearance_beside places another
        net's Metal2 in the pin's column and in the next one, and
        test_own_metal2_does_not_block shows that the pin's own Metal2 leaves
-       the site clear. The pin-access run of every cell in OpenROAD before the
-       block is routed comes with the routed block. Listed as
-       project:review:14_pin_access_openroad.
+       the site clear. In the block, the pin-access step of the flow's
+       detailed router reached every pin of every ERDIV instance with a
+       Via1 access point before routing (234 access points generated, 132
+       valid by via, none planar, no pin without one), and routing ended with
+       no violation, in the run of .ci/run on a clean clone (2026-12-20).
    * - 15
      - In a held-node model, B is unknown while A = 1 and the node is
        precharged. The plan could be read as holding the node at 1 in that
@@ -404,9 +414,16 @@ Table 2.
      - The CLKE and CLKD nets are dont_touch in the block flow and in the
        instructions for users. The lag and precharge-peak benches take the
        parasitics of those nets from the routed block at the DOE pins.
-     - Open, not built. To be carried by the block flow and the benches of
-       delayed_clock_fall_lag and the precharge_peak rows. Listed as
-       project:review:21_clkd_dont_touch.
+     - Partly covered. The block flow sets dont_touch on the six phase nets
+       before floorplanning and keeps the phases ideal through the tree
+       step, and the routed block has each phase port wired straight to its
+       CLK or CLKD pins (Table 7). The block's constraints check at every
+       DOE stage that CLKD rises after CLK and falls no later than it, and
+       tests/test_block.py::test_clkd_late_fall_caught_just_past_slack and
+       test_clkd_early_rise_caught_just_past_slack pass 5 ps inside each
+       slack and fail 5 ps past it. The benches of delayed_clock_fall_lag
+       and the precharge_peak rows with the routed parasitics wait for the
+       delayed-clock cell. Listed as project:review:21_clkd_dont_touch.
 
 4 Review of the held-node Verilog models
 ----------------------------------------
@@ -691,8 +708,10 @@ again on the fixed files at tt and ss.
      - medium
      - The block's constraints stop the clocks at the cells' outputs and
        keep CLK and CLKD nets out of buffering, with the block.
-     - Open as project:review:45_clock_through_outputs, with the routed
-       block.
+     - Open as project:review:45_clock_through_outputs. In the block,
+       set_sense -stop_propagation on the outputs changed nothing that
+       OpenSTA reports, and the outputs stay clock nets (Table 7, case 51).
+       The phase nets are dont_touch and no tree is built on them.
    * - 46
      - The X fall slew at ss reaches 0.559 ns into 0.04 pF, the stated
        max_capacitance, against a max_transition of 0.4 ns.
@@ -742,9 +761,118 @@ again on the fixed files at tt and ss.
      - low
      - None in Liberty. The flow lists every ERDIV cell in DONT_USE_CELLS
        (the ERDIV architecture, section 7).
-     - Open with the routed block (project:review:14 and erdiv:routed).
+     - Covered by the block flow, whose DONT_USE_CELLS holds every ERDIV
+       cell (tests/test_block.py::test_flow_dont_use_holds_every_cell). In
+       the block review's Yosys run (Table 7), abc mapped a & b & c onto
+       erdiv_domino_and2_p5k1_1 when the kit's three-input cells were
+       forbidden and the list was left out, and onto two sg13g2_and2_1 with
+       the list.
 
 The review found these to hold: units (pF, ns, pJ, pW), negative energy only
 on quiet CLK rises with each rise and fall pair positive, leakage states
 that leave out only CLKD high with CLK low, which the DOE's legal rule
 forbids, and no DOE pin taken as a latch enable or register clock in OpenSTA.
+
+7 Review of the routed block
+----------------------------
+
+The block erdiv_block holds a ten-stage Domino AND2 chain and a ten-stage DOE
+NAND2 chain on three phases of 3 ns, each DOE stage with CLKD from a port of
+its phase. ``make block`` places and routes it with OpenROAD-flow-scripts. The
+first run stopped in clock-tree synthesis, which built trees on the phase
+nets to the Domino and DOE clock pins and then refused to move a pin of a
+dont_touch net (ODB-0372). The flow now takes the six phase clocks away for
+the tree step and reads the constraints again after it, so the phases stay
+ideal and unbuffered. OpenSTA's set_sense -type clock -stop_propagation on
+the X and Y pins, the fix that finding 45 planned, changed neither
+sta::is_clock at X nor the power report's Clock group nor any path report,
+so it was left out.
+
+The requirements and the block's sources went to a separate review run with
+no part in them. It read the routed run, ran the flow once more on the same
+sources at 2 cores, ran OpenSTA at ss with the run's parasitics, and ran
+Yosys on a small netlist. It did not run signoff or ngspice. Table 7 gives
+its findings, numbered on from Table 6, with the fix made since.
+
+.. list-table:: Table 7. Findings on the routed block
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or status
+   * - 51
+     - Finding 45 stands in the routed block. Global routing counts 28
+       clock nets, the six phase nets and every X and Y net among them, and
+       at ss sta::is_clock is 1 on every ERDIV output, with 98.0% of the
+       power in the Clock group. With 0.05 pF loaded on an X and a Y net
+       before the tree step, where the clocks are ideal, no slew or
+       capacitance violation is reported and repair_design repairs nothing.
+       The delivered layout's worst output slew at ss is 0.09 ns, so no
+       limit is broken today.
+     - medium
+     - None yet. Of the constructs tried, only disabling the CLK to X and
+       CLKD to Y arcs (which also drops the chains' launch) or a Liberty in
+       which CLK to X and CLKD to Y are rising_edge and falling_edge arcs
+       with CLK and CLKD marked as clocks took the outputs off the clock
+       network. The second keeps the paths timed, and is a change to the
+       Liberty models to be reviewed with them.
+     - Open as project:review:45_clock_through_outputs.
+   * - 52
+     - Nothing in the flow saw CLKD fall after CLK. The constraints gave
+       CLKD's fall at CLK's fall with ideal ports, and a 60 ps late fall on
+       PH1D changed no report. With sg13g2_buf_4 on PHn and sg13g2_buf_1 on
+       PHnD, CLKD fell up to 12.1 ps after CLK at ss.
+     - medium
+     - The constraints put sg13g2_buf_4 on every phase port and check at
+       every DOE stage that CLKD rises after CLK and falls no later than it
+       (set_data_check, with the rise held against the same cycle's CLK
+       edge). At ss without parasitics the fall margin is 30.5 ps on phase 1
+       and 22.9 ps on phases 2 and 3.
+     - tests/test_block.py::test_clkd_late_fall_caught_just_past_slack,
+       test_clkd_early_rise_caught_just_past_slack and
+       test_clkd_checks_met_as_constrained.
+   * - 53
+     - The output constraints timed paths that the circuit does not have.
+       DOMINO_OUT showed -0.34 ns at ss on a path from PH1 through the A to X
+       arcs of stages 2 to 10, and DOE_OUT was checked on its precharge fall
+       against the next phase's CLK rather than its CLKD. In an earlier run
+       the resizer upsized an output buffer for such a path.
+     - low
+     - Paths through two stage inputs are false, so only paths of one stage
+       are timed. DOE_OUT is constrained on the delayed clock of phase 2,
+       and the outputs on their rise only, without hold.
+     - The block's STA run at ss reports only one-stage paths and the CLKD
+       checks (tests/test_block.py, CLKD cases).
+   * - 54
+     - The reviewed run in build/block-flow was older than the sources.
+     - low
+     - ``make block`` empties its run folder and runs the flow again every
+       time, and ``make test`` runs it before sign-off.
+     - The sign-off run of .ci/run.
+   * - 55
+     - The tree step's own repair_timing and its metrics run with no
+       clocks, so they report nothing. A flip-flop clocked by a phase net
+       would get no tree, because the phase nets are dont_touch.
+     - low
+     - The six phase clocks are taken away by name, so a clock of another
+       port still gets its tree. The divider chain takes its own clock.
+     - Open until the TSPC cells join the block.
+   * - 56
+     - The datasheet gave the CLKD timing rule but not the rule that the
+       CLK and CLKD nets of a DOE stage must not be buffered or resized.
+     - low
+     - Stated in the datasheet's section on the routed block.
+     - None needed beyond the text.
+
+The review found these to hold: each phase net joins its port straight to
+exactly the CLK or CLKD pins of its stages with dont_touch set (8, 6 and 6
+pins on PH1 to PH3, 4, 3 and 3 on PH1D to PH3D), no buffer on a phase, X or Y
+net, port buffers only on the two chain inputs and outputs, every B pin tied
+high by its own tie cell after the flow re-created them, waveforms T/3 apart
+with 50% duty and CLKD rising T/4 after its phase, the constraints unchanged
+by the removal and rereading around the tree step, DONT_USE_CELLS passed to
+abc, dfflibmap and every resizer step, no two net names that differ only by
+case, and every pin with an access point and no routing violation.

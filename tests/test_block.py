@@ -21,6 +21,8 @@ BLOCK     = ROOT / "block"
 NETLIST   = BLOCK / "erdiv_block.v"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 KIT_TYP   = FLOW_HOME / "platforms" / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_SLOW  = FLOW_HOME / "platforms" / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_slow_1p08V_125C.lib"
+STEP      = 0.005           # ns past a slack in the CLKD cases
 SITE      = 0.48
 ROW       = 3.78
 TRACK_X   = 0.48
@@ -285,6 +287,88 @@ def test_phases_and_delayed_clocks(tmp_path):
         assert source == f"PH{number}D"
         assert rise < delayed_rise < fall
         assert delayed_fall == pytest.approx(fall)
+
+
+# --------------------------------------------------------------------------
+# CLKD against CLK
+# --------------------------------------------------------------------------
+
+CHECK_LINE = re.compile(r"^(\S+/CLKD) \(\S+\)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+) \((MET|VIOLATED)\)")
+
+
+def clkd_slacks(tmp_path, shift=""):
+    """Fall (setup) and rise (hold) slack of every CLKD data check at ss, in ns."""
+    script = tmp_path / "clkd.tcl"
+    script.write_text(
+        f"read_liberty {KIT_SLOW}\n"
+        f"read_liberty {ROOT / 'lib' / 'erdiv_ss_1p08V_125C.lib'}\n"
+        f"read_verilog {NETLIST}\n"
+        "link_design erdiv_block\n"
+        f"read_sdc {BLOCK / 'constraint.sdc'}\n"
+        f"{shift}\n"
+        "foreach pin [get_pins */CLKD] {\n"
+        "    puts \"edge fall\"\n"
+        "    report_checks -fall_to $pin -format end -digits 4\n"
+        "    puts \"edge rise\"\n"
+        "    report_checks -path_delay min -rise_to $pin -format end -digits 4\n"
+        "}\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    slacks = {}
+    edge = None
+    for line in result.stdout.splitlines():
+        if line.startswith("edge "):
+            edge = line.split()[1]
+            continue
+        found = CHECK_LINE.match(line)
+        if found:
+            slacks.setdefault(found[1], {})[edge] = float(found[4])
+    return result, slacks
+
+
+def doe_stages(number):
+    return {f"nand2_stage{stage}/CLKD" for stage in range(1, STAGES + 1) if phase(stage) == number}
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    result, slacks = clkd_slacks(tmp_path_factory.mktemp("clkd"))
+    assert len(slacks) == STAGES and all(len(edges) == 2 for edges in slacks.values()), result.stdout
+    return slacks
+
+
+def test_clkd_checks_met_as_constrained(nominal):
+    for pin, edges in nominal.items():
+        assert edges["fall"] > 0, pin
+        assert edges["rise"] == pytest.approx(PERIOD / 4, abs=0.05), pin
+
+
+@pytest.mark.parametrize("past, fails", [(-STEP, False), (STEP, True)])
+def test_clkd_late_fall_caught_just_past_slack(tmp_path, nominal, past, fails):
+    margin = min(nominal[pin]["fall"] for pin in doe_stages(1))
+    shift = f"set_clock_latency -source -late -fall {margin + past:.4f} [get_clocks ph1d]"
+    _, slacks = clkd_slacks(tmp_path, shift)
+    late = {pin for pin, edges in slacks.items() if edges["fall"] < 0}
+    assert late == (doe_stages(1) if fails else set())
+    assert all(edges["rise"] > 0 for edges in slacks.values())
+
+
+@pytest.mark.parametrize("past, fails", [(-STEP, False), (STEP, True)])
+def test_clkd_early_rise_caught_just_past_slack(tmp_path, nominal, past, fails):
+    margin = min(nominal[pin]["rise"] for pin in doe_stages(2))
+    shift = (f"set_clock_latency -source -early -rise {-(margin + past):.4f} [get_clocks ph2d]\n"
+             f"set_clock_latency -source -late -rise {-(margin + past):.4f} [get_clocks ph2d]")
+    _, slacks = clkd_slacks(tmp_path, shift)
+    early = {pin for pin, edges in slacks.items() if edges["rise"] < 0}
+    assert early == (doe_stages(2) if fails else set())
+    assert all(edges["fall"] > 0 for edges in slacks.values())
+
+
+def test_clkd_report_reader_refuses_garbled_line():
+    assert CHECK_LINE.match("nand2_stage1/CLKD (erdiv_doe_nand2_p5k1_1)    1.5360    1.5055    0.0305 (MET)")
+    assert not CHECK_LINE.match("nand2_stage1/CLKD (erdiv_doe_nand2_p5k1_1)    1.5360    1.5055    (MET)")
+    assert not CHECK_LINE.match("nand2_stage1/CLK (erdiv_doe_nand2_p5k1_1)    1.5360    1.5055    0.0305 (MET)")
 
 
 # --------------------------------------------------------------------------
