@@ -806,3 +806,174 @@ has three side states. The other eight hold the input toggles and the leakage
 states, one deck of each for every cell at every corner. In the same .ci/run
 under ``taskset -c 0,1`` it took 66.3 s on 2 workers, which is 0.33
 core-seconds for each run or 0.22 for each of the 600 measured edges.
+
+5 Routed block
+--------------
+
+5.1 Design
+~~~~~~~~~~
+
+The block erdiv_block (block/erdiv_block.v) is a structural netlist that
+uses every row cell of the library. It holds a ten-stage chain of
+erdiv_domino_and2_p5k1_1 and a ten-stage chain of erdiv_doe_nand2_p5k1_1.
+Stage k of each chain is clocked by phase k mod 3, so stages 1, 4, 7 and 10
+run on PH1, stages 2, 5 and 8 on PH2, and stages 3, 6 and 9 on PH3. Each DOE
+stage takes CLKD from the port of its phase (PH1D, PH2D, PH3D) until the
+delayed-clock cell exists. Input A of stage 1 comes from DOMINO_IN or DOE_IN,
+A of every later stage from the output of the stage before, and stage 10
+drives DOMINO_OUT or DOE_OUT. Input B of every stage is held high by its own
+sg13g2_tiehi.
+
+The table lists the ports.
+
+.. list-table:: Table 5.1. Ports of erdiv_block
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Port
+     - Direction
+     - Function
+   * - PH1, PH2, PH3
+     - input
+     - phase clocks of period T and 50% duty, each T/3 after the one before
+   * - PH1D, PH2D, PH3D
+     - input
+     - CLKD of the DOE stages on each phase, rising after the phase and
+       falling with it
+   * - DOMINO_IN, DOE_IN
+     - input
+     - input A of stage 1 of each chain
+   * - DOMINO_OUT, DOE_OUT
+     - output
+     - output of stage 10 of each chain
+
+5.2 Flow set-up
+~~~~~~~~~~~~~~~
+
+``make block`` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform in
+build/block-flow, with block/config.mk as its design configuration and the
+views that the same ``make`` has just built (build/lef, build/gds and
+build/lib). It copies 6_final.odb and 6_final.gds to build/block, where the
+routed check of signoff reads them. The set-up differs from the platform's
+defaults as the table gives.
+
+.. list-table:: Table 5.2. Flow settings of erdiv_block
+   :header-rows: 1
+   :widths: 32 30 38
+
+   * - Setting
+     - Value
+     - Reason
+   * - ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS, ADDITIONAL_FAST_LIBS
+     - the tt Liberty, the ss Liberty, the ss Liberty
+     - The platform builds its Liberty lists from these and ignores
+       ADDITIONAL_LIBS. The ss file serves the fast list until an ff corner
+       is characterised.
+   * - ADDITIONAL_LEFS, ADDITIONAL_GDS
+     - every ERDIV cell's LEF and GDS
+     - The routed GDS holds the cells as now drawn.
+   * - DONT_USE_CELLS
+     - every ERDIV cell, added to the platform's list
+     - Synthesis and repair never map static logic onto a Domino or DOE
+       gate.
+   * - DIE_AREA, CORE_AREA
+     - 94.08 by 94.50 um, core from (17.76, 18.90) to (76.32, 75.60) um
+     - The rows start on the 0.48 by 0.42 um track grid, on which the
+       cells' pin crossings lie, and the core's bottom is a whole number of
+       rows from the die's.
+   * - MAKE_TRACKS
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5
+     - The platform's tracks miss the cells' grid.
+   * - PRE_FLOORPLAN_TCL
+     - dont_touch on the six phase nets
+     - A buffer on a CLKD net alone delays its fall past CLK's.
+   * - PRE_CTS_TCL, POST_CTS_TCL
+     - the phase clocks taken away for the tree step, then read again
+     - The phases stay ideal. The tree builder otherwise buffers the phase
+       nets and stops on their dont_touch (ODB-0372).
+   * - GPL_TIMING_DRIVEN
+     - 0
+     - Timing-driven placement lets remove_buffers delete the output
+       buffers.
+   * - FILL_CELLS
+     - sg13g2_fill_1, _2, _4 and _8
+     - Decap cells break M1.b beside other cells.
+   * - NUM_CORES
+     - what ``nproc`` gives
+     - Detailed routing runs on every core that the run may use.
+
+The constraints (block/constraint.sdc) define the three phases at T = 3 ns
+and the three delayed clocks, which rise T/4 after their phase and fall with
+it. A chain moves one stage for each phase, so the ten-stage combinational
+path from a chain's input port to its output port is declared false. The
+Liberty has no setup or hold of the Domino and DOE inputs yet, so the block's
+timing is not judged (signoff/pending).
+
+5.3 Results
+~~~~~~~~~~~
+
+The figures below are from ``make block`` in the run of .ci/run on a clean
+clone on 2026-12-20, on 2 cores (``taskset -c 0,1``). The flow took 77.0 s of
+wall time, most of it in starting each step. The flow's final report at tt
+gives a worst setup slack of 0.02 ns, on the CLKD fall check of a DOE stage.
+
+.. list-table:: Table 5.3. erdiv_block after routing
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Instances other than fill
+     - 44: 20 ERDIV cells, 20 sg13g2_tiehi, 2 input and 2 output
+       sg13g2_buf_1 that the flow put on the chain ports
+   * - Fill cells
+     - 208
+   * - Die and core
+     - 94.08 by 94.50 um, core 58.56 by 56.70 um (3320.35 um2)
+   * - Cell area and utilisation
+     - 918 um2, 28% of the core
+   * - Signal wire length
+     - 868 um (365 um on Metal2, 502 um on Metal3)
+   * - Pin access
+     - 234 access points generated for the pins of the 9 unique instance
+       patterns, 132 valid by Via1, none planar; no pin without one
+   * - Detailed routing
+     - 22, 6, 7 and 4 violations after the first four iterations, 0 after
+       the fifth
+   * - signoff routed check
+     - both cells used as drawn, KLayout DRC with no violation, LVS of 296
+       devices matched
+
+The violations of the middle iterations were Metal2 spacing between the
+routes to the DOE NAND2's CLKD pins (PH1D and PH2D) and the cell's inner
+Metal2 column at x = 8.64 um, 0.19 um above the pin, and once between a Y
+route and the same cell's Metal2. This was seen in a separate detailed-route
+run on the same global route with a report after every iteration. CLKD is a
+single pad over one gate contact, the pin of this library that the router
+reaches with the most difficulty.
+
+The figure shows the routed block, drawn by block/picture.py in KLayout with
+the platform's layer properties from the same run.
+
+.. figure:: erdiv_block.png
+   :width: 90%
+
+   Figure 5.1. erdiv_block after routing and fill, with the platform's power
+   ring and straps
+
+5.4 Use in a block
+~~~~~~~~~~~~~~~~~~
+
+A block that uses the DOE cells must keep the CLK and CLKD nets of every DOE
+stage free of buffers, resizing and clock-tree synthesis (dont_touch), and
+must drive both from matched sources. A buffer on CLKD alone delays its fall
+past CLK's, and the output then pulses high during precharge. The block's
+constraints show how to check the rule with set_data_check at every DOE
+stage. The ERDIV cells belong in DONT_USE_CELLS, so that synthesis never
+maps static logic onto them.
+
+OpenSTA takes every Domino and DOE output for a clock net, because CLK to X
+and CLKD to Y are combinational arcs from clock ports. The power report then
+puts the cells' power in its Clock group, and the slew and capacitance
+limits of X and Y are not seen while the clocks are ideal. This is open in
+signoff/pending.
