@@ -834,6 +834,9 @@ its findings, numbered on from Table 6, with the fix made since.
      - tests/test_block.py::test_clkd_late_fall_caught_just_past_slack,
        test_clkd_early_rise_caught_just_past_slack and
        test_clkd_checks_met_as_constrained.
+       test_clkd_fall_margin_against_hand_estimate matches both margins
+       within 2 ps to the slope of sg13g2_buf_4's fall table times the
+       extra CLK load (30.6 and 22.9 ps).
    * - 53
      - The output constraints timed paths that the circuit does not have.
        DOMINO_OUT showed -0.34 ns at ss on a path from PH1 through the A to X
@@ -847,7 +850,8 @@ its findings, numbered on from Table 6, with the fix made since.
      - The block's STA run at ss reports only one-stage paths and the CLKD
        checks (tests/test_block.py, CLKD cases).
    * - 54
-     - The reviewed run in build/block-flow was older than the sources.
+     - The run in build/block-flow that the review read was older than
+       the sources.
      - low
      - ``make block`` empties its run folder and runs the flow again every
        time, and ``make test`` runs it before sign-off.

@@ -252,20 +252,25 @@ def test_tracks_on_metal1_to_metal5():
 # constraints
 # --------------------------------------------------------------------------
 
-def clock_waveforms(tmp_path):
-    script = tmp_path / "clocks.tcl"
+def run_sta(script, kit, erdiv, body):
+    """OpenSTA on erdiv_block with its constraints, then the given commands."""
     script.write_text(
-        f"read_liberty {KIT_TYP}\n"
-        f"read_liberty {ROOT / 'lib' / 'erdiv_tt_1p20V_25C.lib'}\n"
+        f"read_liberty {kit}\n"
+        f"read_liberty {ROOT / 'lib' / erdiv}\n"
         f"read_verilog {NETLIST}\n"
         "link_design erdiv_block\n"
         f"read_sdc {BLOCK / 'constraint.sdc'}\n"
-        "foreach clock [all_clocks] {\n"
-        "    puts \"clock [get_name $clock] [get_property $clock period] "
-        "[get_full_name [get_property $clock sources]] [$clock waveform]\"\n"
-        "}\n")
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True, timeout=120)
+        f"{body}\n")
+    return subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=120)
+
+
+def clock_waveforms(tmp_path):
+    result = run_sta(tmp_path / "clocks.tcl", KIT_TYP, "erdiv_tt_1p20V_25C.lib",
+                     "foreach clock [all_clocks] {\n"
+                     "    puts \"clock [get_name $clock] [get_property $clock period] "
+                     "[get_full_name [get_property $clock sources]] [$clock waveform]\"\n"
+                     "}")
     waveforms = {}
     for line in result.stdout.splitlines():
         words = line.split()
@@ -298,22 +303,14 @@ CHECK_LINE = re.compile(r"^(\S+/CLKD) \(\S+\)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d
 
 def clkd_slacks(tmp_path, shift=""):
     """Fall (setup) and rise (hold) slack of every CLKD data check at ss, in ns."""
-    script = tmp_path / "clkd.tcl"
-    script.write_text(
-        f"read_liberty {KIT_SLOW}\n"
-        f"read_liberty {ROOT / 'lib' / 'erdiv_ss_1p08V_125C.lib'}\n"
-        f"read_verilog {NETLIST}\n"
-        "link_design erdiv_block\n"
-        f"read_sdc {BLOCK / 'constraint.sdc'}\n"
-        f"{shift}\n"
-        "foreach pin [get_pins */CLKD] {\n"
-        "    puts \"edge fall\"\n"
-        "    report_checks -fall_to $pin -format end -digits 4\n"
-        "    puts \"edge rise\"\n"
-        "    report_checks -path_delay min -rise_to $pin -format end -digits 4\n"
-        "}\n")
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True, timeout=120)
+    result = run_sta(tmp_path / "clkd.tcl", KIT_SLOW, "erdiv_ss_1p08V_125C.lib",
+                     f"{shift}\n"
+                     "foreach pin [get_pins */CLKD] {\n"
+                     "    puts \"edge fall\"\n"
+                     "    report_checks -fall_to $pin -format end -digits 4\n"
+                     "    puts \"edge rise\"\n"
+                     "    report_checks -path_delay min -rise_to $pin -format end -digits 4\n"
+                     "}")
     assert result.returncode == 0, result.stderr
     slacks = {}
     edge = None
@@ -363,6 +360,28 @@ def test_clkd_early_rise_caught_just_past_slack(tmp_path, nominal, past, fails):
     early = {pin for pin, edges in slacks.items() if edges["rise"] < 0}
     assert early == (doe_stages(2) if fails else set())
     assert all(edges["fall"] > 0 for edges in slacks.values())
+
+
+def pin_fall_capacitance(liberty, cell, pin):
+    text = liberty.read_text()
+    body = text[text.index(f"cell ({cell})"):]
+    found = re.search(r"pin \(" + pin + r"\) \{[^}]*?fall_capacitance : ([\d.]+);", body)
+    return float(found[1])
+
+
+def test_clkd_fall_margin_against_hand_estimate(nominal):
+    """The fall margin is sg13g2_buf_4's extra delay into CLK's larger load."""
+    # sg13g2_buf_4 cell_fall at ss, input slew 0.0186 ns: 0.0917749 ns at 0.001 pF, 0.195204 at 0.0936
+    resistance = (0.195204 - 0.0917749) / (0.0936 - 0.001)
+    liberty = ROOT / "lib" / "erdiv_ss_1p08V_125C.lib"
+    domino = pin_fall_capacitance(liberty, "erdiv_domino_and2_p5k1_1", "CLK")
+    doe = pin_fall_capacitance(liberty, "erdiv_doe_nand2_p5k1_1", "CLK")
+    delayed = pin_fall_capacitance(liberty, "erdiv_doe_nand2_p5k1_1", "CLKD")
+    for number in (1, 2):
+        stages = len(doe_stages(number))
+        estimate = resistance * stages * (domino + doe - delayed)
+        for pin in doe_stages(number):
+            assert nominal[pin]["fall"] == pytest.approx(estimate, abs=0.002), pin
 
 
 def test_clkd_report_reader_refuses_garbled_line():
