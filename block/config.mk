@@ -53,8 +53,8 @@ export PRE_FLOORPLAN_TCL    = $(ERDIV_ROOT)/block/clock_nets.tcl
 # clock tree
 # --------------------------------------------------------------------------
 
-# The phases stay ideal: a tree would buffer CLK apart from CLKD, and the
-# tree builder stops on the phase nets' dont_touch (ODB-0372). The clocks are
+# The phases stay ideal, because a tree would buffer CLK apart from CLKD, and
+# the tree builder stops on the phase nets' dont_touch (ODB-0372). The clocks are
 # taken away for the tree step only and read again after it, so that step's
 # own repair and metrics see no phase clock.
 export PRE_CTS_TCL          = $(ERDIV_ROOT)/block/phases_ideal.tcl
