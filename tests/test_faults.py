@@ -77,7 +77,7 @@ def test_patch_applies_to_route_copy(tmp_path):
     result = git_apply(PATCH, tmp_path, "--check")
     assert result.returncode == 0, result.stderr
 
-    # run in a subfolder of another work tree, git apply ignores the patch and still succeeds
+    # inside another work tree git apply skips the patch and still succeeds, so the file is compared
     result = git_apply(PATCH, tmp_path)
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "erdiv" / "route.py").read_text() != (ROOT / "erdiv" / "route.py").read_text()
