@@ -316,7 +316,8 @@ def grid_lines(start, pitch, low, high):
 
 
 def pin_sites(template, shapes, net, seed, width):
-    """Grid crossings on a pin's Metal1 whose Via1_YY clears every other net's Metal2 by M2.b."""
+    """Grid crossings on a pin's Metal1 where a Via1_YY or a Via1_XX clears every other net's
+    Metal2 by M2.b and every other net's Metal1 by M1.b."""
     frame = template.frame
     metal1 = [s for s in shapes if s.layer == "Metal1" and s.net == net]
     pin = connected(metal1, seed)
@@ -326,15 +327,23 @@ def pin_sites(template, shapes, net, seed, width):
         ys = grid_lines(frame.m1_offset, frame.m1_pitch, s.y0, s.y1)
         crossings.update((x, y) for x in xs for y in ys
                          if frame.vss_rail.high < y < frame.vdd_rail.low)
-    others = [s for s in shapes if s.layer == "Metal2" and s.net != net]
-    limit = template.rules["M2.b"] - 1e-6
-    x0, y0, x1, y1 = template.pin_via["Metal2"]
+    vias = [via for via in (template.pin_via, template.side_via) if via]
     sites = []
     for x, y in sorted(crossings, key=lambda site: (site[1], site[0])):
-        via = dev.Rect("Metal2", round(x + x0, 4), round(y + y0, 4), round(x + x1, 4), round(y + y1, 4), net)
-        if all(not via.touches(other) and via.spaced(other) >= limit for other in others):
+        if any(all(pad_clear(template, shapes, net, via, layer, x, y) for layer in ("Metal2", "Metal1"))
+               for via in vias):
             sites.append((x, y))
     return sites
+
+
+def pad_clear(template, shapes, net, via, layer, x, y):
+    """Whether a via's pad on `layer` at (x, y) clears every other net's shapes on it."""
+    rule = {"Metal1": "M1.b", "Metal2": "M2.b"}[layer]
+    limit = template.rules[rule] - 1e-6
+    x0, y0, x1, y1 = via[layer]
+    pad = dev.Rect(layer, round(x + x0, 4), round(y + y0, 4), round(x + x1, 4), round(y + y1, 4), net)
+    others = [s for s in shapes if s.layer == layer and s.net != net]
+    return all(not pad.touches(other) and pad.spaced(other) >= limit for other in others)
 
 
 # --------------------------------------------------------------------------

@@ -44,6 +44,7 @@ class Template:
     nmos_ceiling:    float
     pmos_floor:      float
     pin_via:         dict
+    side_via:        dict = None      # Via1_XX, the pad that is narrow in y
 
     @property
     def longest_gate(self):
@@ -124,8 +125,9 @@ def build_template(kit="ihp-sg13g2", root=None):
     if not tracks:
         raise ValueError("no channel track fits between the rows")
     pin_via = read_via("Via1_YY", kit, root)
+    side_via = read_via("Via1_XX", kit, root)
     template = Template(frame, rules, lane_pitch, nmos_bottom, 0.0, pmos_top, 0.0, (), minimum_finger,
-                        nmos_ceiling, pmos_floor, pin_via)
+                        nmos_ceiling, pmos_floor, pin_via, side_via)
     return window(template, tracks)
 
 

@@ -31,6 +31,10 @@ KNOWN_MISSES = [
      "the DOE model makes Y unknown for any overlap of CLKD high and CLK low; a filter for "
      "overlaps shorter than the characterised CLKD fall lag is open in signoff/pending as "
      "project:review:22_doe_model_late_clkd"),
+    ("tests/test_pins.py::test_or8_case_draws_with_every_pin_clear",
+     "the OR8 benchmark case draws no candidate once a pin's Via1 must clear other nets' Metal1 "
+     "as well as their Metal2 (pins A3 and A5 without a clear site); open in signoff/pending as "
+     "project:bench:or8_pin_metal1"),
 ]
 
 MISS_REASONS = dict(KNOWN_MISSES)

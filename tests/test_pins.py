@@ -58,16 +58,23 @@ def lone_pin(net="P"):
 
 
 def metal2_above(gap, net="Q"):
-    """Metal2 in the pin's column, its lower edge gap um above the pin via's Metal2."""
-    low = round(TRACK + 0.145 + gap, 4)
+    """Metal2 in the pin's column, its lower edge gap um above the Metal2 of a Via1_XX,
+    the via whose Metal2 is narrower in y."""
+    low = round(TRACK + 0.1 + gap, 4)
     return Rect("Metal2", COLUMN - 0.1, low, COLUMN + 0.1, low + 1.0, net)
+
+
+def test_pin_vias_of_the_platform(template):
+    assert template.pin_via["Metal1"] == (-0.105, -0.145, 0.105, 0.145)
+    assert template.pin_via["Metal2"] == (-0.1, -0.145, 0.1, 0.145)
+    assert template.side_via["Metal1"] == (-0.145, -0.105, 0.145, 0.105)
+    assert template.side_via["Metal2"] == (-0.145, -0.1, 0.145, 0.1)
 
 
 @pytest.mark.parametrize("gap, clear", [(0.21, True), (0.205, False)], ids=["at_M2.b", "past_M2.b"])
 @pytest.mark.parametrize("order", ["pin_first", "metal2_first"])
 def test_site_clearance_limit(template, gap, clear, order):
     assert template.rules["M2.b"] == 0.21
-    assert template.pin_via["Metal2"] == (-0.1, -0.145, 0.1, 0.145)
     pin = lone_pin()
     shapes = [pin, metal2_above(gap)]
     if order == "metal2_first":
@@ -82,6 +89,33 @@ def test_site_clearance_beside(template, offset, clear):
     other = Rect("Metal2", COLUMN + offset - 0.1, 0.5, COLUMN + offset + 0.1, 3.0, "Q")
     sites = pin_sites(template, [other, pin], "P", pin, 4.32)
     assert sites == ([(COLUMN, TRACK)] if clear else [])
+
+
+# Metal1 of another net beside the pin's via: in x the Via1_YY pad is the
+# narrower (0.105 um from the centre), in y the Via1_XX pad (0.105 um)
+@pytest.mark.parametrize("gap, clear", [(0.18, True), (0.175, False)], ids=["at_M1.b", "past_M1.b"])
+@pytest.mark.parametrize("side", ["beside", "above"])
+@pytest.mark.parametrize("order", ["pin_first", "metal1_first"])
+def test_site_metal1_clearance_limit(template, gap, clear, side, order):
+    assert template.rules["M1.b"] == 0.18
+    pin = lone_pin()
+    if side == "beside":
+        edge = round(COLUMN - 0.105 - gap, 4)
+        other = Rect("Metal1", edge - 0.5, TRACK - 0.08, edge, TRACK + 0.08, "Q")
+    else:
+        edge = round(TRACK + 0.105 + gap, 4)
+        other = Rect("Metal1", COLUMN - 0.08, edge, COLUMN + 0.08, edge + 0.5, "Q")
+    shapes = [pin, other] if order == "pin_first" else [other, pin]
+    assert pin_sites(template, shapes, "P", pin, 4.32) == ([(COLUMN, TRACK)] if clear else [])
+
+
+def test_site_metal1_blocked_both_ways(template):
+    pin = lone_pin()
+    beside = Rect("Metal1", COLUMN - 0.105 - 0.175 - 0.5, TRACK - 0.08, COLUMN - 0.105 - 0.175, TRACK + 0.08, "Q")
+    above = Rect("Metal1", COLUMN - 0.08, TRACK + 0.105 + 0.175, COLUMN + 0.08, TRACK + 0.8, "R")
+    assert pin_sites(template, [pin, beside], "P", pin, 4.32) == []
+    assert pin_sites(template, [pin, above], "P", pin, 4.32) == []
+    assert pin_sites(template, [pin, beside, above], "P", pin, 4.32) == []
 
 
 def test_own_metal2_does_not_block(template):
