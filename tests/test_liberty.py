@@ -17,6 +17,7 @@ from erdiv.characterise import liberty
 from erdiv.characterise.liberty import LibertyError
 from erdiv.characterise.spice import Corner
 from erdiv.characterise.verilog import Timing, _specify_lines, liberty_timing
+from erdiv.circuits import registry
 
 
 # ==========================================================================
@@ -223,7 +224,7 @@ def transition_tables(pin):
 
 @pytest.mark.parametrize("path", LIBERTY, ids=lambda path: path.stem)
 def test_committed_cells(path):
-    assert sorted(committed_cells(path)) == sorted(CELLS)
+    assert sorted(committed_cells(path)) == sorted(registry())
 
 
 @pytest.mark.parametrize("cell", CELLS)

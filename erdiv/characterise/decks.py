@@ -110,11 +110,14 @@ def step_limit(item):
     return STEP_CAP
 
 
-def deck(title, header_lines, netlist_path, cell, ports, inputs, output, items, files, hold_step=None):
+def deck(title, header_lines, netlist_path, cell, ports, inputs, output, items, files, hold_step=None,
+         initial=(), step=None):
     """One ngspice session that runs every item in turn and writes each one's waves.
 
     `items` are (Timeline, load, vdd) triples; each writes its inputs, its
-    output and the supply and input currents to its own file.
+    output and the supply and input currents to its own file. `initial`
+    holds (inner net, level) pairs that every run starts from, and `step`
+    replaces the largest time step of every run.
     """
     if len(items) != len(files):
         raise DeckError("one wave file is needed for each run")
@@ -129,7 +132,9 @@ def deck(title, header_lines, netlist_path, cell, ports, inputs, output, items, 
         "vvdd vdd 0 {vdd}",
     ]
     lines += [f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
-    lines += [instance("dut", cell, ports, nets), f"cload {node(output)} 0 1f", OPTIONS,
+    lines += [instance("dut", cell, ports, nets), f"cload {node(output)} 0 1f", OPTIONS]
+    lines += [f".ic v(xdut.{net})={level * items[0][2]:g}" for net, level in initial]
+    lines += [
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     probes = " ".join(columns(inputs, output))
     for (line, load, volts), name in zip(items, files):
@@ -138,7 +143,7 @@ def deck(title, header_lines, netlist_path, cell, ports, inputs, output, items, 
             raise DeckError(f"{cell}: no wave for input {', '.join(missing)}")
         lines += [f"alter @v{node(pin)}[pwl] = [ {pwl(line.sources[pin], volts)} ]" for pin in inputs]
         lines.append(f"alter cload = {load:.6g}")
-        limit = step_limit(line)
+        limit = step or step_limit(line)
         if hold_step and not line.windows:
             limit = hold_step
         lines += [f"tran {limit / 10:.6g} {line.end + END_MARGIN:.12g} 0 {limit:.6g}",

@@ -9,6 +9,8 @@ import numpy
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
+from .plan import CLOCK_SLEWS, DATA_SLEWS
+
 GENERATOR = "erdiv.characterise.library"
 
 # the kit's units and thresholds
@@ -103,18 +105,71 @@ def templates(figures):
         Attribute("index_1", [quoted(", ".join(slews))]),
         Attribute("index_2", [quoted(", ".join(loads))]),
     ])
-    return [delay, energy]
+    found = [delay, energy]
+    kinds = {check.kind for check in cell_plan.checks}
+    if kinds & {"setup", "hold"}:
+        found.append(Group("lu_table_template", [f"{name}_constraint"], attributes=[
+            Attribute("variable_1", "constrained_pin_transition"),
+            Attribute("variable_2", "related_pin_transition"),
+            Attribute("index_1", [quoted(row_text(DATA_SLEWS))]),
+            Attribute("index_2", [quoted(row_text(CLOCK_SLEWS))]),
+        ]))
+    if kinds & {"high", "low"}:
+        found.append(Group("lu_table_template", [f"{name}_pulse"], attributes=[
+            Attribute("variable_1", "constrained_pin_transition"),
+            Attribute("index_1", [quoted(row_text(CLOCK_SLEWS))]),
+        ]))
+    return found
 
 
-def input_pin(cell_plan, pin, figures):
+def constraint(group_name, template, values):
+    """A setup, hold or pulse width table in ns on the constraint grid."""
+    values = numpy.asarray(values, dtype=float) * TIME_SCALE
+    if values.ndim == 2:
+        return table(group_name, template, DATA_SLEWS, CLOCK_SLEWS, values)
+    if values.shape != (len(CLOCK_SLEWS),):
+        raise LibertyError(f"{group_name}: a pulse width table of {values.shape} for {len(CLOCK_SLEWS)} slews")
+    return Group(group_name, [template], attributes=[
+        Attribute("index_1", [quoted(row_text(CLOCK_SLEWS))]),
+        Attribute("values", [quoted(row_text(values))]),
+    ])
+
+
+def check_timings(cell_plan, pin, checks):
+    """Setup and hold of a data pin, or the pulse widths of the clock, as timing groups.
+
+    A pulse width holds for either stored level, so each is the greater of the two.
+    """
+    name, groups = cell_plan.cell, []
+    for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+        if (kind, pin, "rise") not in checks:
+            continue
+        groups.append(Group("timing", [], attributes=[
+            Attribute("related_pin", quoted(cell_plan.clock)),
+            Attribute("timing_type", timing_type),
+        ], groups=[constraint("rise_constraint", f"{name}_constraint", checks[(kind, pin, "rise")]),
+                   constraint("fall_constraint", f"{name}_constraint", checks[(kind, pin, "fall")])]))
+    if ("high", pin, "rise") in checks:
+        high = numpy.maximum(checks[("high", pin, "rise")], checks[("high", pin, "fall")])
+        low = numpy.maximum(checks[("low", pin, "rise")], checks[("low", pin, "fall")])
+        groups.append(Group("timing", [], attributes=[
+            Attribute("related_pin", quoted(pin)),
+            Attribute("timing_type", "min_pulse_width"),
+        ], groups=[constraint("rise_constraint", f"{name}_pulse", high),
+                   constraint("fall_constraint", f"{name}_pulse", low)]))
+    return groups
+
+
+def input_pin(cell_plan, pin, figures, checks=None):
     rise, fall = figures["rise_capacitance"] * CAP_SCALE, figures["fall_capacitance"] * CAP_SCALE
-    group = Group("pin", [pin], attributes=[
+    attributes = [Attribute("clock", "true")] if cell_plan.flop and pin == cell_plan.clock else []
+    group = Group("pin", [pin], attributes=attributes + [
         Attribute("direction", "input"),
         Attribute("capacitance", number((rise + fall) / 2)),
         Attribute("rise_capacitance", number(rise)),
         Attribute("fall_capacitance", number(fall)),
-        Attribute("max_transition", number(max(cell_plan.slews))),
-    ])
+        Attribute("max_transition", number(cell_plan.limits.get(pin, max(cell_plan.slews)))),
+    ], groups=check_timings(cell_plan, pin, checks or {}))
     for when, energy in figures["energy"].items():
         power = Group("internal_power", [], groups=[
             scalar("rise_power", energy["rise"] * ENERGY_SCALE),
@@ -167,10 +222,11 @@ def output_pin(figures):
     slews, loads = cell_plan.slews, cell_plan.loads
     groups = []
     for arc in cell_plan.arcs:
+        edge_type = "rising_edge" if cell_plan.flop and arc.related == cell_plan.clock else "combinational"
         timing = Group("timing", [], attributes=[
             Attribute("related_pin", quoted(arc.related)),
             Attribute("timing_sense", arc.sense),
-            Attribute("timing_type", "combinational"),
+            Attribute("timing_type", edge_type),
         ])
         for edge in arc.edges:
             found = arcs[(arc.related, edge)]
@@ -214,8 +270,13 @@ def cell_group(figures, lef_folder):
         group.groups.append(Group("latch", [quoted(name) for name in storage["names"]], attributes=[
             Attribute(key, quoted(storage[key])) for key in ("enable", "data_in", "preset", "clear")
             if key in storage]))
+    if cell_plan.flop:
+        flop = cell_plan.flop
+        group.groups.append(Group("ff", [quoted(name) for name in flop["names"]], attributes=[
+            Attribute("clocked_on", quoted(flop["clocked_on"])),
+            Attribute("next_state", quoted(flop["next_state"]))]))
     for pin in cell_plan.inputs:
-        group.groups.append(input_pin(cell_plan, pin, figures["pins"][pin]))
+        group.groups.append(input_pin(cell_plan, pin, figures["pins"][pin], figures.get("checks")))
     group.groups.append(output_pin(figures))
     return group
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from . import decks, liberty, measure, plan, spice
+from . import decks, liberty, measure, plan, sequential, spice
 from .hold import HoldError, subckt_ports
 
 GENERATOR = "erdiv.characterise.library"
@@ -27,7 +27,7 @@ class CharacteriseError(Exception):
 
 @dataclass(frozen=True)
 class Job:
-    kind:    str           # "arc", "toggle" or "leak"
+    kind:    str           # "arc", "toggle", "leak" or "check"
     cell:    str
     corner:  str
     name:    str
@@ -70,7 +70,7 @@ def leak_items(cell_plan, corner):
     items = []
     for state in cell_plan.states:
         line = decks.timeline(state.start, state.lead, (), plan.QUICK * 1e-9, cell_plan.loads[0] * 1e-12,
-                              plan.QUICK * 1e-9, corner_scale(corner), hold=decks.HOLD_WINDOW)
+                              plan.QUICK * 1e-9, corner_scale(corner), hold=cell_plan.parked)
         items.append((line, cell_plan.loads[0] * 1e-12, corner.vdd))
     return items
 
@@ -130,6 +130,32 @@ def quiet_figures(waves, window, pin, output, vdd):
     return {"capacitance": abs(charge) / vdd, "energy": energy}
 
 
+def toggle_figures(waves, window, cell_plan, vdd):
+    """A toggle's figures; the divider's clock moves Q at its rise, so that
+    edge gives its capacitance only, and its energy goes to the clock arc."""
+    pin = window.event.pin
+    if cell_plan.flop and not cell_plan.flop["next_state"] in cell_plan.inputs and window.event.level == 1:
+        time = waves["time"]
+        charge = measure.charge(time, waves[f"i(v{decks.node(pin)})"], window.start, window.end)
+        return {"capacitance": abs(charge) / vdd, "energy": 0.0}
+    return quiet_figures(waves, window, pin, cell_plan.output, vdd)
+
+
+def held_output(waves, state, output, vdd):
+    """A state that names the output level must still hold it when its leakage is read.
+
+    A TSPC node floats with the clock parked and drifts, so a state lost
+    before the reading has no leakage of its own.
+    """
+    levels = {part.lstrip("!"): 0 if part.startswith("!") else 1 for part in state.when.split("&")}
+    if output not in levels:
+        return
+    level = float(waves[f"v({decks.node(output)})"][-1])
+    if abs(level - levels[output] * vdd) > RAIL_SHARE * vdd:
+        raise measure.MeasureError(f"state {state.when}: {output} has drifted to {level:.3f} V "
+                                   f"when its leakage is read")
+
+
 def leak_figure(waves, line, vdd):
     time = waves["time"]
     current = measure.mean_between(time, waves["i(vvdd)"], line.end - decks.LEAK_AVERAGE, line.end)
@@ -144,6 +170,12 @@ def work(job):
     """Write, run and measure one deck; every failure is raised with the job's name."""
     corner = spice.corners()[job.corner]
     cell_plan = plan.plan_of(job.cell)
+    if job.kind == "check":
+        checks = {f"{check.kind}_{check.pin}_{check.edge}": check for check in cell_plan.checks}
+        if job.name not in checks:
+            raise CharacteriseError(f"{job.cell}: no check {job.name}")
+        return list(sequential.search(cell_plan, checks[job.name], corner, job.netlist, Path(job.folder),
+                                      corner_scale(corner)))
     items = items_of(job, cell_plan, corner)
     folder = Path(job.folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -153,9 +185,9 @@ def work(job):
     ports = subckt_ports(job.netlist, job.cell)
     title = f"{job.cell} {job.kind} {job.name} at {job.corner}"
     header = spice.header(corner).rstrip("\n").split("\n")
-    hold_step = decks.HOLD_WINDOW / 50 if job.kind == "leak" else None
+    hold_step = cell_plan.parked / 50 if job.kind == "leak" else None
     text = decks.deck(title, header, job.netlist, job.cell, ports, cell_plan.inputs, cell_plan.output,
-                      items, files, hold_step)
+                      items, files, hold_step, cell_plan.initial)
     spice.run(folder, text, "deck")
     names = decks.columns(cell_plan.inputs, cell_plan.output)
     found = []
@@ -167,10 +199,12 @@ def work(job):
         if job.kind == "arc":
             found.append([edge_figures(waves, window, cell_plan.output, vdd, load) for window in line.windows])
         elif job.kind == "toggle":
-            found.append([quiet_figures(waves, window, window.event.pin, cell_plan.output, vdd)
-                          for window in line.windows])
+            found.append([toggle_figures(waves, window, cell_plan, vdd) for window in line.windows])
         else:
             found.append(leak_figure(waves, line, vdd))
+    if job.kind == "leak":
+        for state, name in zip(cell_plan.states, files):
+            held_output(spice.read_waves(folder / name, names), state, cell_plan.output, vdd)
     return found
 
 
@@ -178,7 +212,7 @@ def guarded(job):
     try:
         return job, work(job), None
     except (CharacteriseError, decks.DeckError, HoldError, liberty.LibertyError, measure.MeasureError,
-            plan.PlanError, spice.SpiceError) as error:
+            plan.PlanError, sequential.CheckError, spice.SpiceError) as error:
         return job, None, f"{job.cell} {job.kind} {job.name} at {job.corner}: {error}"
 
 
@@ -199,6 +233,9 @@ def jobs_of(cells, corners, extracted, build):
                      for run in cell_plan.runs()]
             jobs.append(Job("toggle", cell, corner, "toggle", str(netlist), str(folder / "toggle")))
             jobs.append(Job("leak", cell, corner, "leak", str(netlist), str(folder / "leak")))
+            for check in cell_plan.checks:
+                name = f"{check.kind}_{check.pin}_{check.edge}"
+                jobs.append(Job("check", cell, corner, name, str(netlist), str(folder / name)))
     return jobs
 
 
@@ -248,16 +285,21 @@ def arc_tables(cell_plan, figures_of_run):
             table = {key: numpy.zeros(shape) for key in ("delay", "slew", "energy")}
             chosen = numpy.empty(shape, dtype=object)
 
-            # position of this edge among each run's measured edges
+            # position of this edge among each run's measured edges; each run
+            # of a split arc shows one edge, and the runs that show it count
             positions = {}
             for run in arc.runs:
                 edges = [event for event in run.events if event.output]
                 index = [position for position, event in enumerate(edges)
                          if event.pin == arc.related and event.edge == edge]
+                if not index and arc.split:
+                    continue
                 if len(index) != 1:
                     raise CharacteriseError(f"{cell_plan.cell}: run {run.name} does not show "
                                             f"{arc.related} to {arc.output} {edge} once")
                 positions[run.name] = index[0]
+            if not positions:
+                raise CharacteriseError(f"{cell_plan.cell}: no run shows {arc.related} to {arc.output} {edge}")
 
             for row in range(shape[0]):
                 for column in range(shape[1]):
@@ -302,21 +344,28 @@ def leakage(cell_plan, watts):
 def cell_figures(cell, corner, results):
     """Everything the Liberty writer needs of one cell at one corner."""
     cell_plan = plan.plan_of(cell)
-    by_run, toggles, watts = {}, None, None
+    by_run, toggles, watts, checks = {}, None, None, {}
     for job, found in results.items():
         if job.cell != cell or job.corner != corner:
             continue
         if job.kind == "arc":
             by_run[job.name] = found
+        elif job.kind == "check":
+            checks[job.name] = found
         elif job.kind == "toggle":
             toggles = found
         else:
             watts = found
     missing = [run.name for run in cell_plan.runs() if run.name not in by_run]
+    missing += [f"{check.kind}_{check.pin}_{check.edge}" for check in cell_plan.checks
+                if f"{check.kind}_{check.pin}_{check.edge}" not in checks]
     if missing or toggles is None or watts is None:
         raise CharacteriseError(f"{cell} at {corner}: runs missing ({', '.join(missing) or 'toggle or leak'})")
+    tables = {(check.kind, check.pin, check.edge):
+              sequential.table(check, checks[f"{check.kind}_{check.pin}_{check.edge}"])
+              for check in cell_plan.checks}
     return {"plan": cell_plan, "arcs": arc_tables(cell_plan, by_run), "pins": pin_figures(cell_plan, toggles),
-            "leakage": leakage(cell_plan, watts)}
+            "leakage": leakage(cell_plan, watts), "checks": tables}
 
 
 # ==========================================================================

@@ -6,6 +6,7 @@ import itertools
 from dataclasses import dataclass, field
 
 from ..circuits import registry
+from .decks import HOLD_WINDOW
 from .verilog import _pulldown_tokens
 
 
@@ -21,11 +22,25 @@ class PlanError(Exception):
 SLEWS = {
     "domino": (0.0186, 0.05, 0.1, 0.2, 0.4),
     "doe":    (0.0186, 0.05, 0.1, 0.2, 0.4),
+    "tspc":   (0.0186, 0.1, 0.3, 0.6, 1.263),
 }
 LOADS = {
     "domino": (0.001, 0.004, 0.01, 0.02, 0.04),
     "doe":    (0.001, 0.004, 0.01, 0.02, 0.04),
+    "tspc":   (0.001, 0.004, 0.01, 0.02, 0.04),
 }
+
+# A TSPC stage toggled twice on a clock of 2.5 ns (20 to 80%) at tt, so the
+# clock of a TSPC cell stops at 1.263 ns, a point of the kit's index
+TSPC_CLOCK_LIMIT = 1.263
+
+# A TSPC node floats while the clock is parked, and the flip-flop lost Q within
+# 10 us at ss with CLK high and D low, so TSPC leakage is read after 2 us
+TSPC_PARKED      = 2e-6
+
+# constraint grid: the kit's 4 x 4 on data, and on the clock up to its limit
+DATA_SLEWS       = (0.0186, 0.51636, 1.263, 2.5074)
+CLOCK_SLEWS      = (0.0186, 0.2, 0.51636, 1.263)
 
 # edges that only lead up to a measurement, 20 to 80% in ns
 QUICK = 0.0186
@@ -48,6 +63,7 @@ class Arc:
     sense:   str
     edges:   tuple                 # "rise", "fall" or both, of the output
     runs:    tuple                 # one Run for each side state
+    split:   bool = False          # each run shows one of the edges
 
 
 @dataclass(frozen=True)
@@ -79,6 +95,18 @@ class Toggle:
     when:    str = ""
 
 
+@dataclass(frozen=True)
+class Check:
+    """A setup, hold or pulse width, found by bisection on the constraint grid.
+
+    `kind` is "setup", "hold", "high" or "low"; `edge` is the data pin's edge
+    for setup and hold, or the level that the flip-flop stores for a pulse.
+    """
+    kind:    str
+    pin:     str
+    edge:    str
+
+
 @dataclass
 class Plan:
     cell:     str
@@ -91,6 +119,12 @@ class Plan:
     states:   list = field(default_factory=list)
     toggles:  list = field(default_factory=list)
     storage:  dict = field(default_factory=dict)
+    flop:     dict = field(default_factory=dict)      # ff group: names, clocked_on, next_state
+    clock:    str = ""
+    limits:   dict = field(default_factory=dict)      # max_transition of input pins, ns
+    initial:  tuple = ()                              # ((inner net, level), ...) at power-up
+    checks:   list = field(default_factory=list)
+    parked:   float = HOLD_WINDOW                     # leakage read this long after parking, s
 
     def points(self):
         """Delay points of the plan: every side-state run at every slew and load."""
@@ -252,10 +286,84 @@ def doe_plan(cell, inputs, pulldown, clock="CLK", delayed="CLKD", output="Y"):
 
 
 # ==========================================================================
+# TSPC flip-flop and divider
+# ==========================================================================
+
+def tspc_dff_plan(cell, data="D", clock="CLK", output="Q"):
+    plan = Plan(cell, [data, clock], output, "IQ", SLEWS["tspc"], LOADS["tspc"], clock=clock,
+                flop={"names": ("IQ", "IQN"), "clocked_on": clock, "next_state": data},
+                limits={data: max(DATA_SLEWS), clock: TSPC_CLOCK_LIMIT}, parked=TSPC_PARKED)
+
+    # clock arc: a rising edge that takes in new data, each way
+    runs = []
+    for level, edge in ((1, "rise"), (0, "fall")):
+        start = levels_tuple({data: 1 - level, clock: 0})
+        lead = (Event(clock, 1), Event(clock, 0), Event(data, level))
+        runs.append(Run(f"{clock}_{edge}", start, lead, (Event(clock, 1, output, edge),)))
+    plan.arcs.append(Arc(clock, output, "non_unate", ("rise", "fall"), tuple(runs), split=True))
+
+    # leakage states: the clock parked each way, every data level and stored level
+    for clock_level in (0, 1):
+        for stored in (0, 1):
+            for level in (0, 1):
+                if clock_level:
+                    lead = (Event(clock, 1),)
+                else:
+                    lead = (Event(clock, 1), Event(clock, 0))
+                if level != stored:
+                    lead += (Event(data, level),)
+                plan.states.append(State(when_text({clock: clock_level, data: level, output: stored}),
+                                         levels_tuple({data: stored, clock: 0}), lead))
+
+    # toggles: data with the clock each way; the clock with data equal to Q
+    for clock_level in (0, 1):
+        lead = (Event(clock, 1),) if clock_level else ()
+        plan.toggles.append(Toggle(data, levels_tuple({data: 0, clock: 0}), lead,
+                                   when_text({clock: clock_level})))
+    for level in (0, 1):
+        plan.toggles.append(Toggle(clock, levels_tuple({data: level, clock: 0}),
+                                   (Event(clock, 1), Event(clock, 0)),
+                                   when_text({data: level, output: level})))
+
+    # setup and hold of data, and the clock's pulse widths with either level stored
+    plan.checks = [Check(kind, data, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
+    plan.checks += [Check(kind, clock, edge) for kind in ("high", "low") for edge in ("rise", "fall")]
+    return plan
+
+
+def tspc_div2_plan(cell, clock="CLK", output="Q", state="n3"):
+    # n3, the inverse of Q, starts high, so every run starts with Q low
+    plan = Plan(cell, [clock], output, "IQ", SLEWS["tspc"], LOADS["tspc"], clock=clock,
+                flop={"names": ("IQ", "IQN"), "clocked_on": clock, "next_state": "IQN"},
+                limits={clock: TSPC_CLOCK_LIMIT}, initial=((state, 1),), parked=TSPC_PARKED)
+
+    # clock arc: Q rises at the first rising edge and falls at the second
+    start = levels_tuple({clock: 0})
+    runs = (Run(f"{clock}_rise", start, (), (Event(clock, 1, output, "rise"),)),
+            Run(f"{clock}_fall", start, (Event(clock, 1), Event(clock, 0)), (Event(clock, 1, output, "fall"),)))
+    plan.arcs.append(Arc(clock, output, "non_unate", ("rise", "fall"), runs, split=True))
+
+    # leakage states: the clock parked each way with either stored level
+    leads = {(0, 0): (), (1, 1): (Event(clock, 1),),
+             (0, 1): (Event(clock, 1), Event(clock, 0)),
+             (1, 0): (Event(clock, 1), Event(clock, 0), Event(clock, 1))}
+    for (clock_level, stored), lead in leads.items():
+        plan.states.append(State(when_text({clock: clock_level, output: stored}), start, lead))
+
+    # Q moves at every rising clock edge, so the clock's energy there is the
+    # arc's, and its toggle is judged only on the falling edge
+    plan.toggles.append(Toggle(clock, start, ()))
+
+    # pulse widths, from either stored level
+    plan.checks = [Check(kind, clock, edge) for kind in ("high", "low") for edge in ("rise", "fall")]
+    return plan
+
+
+# ==========================================================================
 # Cells
 # ==========================================================================
 
-PLANNERS = {"domino": domino_plan, "doe": doe_plan}
+PLANNERS = {"domino": domino_plan, "doe": doe_plan, "tspc_dff": tspc_dff_plan, "tspc_div2": tspc_div2_plan}
 
 
 def plan_of(cell):

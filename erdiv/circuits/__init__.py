@@ -22,5 +22,5 @@ def width(count):
 
 
 def registry():
-    from . import doe, domino
-    return {**domino.CELLS, **doe.CELLS}
+    from . import doe, domino, tspc
+    return {**domino.CELLS, **doe.CELLS, **tspc.CELLS}
