@@ -15,7 +15,7 @@ FLOW_OUT  := $(FLOW_RUN)/results/ihp-sg13g2/erdiv_block/base
 FLOW_LOGS := $(FLOW_RUN)/logs/ihp-sg13g2/erdiv_block/base
 TIMED    = /usr/bin/time -f "step $(1): %e s wall"
 
-.PHONY: all cells extract lib verilog block views test pytest signoff bench sizing clean
+.PHONY: all cells extract lib verilog block views test pytest signoff bench sizing study clean
 
 # main job: every view of every cell, and the routed block
 all: verilog block
@@ -30,9 +30,11 @@ $(STAMP): requirements.txt
 cells: $(STAMP)
 	$(call TIMED,cells) $(PYTHON) -m erdiv cells --build $(BUILD)
 
-# netlists with parasitics, as signoff judges them
+# netlists with parasitics, as signoff judges them, and the kit flip-flop
+# that the divider bench runs beside the TSPC divider
 extract: cells
 	$(call TIMED,extract) signoff extract $(CONFIG) -j $(CORES) --out $(BUILD)/extract
+	$(call TIMED,extract-kit) signoff extract $(CONFIG) sg13g2_dfrbp_1 --out $(BUILD)/extract-kit
 
 # Liberty of every corner from the extracted netlists
 lib: extract
@@ -85,6 +87,10 @@ bench: $(STAMP)
 # sizing sweep of the Domino AND2 on extracted cells, outside CI
 sizing: $(STAMP)
 	$(PYTHON) -m erdiv.characterise.sizing --build $(BUILD)
+
+# lowest clock rate of the TSPC cells at 125 C on every process corner, outside CI
+study: extract
+	$(PYTHON) -m erdiv.study.lowest_rate -j $(CORES) --folder $(BUILD)/study/lowest_rate
 
 clean:
 	rm -rf $(BUILD)
