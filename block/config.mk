@@ -68,6 +68,11 @@ export ERDIV_SDC            = $(SDC_FILE)
 # Timing-driven placement lets remove_buffers delete the output buffers.
 export GPL_TIMING_DRIVEN    = 0
 
+# The power ring's via stacks reach Metal3 at every row on the left and right
+# sides, and a port placed there met one (Metal3 spacing of DIV_CLK to VDD),
+# so the ports go on the top and bottom sides.
+export PLACE_PINS_ARGS      = -exclude left:* -exclude right:*
+
 # Decap cells break M1.b beside other cells, so fill with fill cells only.
 export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 

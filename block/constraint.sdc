@@ -1,5 +1,5 @@
 # ==========================================================================
-# constraint.sdc   three overlapping phases of erdiv_block
+# constraint.sdc   phases and divider clock of erdiv_block
 # ==========================================================================
 
 set clk_period 3.0
@@ -53,5 +53,22 @@ set_false_path -hold -to [get_ports {DOMINO_OUT DOE_OUT}]
 # A static timer would carry data through several stages within one phase.
 # Each stage evaluates on its own phase, so only paths of one stage are timed
 # here, and the timing of the chain as a whole is left to the chain benches.
-set stage_inputs [get_pins -of_objects [get_cells -filter "ref_name =~ erdiv_*" *] -filter "direction == input"]
+# The TSPC cells stay out of this rule, or OpenSTA drops the divider's paths.
+set stages       [get_cells -filter "ref_name =~ erdiv_domino_* || ref_name =~ erdiv_doe_*" *]
+set stage_inputs [get_pins -of_objects $stages -filter "direction == input"]
 set_false_path -through $stage_inputs -through $stage_inputs
+
+# --------------------------------------------------------------------------
+# divider chain on its own clock
+# --------------------------------------------------------------------------
+
+# At ss the path from DIV_CLK through the tree, the retimer and the output
+# buffer reaches DIV_OUT 0.65 ns after the edge, so the period is 0.8 ns.
+set div_period 0.8
+
+create_clock -name div_clk -period $div_period [get_ports DIV_CLK]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X \
+    -input_transition_rise 0.1 -input_transition_fall 0.1 [get_ports DIV_CLK]
+
+set_output_delay 0.0 -clock div_clk [get_ports DIV_OUT]
+set_load 0.01 [get_ports DIV_OUT]

@@ -11,8 +11,10 @@ module erdiv_block (
     input  wire PH3D,
     input  wire DOMINO_IN,
     input  wire DOE_IN,
+    input  wire DIV_CLK,
     output wire DOMINO_OUT,
-    output wire DOE_OUT
+    output wire DOE_OUT,
+    output wire DIV_OUT
 );
 
     // ======================================================================
@@ -237,6 +239,25 @@ module erdiv_block (
         .CLK  (PH1),
         .CLKD (PH1D),
         .Y    (DOE_OUT)
+    );
+
+    // ======================================================================
+    // divider chain, divide-by-2 and retiming flip-flop on DIV_CLK
+    // ======================================================================
+
+    wire half_rate;
+
+    // divide-by-2
+    erdiv_tspc_div2_1 divider (
+        .CLK (DIV_CLK),
+        .Q   (half_rate)
+    );
+
+    // retimer
+    erdiv_tspc_dff_1 retimer (
+        .D   (half_rate),
+        .CLK (DIV_CLK),
+        .Q   (DIV_OUT)
     );
 
 endmodule

@@ -29,6 +29,8 @@ TRACK_X   = 0.48
 TRACK_Y   = 0.42
 PERIOD    = 3.0
 STAGES    = 10
+DIV_CLOCK = 0.8           # ns, period of div_clk
+CLK_SLEW  = 1.263         # ns, max_transition of the TSPC CLK pins
 
 sys.path.insert(0, str(BLOCK))
 import picture  # noqa: E402
@@ -125,6 +127,25 @@ def test_clkd_port_only_on_doe_pins(block):
                 assert (master, pin) == ("erdiv_doe_nand2_p5k1_1", "CLKD"), name
 
 
+def test_divider_chain_wiring(block):
+    divider, divider_pins = block["divider"]
+    retimer, retimer_pins = block["retimer"]
+    assert (divider, retimer) == ("erdiv_tspc_div2_1", "erdiv_tspc_dff_1")
+    assert divider_pins["CLK"] == "DIV_CLK" and retimer_pins["CLK"] == "DIV_CLK"
+    assert retimer_pins["D"] == divider_pins["Q"]
+    assert retimer_pins["Q"] == "DIV_OUT"
+
+
+def test_divider_nets_reach_only_the_chain(block):
+    def pins_on(net):
+        return {(name, pin) for name, (_, pins) in block.items() for pin, other in pins.items() if other == net}
+
+    half_rate = block["divider"][1]["Q"]
+    assert pins_on("DIV_CLK") == {("divider", "CLK"), ("retimer", "CLK")}
+    assert pins_on(half_rate) == {("divider", "Q"), ("retimer", "D")}
+    assert pins_on("DIV_OUT") == {("retimer", "Q")}
+
+
 def test_no_two_names_differ_only_by_case():
     words = set(re.findall(r"\b[A-Za-z_]\w*\b", re.sub(r"//[^\n]*", "", NETLIST.read_text())))
     by_case = {}
@@ -165,7 +186,7 @@ def views(tmp_path_factory):
 def flow(tmp_path_factory, views):
     names = ("DONT_USE_CELLS", "ADDITIONAL_TYP_LIBS", "ADDITIONAL_SLOW_LIBS", "ADDITIONAL_FAST_LIBS",
              "ADDITIONAL_LEFS", "ADDITIONAL_GDS", "FILL_CELLS", "NUM_CORES", "GPL_TIMING_DRIVEN",
-             "DIE_AREA", "CORE_AREA", "TYP_LIB_FILES", "SLOW_LIB_FILES", "FAST_LIB_FILES")
+             "DIE_AREA", "CORE_AREA", "TYP_LIB_FILES", "SLOW_LIB_FILES", "FAST_LIB_FILES", "PLACE_PINS_ARGS")
     result, values = flow_variables(tmp_path_factory.mktemp("flow"), views, *names)
     assert result.returncode == 0, result.stderr
     return values
@@ -198,6 +219,10 @@ def test_flow_cores_and_placement(flow):
     cores = subprocess.run(["nproc"], capture_output=True, text=True).stdout.strip()
     assert flow["NUM_CORES"] == [cores]
     assert flow["GPL_TIMING_DRIVEN"] == ["0"]
+
+
+def test_flow_ports_off_the_ring_sides(flow):
+    assert flow["PLACE_PINS_ARGS"] == ["-exclude", "left:*", "-exclude", "right:*"]
 
 
 def test_flow_refuses_build_without_lef(tmp_path):
@@ -282,7 +307,7 @@ def clock_waveforms(tmp_path):
 
 def test_phases_and_delayed_clocks(tmp_path):
     result, waveforms = clock_waveforms(tmp_path)
-    assert set(waveforms) == {"ph1", "ph2", "ph3", "ph1d", "ph2d", "ph3d"}, result.stdout + result.stderr
+    assert set(waveforms) == {"ph1", "ph2", "ph3", "ph1d", "ph2d", "ph3d", "div_clk"}, result.stdout + result.stderr
     for number in (1, 2, 3):
         period, source, (rise, fall) = waveforms[f"ph{number}"]
         assert (period, source) == (PERIOD, f"PH{number}")
@@ -292,6 +317,114 @@ def test_phases_and_delayed_clocks(tmp_path):
         assert source == f"PH{number}D"
         assert rise < delayed_rise < fall
         assert delayed_fall == pytest.approx(fall)
+
+
+def test_divider_clock(tmp_path):
+    result, waveforms = clock_waveforms(tmp_path)
+    assert "div_clk" in waveforms, result.stdout + result.stderr
+    period, source, edges = waveforms["div_clk"]
+    assert (period, source) == (DIV_CLOCK, "DIV_CLK")
+    assert edges == pytest.approx([0.0, DIV_CLOCK / 2])
+
+
+# --------------------------------------------------------------------------
+# retimer against the divider
+# --------------------------------------------------------------------------
+
+END_LINE = re.compile(r"^(\S+) \(\S+\)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+) \((MET|VIOLATED)\)")
+
+
+def endpoint_slack(report, pin):
+    """Slack of one endpoint in a report_checks -format end listing, in ns."""
+    for line in report.splitlines():
+        found = END_LINE.match(line)
+        if found and found[1] == pin:
+            return float(found[4])
+    raise ValueError(f"no slack of {pin} in the timing report")
+
+
+def retimer_checks(tmp_path, kit, erdiv, body=""):
+    """Setup and hold slack at the retimer's D, setup slack at DIV_OUT and the CLK pins' slew, in ns."""
+    result = run_sta(tmp_path / "retimer.tcl", kit, erdiv,
+                     f"{body}\n"
+                     "puts \"edge setup\"\n"
+                     "report_checks -to retimer/D -format end -digits 4\n"
+                     "puts \"edge hold\"\n"
+                     "report_checks -path_delay min -to retimer/D -format end -digits 4\n"
+                     "puts \"edge output\"\n"
+                     "report_checks -to DIV_OUT -format end -digits 4\n"
+                     "foreach pin {divider/CLK retimer/CLK} {\n"
+                     "    puts \"slew $pin [get_property [get_pins $pin] slew_max]\"\n"
+                     "}")
+    assert result.returncode == 0, result.stderr
+    setup, _, rest = result.stdout.partition("edge hold")
+    hold, _, output = rest.partition("edge output")
+    slews = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if words[:1] == ["slew"]:
+            slews[words[1]] = float(words[2])
+    return {"setup": endpoint_slack(setup, "retimer/D"), "hold": endpoint_slack(hold, "retimer/D"),
+            "output": endpoint_slack(output, "DIV_OUT"), "slews": slews}
+
+
+@pytest.fixture(scope="module")
+def retimer_ss(tmp_path_factory):
+    return retimer_checks(tmp_path_factory.mktemp("retimer"), KIT_SLOW, "erdiv_ss_1p08V_125C.lib")
+
+
+def test_retimer_setup_met_at_ss(retimer_ss):
+    assert 0 < retimer_ss["setup"] < DIV_CLOCK
+    assert 0 < retimer_ss["output"] < DIV_CLOCK
+
+
+@pytest.mark.parametrize("kit, erdiv", [(KIT_TYP, "erdiv_tt_1p20V_25C.lib"), (KIT_SLOW, "erdiv_ss_1p08V_125C.lib")])
+def test_retimer_hold_met(tmp_path, kit, erdiv):
+    assert retimer_checks(tmp_path, kit, erdiv)["hold"] > 0
+
+
+@pytest.mark.parametrize("past, fails", [(-STEP, False), (STEP, True)])
+def test_retimer_setup_caught_just_past_slack(tmp_path, retimer_ss, past, fails):
+    uncertainty = f"set_clock_uncertainty -setup {retimer_ss['setup'] + past:.4f} [get_clocks div_clk]"
+    slack = retimer_checks(tmp_path, KIT_SLOW, "erdiv_ss_1p08V_125C.lib", uncertainty)["setup"]
+    assert (slack < 0) is fails
+
+
+def pin_max_transition(liberty, cell, pin):
+    text = liberty.read_text()
+    if f"cell ({cell})" not in text:
+        raise ValueError(f"no cell {cell} in {liberty.name}")
+    body = text[text.index(f"cell ({cell})"):]
+    found = re.search(r"pin \(" + pin + r"\) \{[^}]*?max_transition : ([\d.]+);", body)
+    if not found:
+        raise ValueError(f"no max_transition on {cell}/{pin} in {liberty.name}")
+    return float(found[1])
+
+
+@pytest.mark.parametrize("cell", ["erdiv_tspc_div2_1", "erdiv_tspc_dff_1"])
+def test_div_clk_slew_within_clk_limit(retimer_ss, cell):
+    limit = pin_max_transition(ROOT / "lib" / "erdiv_ss_1p08V_125C.lib", cell, "CLK")
+    assert limit == pytest.approx(CLK_SLEW)
+    instance = {"erdiv_tspc_div2_1": "divider", "erdiv_tspc_dff_1": "retimer"}[cell]
+    assert 0 < retimer_ss["slews"][f"{instance}/CLK"] < limit
+
+
+def test_endpoint_reader_refuses_missing_or_garbled_line():
+    report = ("retimer/D (erdiv_tspc_dff_1)    0.4618    0.1876    0.2742 (MET)\n"
+              "DIV_OUT (out)                     0.5000    0.3100    0.1900 (MET)\n")
+    assert endpoint_slack(report, "retimer/D") == pytest.approx(0.2742)
+    assert endpoint_slack(report, "DIV_OUT") == pytest.approx(0.1900)
+    with pytest.raises(ValueError, match="no slack of retimer/D"):
+        endpoint_slack("retimer/D (erdiv_tspc_dff_1)    0.4618    0.1876    (MET)", "retimer/D")
+    with pytest.raises(ValueError, match="no slack of retimer/D"):
+        endpoint_slack("", "retimer/D")
+
+
+def test_max_transition_reader_refuses_missing_cell(tmp_path):
+    liberty = tmp_path / "nokit.lib"
+    liberty.write_text("library (nokit) {\n  cell (other) {\n  }\n}\n")
+    with pytest.raises(ValueError, match="no cell erdiv_tspc_dff_1"):
+        pin_max_transition(liberty, "erdiv_tspc_dff_1", "CLK")
 
 
 # --------------------------------------------------------------------------
@@ -388,6 +521,141 @@ def test_clkd_report_reader_refuses_garbled_line():
     assert CHECK_LINE.match("nand2_stage1/CLKD (erdiv_doe_nand2_p5k1_1)    1.5360    1.5055    0.0305 (MET)")
     assert not CHECK_LINE.match("nand2_stage1/CLKD (erdiv_doe_nand2_p5k1_1)    1.5360    1.5055    (MET)")
     assert not CHECK_LINE.match("nand2_stage1/CLK (erdiv_doe_nand2_p5k1_1)    1.5360    1.5055    0.0305 (MET)")
+
+
+# --------------------------------------------------------------------------
+# Via1 sites on the block's cell pins
+# --------------------------------------------------------------------------
+
+# half sizes of the platform's Via1 pads, and Metal1 and Metal2 spacing
+METAL1_PADS    = ((0.145, 0.105), (0.105, 0.145))
+METAL2_PADS    = ((0.145, 0.100), (0.100, 0.145))
+METAL1_SPACING = 0.18
+METAL2_SPACING = 0.21
+
+
+def lef_shapes(text, macro):
+    """Metal1 and Metal2 rectangles of each signal pin and of the obstructions of one LEF macro."""
+    if f"MACRO {macro}" not in text:
+        raise ValueError(f"no macro {macro} in the LEF")
+    body = text[text.index(f"MACRO {macro}"):]
+    pins, obstructions, use = {}, {}, {}
+    owner = layer = None
+    for line in body.splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            owner = words[1]
+        elif words[0] == "OBS":
+            owner = None
+        elif words[0] == "USE" and owner:
+            use[owner] = words[1]
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT":
+            try:
+                x0, y0, x1, y1 = (float(word) for word in words[1:])
+            except ValueError:
+                raise ValueError(f"garbled RECT in {macro}: {line.strip()}") from None
+            shapes = pins.setdefault(owner, {}) if owner else obstructions
+            shapes.setdefault(layer, []).append((x0, y0, x1, y1))
+        elif words[:2] == ["END", macro]:
+            break
+    signal = {name: shapes for name, shapes in pins.items() if use.get(name) not in ("POWER", "GROUND")}
+    return signal, obstructions
+
+
+def spacing(first, second):
+    dx = max(first[0] - second[2], second[0] - first[2], 0.0)
+    dy = max(first[1] - second[3], second[1] - first[3], 0.0)
+    return math.hypot(dx, dy)
+
+
+def least_spacing(shape, others):
+    return min((spacing(shape, other) for other in others), default=math.inf)
+
+
+def clear_sites(pins, obstructions, name):
+    """Grid crossings on a pin where some Via1 clears other nets' Metal1 and Metal2."""
+    if not pins.get(name, {}).get("Metal1"):
+        raise ValueError(f"pin {name} has no Metal1")
+    metal1 = obstructions.get("Metal1", []) + [shape for other, shapes in pins.items() if other != name
+                                               for shape in shapes.get("Metal1", [])]
+    metal2 = obstructions.get("Metal2", []) + [shape for other, shapes in pins.items() if other != name
+                                               for shape in shapes.get("Metal2", [])]
+    sites = []
+    for x0, y0, x1, y1 in pins[name]["Metal1"]:
+        for column in range(math.ceil(x0 / TRACK_X - 1e-6), math.floor(x1 / TRACK_X + 1e-6) + 1):
+            for row in range(math.ceil(y0 / TRACK_Y - 1e-6), math.floor(y1 / TRACK_Y + 1e-6) + 1):
+                x, y = round(column * TRACK_X, 4), round(row * TRACK_Y, 4)
+                lower = [(x - a, y - b, x + a, y + b) for a, b in METAL1_PADS]
+                upper = [(x - a, y - b, x + a, y + b) for a, b in METAL2_PADS]
+                if (any(least_spacing(pad, metal1) >= METAL1_SPACING - 1e-6 for pad in lower)
+                        and any(least_spacing(pad, metal2) >= METAL2_SPACING - 1e-6 for pad in upper)):
+                    sites.append((x, y))
+    return sorted(set(sites))
+
+
+def block_pins():
+    netlist = instances(NETLIST.read_text())
+    masters = sorted({master for master, _ in netlist.values() if master.startswith("erdiv_")})
+    cases = []
+    for master in masters:
+        pins, _ = lef_shapes((ROOT / "lef" / f"{master}.lef").read_text(), master)
+        for name in sorted(pins):
+            cases.append(pytest.param(master, name, id=f"{master}/{name}"))
+    return cases
+
+
+@pytest.mark.parametrize("master, name", block_pins())
+def test_block_pin_has_a_clear_via1_site(master, name):
+    pins, obstructions = lef_shapes((ROOT / "lef" / f"{master}.lef").read_text(), master)
+    assert clear_sites(pins, obstructions, name), f"{master}/{name} has no clear Via1 site"
+
+
+def lone_pin_lef(metal1=(), metal2=()):
+    """A macro with pin P over the crossing (0.96, 1.68) and the given shapes of net Q."""
+    lines = ["MACRO m", "  PIN P", "    USE SIGNAL ;", "    PORT", "      LAYER Metal1 ;",
+             "        RECT 0.88 1.60 1.04 1.76 ;", "    END", "  END P", "  PIN Q", "    USE SIGNAL ;",
+             "    PORT"]
+    for layer, shapes in (("Metal1", metal1), ("Metal2", metal2)):
+        if shapes:
+            lines.append(f"      LAYER {layer} ;")
+            lines += [f"        RECT {x0:.4f} {y0:.4f} {x1:.4f} {y1:.4f} ;" for x0, y0, x1, y1 in shapes]
+    lines += ["    END", "  END Q", "END m"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("past, clear", [(-STEP, True), (STEP, False)])
+def test_metal1_neighbour_just_past_spacing(past, clear):
+    edge = 0.96 - 0.105 - METAL1_SPACING + past
+    pins, obstructions = lef_shapes(lone_pin_lef(metal1=[(0.20, 1.60, edge, 1.76)]), "m")
+    assert (clear_sites(pins, obstructions, "P") == [(0.96, 1.68)]) is clear
+
+
+@pytest.mark.parametrize("past, clear", [(-STEP, True), (STEP, False)])
+def test_metal2_neighbour_just_past_spacing(past, clear):
+    edge = 0.96 + 0.100 + METAL2_SPACING - past
+    pins, obstructions = lef_shapes(lone_pin_lef(metal2=[(edge, 0.50, edge + 0.20, 3.00)]), "m")
+    assert (clear_sites(pins, obstructions, "P") == [(0.96, 1.68)]) is clear
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_spacing_takes_the_nearest_in_either_order(order):
+    near, far = (0.0, 0.0, 1.0, 1.0), (0.0, 0.0, 0.5, 1.0)
+    shapes = [near, far][::order]
+    assert least_spacing((1.2, 0.0, 1.5, 1.0), shapes) == pytest.approx(0.2)
+
+
+def test_lef_reader_refuses_garbled_or_missing_input():
+    with pytest.raises(ValueError, match="garbled RECT"):
+        lef_shapes(lone_pin_lef().replace("RECT 0.88 1.60 1.04 1.76", "RECT 0.88 1.60 1.04"), "m")
+    with pytest.raises(ValueError, match="no macro nokit_cell"):
+        lef_shapes(lone_pin_lef(), "nokit_cell")
+    pins, obstructions = lef_shapes(lone_pin_lef(), "m")
+    with pytest.raises(ValueError, match="pin Q has no Metal1"):
+        clear_sites(pins, obstructions, "Q")
 
 
 # --------------------------------------------------------------------------
