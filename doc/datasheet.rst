@@ -596,6 +596,212 @@ faulty AND2 and Y of the faulty DOE NAND2 moved by the whole supply at both
 corners (1200 mV at tt and 1080 mV at ss), and the intact cells hold in the
 same command.
 
+2.4 erdiv_tspc_dff_1
+~~~~~~~~~~~~~~~~~~~~
+
+A rising-edge true single-phase clock (TSPC) D flip-flop with a static output
+inverter. Its first stage follows D onto n1 (inverted) while CLK is low, its
+second stage precharges n2 while CLK is low and evaluates it from n1 once CLK
+rises, and its third stage drives n3 from n2 while CLK is high and holds it
+while CLK is low. Q is the inverse of n3, so Q takes the level that D had at
+the rising edge of CLK. Every stage holds its node dynamically, so the cell
+has a lowest clock rate (section 2.6). The table gives its ports.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - D
+     - input
+     - data, taken in at the rising edge of CLK
+   * - CLK
+     - input
+     - clock, with a max_transition of 1.263 ns
+   * - Q
+     - output
+     - D of the last rising edge of CLK
+   * - VDD, VSS
+     - supply
+     - 1.20 V and ground
+
+The devices are given in the table below, as the circuit definition sets them.
+Every device has the minimum length of 0.13 um.
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W (um)
+     - Connection
+   * - first stage
+     - PMOS, PMOS, NMOS
+     - 0.45, 0.45, 0.30
+     - n1 from D, the PMOS pair in series with CLK on the PMOS by n1
+   * - second stage
+     - PMOS, NMOS, NMOS
+     - 0.30, 0.45, 0.45
+     - n2 precharged by CLK, pulled low by n1 and CLK in series
+   * - third stage
+     - PMOS, NMOS, NMOS
+     - 0.45, 0.45, 0.45
+     - n3 pulled high by n2, pulled low by CLK and n2 in series
+   * - output inverter
+     - PMOS, NMOS
+     - 0.60, 0.30
+     - Q from n3
+
+The figures below are from ``make`` on this machine
+(build/reports/tracks.txt) and a run of ``signoff run signoff/erdiv.toml``
+on this machine. The cell is 5.28 um wide (11 sites) with an area of
+19.96 um2, against the goal of 26.31 um2 (half of sg13g2_dfrbp_1's
+52.62 um2). It is drawn in the window 1.26 to 2.10 um with three tracks and
+three Metal2 crossings. drc, abutment, lvs, pex, lef, original and logic pass
+in that run at tt and ss.
+
+2.5 erdiv_tspc_div2_1
+~~~~~~~~~~~~~~~~~~~~~
+
+A TSPC divide-by-2. It is the flip-flop of section 2.4 with n3, the inverse
+of Q, fed to the gates of its first stage, so Q toggles at every rising edge
+of CLK. The devices are those of the flip-flop. The cell has no reset. It is
+characterised and signed off from the state with n3 at VDD, so Q low
+(``start = {n3 = "vdd"}`` in signoff/erdiv.toml), which Liberty takes as
+state 0 and the Verilog model as its initial value. In a circuit it comes up
+in either state. The table gives its ports.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, with a max_transition of 1.263 ns
+   * - Q
+     - output
+     - CLK divided by 2, toggling at every rising edge of CLK
+   * - VDD, VSS
+     - supply
+     - 1.20 V and ground
+
+The cell is 5.28 um wide (11 sites) with an area of 19.96 um2, drawn in the
+same window as the flip-flop with three tracks and three Metal2 crossings.
+drc, abutment, lvs, pex, lef, original and logic pass in the same run at tt
+and ss. The first drawing of the flip-flop had D's only Via1 site 0.175 um
+from Q's Metal1, and the flow could not reach that pin (DRT-0073). The
+generator now keeps a pin's Via1 site only where a Via1_YY or a Via1_XX
+clears other nets' Metal1 by M1.b as well as their Metal2 by M2.b.
+
+2.6 Divider bench and lowest clock rate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider bench (``python -m erdiv.characterise.divider erdiv_tspc_div2_1``)
+runs the TSPC divide-by-2 beside sg13g2_dfrbp_1 with Q_N fed to D and
+RESET_B high, each on its ``signoff extract`` netlist, from one ideal clock
+with ramps of 31 ps from 0 to 100% (a quarter period where that is shorter)
+and with 5 fF on each Q. Each rate runs 4 input cycles to settle and 16
+judged ones. A divider works at a rate when every judged clock period holds
+exactly one 50% crossing of Q, every output edge swings past 10% and 90% of
+VDD, and rising output edges are two periods apart within a quarter period.
+The bench runs the listed rates 0.5 GHz times the square root of 2 to the
+power k, k = 0 to 9, and then 5 bisection steps on a log scale between the
+highest listed rate that works with every lower one and the next, which
+brings the two within 2%. Sign-off runs it as a bench at tt and ss for the
+rows tspc_div2_1_divides and tspc_div2_1_rate_ratio. The bench also runs the
+divider with the clock's 20 to 80% slew at the stated CLK max_transition of
+its Liberty and at 1.3 times it, with a period of four ramps, and measures the
+energy per input cycle at 1 GHz, with the load's C V\ :sup:`2` in it. The
+table gives the figures of the sign-off run of this commit on this machine.
+
+.. list-table:: Table 2.1. Divider bench
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - Limit
+   * - erdiv_tspc_div2_1, maximum input rate (GHz)
+     - 5.19
+     - 3.19
+     -
+   * - sg13g2_dfrbp_1 with Q_N to D, maximum input rate (GHz)
+     - 3.22
+     - 1.96
+     -
+   * - rate ratio
+     - 1.61
+     - 1.63
+     - at least 1.5
+   * - divides at every listed rate up to the maximum
+     - 1
+     - 1
+     - 1
+   * - energy per input cycle at 1 GHz, erdiv_tspc_div2_1 (fJ)
+     - 14.1
+     - 11.5
+     -
+   * - energy per input cycle at 1 GHz, sg13g2_dfrbp_1 (fJ)
+     - 60.2
+     - 48.5
+     -
+   * - divides with a clock slew of 1.263 ns, and of 1.64 ns
+     - 1, 1
+     - 1, 1
+     -
+
+The TSPC divider is 1.61 times as fast as the kit's flip-flop divider at tt,
+at 38% of its area and 23% of its energy per cycle. In a separate run at tt,
+the divider still divided with a clock slew of 2.0 ns and toggled twice in a
+cycle at 2.5 ns, so the stated limit of 1.263 ns leaves a margin of more than
+half of it.
+
+A TSPC node leaks away when the clock is slow. The study
+``python -m erdiv.study.lowest_rate`` (``make study``, outside CI) runs both
+cells at 125 C on every process corner of the kit's models, at 1.08 V for ss
+and 1.20 V for the others, with clock edges of 50 ps. The flip-flop's D
+toggles at every falling clock edge, and it works when Q follows D one period
+later with full swings. A fixed list of rates from 100 MHz down by decades
+is followed by 7 bisection steps on a log scale. Its report
+(doc/study/lowest_rate.rst) names the run and the hash of every schematic
+and netlist it used, and a test fails when a schematic changes. The table
+gives the lowest working rate from that report.
+
+.. list-table:: Table 2.2. Lowest clock rate at 125 C
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Cell
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - erdiv_tspc_div2_1
+     - 217 kHz
+     - 30.5 kHz
+     - 1.36 MHz
+     - 638 kHz
+     - 305 kHz
+   * - erdiv_tspc_dff_1
+     - 385 kHz
+     - 30 kHz
+     - 1.41 MHz
+     - 562 kHz
+     - 385 kHz
+
+The published lowest clock rate is the worst corner, ff, at 1.36 MHz for the
+divider and 1.41 MHz for the flip-flop. A clock must not be parked. With CLK
+held low for 2 ms at tt (25 C), the divider's n3 drifted from 1.20 V to
+0.95 V and its supply rose from 84 pW after 1 us to 31 nW after 1 ms. With
+CLK held high for 5 ms it drew 6.5 uW, and from the state with Q low it came
+to Q high. The parked-clock variants of the
+second release add static feedback for that case.
+
 3 Verilog models
 ----------------
 
@@ -629,6 +835,19 @@ gives that delay for both edges. The first line of each model names the
 Liberty file and the point. The precharge still takes no time in the models
 (listed as open in signoff/pending).
 
+The TSPC models keep n3 as their state. The flip-flop's model sets it from D
+at each rising edge of CLK, and the divider's model inverts it at each rising
+edge, from n3 high (Q low) at power-up. An unknown D at the edge makes the
+flip-flop's Q unknown, and an edge to or from an unknown CLK does so where D
+and Q differ. Such an edge makes the divider's Q unknown for good, since it
+has no reset. The flip-flop's specify block carries the CLK to Q delays at
+the middle of the delay index (0.3 ns, 0.01 pF) and a $setuphold whose setup
+and hold are read from the constraint tables at a slew of 0.3 ns on both
+pins, the greater of the rise and fall constraint each. Icarus Verilog does
+not run timing checks, so the model also checks that window itself and makes
+Q unknown on a violation. The TSPC models use realtime and zero-delay
+statements, so they are for simulation only, and Yosys does not read them.
+
 4 Liberty
 ---------
 
@@ -655,8 +874,15 @@ and 80% for slew. Each cell has its own index, given in the table below.
    * - erdiv_doe_nand2_p5k1_1
      - 0.0186, 0.05, 0.1, 0.2, 0.4
      - 0.001, 0.004, 0.01, 0.02, 0.04
+   * - erdiv_tspc_dff_1, erdiv_tspc_div2_1
+     - 0.0186, 0.1, 0.3, 0.6, 1.263
+     - 0.001, 0.004, 0.01, 0.02, 0.04
 
-Every pin states a max_transition of 0.4 ns, the last slew of the index. Each
+Every pin of the Domino and DOE cells states a max_transition of 0.4 ns, the
+last slew of the index. The CLK pin of the TSPC cells states 1.263 ns, a point
+of the kit's index, because the divider toggled twice in a cycle with a clock
+slew of 2.5 ns at tt. The flip-flop's D states 2.5074 ns, the last data slew
+of its constraint grid. Each
 output's max_capacitance is the largest load at which none of its transition
 tables exceeds that max_transition, read by straight lines between the loads
 of the index. It is 0.04 pF for both outputs at tt and for Y at ss, and
@@ -708,6 +934,16 @@ The table lists the arcs.
      - A to Y and B to Y, fall
      - combinational, negative
      - the other input high, CLK and CLKD high, the input rises
+   * - erdiv_tspc_dff_1
+     - CLK to Q, rise and fall
+     - rising_edge, non-unate
+     - one clock cycle at 18.6 ps stores the other level, D moves, and CLK
+       rises
+   * - erdiv_tspc_div2_1
+     - CLK to Q, rise and fall
+     - rising_edge, non-unate
+     - from n3 high, CLK rises (Q rises); after one more cycle, CLK rises
+       again (Q falls)
 
 Where several input states give one arc, each state is its own run, and every
 table point takes the state with the greatest delay, with that state's slew
@@ -728,6 +964,28 @@ function CLK & A & B. It has no arc from a falling input, so its timing is the
 same as that of a held node. Findings 42 to 50 of the project's Design Review
 give the cases behind these choices.
 
+The flip-flop carries setup and hold of D against the rising edge of CLK as
+4 x 4 tables on the kit's constraint grid, with the kit's data slews (0.0186,
+0.51636, 1.263 and 2.5074 ns) and clock slews up to the CLK max_transition
+(0.0186, 0.2, 0.51636 and 1.263 ns). Both TSPC cells carry the minimum high
+and low pulse widths of CLK as tables on the same clock slews. Each value is
+the least that works, found by bisection (erdiv/characterise/sequential.py).
+The trial at the upper bound runs first, then the one at the lower bound,
+and then 9 steps halve every interval, so each answer lies within 2.3 ps of
+the boundary for setup and hold (bounds of -0.6 and +0.6 ns from the clock
+edge) and within 2 to 6 ps for the pulse widths (bounds of no pulse at all and
+1 ns). All 16 points of one step run in one deck. A trial works when Q crosses
+50% toward its new level no more than 10% later than in the trial at the
+upper bound, and is within 10% of VDD of that level 3 ns after the last edge
+(4.5 ns at ss). The later reading is needed because a capture near the
+boundary can settle first and then drift back. At tt, with D falling 208 ps
+before a clock edge of 0.52 ns slew, Q was high 0.5 ns after the last edge
+and low 3 ns after it. A setup trial stores the other level first and moves
+D before the clock edge, and a hold trial moves D after it, so that a trial
+that works shows an output edge. A pulse shorter than its ramp is a triangle
+that peaks short of the rail. A pulse width holds for either stored level,
+so the table gives the greater of the two.
+
 Internal energy is the supply energy over the window of a measured edge, less
 the load's C V\ :sup:`2` on a rising output. An input pin's energy is taken
 from edges that move no output. The Domino CLK pin's figure holds while the
@@ -735,9 +993,18 @@ pull-down is off (when !(A & B)), since X switches otherwise. The DOE CLK
 pin's figure is that of a cycle whose node discharges and is precharged again,
 the larger case, because at the falling CLK edge the pins cannot show whether
 the node discharged. A cycle whose node stays high takes 21.6 fJ less at ss,
-so the figure is an upper bound (listed as open in signoff/pending). Leakage is the supply power in each input and clock
+so the figure is an upper bound (listed as open in signoff/pending). The
+TSPC divider's Q moves at every rising clock edge, so that edge's energy is
+in the CLK to Q arc, and its CLK pin gives the falling edge's energy alone.
+Leakage is the supply power in each input and clock
 state, averaged over the last 1 us of 10 us with the clock parked, so the
-inputs' gate leakage is left out.
+inputs' gate leakage is left out. A TSPC state is written with clock edges and
+read over the last 1 us of 2 us, because the flip-flop lost Q within 10 us at
+ss with CLK high and D low. The run fails where Q has moved more than 10% of
+VDD from its state's level when the leakage is read. signoff compares leakage
+with a DC operating point, in which the TSPC nodes that float with the clock
+parked sit where their leakage balances, and that differs from the state that
+a running clock writes (listed as a tool item in signoff/pending).
 
 4.2 Figures
 ~~~~~~~~~~~
@@ -772,15 +1039,15 @@ The Verilog models carry the tt delays.
      - 191.4
      - 1.47
    * - NAND2, CLKD to Y rise
-     - 146.7
-     - 222.0
+     - 146.6
+     - 221.9
      - 1.51
    * - NAND2, CLKD to Y fall
-     - 187.8
-     - 282.2
+     - 187.6
+     - 282.0
      - 1.50
    * - NAND2, A to Y fall
-     - 221.7
+     - 221.8
      - 342.9
      - 1.55
    * - NAND2, B to Y fall
@@ -792,6 +1059,57 @@ At tt the input capacitance is 2.01 fF on A, 2.28 fF on B and 4.02 fF on CLK
 of the AND2, and 1.85, 2.18, 4.61 and 1.36 fF on A, B, CLK and CLKD of the
 NAND2. The mean leakage is 123.9 pW (AND2) and 114.7 pW (NAND2) at tt, and
 783.1 and 639.2 pW at ss.
+
+The next table gives the TSPC cells' figures. Their delays are at the middle
+point of their own index (0.3 ns, 0.01 pF), and their setup, hold and pulse
+widths at the fastest slews of the grid (18.6 ps on D and CLK).
+
+.. list-table:: Table 4.4. TSPC cells at 0.3 ns and 0.01 pF, and their constraints
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Cell and figure
+     - tt (ps)
+     - ss (ps)
+     - ss / tt
+   * - flip-flop, CLK to Q rise
+     - 201.7
+     - 293.5
+     - 1.46
+   * - flip-flop, CLK to Q fall
+     - 250.4
+     - 386.6
+     - 1.54
+   * - flip-flop, setup of D rising, and falling
+     - 7.0, 79.7
+     - 11.7, 121.9
+     -
+   * - flip-flop, hold of D rising, and falling
+     - 30.5, -44.5
+     - 49.2, -65.6
+     -
+   * - flip-flop, CLK high and low pulse width
+     - 69.7, 85.8
+     - 110.0, 132.1
+     -
+   * - divider, CLK to Q rise
+     - 221.0
+     - 316.0
+     - 1.43
+   * - divider, CLK to Q fall
+     - 265.7
+     - 410.3
+     - 1.54
+   * - divider, CLK high and low pulse width
+     - 81.8, 81.8
+     - 132.1, 124.1
+     -
+
+The largest setup is 503.9 ps at tt (D falling with a slew of 2.5074 ns), and
+the largest pulse width 496.6 ps (low, with a clock slew of 1.263 ns). At tt
+the input capacitance is 1.44 fF on D and 3.26 fF on CLK of the flip-flop and
+3.78 fF on CLK of the divider. The mean leakage is 53.7 pW (flip-flop) and
+74.5 pW (divider) at tt, and 396.9 and 467.0 pW at ss.
 
 In the sign-off run of .ci/run on a clean clone (2026-12-20), the arcs check of
 signoff found every delay and slew within its limit of 5% or 2 ps. The largest
@@ -815,7 +1133,8 @@ core-seconds for each run or 0.22 for each of the 600 measured edges.
 
 The block erdiv_block (block/erdiv_block.v) is a structural netlist that
 uses every row cell of the library. It holds a ten-stage chain of
-erdiv_domino_and2_p5k1_1 and a ten-stage chain of erdiv_doe_nand2_p5k1_1.
+erdiv_domino_and2_p5k1_1, a ten-stage chain of erdiv_doe_nand2_p5k1_1 and a
+divider chain of the two TSPC cells.
 Stage k of each chain is clocked by phase k mod 3, so stages 1, 4, 7 and 10
 run on PH1, stages 2, 5 and 8 on PH2, and stages 3, 6 and 9 on PH3. Each DOE
 stage takes CLKD from the port of its phase (PH1D, PH2D, PH3D) until the
@@ -823,6 +1142,11 @@ delayed-clock cell exists. Input A of stage 1 comes from DOMINO_IN or DOE_IN,
 A of every later stage from the output of the stage before, and stage 10
 drives DOMINO_OUT or DOE_OUT. Input B of every stage is held high by its own
 sg13g2_tiehi.
+
+The divider chain runs on its own clock, DIV_CLK. An erdiv_tspc_div2_1
+(divider) halves DIV_CLK, and its Q drives D of an erdiv_tspc_dff_1
+(retimer), which takes it at the next rising edge of DIV_CLK and drives
+DIV_OUT. The divider has no reset, so DIV_OUT can start in either phase.
 
 The table lists the ports.
 
@@ -843,9 +1167,15 @@ The table lists the ports.
    * - DOMINO_IN, DOE_IN
      - input
      - input A of stage 1 of each chain
+   * - DIV_CLK
+     - input
+     - clock of the divider chain
    * - DOMINO_OUT, DOE_OUT
      - output
      - output of stage 10 of each chain
+   * - DIV_OUT
+     - output
+     - DIV_CLK divided by 2, retimed
 
 5.2 Flow set-up
 ~~~~~~~~~~~~~~~
@@ -890,11 +1220,16 @@ defaults as the table gives.
    * - PRE_CTS_TCL, POST_CTS_TCL
      - the phase clocks taken away for the tree step, then read again
      - The phases stay ideal. The tree builder otherwise buffers the phase
-       nets and stops on their dont_touch (ODB-0372).
+       nets and stops on their dont_touch (ODB-0372). The divider's clock
+       is kept, so DIV_CLK gets a tree.
    * - GPL_TIMING_DRIVEN
      - 0
      - Timing-driven placement lets remove_buffers delete the output
        buffers.
+   * - PLACE_PINS_ARGS
+     - -exclude left:* -exclude right:*
+     - The power ring's via stacks reach Metal3 at every row on the left and
+       right sides, and a port there met one.
    * - FILL_CELLS
      - sg13g2_fill_1, _2, _4 and _8
      - Decap cells break M1.b beside other cells.
@@ -909,13 +1244,22 @@ path from a chain's input port to its output port is declared false. The
 Liberty has no setup or hold of the Domino and DOE inputs yet, so the block's
 timing is not judged (signoff/pending).
 
+The constraints also define div_clk on DIV_CLK with a period of 0.8 ns,
+driven by sg13g2_buf_4 with an input transition of 0.1 ns, and time DIV_OUT
+against it with no output delay. At ss after the tree step, the path from
+DIV_CLK through the tree, the retimer and the output buffer reaches DIV_OUT
+in 0.654 ns, which a period of 0.5 ns would miss by 0.154 ns. The false path
+between stage inputs is set on the Domino and DOE cells only, because on the
+TSPC cells it also removes the path from the divider to the retimer.
+
 5.3 Results
 ~~~~~~~~~~~
 
-The figures below are from ``make block`` in the run of .ci/run on a clean
-clone on 2026-12-20, on 2 cores (``taskset -c 0,1``). The flow took 77.0 s of
-wall time, most of it in starting each step. The flow's final report at tt
-gives a worst setup slack of 0.02 ns, on the CLKD fall check of a DOE stage.
+The figures below are from a run of the flow on the block with the divider
+chain on 2026-12-20, on 2 cores (NUM_CORES=2) in a run folder of its own, on
+the views that ``make`` had just built on this machine. The flow took 58 s
+of step time. The flow's final report at tt gives a worst setup slack of
+0.02 ns, on the CLKD fall check of a DOE stage.
 
 .. list-table:: Table 5.3. erdiv_block after routing
    :header-rows: 1
@@ -924,36 +1268,39 @@ gives a worst setup slack of 0.02 ns, on the CLKD fall check of a DOE stage.
    * - Figure
      - Value
    * - Instances other than fill
-     - 44: 20 ERDIV cells, 20 sg13g2_tiehi, 2 input and 2 output
-       sg13g2_buf_1 that the flow put on the chain ports
+     - 51: 22 ERDIV cells, 20 sg13g2_tiehi and 9 buffers, those on the
+       ports and the DIV_CLK tree
    * - Fill cells
-     - 208
+     - 205
    * - Die and core
      - 94.08 by 94.50 um, core 58.56 by 56.70 um (3320.35 um2)
    * - Cell area and utilisation
-     - 918 um2, 28% of the core
+     - 1000 um2, 30% of the core
    * - Signal wire length
-     - 868 um (365 um on Metal2, 502 um on Metal3)
+     - 956 um (700 um on Metal2, 255 um on Metal3)
    * - Pin access
-     - 234 access points generated for the pins of the 9 unique instance
-       patterns, 132 valid by Via1, none planar; no pin without one
+     - 324 access points generated for the pins of the unique instance
+       patterns, 195 valid by Via1, none planar; no pin without one
    * - Detailed routing
-     - 22, 6, 7 and 4 violations after the first four iterations, 0 after
-       the fifth
+     - 9, 4 and 6 violations after the first three iterations, 0 after the
+       fourth
+   * - DIV_CLK tree
+     - 2 sinks, one sg13g2_buf_2 at the root and one for each CLK pin
    * - signoff routed check
-     - both cells used as drawn, KLayout DRC with no violation, LVS of 296
-       devices matched
+     - all four cells used as drawn, KLayout DRC with no violation, LVS
+       matched
 
-The violations of the middle iterations were Metal2 spacing between the
-routes to the DOE NAND2's CLKD pins (PH1D and PH2D) and the cell's inner
-Metal2 column at x = 8.64 um, 0.19 um above the pin, and once between a Y
-route and the same cell's Metal2. This was seen in a separate detailed-route
-run on the same global route with a report after every iteration. CLKD is a
-single pad over one gate contact, the pin of this library that the router
-reaches with the most difficulty.
+The first run with the divider chain stopped at pin access (DRT-0073, no
+access point for retimer/D), because D's only Via1 site was 0.175 um from Q's
+Metal1 (section 2.5). With the flip-flop drawn again, the next run ended
+detailed routing with one Metal3 spacing violation between DIV_CLK's port
+and the power ring's via stack at the right side of the die, which the
+router could not clear in its iterations. The ports are now placed on the top
+and bottom sides only (PLACE_PINS_ARGS), where the ring has no via stack
+down to Metal3.
 
 The figure shows the routed block, drawn by block/picture.py in KLayout with
-the platform's layer properties from the same run.
+the platform's layer properties from the same run as Table 5.3.
 
 .. figure:: erdiv_block.png
    :width: 90%
@@ -971,6 +1318,11 @@ past CLK's, and the output then pulses high during precharge. The block's
 constraints show how to check the rule with set_data_check at every DOE
 stage. The ERDIV cells belong in DONT_USE_CELLS, so that synthesis never
 maps static logic onto them.
+
+The TSPC cells are ordinary edge-triggered sinks and take a clock tree on a
+clock of their own. That clock must stay defined through the tree step, and
+a false-path rule written for the Domino and DOE stages must leave the TSPC
+cells out.
 
 OpenSTA takes every Domino and DOE output for a clock net, because CLK to X
 and CLKD to Y are combinational arcs from clock ports. The power report then
