@@ -715,7 +715,7 @@ rows tspc_div2_1_divides and tspc_div2_1_rate_ratio. The bench also runs the
 divider with the clock's 20 to 80% slew at the stated CLK max_transition of
 its Liberty and at 1.3 times it, with a period of four ramps, and measures the
 energy per input cycle at 1 GHz, with the load's C V\ :sup:`2` in it. The
-table gives the figures of the sign-off run of this commit on this machine.
+table gives the figures of a sign-off run on this machine on 2026-12-20.
 
 .. list-table:: Table 2.1. Divider bench
    :header-rows: 1
@@ -763,15 +763,20 @@ half of it.
 A TSPC node leaks away when the clock is slow. The study
 ``python -m erdiv.study.lowest_rate`` (``make study``, outside CI) runs both
 cells at 125 C on every process corner of the kit's models, at 1.08 V for ss
-and 1.20 V for the others, with clock edges of 50 ps. The flip-flop's D
-toggles at every falling clock edge, and it works when Q follows D one period
-later with full swings. A fixed list of rates from 100 MHz down by decades
-is followed by 7 bisection steps on a log scale. Its report
-(doc/study/lowest_rate.rst) names the run and the hash of every schematic
-and netlist it used, and a test fails when a schematic changes. The table
-gives the lowest working rate from that report.
+and 1.20 V for the others, with clock edges of 50 ps and CLK high for 25%, 50%
+and 75% of the period. The flip-flop runs with D toggling at every falling
+clock edge and with D toggling 0.2 ns after every rising edge, which leaves
+n1 floating while CLK is high. A cell works when Q toggles (divider) or
+follows D one period later (flip-flop) with full swings. A fixed list of
+rates from 100 MHz down by decades is followed by 7 bisection steps on a log
+scale. The clock and data are straight-line sources, and the study fails if
+ngspice steps over any of their edges, which it did on a pulse source in 46
+edges of an earlier run. Its report (doc/study/lowest_rate.rst) gives all 45
+cases, names the run and the hash of every schematic and netlist it used,
+and a test fails when a schematic changes. The table gives the worst case of
+each cell at each corner from that report.
 
-.. list-table:: Table 2.2. Lowest clock rate at 125 C
+.. list-table:: Table 2.2. Lowest clock rate at 125 C, worst case of each corner
    :header-rows: 1
    :widths: 28 14 14 14 14 16
 
@@ -782,25 +787,42 @@ gives the lowest working rate from that report.
      - sf
      - fs
    * - erdiv_tspc_div2_1
-     - 217 kHz
-     - 30.5 kHz
-     - 1.36 MHz
-     - 638 kHz
-     - 305 kHz
+     - 372 kHz
+     - 51.4 kHz
+     - 2.21 MHz
+     - 750 kHz
+     - 470 kHz
    * - erdiv_tspc_dff_1
-     - 385 kHz
-     - 30 kHz
-     - 1.41 MHz
-     - 562 kHz
-     - 385 kHz
+     - 1.22 MHz
+     - 172 kHz
+     - 6.85 MHz
+     - 2.37 MHz
+     - 615 kHz
 
-The published lowest clock rate is the worst corner, ff, at 1.36 MHz for the
-divider and 1.41 MHz for the flip-flop. A clock must not be parked. With CLK
-held low for 2 ms at tt (25 C), the divider's n3 drifted from 1.20 V to
-0.95 V and its supply rose from 84 pW after 1 us to 31 nW after 1 ms. With
-CLK held high for 5 ms it drew 6.5 uW, and from the state with Q low it came
-to Q high. The parked-clock variants of the
-second release add static feedback for that case.
+The published lowest clock rate is the worst over all corners and cases,
+2.21 MHz for the divider (ff, CLK high 25% of the period) and 6.85 MHz for the
+flip-flop (ff, CLK high 75% of the period, D changing after the rising edge).
+At 50% duty with D changing at the falling edge the flip-flop works down to
+1.24 MHz at ff.
+
+The TSPC cells need a running clock whose edges meet these conditions:
+
+* The CLK slew is at most 1.263 ns at tt (25 C) and ss (125 C). In the review
+  of these cells (Design Review, finding 61) the divider stopped at slews
+  from 1.07 ns (tt, 125 C) down to 0.42 ns (ff, 125 C, 1.32 V), so a clock
+  for other conditions must be faster.
+* The clock must not dip toward the other rail between edges. At tt with a
+  slew of 1.263 ns a dip to 50.6% of VDD toggled the divider.
+* The clock must not be parked. With CLK held low for 2 ms at tt (25 C), the
+  divider's n3 drifted from 1.20 V to 0.95 V and its supply rose from 84 pW
+  after 1 us to 31 nW after 1 ms. With CLK held high for 5 ms it drew 6.5 uW,
+  and from the state with Q low it came to Q high. At ss the flip-flop lost Q
+  4.6 us after being parked with CLK high, D low and Q high. The parked-clock
+  variants of the second release add static feedback for that case.
+
+The divider's maximum rate depends on the bench's clock and load. In the
+review, with a clock slew of 50 ps in place of 18.6 ps it fell to 4.59 GHz at
+tt and 3.04 GHz at ss, and into 40 fF Q did not swing fully at 2 GHz at tt.
 
 3 Verilog models
 ----------------
@@ -971,16 +993,18 @@ The flip-flop carries setup and hold of D against the rising edge of CLK as
 and low pulse widths of CLK as tables on the same clock slews. Each value is
 the least that works, found by bisection (erdiv/characterise/sequential.py).
 The trial at the upper bound runs first, then the one at the lower bound,
-and then 9 steps halve every interval, so each answer lies within 2.3 ps of
-the boundary for setup and hold (bounds of -0.6 and +0.6 ns from the clock
-edge) and within 2 to 6 ps for the pulse widths (bounds of no pulse at all and
-1 ns). All 16 points of one step run in one deck. A trial works when Q crosses
-50% toward its new level no more than 10% later than in the trial at the
-upper bound, and is within 10% of VDD of that level 3 ns after the last edge
-(4.5 ns at ss). The later reading is needed because a capture near the
-boundary can settle first and then drift back. At tt, with D falling 208 ps
-before a clock edge of 0.52 ns slew, Q was high 0.5 ns after the last edge
-and low 3 ns after it. A setup trial stores the other level first and moves
+and then 9 steps halve every interval, so each answer lies within 4.1 ps of
+the boundary for setup and hold (bounds of -0.6 and +1.5 ns from the clock
+edge) and within 2 to 6 ps for the pulse widths (bounds of no pulse at all
+and 1 ns). All 16 points of one step run in one deck, with a time step of at
+most 20 ps. A trial works when Q crosses 50% toward its new level no more
+than 10% later than in the trial at the upper bound, and when, 1 ns after the
+last edge (1.5 ns at ss), Q is within 10% of VDD of that level and each of
+n1, n2 and n3 within 25% of VDD of a rail, below the threshold of the device
+it drives. A capture near the boundary can leave a node between the rails
+with Q still correct, and Q then drifts over the next nanoseconds. In the
+review of these cells, at tt with D falling 44.5 ps before a clock edge of
+18.6 ps, n1 stayed at 0.46 V and Q fell 4.6 ns after the edge. A setup trial stores the other level first and moves
 D before the clock edge, and a hold trial moves D after it, so that a trial
 that works shows an output edge. A pulse shorter than its ramp is a triangle
 that peaks short of the rail. A pulse width holds for either stored level,
@@ -1081,12 +1105,12 @@ widths at the fastest slews of the grid (18.6 ps on D and CLK).
      - 386.6
      - 1.54
    * - flip-flop, setup of D rising, and falling
-     - 7.0, 79.7
-     - 11.7, 121.9
+     - 7.0, 80.9
+     - 11.1, 121.9
      -
    * - flip-flop, hold of D rising, and falling
-     - 30.5, -44.5
-     - 49.2, -65.6
+     - 31.6, -34.0
+     - 48.0, -46.3
      -
    * - flip-flop, CLK high and low pulse width
      - 69.7, 85.8
@@ -1101,29 +1125,38 @@ widths at the fastest slews of the grid (18.6 ps on D and CLK).
      - 410.3
      - 1.54
    * - divider, CLK high and low pulse width
-     - 81.8, 81.8
-     - 132.1, 124.1
+     - 87.8, 81.8
+     - 138.1, 124.1
      -
 
-The largest setup is 503.9 ps at tt (D falling with a slew of 2.5074 ns), and
-the largest pulse width 496.6 ps (low, with a clock slew of 1.263 ns). At tt
+The largest setup is 515.6 ps at tt (D falling with a slew of 2.5074 ns and
+CLK with 1.263 ns), and the largest pulse width 496.6 ps (low, with a clock
+slew of 1.263 ns). In a run of signoff's arcs check on this Liberty, the
+cells worked at each setup, hold and pulse width that it tried and were
+disturbed 30% short of it. That check judges a trial within a few nanoseconds, while a TSPC capture
+near its hold can lose Q later with CLK high, so tests/test_tspc_hold_long.py
+runs the hold of D falling at tt with CLK held high for 20 ns after the trial.
+Q holds at the table's -34.0 ps and is lost 14 ps short of it. At tt
 the input capacitance is 1.44 fF on D and 3.26 fF on CLK of the flip-flop and
 3.78 fF on CLK of the divider. The mean leakage is 53.7 pW (flip-flop) and
 74.5 pW (divider) at tt, and 396.9 and 467.0 pW at ss.
 
-In the sign-off run of .ci/run on a clean clone (2026-12-20), the arcs check of
-signoff found every delay and slew within its limit of 5% or 2 ps. The largest
-differences from its own ngspice runs were +1.19% (tt) and +1.32% (ss) on the
-NAND2's B to Y fall, and -0.44% (tt, A to X rise slew) and -0.27% (ss, B to X
-rise slew) on the AND2. The cause of the larger difference on the B arc was
+In a run of signoff's arcs check on this machine on the committed Liberty
+(2026-12-20), every delay and slew lay within its limit of 5% or 2 ps. The
+largest differences from its own ngspice runs were +1.19% (tt) and +1.32%
+(ss) on the NAND2's B to Y fall, and -0.77% (tt) and -0.76% (ss) on the
+flip-flop's CLK to Q rise. The cause of the larger difference on the B arc was
 not studied.
 
-The characterisation runs 24 decks. Sixteen hold the 400 runs of the delay
-points, 75 at each corner for the AND2 and 125 for the NAND2, whose CLKD arc
-has three side states. The other eight hold the input toggles and the leakage
-states, one deck of each for every cell at every corner. In the same .ci/run
-under ``taskset -c 0,1`` it took 66.3 s on 2 workers, which is 0.33
-core-seconds for each run or 0.22 for each of the 600 measured edges.
+The characterisation runs 64 jobs. Twenty-four of them hold the 600 delay
+points, 75 at each corner for the AND2, 125 for the NAND2, whose CLKD arc has
+three side states, and 50 for each TSPC cell. Sixteen hold the input toggles
+and the leakage states, one deck of each for every cell at every corner. The
+other 24 are the constraint searches of the TSPC cells, each of 11 decks of
+16 or 4 trials, 2,112 trials in all. In a .ci/run on a clean clone under
+``taskset -c 0,1``, before the upper bound of setup and hold was raised from
+0.6 to 1.5 ns, it took 560.3 s on 2 workers, against 66.3 s for the 24 jobs of
+the two central cells alone. Every .ci/run prints the figure of its own run.
 
 5 Routed block
 --------------

@@ -20,10 +20,17 @@ is 21 sites (10.08 um) wide with an area of 38.10 um2, from ``make`` on this
 machine. The drc, abutment, lvs, pex, lef, original and logic checks of
 signoff pass on both cells, and their hold rows pass at tt and ss, in a run on
 this machine. The project's characteriser writes the Liberty of both cells at
-tt and ss, and the liberty, arcs and rebuilt checks pass on it. The block
-erdiv_block places and routes both cells in ten-stage chains on three phases
-with OpenROAD-flow-scripts, and signoff's routed check passes on it. No other
-library cell or chain bench on transistors exists yet.
+tt and ss, and the liberty, arcs and rebuilt checks pass on it. The TSPC
+flip-flop erdiv_tspc_dff_1 and divide-by-2 erdiv_tspc_div2_1 are built too,
+each 11 sites (5.28 um) wide with an area of 19.96 um2. The same drawn and
+logic checks pass on them, the liberty and rebuilt checks pass, and arcs
+passes on them except for leakage, which signoff compares with a DC operating
+point (open in signoff/pending). The divider bench meets both divider rows at
+tt and ss. The block erdiv_block places and routes all four cells, the
+Domino and DOE cells in ten-stage chains on three phases and the TSPC cells
+in a divider chain, with OpenROAD-flow-scripts, and signoff's routed check
+passes on it. No other library cell or chain bench on transistors exists
+yet.
 
 The circuit figures in the failing cases are from schematic-level ngspice runs
 with the kit's models, not from extracted cells. Table 1 lists the eleven
@@ -134,8 +141,12 @@ findings with the numbers that the plan's design review gives them.
      - Every TSPC cell states a max_transition on CLK in its Liberty and is
        characterised up to it on its own index. See the ERDIV architecture,
        sections 4.4 and 5.
-     - Open, to be carried by the TSPC max_transition, with the divider bench
-       run at the stated max_transition and 30% beyond it, at tt and ss.
+     - Covered. erdiv_tspc_dff_1 and erdiv_tspc_div2_1 state a CLK
+       max_transition of 1.263 ns, and their delay and constraint indexes
+       stop there. The divider bench divided at that slew and at 1.3 times
+       it, at tt and ss, in the sign-off run of this release, and in a
+       separate run at tt the divider divided at 2.0 ns and toggled twice in
+       a cycle at 2.5 ns.
    * - 7
      - The prescaler is modelled as a one-bit divider, MC has no setup or
        hold, and MC never changes in the bench. A fault that swaps MC with the
@@ -181,7 +192,12 @@ findings with the numbers that the plan's design review gives them.
      - medium
      - The lowest rate is measured at 125 °C on tt, ss, ff, sf and fs, and
        the worst is published. See the ERDIV architecture, section 4.4.
-     - Open, to be carried by the lowest-rate table of the study.
+     - Covered by the lowest-rate study (``make study``), which runs both
+       TSPC cells at 125 C on all five models, at three duty cycles and, for
+       the flip-flop, two data patterns, and publishes the worst. At the
+       cells' present sizes ff is the worst, 2.21 MHz for the divider and
+       6.85 MHz for the flip-flop, against 51.4 and 172 kHz at ss. The test
+       of its report fails once a schematic changes.
    * - 11
      - The channel between 0.74 um NMOS and 0.75 um PMOS rows holds about
        four Metal1 rows, and gate contacts take up to two of them, while a
@@ -863,7 +879,9 @@ its findings, numbered on from Table 6, with the fix made since.
      - low
      - The six phase clocks are taken away by name, so a clock of another
        port still gets its tree. The divider chain takes its own clock.
-     - Open until the TSPC cells join the block.
+     - Partly covered. With the TSPC cells in the block, the tree step found
+       DIV_CLK with 2 sinks and built its tree of sg13g2_buf_2. A flip-flop
+       on a phase net would still get none (open in signoff/pending).
    * - 56
      - The datasheet gave the CLKD timing rule but not the rule that the
        CLK and CLKD nets of a DOE stage must not be buffered or resized.
@@ -880,3 +898,145 @@ with 50% duty and CLKD rising T/4 after its phase, the constraints unchanged
 by the removal and rereading around the tree step, DONT_USE_CELLS passed to
 abc, dfflibmap and every resizer step, no two net names that differ only by
 case, and every pin with an access point and no routing violation.
+
+8 Review of the TSPC cells
+--------------------------
+
+The TSPC flip-flop erdiv_tspc_dff_1 and divide-by-2 erdiv_tspc_div2_1 brought
+sequential Liberty models (setup and hold of D on a 4 x 4 grid, pulse widths
+of CLK, a CLK max_transition of 1.263 ns), a leakage reading 2 us after a
+state is written, the divider bench, the lowest clock rate study and the
+divider chain of erdiv_block. The requirements and that plan went to a
+separate review run with no part in them. It copied the extracted netlists
+and ran ngspice on the kit's models at the specification's corners and at
+tt, ff, sf and fs at 125 C, ff at -40 C and 1.32 V, and OpenSTA on the
+Liberty and the block's constraints. Table 8 gives its findings, numbered on
+from Table 7, with the fix made since. Where a finding names a figure of the
+Liberty, it is that of the plan as it was given to the review.
+
+.. list-table:: Table 8. Findings on the TSPC cells
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or status
+   * - 57
+     - The hold of D falling held Q for the 3 ns after the last edge that
+       the trial judged, then lost it while CLK stayed high. D's fall left
+       n1 at 0.46 V, and n2 drained through the second stage. At tt with
+       both slews at 18.6 ps and the Liberty's -44.5 ps, Q fell 4.60 ns
+       after CLK, and at ss all 16 points lost Q within 20 ns of CLK high.
+     - high
+     - A trial works only when n1, n2 and n3 each sit within 25% of VDD of
+       a rail when it is judged, below the threshold of the device each
+       drives. The hold of D falling at that point is now -34.0 ps at tt.
+       Hold values of one table were equal when judged 1 ns or 3 ns after
+       the last edge and with a time step of 10 or 20 ps. A first rule of
+       10% of VDD gave holds 30% longer than the cell needs, which the
+       sign-off arcs check refused.
+     - tests/test_sequential.py::test_nodes_settled_limit, and
+       tests/test_tspc_hold_long.py, in which Q holds for 20 ns of CLK high
+       at the table's hold and is lost 14 ps short of it.
+   * - 58
+     - A path that met the setup of the Liberty as first written took up to
+       35 times the tables' CLK to Q delay (1.81 to 4.81 ns at tt with D
+       falling), because the trial judged only Q's level.
+     - high
+     - A trial works only when Q crosses 50% no more than 10% later than in
+       the trial at the upper bound.
+     - tests/test_sequential.py::test_judge_push_out_limit.
+   * - 59
+     - At ss with D at 2.5 ns and CLK at 1.263 ns, the trial at the upper
+       bound of +0.6 ns was itself slow (0.681 ns against 0.496 ns when
+       settled), so the push-out rule took a slow reference.
+     - medium
+     - The upper bound of setup and hold is 1.5 ns, and 9 steps keep the
+       answer within 4.1 ps.
+     - A check that the reference trial agrees with a later one within 2%
+       is not built.
+   * - 60
+     - Written setup and hold values failed the plan's own verdict when run
+       again at a time step of 5 or 2 ps, because Q was still moving when
+       it was judged.
+     - medium
+     - Removed with its cause by the rule of finding 57.
+     - A second run of the written values at a finer step is not built.
+   * - 61
+     - A CLK max_transition of 1.263 ns holds at tt at 25 C and at ss at
+       125 C only. The divider's largest working clock slew was 1.07 ns at
+       tt at 125 C, 0.56 ns at ff at 125 C and 0.42 ns at ff at 125 C and
+       1.32 V, and two flip-flops in series failed 6 to 10 of 17 cycles at
+       1.263 ns at tt, fs and ff at 125 C.
+     - high for the library, low for the block, whose clock slew is under
+       0.15 ns
+     - None in the Liberty, whose corners are tt and ss. The datasheet gives
+       the limit with the conditions it holds for and the figures above.
+     - Open in signoff/pending until a fast corner is characterised.
+   * - 62
+     - The leakage read 2 us after a state is written is not what a parked
+       clock draws. Parked with CLK high the divider drew 6.47 uW at tt and
+       2.55 uW at ss, and with CLK low 30.9 nW at tt. At ss the flip-flop
+       lost Q 4.6 us after being parked with CLK high, D low and Q high.
+     - medium
+     - None in the Liberty, which gives the state that a running clock
+       writes. The datasheet states that the clock must not be parked and
+       gives these figures. The parked-clock variants of the second release
+       add static feedback.
+     - tests/test_tspc_leakage.py checks that Q holds when the leakage is
+       read. signoff's DC comparison is a tool item in signoff/pending.
+   * - 63
+     - The lowest clock rate study hid worse cases. With D changing 0.2 ns
+       after each rising edge, the flip-flop needed 4.61 MHz at ff (against
+       the published 1.41 MHz), and 6.85 MHz at 75% duty. The divider with
+       CLK high for 25% of the period needed 2.50 MHz at ff.
+     - high for the published figure
+     - The study runs both data patterns and duty cycles of 25, 50 and 75%,
+       and publishes the worst case (6.85 MHz for the flip-flop and
+       2.21 MHz for the divider at ff). The study's clock is now a
+       straight-line source, because ngspice stepped over edges of a pulse
+       source in 46 edges of an earlier run, and the divider's figure at 25%
+       duty is 2.21 MHz rather than the review's 2.50 MHz.
+     - tests/test_lowest_rate.py and the study's report.
+   * - 64
+     - OpenSTA reports a required pulse width of 0 on the divider, which has
+       no data pin, and the Liberty has no minimum period. A clock of the
+       minimum high and low widths back to back stopped the divider, and a
+       divider-to-port path passed OpenSTA at 0.15 ns at tt, where the
+       bench shows no division at 6.67 GHz.
+     - medium
+     - None yet. A minimum period on the divider's CLK, or a check of the
+       divider's clock of the project's own, is needed.
+     - Open in signoff/pending.
+   * - 65
+     - The block's fast Liberty list holds the ss file, so the divider's
+       hold into the retimer is timed with ss figures. The simulated margin
+       was 47 to 50 ps at ff at -40 C and 1.32 V, against 102 ps in STA.
+     - low
+     - None until a fast corner is characterised. The skew between two
+       cells on one small tree is small against that margin.
+     - Open in signoff/pending.
+   * - 66
+     - The divider's maximum rate depends on the bench's clock and load.
+       With a clock slew of 50 ps it fell to 4.59 GHz at tt and 3.04 GHz at
+       ss, and into 40 fF Q did not swing fully at 2 GHz at tt.
+     - low
+     - The datasheet states the bench's clock and load with the rates.
+     - None needed beyond the text.
+   * - 67
+     - With a clock slew of 1.263 ns at tt, a dip of the clock to 50.6% of
+       VDD, which never crosses 50%, toggled the divider.
+     - low
+     - Stated in the datasheet's clock requirements.
+     - None needed beyond the text.
+
+The review found these to hold: the pulse width verdicts have no holes
+between -0.5 and 1.0 ns, bisection answers less one step fail, the divider's
+rate search has no hole at 1% steps from 3.0 to 7.96 GHz at tt and from 2.0
+to 5.0 GHz at ss and reproduces 5.19 and 3.19 GHz, 100 output cycles at the
+maximum rate still divide, the divider divides from every start state tried,
+the divider divides with clock slews of 1.263 and 1.642 ns at tt and ss,
+the block's hold slack in STA lies below the simulated margins at tt and ss,
+and the 2 us leakage matches the Liberty within 1%.

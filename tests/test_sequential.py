@@ -213,6 +213,48 @@ def test_judge_needs_level_and_crossing():
     assert sequential.judge(True, None, 100e-12) is False
 
 
+def node_waves(levels):
+    time = numpy.linspace(0.0, 2e-9, 201)
+    return {"time": time, **{decks.inner(net): numpy.full(time.size, level) for net, level in levels.items()}}
+
+
+@pytest.mark.parametrize("level, settled", [(0.299, True), (0.301, False), (0.901, True), (0.899, False)],
+                         ids=["low_inside", "low_past", "high_inside", "high_past"])
+def test_nodes_settled_limit(level, settled):
+    assert sequential.NODE_SHARE == 0.25
+    waves = node_waves({"n1": 0.0, "n2": level, "n3": VDD})
+    assert sequential.nodes_settled(waves, ("n1", "n2", "n3"), 2e-9, VDD) is settled
+
+
+@pytest.mark.parametrize("order", [("n1", "n2"), ("n2", "n1")])
+def test_nodes_settled_any_node_between_rails_fails(order):
+    waves = node_waves({"n1": 0.6, "n2": 0.0})
+    assert sequential.nodes_settled(waves, order, 2e-9, VDD) is False
+
+
+def test_nodes_settled_missing_or_garbled_node_fails():
+    with pytest.raises(measure.MeasureError, match="no wave of inner net n3"):
+        sequential.nodes_settled(node_waves({"n1": 0.0}), ("n1", "n3"), 2e-9, VDD)
+    waves = node_waves({"n1": 0.0})
+    waves[decks.inner("n1")][:] = numpy.nan
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        sequential.nodes_settled(waves, ("n1",), 2e-9, VDD)
+
+
+def test_inner_nets_are_probed_in_the_deck():
+    assert decks.columns(["D", "CLK"], "Q", ("n1", "n3"))[-2:] == ["v(xdut.n1)", "v(xdut.n3)"]
+    line = decks.Timeline({"D": ((0.0, 0),), "CLK": ((0.0, 0),)}, (), 1e-9)
+    text = decks.deck("t", [], "/dev/null", "erdiv_tspc_dff_1", ["D", "CLK", "Q", "VDD", "VSS"], ["D", "CLK"],
+                      "Q", [(line, 1e-15, VDD)], ["w.txt"], nodes=("n2",), initial=(("n3", 1),))
+    assert "v(xdut.n2)" in text.split("wrdata w.txt")[1].split("\n")[0]
+    assert ".ic v(xdut.n3)=1.2" in text
+
+
+def test_tspc_checks_see_every_stage_node():
+    for cell in (DFF, DIV2):
+        assert plan.plan_of(cell).nodes == ("n1", "n2", "n3")
+
+
 def test_passes_run_too_short_fails():
     with pytest.raises(measure.MeasureError, match="stops"):
         sequential.passes(level_waves(0.0, end=1e-9), "Q", 0, 2e-9, VDD)

@@ -17,12 +17,12 @@ module erdiv_tspc_dff_1 (Q, D, CLK);
     // Each is the larger of its rise and fall constraint in Liberty, read
     // between the table points at the slews that the first line gives.
     specparam setup_time   =  0.209;
-    specparam hold_time    =  0.088;
+    specparam hold_time    =  0.092;
 
     // the same window on the lagged data
     specparam data_lag     =  0.000;
     specparam lagged_setup =  0.209;
-    specparam lagged_hold  =  0.088;
+    specparam lagged_hold  =  0.092;
 
     // lagged data
     // D is taken late by the hold below zero, so a change that the hold

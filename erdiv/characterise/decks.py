@@ -111,13 +111,14 @@ def step_limit(item):
 
 
 def deck(title, header_lines, netlist_path, cell, ports, inputs, output, items, files, hold_step=None,
-         initial=(), step=None):
+         initial=(), step=None, nodes=()):
     """One ngspice session that runs every item in turn and writes each one's waves.
 
     `items` are (Timeline, load, vdd) triples; each writes its inputs, its
     output and the supply and input currents to its own file. `initial`
-    holds (inner net, level) pairs that every run starts from, and `step`
-    replaces the largest time step of every run.
+    holds (inner net, level) pairs that every run starts from, `step`
+    replaces the largest time step of every run, and `nodes` names inner
+    nets whose voltages the wave files hold too.
     """
     if len(items) != len(files):
         raise DeckError("one wave file is needed for each run")
@@ -136,7 +137,7 @@ def deck(title, header_lines, netlist_path, cell, ports, inputs, output, items, 
     lines += [f".ic v(xdut.{net})={level * items[0][2]:g}" for net, level in initial]
     lines += [
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
-    probes = " ".join(columns(inputs, output))
+    probes = " ".join(columns(inputs, output, nodes))
     for (line, load, volts), name in zip(items, files):
         missing = [pin for pin in inputs if pin not in line.sources]
         if missing:
@@ -152,7 +153,12 @@ def deck(title, header_lines, netlist_path, cell, ports, inputs, output, items, 
     return "\n".join(lines) + "\n"
 
 
-def columns(inputs, output):
+def columns(inputs, output, nodes=()):
     """Vector names that each wave file holds."""
     return [f"v({node(pin)})" for pin in inputs] + [f"v({node(output)})", "i(vvdd)"] + \
-           [f"i(v{node(pin)})" for pin in inputs]
+           [f"i(v{node(pin)})" for pin in inputs] + [inner(net) for net in nodes]
+
+
+def inner(net):
+    """The vector of an inner net of the cell under test."""
+    return f"v(xdut.{net})"

@@ -10,17 +10,18 @@ from . import decks, measure, plan
 
 # search bounds and steps, in seconds
 BOUNDS = {
-    "setup": (-0.6e-9, 0.6e-9),     # data edge before the clock edge, 50% to 50%
-    "hold":  (-0.6e-9, 0.6e-9),     # data edge after the clock edge
+    "setup": (-0.6e-9, 1.5e-9),     # data edge before the clock edge, 50% to 50%
+    "hold":  (-0.6e-9, 1.5e-9),     # data edge after the clock edge
     "high":  (None, 1.0e-9),        # clock pulse, 50% to 50%, from no pulse at all
     "low":   (None, 1.0e-9),
 }
 STEPS       = 9                     # bisection steps after both bounds are tried
 CHECK_LOAD  = 0.004e-12             # output load while a check runs
 LEAD        = 0.5e-9                # after each lead edge
-AFTER       = 3.0e-9                # judged this long after the last edge ends
-MAX_STEP    = 10e-12                # largest time step of a trial
-RAIL_SHARE  = 0.1
+AFTER       = 1.0e-9                # judged this long after the last edge ends
+MAX_STEP    = 20e-12                # largest time step of a trial
+RAIL_SHARE  = 0.1                   # Q's level against its rail
+NODE_SHARE  = 0.25                  # an inner node's, below the threshold of what it drives
 PUSH_OUT    = 0.1                   # clock to Q at most 10% over the settled trial's
 
 
@@ -176,6 +177,24 @@ def passes(waves, output, target, end, vdd):
     return abs(level - target * vdd) <= RAIL_SHARE * vdd
 
 
+def nodes_settled(waves, nodes, end, vdd):
+    """Whether every inner storage node sits within 25% of VDD of one rail at the end.
+
+    A node left nearer the middle turns on the device it drives, and Q then
+    drifts over the next nanoseconds while the clock holds.
+    """
+    for net in nodes:
+        name = decks.inner(net)
+        if name not in waves:
+            raise measure.MeasureError(f"no wave of inner net {net}")
+        level = float(numpy.interp(end, waves["time"], waves[name]))
+        if not numpy.isfinite(level):
+            raise measure.MeasureError(f"inner net {net} is not finite at {end:.4g} s")
+        if NODE_SHARE * vdd < level < (1 - NODE_SHARE) * vdd:
+            return False
+    return True
+
+
 def capture_delay(waves, output, target, capture, vdd):
     """From the capturing clock edge to the output's last 50% crossing toward its target,
     or None where it never crosses after the edge."""
@@ -192,8 +211,8 @@ def capture_delay(waves, output, target, capture, vdd):
 
 
 def judge(level_ok, delay, reference):
-    """A trial works when Q ends at its level and, against the settled trial's
-    delay, is pushed out by no more than PUSH_OUT."""
+    """A trial works when Q ends at its level with every storage node at a rail
+    and, against the settled trial's delay, is pushed out by no more than PUSH_OUT."""
     if not level_ok or delay is None:
         return False
     return reference is None or delay <= reference * (1 + PUSH_OUT)
@@ -256,13 +275,15 @@ def search(cell_plan, check, corner, netlist_path, folder, scale):
         step_folder = folder / f"step{index:02d}"
         title = f"{cell_plan.cell} {check.kind} {check.pin} {check.edge} step {index} at {corner.name}"
         text = decks.deck(title, header, netlist_path, cell_plan.cell, ports, cell_plan.inputs,
-                          cell_plan.output, items, files, initial=cell_plan.initial, step=MAX_STEP)
+                          cell_plan.output, items, files, initial=cell_plan.initial, step=MAX_STEP,
+                          nodes=cell_plan.nodes)
         spice.run(step_folder, text, "deck")
-        names = decks.columns(cell_plan.inputs, cell_plan.output)
+        names = decks.columns(cell_plan.inputs, cell_plan.output, cell_plan.nodes)
         found = []
         for number, ((line, target, capture), name) in enumerate(zip(trials, files)):
             waves = spice.read_waves(step_folder / name, names)
-            level_ok = passes(waves, cell_plan.output, target, line.end, corner.vdd)
+            level_ok = passes(waves, cell_plan.output, target, line.end, corner.vdd) and \
+                nodes_settled(waves, cell_plan.nodes, line.end, corner.vdd)
             delay = capture_delay(waves, cell_plan.output, target, capture, corner.vdd)
             if len(references) < len(trials):
                 references.append(delay)
@@ -271,7 +292,7 @@ def search(cell_plan, check, corner, netlist_path, folder, scale):
                 found.append(judge(level_ok, delay, references[number]))
         return found
 
-    return bisect(len(points), low, high, verdicts)
+    return bisect(len(points), low, high, verdicts, STEPS)
 
 
 def table(check, values):
