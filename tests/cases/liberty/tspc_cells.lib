@@ -1,4 +1,4 @@
-/* test input written by hand in the layout of erdiv.characterise.library, with made-up figures */
+/* test input in the layout that erdiv.characterise.library writes, not written by it, with made-up figures */
 /* ========================================================================== */
 /* tspc_cells.lib   TSPC flip-flop and divide-by-2 at one corner              */
 /* ========================================================================== */
