@@ -135,8 +135,7 @@ def deck(title, header_lines, netlist_path, cell, ports, inputs, output, items, 
     lines += [f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
     lines += [instance("dut", cell, ports, nets), f"cload {node(output)} 0 1f", OPTIONS]
     lines += [f".ic v(xdut.{net})={level * items[0][2]:g}" for net, level in initial]
-    lines += [
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     probes = " ".join(columns(inputs, output, nodes))
     for (line, load, volts), name in zip(items, files):
         missing = [pin for pin in inputs if pin not in line.sources]

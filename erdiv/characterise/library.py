@@ -134,7 +134,7 @@ def toggle_figures(waves, window, cell_plan, vdd):
     """A toggle's figures; the divider's clock moves Q at its rise, so that
     edge gives its capacitance only, and its energy goes to the clock arc."""
     pin = window.event.pin
-    if cell_plan.flop and not cell_plan.flop["next_state"] in cell_plan.inputs and window.event.level == 1:
+    if cell_plan.flop and cell_plan.flop["next_state"] not in cell_plan.inputs and window.event.level == 1:
         time = waves["time"]
         charge = measure.charge(time, waves[f"i(v{decks.node(pin)})"], window.start, window.end)
         return {"capacitance": abs(charge) / vdd, "energy": 0.0}
@@ -171,7 +171,7 @@ def work(job):
     corner = spice.corners()[job.corner]
     cell_plan = plan.plan_of(job.cell)
     if job.kind == "check":
-        checks = {f"{check.kind}_{check.pin}_{check.edge}": check for check in cell_plan.checks}
+        checks = {check.name: check for check in cell_plan.checks}
         if job.name not in checks:
             raise CharacteriseError(f"{job.cell}: no check {job.name}")
         return list(sequential.search(cell_plan, checks[job.name], corner, job.netlist, Path(job.folder),
@@ -233,9 +233,8 @@ def jobs_of(cells, corners, extracted, build):
                      for run in cell_plan.runs()]
             jobs.append(Job("toggle", cell, corner, "toggle", str(netlist), str(folder / "toggle")))
             jobs.append(Job("leak", cell, corner, "leak", str(netlist), str(folder / "leak")))
-            for check in cell_plan.checks:
-                name = f"{check.kind}_{check.pin}_{check.edge}"
-                jobs.append(Job("check", cell, corner, name, str(netlist), str(folder / name)))
+            jobs += [Job("check", cell, corner, check.name, str(netlist), str(folder / check.name))
+                     for check in cell_plan.checks]
     return jobs
 
 
@@ -357,12 +356,10 @@ def cell_figures(cell, corner, results):
         else:
             watts = found
     missing = [run.name for run in cell_plan.runs() if run.name not in by_run]
-    missing += [f"{check.kind}_{check.pin}_{check.edge}" for check in cell_plan.checks
-                if f"{check.kind}_{check.pin}_{check.edge}" not in checks]
+    missing += [check.name for check in cell_plan.checks if check.name not in checks]
     if missing or toggles is None or watts is None:
         raise CharacteriseError(f"{cell} at {corner}: runs missing ({', '.join(missing) or 'toggle or leak'})")
-    tables = {(check.kind, check.pin, check.edge):
-              sequential.table(check, checks[f"{check.kind}_{check.pin}_{check.edge}"])
+    tables = {(check.kind, check.pin, check.edge): sequential.table(check, checks[check.name])
               for check in cell_plan.checks}
     return {"plan": cell_plan, "arcs": arc_tables(cell_plan, by_run), "pins": pin_figures(cell_plan, toggles),
             "leakage": leakage(cell_plan, watts), "checks": tables}

@@ -110,6 +110,10 @@ class Check:
     pin:     str
     edge:    str
 
+    @property
+    def name(self):
+        return f"{self.kind}_{self.pin}_{self.edge}"
+
 
 @dataclass
 class Plan:

@@ -6,7 +6,8 @@ from dataclasses import dataclass
 
 import numpy
 
-from . import decks, measure, plan
+from . import decks, measure, plan, spice
+from .hold import subckt_ports
 
 # search bounds and steps, in seconds
 BOUNDS = {
@@ -257,8 +258,6 @@ def bisect(count, low, high, verdicts, steps=STEPS):
 
 def search(cell_plan, check, corner, netlist_path, folder, scale):
     """The least working value of one check at every grid point, in seconds."""
-    from .hold import subckt_ports
-    from . import spice
     points = grid(check)
     ports = subckt_ports(netlist_path, cell_plan.cell)
     header = spice.header(corner).rstrip("\n").split("\n")
