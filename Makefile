@@ -15,7 +15,7 @@ FLOW_OUT  := $(FLOW_RUN)/results/ihp-sg13g2/erdiv_block/base
 FLOW_LOGS := $(FLOW_RUN)/logs/ihp-sg13g2/erdiv_block/base
 TIMED    = /usr/bin/time -f "step $(1): %e s wall"
 
-.PHONY: all cells extract lib verilog block views test pytest signoff bench sizing study clean
+.PHONY: all cells extract lib verilog block views test pytest signoff bench sizing study leakage clean
 
 # main job: every view of every cell, and the routed block
 all: verilog block
@@ -30,11 +30,11 @@ $(STAMP): requirements.txt
 cells: $(STAMP)
 	$(call TIMED,cells) $(PYTHON) -m erdiv cells --build $(BUILD)
 
-# netlists with parasitics, as signoff judges them, and the kit flip-flop
-# that the divider bench runs beside the TSPC divider
+# netlists with parasitics, as signoff judges them, and the kit cells that
+# the divider bench and the leakage table run beside the ERDIV cells
 extract: cells
 	$(call TIMED,extract) signoff extract $(CONFIG) -j $(CORES) --out $(BUILD)/extract
-	$(call TIMED,extract-kit) signoff extract $(CONFIG) sg13g2_dfrbp_1 --out $(BUILD)/extract-kit
+	$(call TIMED,extract-kit) signoff extract $(CONFIG) sg13g2_dfrbp_1 sg13g2_and2_1 --out $(BUILD)/extract-kit
 
 # Liberty of every corner from the extracted netlists
 lib: extract
@@ -88,9 +88,14 @@ bench: $(STAMP)
 sizing: $(STAMP)
 	$(PYTHON) -m erdiv.characterise.sizing --build $(BUILD)
 
-# lowest clock rate of the TSPC cells at 125 C on every process corner, outside CI
-study: extract
+# lowest clock rate of the TSPC cells at 125 C on every process corner, and
+# the standby leakage table, outside CI
+study: leakage
 	$(PYTHON) -m erdiv.study.lowest_rate -j $(CORES) --folder $(BUILD)/study/lowest_rate
+
+# standby leakage of every cell beside the kit's, parked each way, outside CI
+leakage: extract
+	$(PYTHON) -m erdiv.study.leakage -j $(CORES) --folder $(BUILD)/study/leakage
 
 clean:
 	rm -rf $(BUILD)

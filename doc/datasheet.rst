@@ -813,16 +813,123 @@ The TSPC cells need a running clock whose edges meet these conditions:
   for other conditions must be faster.
 * The clock must not dip toward the other rail between edges. At tt with a
   slew of 1.263 ns a dip to 50.6% of VDD toggled the divider.
-* The clock must not be parked. With CLK held low for 2 ms at tt (25 C), the
-  divider's n3 drifted from 1.20 V to 0.95 V and its supply rose from 84 pW
-  after 1 us to 31 nW after 1 ms. With CLK held high for 5 ms it drew 6.5 uW,
-  and from the state with Q low it came to Q high. At ss the flip-flop lost Q
-  4.6 us after being parked with CLK high, D low and Q high. The parked-clock
-  variants of the second release add static feedback for that case.
+* The clock must not be parked where a state must be kept. Section 2.7 gives
+  the states that a parked TSPC cell loses, after how long, and what it draws
+  once parked.
 
 The divider's maximum rate depends on the bench's clock and load. In the
 review, with a clock slew of 50 ps in place of 18.6 ps it fell to 4.59 GHz at
 tt and 3.04 GHz at ss, and into 40 fF Q did not swing fully at 2 GHz at tt.
+
+2.7 Standby leakage
+~~~~~~~~~~~~~~~~~~~
+
+In standby the clock is parked for an unbounded time, so the standby figure of
+a cell is the power it draws at the steady state that it reaches once parked.
+The study ``python -m erdiv.study.leakage`` (``make leakage``, also run by
+``make study``, outside CI) writes every state with clock and input edges,
+parks the clock, reads the power after 10 us by a transient with Gear
+integration, and then finds the steady state by a DC operating point whose
+inner nets start from the end of that transient. A second transient of 5 ms
+gives the time that each state takes to settle and the time at which an
+output first leaves its level. The power counts the supply and the input
+sources, so an input held high adds the gate leakage of its devices, as the
+kit's Liberty does. Every drawn ERDIV cell runs beside sg13g2_dfrbp_1 and
+sg13g2_and2_1, on the netlists that ``signoff extract`` wrote, at tt (1.20 V,
+25 C) and at ff (1.32 V, 125 C), the leakiest corner that the kit's models
+hold. Its report, Standby Leakage, gives all 57 states of the six cells at
+both corners, names its run and the hash of every netlist it used, and a test
+fails when a netlist changes.
+
+The table gives the least and greatest steady entry of each cell from the run
+of ``make leakage`` on this machine on 2026-12-20 (21:20 UTC).
+
+.. list-table:: Table 2.3. Least and greatest standby power
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Cell
+     - tt least
+     - tt greatest
+     - ff least
+     - ff greatest
+   * - erdiv_domino_and2_p5k1_1
+     - 124.3 pW
+     - 227.4 pW
+     - 25.82 nW
+     - 55.31 nW
+   * - erdiv_doe_nand2_p5k1_1
+     - 108.5 pW
+     - 265.7 pW
+     - 29.36 nW
+     - 50.62 nW
+   * - erdiv_tspc_dff_1
+     - 98.33 pW
+     - 668.1 nW
+     - 26.82 nW
+     - 595.9 nW
+   * - erdiv_tspc_div2_1
+     - 30.89 nW
+     - 6.466 uW
+     - 104.5 nW
+     - 24.4 uW
+   * - sg13g2_dfrbp_1
+     - 432.0 pW
+     - 592.3 pW
+     - 91.95 nW
+     - 155.1 nW
+   * - sg13g2_and2_1
+     - 105.9 pW
+     - 163.8 pW
+     - 23.72 nW
+     - 41.78 nW
+
+The Domino and DOE cells draw about as much as sg13g2_and2_1 in every state.
+The TSPC cells do not. Their nodes float with the clock parked and settle
+where the leakage balances, which leaves stages half on. The divider parked
+with CLK high draws 6.466 uW at tt, about 11,000 times the kit's flip-flop,
+and the flip-flop parked with CLK and D high draws 668.1 nW. The figure 10 us
+after the park is no guide to this, because a TSPC state stays near its
+written figure for tens of microseconds (the divider drew 155.2 pW after
+10 us in the state that settles at 30.89 nW, 505 us later).
+
+The next table gives, for each cell, what a park in each phase keeps and
+costs at tt. A lost state settles to the level given, and the Liberty's
+leakage_power of that state is the steady power of the state the cell
+reaches.
+
+.. list-table:: Table 2.4. Parking the clock, at tt
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Cell
+     - CLK parked low
+     - CLK parked high
+   * - erdiv_domino_and2_p5k1_1
+     - Every state holds (124.3 to 148.9 pW).
+     - The node holds high (159.6 to 227.4 pW). After a discharge, X holds
+       while A and B stay high (201 pW), and is lost 176 to 356 us after an
+       input falls.
+   * - erdiv_doe_nand2_p5k1_1
+     - Every state holds (108.5 to 133.2 pW).
+     - The node holds high (143.8 to 214.3 pW). After a discharge it floats
+       up once an input falls, and with CLKD high Y rises 146 to 254 us
+       later.
+   * - erdiv_tspc_dff_1
+     - Q = 0 holds (6.67 nW). Q = 1 is lost after 134 to 137 us.
+     - Q follows D. Q = 0 with D low holds (98.33 pW), Q = 1 with D high
+       holds (668.1 nW). Q = 1 is lost 32.6 us after D falls, and Q = 0
+       278 us after D rises.
+   * - erdiv_tspc_div2_1
+     - Q = 0 holds (30.89 nW). Q = 1 is lost after 171 us.
+     - Q = 1 holds (6.466 uW). Q = 0 is lost after 279 us.
+
+At ff (1.32 V, 125 C) the same states are lost, each within 1 us. A block in
+standby must therefore park the Domino and DOE cells with CLK low, which
+keeps every state. A TSPC cell keeps one stored level in each phase and loses
+the other, so a divider's count is lost in standby. The parked-clock variants
+of the second release add a keeper and static feedback for these cases, and
+each state that cannot be parked stands in signoff/pending until they exist.
 
 3 Verilog models
 ----------------
@@ -1020,15 +1127,18 @@ the node discharged. A cycle whose node stays high takes 21.6 fJ less at ss,
 so the figure is an upper bound (listed as open in signoff/pending). The
 TSPC divider's Q moves at every rising clock edge, so that edge's energy is
 in the CLK to Q arc, and its CLK pin gives the falling edge's energy alone.
-Leakage is the supply power in each input and clock
-state, averaged over the last 1 us of 10 us with the clock parked, so the
-inputs' gate leakage is left out. A TSPC state is written with clock edges and
-read over the last 1 us of 2 us, because the flip-flop lost Q within 10 us at
-ss with CLK high and D low. The run fails where Q has moved more than 10% of
-VDD from its state's level when the leakage is read. signoff compares leakage
-with a DC operating point, in which the TSPC nodes that float with the clock
-parked sit where their leakage balances, and that differs from the state that
-a running clock writes (listed as a tool item in signoff/pending).
+Leakage is the standby figure of section 2.7, the steady state that the cell
+reaches with its clock parked. Each state is written with clock edges and
+parked for 10 us, and a DC operating point whose inner nets start from the
+end of that park gives the power that the supply and the input sources
+deliver, so an input held high adds the gate leakage of its devices. The run
+fails where Q is more than 10% of VDD from its state's level when the clock
+parks. In half of the TSPC states Q does not keep its level at the steady
+state (section 2.7), and the state's leakage_power is then the power of the
+state that the cell reaches. signoff's arcs check compares the states whose
+output its own DC point keeps, and notes the others as not compared.
+tests/test_tspc_leakage.py compares every TSPC state at tt and ss with a 5 ms
+transient written apart from the characteriser.
 
 4.2 Figures
 ~~~~~~~~~~~
@@ -1081,8 +1191,8 @@ The Verilog models carry the tt delays.
 
 At tt the input capacitance is 2.01 fF on A, 2.28 fF on B and 4.02 fF on CLK
 of the AND2, and 1.85, 2.18, 4.61 and 1.36 fF on A, B, CLK and CLKD of the
-NAND2. The mean leakage is 123.9 pW (AND2) and 114.7 pW (NAND2) at tt, and
-783.1 and 639.2 pW at ss.
+NAND2. The mean leakage is 162.7 pW (AND2) and 169.6 pW (NAND2) at tt, and
+790.0 and 649.9 pW at ss.
 
 The next table gives the TSPC cells' figures. Their delays are at the middle
 point of their own index (0.3 ns, 0.01 pF), and their setup, hold and pulse
@@ -1138,8 +1248,9 @@ near its hold can lose Q later with CLK high, so tests/test_tspc_hold_long.py
 runs the hold of D falling at tt with CLK held high for 20 ns after the trial.
 Q holds at the table's -34.0 ps and is lost 14 ps short of it. At tt
 the input capacitance is 1.44 fF on D and 3.26 fF on CLK of the flip-flop and
-3.78 fF on CLK of the divider. The mean leakage is 53.7 pW (flip-flop) and
-74.5 pW (divider) at tt, and 396.9 and 467.0 pW at ss.
+3.78 fF on CLK of the divider. The mean leakage is 170.4 nW (flip-flop) and
+3.248 uW (divider) at tt, and 16.55 nW and 1.275 uW at ss, most of it in the
+states parked with CLK high (section 2.7).
 
 In a run of signoff's arcs check on this machine on the committed Liberty
 (2026-12-20), every delay and slew lay within its limit of 5% or 2 ps. The

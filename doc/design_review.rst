@@ -985,8 +985,12 @@ Liberty, it is that of the plan as it was given to the review.
        writes. The datasheet states that the clock must not be parked and
        gives these figures. The parked-clock variants of the second release
        add static feedback.
-     - tests/test_tspc_leakage.py checks that Q holds when the leakage is
-       read. signoff's DC comparison is a tool item in signoff/pending.
+     - Replaced in the fourth round (findings 69, 71 and 76). The Liberty
+       now gives the steady figure of every state, the datasheet's section
+       on standby leakage gives the states that are lost and after how long,
+       and tests/test_tspc_leakage.py compares every TSPC state with a 5 ms
+       transient. The tool item on signoff's DC comparison is withdrawn,
+       because that comparison measures the steady state that a park reaches.
    * - 63
      - The lowest clock rate study hid worse cases. With D changing 0.2 ns
        after each rising edge, the flip-flop needed 4.61 MHz at ff (against
@@ -1040,3 +1044,169 @@ maximum rate still divide, the divider divides from every start state tried,
 the divider divides with clock slews of 1.263 and 1.642 ns at tt and ss,
 the block's hold slack in STA lies below the simulated margins at tt and ss,
 and the 2 us leakage matches the Liberty within 1%.
+
+9 Fourth round: standby leakage, pins on the stock tracks and the release 2 budget
+----------------------------------------------------------------------------------
+
+Section 8.6 of the ERDIV architecture now takes the steady state that a parked
+cell reaches as its standby leakage, section 3.5 puts antenna areas on every
+pin, and section 11 starts from the figures measured on release 1. Sections
+3.4 and 7 keep each cell's own Metal2 at least 0.41 um centre to centre from
+every pin's Via1 window, test pin access at each of the seven offsets at which
+the stock tracks fall within a cell, and route the block on the stock tracks.
+The change went with the requirements to a separate review with no part in
+it, which worked cases against the plan's own figures, the kit's files and
+trial configurations of signoff, and the fixes went to a second review run of
+the same kind.
+
+Table 9 gives the findings of both runs, numbered on from Table 8, with the
+fix now in the plan. Findings 72 to 76 concern the fixes.
+
+.. list-table:: Table 9. Findings of the fourth round
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or status
+   * - 68
+     - At release 2 CI runs past 60 minutes. At the measured 0.33
+       core-seconds a run, the 6,600 delay points and 4,680 constraint runs
+       take 31 minutes on 2 cores against a line of 17 minutes, and six
+       faults take at least 5 minutes against a line of 3. The five faults
+       of release 1 took most of 523 s, and one of them characterised the
+       whole library again. The steady leakage points had no line, and the
+       total came to 71 to 74 minutes.
+     - high
+     - The release 2 cells take 4 x 4 indexes, and a fault rebuilds only
+       what lies downstream of its patch. The constraint search at ss starts
+       from the result at tt. The chain probes and the chain runs at ss,
+       which are reported and do not gate CI, run in ``make study``. The
+       characteriser is to reach 0.2 core-seconds a run before the OR8 cells
+       are added, and the budget is recounted with a line for leakage, to
+       59 minutes in all. See the ERDIV architecture, sections 9 and 11.
+     - Open in signoff/pending as project:review:68_release2_budget until
+       the release 2 cells are characterised and the step times that CI
+       prints under ``taskset -c 0,1`` are read.
+   * - 69
+     - A hold bench of 20 us cannot show that a TSPC ``_park`` cell holds
+       through a park of any length. The base divide-by-2 draws 55 to 89 pW
+       2 us after the park and reaches its steady state only after 0.5 to
+       1 ms with CLK low, so a ``_park`` cell whose feedback is too weak, or
+       missing, passes a bench of 20 us.
+     - high
+     - Every state of a ``_park`` cell is judged at its steady state, by a
+       DC point set from the written state, at tt and ss in the spec rows and
+       at ff, 1.32 V and 125 C in the leakage study. The base divide-by-2
+       runs through the same bench as a case that must fail. See the ERDIV
+       architecture, section 4.6.
+     - Open in signoff/pending as project:review:69_park_steady_state until
+       the parked-clock cells and their hold bench exist. Note that the
+       study's leakage table (``make leakage``) already judges the base TSPC
+       cells at the steady state and shows which states they lose.
+   * - 70
+     - OpenSTA uses cell_leakage_power for every state that no when group
+       covers. An OR8 lists 10 of its 256 input states for each clock phase,
+       so at an input duty of 0.5 the listed states carry 3.9% of the
+       standby figure, and a cell_leakage_power that is missing or not
+       steady is 25.6 times low.
+     - medium
+     - The cell_leakage_power of a wide cell is the mean over every input
+       state, taken from one steady state for each count k of high inputs
+       and weighted by C(8, k)/256. See the ERDIV architecture, section 5.
+     - Open in signoff/pending as
+       project:review:70_wide_cell_leakage_weighting until the OR8 and NOR8
+       cells exist.
+   * - 71
+     - Nothing compares half of the TSPC leakage states. At the steady state
+       the flip-flop settles to Q = 0 with CLK low and follows D with CLK
+       high, so ``signoff run`` notes 4 of the flip-flop's 8 states and 2 of
+       the divider's 4 as not compared. A writer that put the 2 us figure in
+       those states, 350 to 560 times low, would pass CI.
+     - medium
+     - The project's own test compares every state that the command leaves
+       out with a 5 ms transient of that state, and the plan no longer says
+       that the command computes every state. See the ERDIV architecture,
+       section 8.6.
+     - tests/test_tspc_leakage.py::test_liberty_state_against_long_transient
+       compares every TSPC Liberty leakage state at tt and ss with a 5 ms
+       transient written apart from the characteriser.
+       test_agreement_rejects_twice_and_just_past in the same file fails a
+       figure twice the true one and one just past the tolerance.
+   * - 72
+     - A study cell with drawn checks only could pass neither configuration.
+       On a study configuration ``signoff run`` also runs the logic, liberty,
+       arcs and routed checks and stops with an error on each (no corner in
+       the configuration, no routed.odb), and a bench of the sign-off
+       configuration cannot name a cell outside library.cells. The change
+       also broke the requirement that CI characterises every cell and
+       places every row cell in the block.
+     - high
+     - Withdrawn. Every sizing is a cell of the library, characterised and
+       placed in the block, and the budget is met by the measures of finding
+       68. See the ERDIV architecture, section 1.1.
+     - The 30 spec rows of the study sizings, which stand in
+       signoff/pending until those cells are drawn
+       (project:review:72_study_sizings_in_ci).
+   * - 73
+     - A fault whose build rebuilds only its own cell would miss the
+       prescaler fault. The generator writes the patched schematic to
+       build/cells but draws from the committed cells/NAME.spice, and
+       signoff reads the committed schematic, so lvs and logic see a clean
+       prescaler and only the rebuilt check differs.
+     - high
+     - A fault's build rewrites the committed views that signoff reads,
+       first the schematic and then the layout drawn from it. A test checks
+       that the fault's copy of those views differs from the clean one. See
+       the ERDIV architecture, section 9.
+     - Open in signoff/pending as project:review:73_fault_rebuilds_views
+       until the prescaler and its modulus fault exist.
+   * - 74
+     - A rule that asks for a Via1 on a Metal2 track at all seven offsets
+       rejects the kit's own pins. OpenROAD snaps the core to 0.48 um, so
+       the stock Metal2 tracks fall at 0 and at 0.06 to 0.36 um within a
+       cell. The B pin of sg13g2_nand2_1, 0.29 um wide, catches a track at 5
+       of the 7 offsets with the via centred on the pin, and at 1 of 7 with
+       the Via1_YY landing inside it. The kit's cells route because detailed
+       routing reaches pins off the track.
+     - medium
+     - No pin needs to catch a track at every offset. Internal Metal2 stays
+       at least 0.41 um centre to centre from every pin's Via1 window, and
+       pin access is tested in OpenROAD with each cell at all seven offsets.
+       See the ERDIV architecture, section 3.4.
+     - Open in signoff/pending as project:review:74_pin_access_offsets, to
+       be covered by the pin-access test of the dense-engine issue, with the
+       cells drawn on the kit's rows and pitch.
+   * - 75
+     - The budget rows were already full by their own counts. Counted as
+       release 1 was, 17 cells give 3,080 delay points and about 1,940
+       constraint runs, which take 27.6 core-minutes against a line of 24.
+       The chains alone, at 7 runs each, take 20.2 core-minutes against a
+       bench line of 20 minutes.
+     - medium
+     - The budget is recounted for 29 cells, with the chain probes moved to
+       ``make study``. See the ERDIV architecture, section 11.
+     - Open in signoff/pending as project:review:75_budget_recount until CI
+       prints the counts of release 2.
+   * - 76
+     - The leakage test's must-fail case was off by a factor of ten and was
+       judged against the same kind of DC point that made the figure, so it
+       showed neither a second source nor a factor of 2.
+     - medium
+     - The reference is a 5 ms transient of the state, and the must-fail
+       cases are twice the true figure and just past the tolerance. See the
+       ERDIV architecture, section 8.6.
+     - The test of finding 71, whose reference is a 5 ms transient of the
+       state, with cases at twice the true figure and just past the
+       tolerance that must fail.
+
+A settling test on the transient alone (the current changing by less than 1%
+over the last tenth of the run) could take the early plateau of a TSPC cell
+for its steady state, so section 8.6 no longer uses one. It reads the steady
+state by a DC point and checks one state of each TSPC cell against a 5 ms
+transient. The antenna areas, worked through a Domino input whose gate is
+folded into chains against the kit's LEF, showed no fault. The TSPC flip-flop
+parked with CLK high while D goes 0, 1, 0, for a ``_park`` state with two DC
+solutions, showed no case that changes Q.

@@ -13,7 +13,6 @@ LEAD_WINDOW  = 1.0e-9      # after each edge at the quick slew
 BASE_WINDOW  = 0.4e-9      # after a measured edge, plus the load's share
 LOAD_OHMS    = 40e3        # window per farad of load
 HOLD_WINDOW  = 10e-6       # leakage: clock parked, inputs steady
-LEAK_AVERAGE = 1e-6        # leakage: averaged over the last part
 END_MARGIN   = 1e-12       # runs go this far past their last window
 STEP_CAP     = 20e-12      # largest time step while edges are measured
 

@@ -93,8 +93,8 @@ def stop(cell):
 # Netlist ports and instances
 # ==========================================================================
 
-def subckt_ports(path, name):
-    """Ports of one .subckt in a netlist file, in the file's own order."""
+def netlist_lines(path):
+    """Lines of a netlist file with continuation lines joined."""
     path = Path(path)
     if not path.is_file():
         raise HoldError(f"{path}: no netlist")
@@ -104,6 +104,12 @@ def subckt_ports(path, name):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def subckt_ports(path, name):
+    """Ports of one .subckt in a netlist file, in the file's own order."""
+    lines = netlist_lines(path)
     for line in lines:
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from . import decks, liberty, measure, plan, sequential, spice
+from . import decks, liberty, measure, plan, sequential, spice, steady
 from .hold import HoldError, subckt_ports
 
 GENERATOR = "erdiv.characterise.library"
@@ -141,25 +141,43 @@ def toggle_figures(waves, window, cell_plan, vdd):
     return quiet_figures(waves, window, pin, cell_plan.output, vdd)
 
 
-def held_output(waves, state, output, vdd):
-    """A state that names the output level must still hold it when its leakage is read.
+def written_output(waves, state, output, vdd, parked_at):
+    """A state that names the output level must have written it when the clock parks.
 
-    A TSPC node floats with the clock parked and drifts, so a state lost
-    before the reading has no leakage of its own.
+    A TSPC node floats with the clock parked and may lose the state later,
+    and the steady figure is then that of the state the cell reaches.
     """
     levels = {part.lstrip("!"): 0 if part.startswith("!") else 1 for part in state.when.split("&")}
     if output not in levels:
         return
-    level = float(waves[f"v({decks.node(output)})"][-1])
-    if abs(level - levels[output] * vdd) > RAIL_SHARE * vdd:
-        raise measure.MeasureError(f"state {state.when}: {output} has drifted to {level:.3f} V "
-                                   f"when its leakage is read")
+    level = float(numpy.interp(parked_at, waves["time"], waves[f"v({decks.node(output)})"]))
+    if not steady.holds(level, levels[output], vdd, RAIL_SHARE):
+        raise measure.MeasureError(f"state {state.when}: {output} is at {level:.3f} V when the clock parks, "
+                                   f"so the state was not written")
 
 
-def leak_figure(waves, line, vdd):
-    time = waves["time"]
-    current = measure.mean_between(time, waves["i(vvdd)"], line.end - decks.LEAK_AVERAGE, line.end)
-    return -current * vdd
+def parked_levels(line, inputs, vdd):
+    """DC level of every input at the end of a timeline."""
+    return {decks.node(pin): line.sources[pin][-1][1] * vdd for pin in inputs}
+
+
+def end_voltages(waves, vectors):
+    return {vector: float(waves[vector][-1]) for vector in vectors}
+
+
+def steady_figure(job, cell_plan, corner, index, line, waves, nets):
+    """Standby power at the steady state, from the node voltages at the end of the park."""
+    vdd = corner.vdd
+    ports = subckt_ports(job.netlist, job.cell)
+    bench = {pin: decks.node(pin) for pin in cell_plan.inputs}
+    bench.update({cell_plan.output: decks.node(cell_plan.output), "VDD": "vdd", "VSS": "0"})
+    vectors = [f"v({decks.node(cell_plan.output)})"] + [steady.inner_vector(net) for net in nets]
+    header = spice.header(corner).rstrip("\n").split("\n")
+    power, _ = steady.operating_point(Path(job.folder) / f"steady{index}", header, job.netlist, job.cell, ports,
+                                      bench, parked_levels(line, cell_plan.inputs, vdd),
+                                      end_voltages(waves, vectors), vdd,
+                                      f"{job.cell} steady state {index} at {job.corner}")
+    return power
 
 
 # ==========================================================================
@@ -186,12 +204,13 @@ def work(job):
     title = f"{job.cell} {job.kind} {job.name} at {job.corner}"
     header = spice.header(corner).rstrip("\n").split("\n")
     hold_step = cell_plan.parked / 50 if job.kind == "leak" else None
+    nets = steady.inner_nets(job.netlist, job.cell) if job.kind == "leak" else []
     text = decks.deck(title, header, job.netlist, job.cell, ports, cell_plan.inputs, cell_plan.output,
-                      items, files, hold_step, cell_plan.initial)
+                      items, files, hold_step, cell_plan.initial, nodes=nets)
     spice.run(folder, text, "deck")
-    names = decks.columns(cell_plan.inputs, cell_plan.output)
+    names = decks.columns(cell_plan.inputs, cell_plan.output, nets)
     found = []
-    for (line, load, vdd), name in zip(items, files):
+    for index, ((line, load, vdd), name) in enumerate(zip(items, files)):
         waves = spice.read_waves(folder / name, names)
         if waves["time"][-1] < line.end * (1 - 1e-9):
             raise measure.MeasureError(f"{folder / name}: the run stops at {waves['time'][-1]:.4g} s, "
@@ -201,10 +220,9 @@ def work(job):
         elif job.kind == "toggle":
             found.append([toggle_figures(waves, window, cell_plan, vdd) for window in line.windows])
         else:
-            found.append(leak_figure(waves, line, vdd))
-    if job.kind == "leak":
-        for state, name in zip(cell_plan.states, files):
-            held_output(spice.read_waves(folder / name, names), state, cell_plan.output, vdd)
+            state = cell_plan.states[index]
+            written_output(waves, state, cell_plan.output, vdd, line.end - cell_plan.parked)
+            found.append(steady_figure(job, cell_plan, corner, index, line, waves, nets))
     return found
 
 
@@ -212,7 +230,7 @@ def guarded(job):
     try:
         return job, work(job), None
     except (CharacteriseError, decks.DeckError, HoldError, liberty.LibertyError, measure.MeasureError,
-            plan.PlanError, sequential.CheckError, spice.SpiceError) as error:
+            plan.PlanError, sequential.CheckError, spice.SpiceError, steady.SteadyError) as error:
         return job, None, f"{job.cell} {job.kind} {job.name} at {job.corner}: {error}"
 
 

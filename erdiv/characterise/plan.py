@@ -34,10 +34,6 @@ LOADS = {
 # clock of a TSPC cell stops at 1.263 ns, a point of the kit's index
 TSPC_CLOCK_LIMIT = 1.263
 
-# A TSPC node floats while the clock is parked, and the flip-flop lost Q within
-# 10 us at ss with CLK high and D low, so TSPC leakage is read after 2 us
-TSPC_PARKED      = 2e-6
-
 # the nodes of the three stages; a capture near a constraint's boundary can
 # leave one between the rails, and it then drifts Q over later nanoseconds
 TSPC_NODES       = ("n1", "n2", "n3")
@@ -132,7 +128,7 @@ class Plan:
     limits:   dict = field(default_factory=dict)      # max_transition of input pins, ns
     initial:  tuple = ()                              # ((inner net, level), ...) at power-up
     checks:   list = field(default_factory=list)
-    parked:   float = HOLD_WINDOW                     # leakage read this long after parking, s
+    parked:   float = HOLD_WINDOW                     # park before the steady leakage point, s
     nodes:    tuple = ()                              # inner storage nets a check must find settled
 
     def points(self):
@@ -301,8 +297,7 @@ def doe_plan(cell, inputs, pulldown, clock="CLK", delayed="CLKD", output="Y"):
 def tspc_dff_plan(cell, data="D", clock="CLK", output="Q"):
     plan = Plan(cell, [data, clock], output, "IQ", SLEWS["tspc"], LOADS["tspc"], clock=clock,
                 flop={"names": ("IQ", "IQN"), "clocked_on": clock, "next_state": data},
-                limits={data: max(DATA_SLEWS), clock: TSPC_CLOCK_LIMIT}, parked=TSPC_PARKED,
-                nodes=TSPC_NODES)
+                limits={data: max(DATA_SLEWS), clock: TSPC_CLOCK_LIMIT}, nodes=TSPC_NODES)
 
     # clock arc: a rising edge that takes in new data, each way
     runs = []
@@ -345,8 +340,7 @@ def tspc_div2_plan(cell, clock="CLK", output="Q", state="n3"):
     # n3, the inverse of Q, starts high, so every run starts with Q low
     plan = Plan(cell, [clock], output, "IQ", SLEWS["tspc"], LOADS["tspc"], clock=clock,
                 flop={"names": ("IQ", "IQN"), "clocked_on": clock, "next_state": "IQN"},
-                limits={clock: TSPC_CLOCK_LIMIT}, initial=((state, 1),), parked=TSPC_PARKED,
-                nodes=TSPC_NODES)
+                limits={clock: TSPC_CLOCK_LIMIT}, initial=((state, 1),), nodes=TSPC_NODES)
 
     # clock arc: Q rises at the first rising edge and falls at the second
     start = levels_tuple({clock: 0})

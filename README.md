@@ -13,9 +13,10 @@ Two commands do all the set-up. Both create a Python environment in build/venv w
 | `make block` | places and routes erdiv_block (block/) with OpenROAD-flow-scripts in build/block-flow, on the cells just built and characterised, copies 6_final.odb and 6_final.gds to build/block, prints the core area, pin access, violations and wire length, and draws doc/erdiv_block.png |
 | `make bench` | the generator benchmark, which CI does not run. It draws every netlist in tests/cases/bench/ in one process on one core, writes build/reports/bench.txt, then runs `signoff run signoff/bench.toml` (the drawn checks of those cases) |
 | `make sizing` | the sizing sweep of the Domino AND2, which CI does not run. It draws, extracts (`signoff extract`) and simulates every point of a grid of fixed device multiples beside the kit's sg13g2_and2_1, and writes doc/sizing.rst |
-| `make study` | the lowest clock rate of the TSPC cells at 125 C on the tt, ss, ff, sf and fs models, which CI does not run. It writes doc/study/lowest_rate.rst with the hash of each schematic and netlist it used, and a test fails once a schematic no longer matches |
+| `make leakage` | the standby leakage table, which CI does not run. It writes doc/study/leakage.rst: every drawn cell beside sg13g2_dfrbp_1 and sg13g2_and2_1, on their `signoff extract` netlists, with the clock parked low and high in every input and stored state, at tt (1.20 V, 25 C) and ff (1.32 V, 125 C), read after a park of 10 us and at the steady state, with the hash of each netlist it used; a test fails once a netlist no longer matches |
+| `make study` | `make leakage`, then the lowest clock rate of the TSPC cells at 125 C on the tt, ss, ff, sf and fs models, which CI does not run. It writes doc/study/lowest_rate.rst with the hash of each schematic and netlist it used, and a test fails once a schematic no longer matches |
 
-The extract step also extracts the kit's sg13g2_dfrbp_1, which the divider bench runs beside the TSPC divide-by-2. `make views` copies the built schematics, LEF, Liberty and Verilog over the committed ones in cells/, lef/, lib/ and verilog/, after a change to a circuit, the generator or the characteriser. Sign-off compares the committed views with the ones just built. The steps `make cells`, `make extract`, `make lib` and `make verilog` run the flow up to each view, and each prints its wall time; `make lib` also prints its count of decks and delay points. `CORES=N` sets the number of ngspice workers (default: all cores).
+The extract step also extracts the kit's sg13g2_dfrbp_1, which the divider bench runs beside the TSPC divide-by-2, and sg13g2_and2_1, which the leakage table puts beside the ERDIV cells. `make views` copies the built schematics, LEF, Liberty and Verilog over the committed ones in cells/, lef/, lib/ and verilog/, after a change to a circuit, the generator or the characteriser. Sign-off compares the committed views with the ones just built. The steps `make cells`, `make extract`, `make lib` and `make verilog` run the flow up to each view, and each prints its wall time; `make lib` also prints its count of decks and delay points. `CORES=N` sets the number of ngspice workers (default: all cores).
 
 ## Tools the project needs
 
@@ -37,11 +38,11 @@ The table lists the cells drawn so far.
 | Folder | Contents |
 |---|---|
 | erdiv/ | generator: kit frame and layer map, rules, devices, placer, router, cell assembly, LEF writer, benchmark, circuits; erdiv/magic holds the Magic extraction script of the keeper fault |
-| erdiv/characterise/ | the characteriser (plan.py: what each cell is simulated for; decks.py: timelines and ngspice decks; sequential.py: setup, hold and pulse widths by bisection; library.py: runs, tables and the command; liberty.py: the Liberty writer), Verilog model writers, the model chain runner, ngspice runs and measurements, the sizing sweep, the hold bench, the keeper fault's command and the divider bench (divider.py) |
-| erdiv/study/ | the reported study: the lowest clock rate of the TSPC cells |
+| erdiv/characterise/ | the characteriser (plan.py: what each cell is simulated for; decks.py: timelines and ngspice decks; sequential.py: setup, hold and pulse widths by bisection; library.py: runs, tables and the command; liberty.py: the Liberty writer; steady.py: the steady state of a parked cell, by a DC operating point started from the end of its park), Verilog model writers, the model chain runner, ngspice runs and measurements, the sizing sweep, the hold bench, the keeper fault's command and the divider bench (divider.py) |
+| erdiv/study/ | the reported studies: the lowest clock rate of the TSPC cells, the standby leakage table, and their shared report tables |
 | block/ | erdiv_block: the structural netlist of both chains and the divider chain, the flow's configuration, constraints, tracks and step scripts, and the KLayout script that draws its picture |
 | benches/ | testbenches: the ten-stage chains of the Domino and DOE Verilog models on three phases, and the SPICE bench of the DOE NAND2 beside sg13g2_nand2_1 |
 | cells/, lef/, lib/, verilog/ | committed schematics, LEF abstracts, Liberty files (one for each corner) and Verilog models, each generated |
 | signoff/ | erdiv.toml, the locked erdiv.limits.toml and the pending list |
 | tests/ | pytest tests, tests/cases (inputs the project writes), tests/fixtures (files from elsewhere) |
-| doc/ | design review, datasheet with the picture of the routed block, the sizing sweep's report, and doc/study with the lowest clock rate table |
+| doc/ | design review, datasheet with the picture of the routed block, the sizing sweep's report, and doc/study with the lowest clock rate and standby leakage tables |
