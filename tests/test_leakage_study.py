@@ -18,6 +18,7 @@ from erdiv.study.report import StudyError
 ROOT       = Path(__file__).resolve().parents[1]
 EXTRACT    = ROOT / "build" / "extracted"
 LONG_DECK  = ROOT / "tests" / "cases" / "characterise" / "tspc_long_park.sp"
+START_DECK = ROOT / "tests" / "cases" / "characterise" / "div2_start_park.sp"
 KIT_TYP    = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 TT         = leakage.CORNERS[0]
 VDD        = 1.2
@@ -320,6 +321,44 @@ def test_divider_steady_figure_against_a_separate_deck(divider_start):
 def test_divider_transient_reading_is_far_from_steady(divider_start):
     ours, _ = divider_start
     assert ours.parked < 0.1 * ours.steady
+
+
+@pytest.fixture(scope="module")
+def divider_start_park(tmp_path_factory):
+    """The study's readings of the divider's start state with its long park, and the separate deck's."""
+    netlist = extracted("erdiv_tspc_div2_1")
+    cell = leakage.cell_named("erdiv_tspc_div2_1")
+    state = [state for state in cell.states if state.when == "!CLK&!Q"][0]
+    folder = tmp_path_factory.mktemp("divider_start_park")
+    ours = leakage.read_state(cell, state, TT, netlist, folder / "study")
+
+    hand = folder / "hand"
+    hand.mkdir()
+    (hand / "corner.spice").write_text(spice.header(spice.corners()["tt"]))
+    shutil.copy(netlist, hand / "cell.spice")
+    (hand / "level.spice").write_text(f".param level={ours.steady:.6g}\n")
+    log = spice.run(hand, START_DECK.read_text(), "hand")
+    found = {}
+    for name in ("park_watts", "settle"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        assert match, f"no {name} in the separate deck's log"
+        found[name] = float(match.group(1))
+    return ours, found
+
+
+def test_divider_ten_microsecond_reading_against_a_separate_deck(divider_start_park):
+    ours, found = divider_start_park
+    print(f"!CLK&!Q at tt after 10 us: study {ours.parked * 1e12:.2f} pW, separate deck "
+          f"{found['park_watts'] * 1e12:.2f} pW")
+    assert abs(ours.parked - found["park_watts"]) <= 0.05 * found["park_watts"]
+
+
+def test_divider_settling_time_against_a_separate_deck(divider_start_park):
+    ours, found = divider_start_park
+    start = leakage.FIRST
+    print(f"!CLK&!Q at tt: study settles after {ours.settle * 1e6:.1f} us, separate deck reaches 90% "
+          f"{(found['settle'] - start) * 1e6:.1f} us after the park")
+    assert ours.settle == pytest.approx(found["settle"] - start, rel=0.05)
 
 
 # ==========================================================================
