@@ -1267,7 +1267,11 @@ other 24 are the constraint searches of the TSPC cells, each of 11 decks of
 16 or 4 trials, 2,112 trials in all. In a .ci/run on a clean clone under
 ``taskset -c 0,1``, before the upper bound of setup and hold was raised from
 0.6 to 1.5 ns, it took 560.3 s on 2 workers, against 66.3 s for the 24 jobs of
-the two central cells alone. Every .ci/run prints the figure of its own run.
+the two central cells alone. Each leakage state also takes a DC operating
+point of its own, 64 in all. In the .ci/run of the steady-state leakage
+change on a clean clone under ``taskset -c 0,1`` (2026-12-20), the
+characterisation took 342.6 s and the whole ``make test`` 1,213 s. Every
+.ci/run prints the figure of its own run.
 
 5 Routed block
 --------------

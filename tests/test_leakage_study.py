@@ -284,36 +284,47 @@ def test_kit_cell_against_the_kit_liberty(kit_readings, name):
         assert 1 / KIT_FACTOR <= ratio <= KIT_FACTOR
 
 
+def hand_figures(folder, deck, netlist, files, names):
+    """Figures that a deck written apart from the study prints, run beside the netlist and `files`."""
+    folder.mkdir()
+    (folder / "corner.spice").write_text(spice.header(spice.corners()["tt"]))
+    shutil.copy(netlist, folder / "cell.spice")
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    log = spice.run(folder, deck.read_text(), "hand")
+    found = {}
+    for name in names:
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        assert match, f"no {name} in the log of {deck.name}"
+        found[name] = float(match.group(1))
+    return found
+
+
 @pytest.fixture(scope="module")
 def divider_start(tmp_path_factory):
-    """The divider parked with CLK low and Q low at tt: the study's figure and the separate deck's."""
+    """The divider parked with CLK low and Q low at tt: the study's readings and the separate decks'."""
     netlist = extracted("erdiv_tspc_div2_1")
     cell = leakage.cell_named("erdiv_tspc_div2_1")
     state = [state for state in cell.states if state.when == "!CLK&!Q"][0]
     folder = tmp_path_factory.mktemp("divider_start")
-    ours = leakage.read_state(cell, state, TT, netlist, folder / "study", long=False)
-
-    corner = spice.corners()["tt"]
-    hand = folder / "hand"
-    hand.mkdir()
-    (hand / "corner.spice").write_text(spice.header(corner))
-    shutil.copy(netlist, hand / "cell.spice")
-    (hand / "bench.spice").write_text("\n".join([
+    ours = leakage.read_state(cell, state, TT, netlist, folder / "study")
+    bench = "\n".join([
         "* the divider from power-up, CLK low throughout",
         "vclk clk 0 0",
         "xdut clk q vdd 0 erdiv_tspc_div2_1",
         "cload q 0 1f",
         ".ic v(xdut.n3)={vdd}",
         ".param park_at=1n",
-        ""]))
-    log = spice.run(hand, LONG_DECK.read_text(), "hand")
-    match = re.search(r"^leak_watts\s*=\s*(\S+)", log, re.M)
-    assert match, "no leak_watts in the separate deck's log"
-    return ours, float(match.group(1))
+        ""])
+    found = hand_figures(folder / "long", LONG_DECK, netlist, {"bench.spice": bench}, ("leak_watts",))
+    found.update(hand_figures(folder / "start", START_DECK, netlist,
+                              {"level.spice": f".param level={ours.steady:.6g}\n"}, ("park_watts", "settle")))
+    return ours, found
 
 
 def test_divider_steady_figure_against_a_separate_deck(divider_start):
-    ours, reference = divider_start
+    ours, found = divider_start
+    reference = found["leak_watts"]
     print(f"!CLK&!Q at tt: study {ours.steady * 1e9:.3f} nW, separate 5 ms deck {reference * 1e9:.3f} nW")
     assert abs(ours.steady - reference) <= AGREEMENT * reference
 
@@ -323,38 +334,15 @@ def test_divider_transient_reading_is_far_from_steady(divider_start):
     assert ours.parked < 0.1 * ours.steady
 
 
-@pytest.fixture(scope="module")
-def divider_start_park(tmp_path_factory):
-    """The study's readings of the divider's start state with its long park, and the separate deck's."""
-    netlist = extracted("erdiv_tspc_div2_1")
-    cell = leakage.cell_named("erdiv_tspc_div2_1")
-    state = [state for state in cell.states if state.when == "!CLK&!Q"][0]
-    folder = tmp_path_factory.mktemp("divider_start_park")
-    ours = leakage.read_state(cell, state, TT, netlist, folder / "study")
-
-    hand = folder / "hand"
-    hand.mkdir()
-    (hand / "corner.spice").write_text(spice.header(spice.corners()["tt"]))
-    shutil.copy(netlist, hand / "cell.spice")
-    (hand / "level.spice").write_text(f".param level={ours.steady:.6g}\n")
-    log = spice.run(hand, START_DECK.read_text(), "hand")
-    found = {}
-    for name in ("park_watts", "settle"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-        assert match, f"no {name} in the separate deck's log"
-        found[name] = float(match.group(1))
-    return ours, found
-
-
-def test_divider_ten_microsecond_reading_against_a_separate_deck(divider_start_park):
-    ours, found = divider_start_park
+def test_divider_ten_microsecond_reading_against_a_separate_deck(divider_start):
+    ours, found = divider_start
     print(f"!CLK&!Q at tt after 10 us: study {ours.parked * 1e12:.2f} pW, separate deck "
           f"{found['park_watts'] * 1e12:.2f} pW")
     assert abs(ours.parked - found["park_watts"]) <= 0.05 * found["park_watts"]
 
 
-def test_divider_settling_time_against_a_separate_deck(divider_start_park):
-    ours, found = divider_start_park
+def test_divider_settling_time_against_a_separate_deck(divider_start):
+    ours, found = divider_start
     start = leakage.FIRST
     print(f"!CLK&!Q at tt: study settles after {ours.settle * 1e6:.1f} us, separate deck reaches 90% "
           f"{(found['settle'] - start) * 1e6:.1f} us after the park")
