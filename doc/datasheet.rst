@@ -842,7 +842,7 @@ both corners, names its run and the hash of every netlist it used, and a test
 fails when a netlist changes.
 
 The table gives the least and greatest steady entry of each cell from the run
-of ``make leakage`` on this machine on 2026-12-20 (21:20 UTC).
+of ``make leakage`` on this machine on 2026-12-20 (22:05 UTC).
 
 .. list-table:: Table 2.3. Least and greatest standby power
    :header-rows: 1
@@ -908,12 +908,12 @@ reaches.
    * - erdiv_domino_and2_p5k1_1
      - Every state holds (124.3 to 148.9 pW).
      - The node holds high (159.6 to 227.4 pW). After a discharge, X holds
-       while A and B stay high (201 pW), and is lost 176 to 356 us after an
+       while A and B stay high (201 pW), and is lost 176 to 354 us after an
        input falls.
    * - erdiv_doe_nand2_p5k1_1
      - Every state holds (108.5 to 133.2 pW).
      - The node holds high (143.8 to 214.3 pW). After a discharge it floats
-       up once an input falls, and with CLKD high Y rises 146 to 254 us
+       up once an input falls, and with CLKD high Y rises 146 to 251 us
        later.
    * - erdiv_tspc_dff_1
      - Q = 0 holds (6.67 nW). Q = 1 is lost after 134 to 137 us.

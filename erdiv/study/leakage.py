@@ -417,6 +417,12 @@ def time_text(seconds, limit=LONG):
     return f"{seconds * 1e3:.3g} ms"
 
 
+def lost_text(reading):
+    if reading.long is None:
+        return "not run"
+    return "held" if reading.lost_after is None else time_text(reading.lost_after)
+
+
 def held_text(reading):
     parts = [] if reading.output_held else ["output lost"]
     parts += [f"{net} {volts:.2f} V" for net, _, volts in reading.moved]
@@ -446,17 +452,16 @@ def report(readings, run, hashes):
     state_tables = []
     for number, corner in enumerate(CORNERS, 1):
         rows = [[reading.cell, reading.when, reading.stored, power_text(reading.parked), power_text(reading.steady),
-                 time_text(reading.settle), held_text(reading)] for reading in by_corner[corner.name]]
+                 time_text(reading.settle), lost_text(reading), held_text(reading)] for reading in by_corner[corner.name]]
         state_tables += [
             f".. table:: Table {number}. Standby states at {corner.name} {corner.vdd:.2f} V {corner.temp:g} C",
             "",
-            *table(["Cell", "State", "Stored", "After 10 us", "Steady", "Within 10% after", "Held at steady state"],
-                   rows),
+            *table(["Cell", "State", "Stored", "After 10 us", "Steady", "Within 10% after", "Output lost after",
+                    "Held at steady state"], rows),
             "",
         ]
     checks = [[reading.cell, reading.corner, reading.when, power_text(reading.steady), power_text(reading.long),
-               f"{reading.long / reading.steady:.3f}", time_text(reading.lost_after) if reading.lost_after is not None
-               else "held"]
+               f"{reading.long / reading.steady:.3f}", lost_text(reading)]
               for reading in readings if reading.cell.startswith("erdiv_tspc") and reading.long is not None]
     extreme_rows = [[cell, corner, f"{least.when} ({least.stored})", power_text(least.steady),
                      f"{greatest.when} ({greatest.stored})", power_text(greatest.steady)]
@@ -498,7 +503,8 @@ def report(readings, run, hashes):
         "",
         "Tables 1 and 2 give every state of every cell at each corner. A state is named by its pin levels, and "
         "the stored column tells whether the dynamic node was precharged, held high in evaluation or "
-        "discharged, or which level the flip-flop holds.",
+        "discharged, or which level the flip-flop holds. The output is lost at the first sample of the long "
+        "park at which an output lies more than 10% of VDD from its level.",
         "",
         *state_tables,
         f"Table 3 compares the steady figure of every TSPC state with the mean standby power over the last "
