@@ -836,13 +836,15 @@ output first leaves its level. The power counts the supply and the input
 sources, so an input held high adds the gate leakage of its devices, as the
 kit's Liberty does. Every drawn ERDIV cell runs beside sg13g2_dfrbp_1 and
 sg13g2_and2_1, on the netlists that ``signoff extract`` wrote, at tt (1.20 V,
-25 C) and at ff (1.32 V, 125 C), the leakiest corner that the kit's models
-hold. Its report, Standby Leakage, gives all 57 states of the six cells at
-both corners, names its run and the hash of every netlist it used, and a test
-fails when a netlist changes.
+25 C) and at ff (1.32 V, 125 C). Every state is also taken to its steady
+state on the tt, ss, ff, sf and fs models at -40, 0, 25, 85 and 125 C, all at
+1.32 V. Its report, Standby Leakage, gives all 57 states of the six cells at
+both corners and the greatest entry of each cell over the scan, names its run
+and the hash of every netlist it used, and a test fails when a netlist
+changes.
 
 The table gives the least and greatest steady entry of each cell from the run
-of ``make leakage`` on this machine on 2026-12-20 (22:05 UTC).
+of ``make leakage`` on this machine on 2026-12-20 (22:20 UTC).
 
 .. list-table:: Table 2.3. Least and greatest standby power
    :header-rows: 1
@@ -924,9 +926,56 @@ reaches.
      - Q = 0 holds (30.89 nW). Q = 1 is lost after 171 us.
      - Q = 1 holds (6.466 uW). Q = 0 is lost after 279 us.
 
-At ff (1.32 V, 125 C) the same states are lost, each within 1 us. A block in
-standby must therefore park the Domino and DOE cells with CLK low, which
-keeps every state. A TSPC cell keeps one stored level in each phase and loses
+At ff (1.32 V, 125 C) the same states are lost, each within 1 us.
+
+A floating node settles where the leakage into it balances the leakage out
+of it, and that balance moves with process and temperature, so the cells
+with a floating node do not draw most at ff and 125 C. The next table gives
+the greatest steady entry of each cell over the scan at 1.32 V.
+
+.. list-table:: Table 2.5. Greatest standby power over process and temperature at 1.32 V
+   :header-rows: 1
+   :widths: 28 22 28 22
+
+   * - Cell
+     - Greatest
+     - State
+     - Corner
+   * - erdiv_domino_and2_p5k1_1
+     - 8.711 uW
+     - !A&B&CLK, node low
+     - fs, -40 C
+   * - erdiv_doe_nand2_p5k1_1
+     - 2.634 uW
+     - A&!B&CLK&CLKD, node low
+     - fs, 0 C
+   * - erdiv_tspc_dff_1
+     - 9.289 uW
+     - !CLK&!D&!Q
+     - fs, -40 C
+   * - erdiv_tspc_div2_1
+     - 24.4 uW
+     - CLK&!Q
+     - ff, 125 C
+   * - sg13g2_dfrbp_1
+     - 155.1 nW
+     - !CLK&!D&RESET_B&Q&!Q_N
+     - ff, 125 C
+   * - sg13g2_and2_1
+     - 41.78 nW
+     - A&B
+     - ff, 125 C
+
+The kit's cells draw most at ff and 125 C, and the Domino and DOE cells draw
+most at 125 C on every process but fs. A discharged Domino or DOE node whose inputs have fallen settles part
+way up on the fs models, which leaves the output inverter half on, and a
+TSPC node does the same on fs and tt when cold. The flip-flop's state
+!CLK&!D&!Q draws 6.674 nW at tt 1.20 V 25 C, the figure of the tt Liberty,
+and 9.289 uW at fs 1.32 V -40 C, so the Liberty of tt 25 C is no bound on the
+TSPC standby power below 25 C.
+
+A block in standby must therefore park the Domino and DOE cells with CLK
+low, which keeps every state and drives every node. A TSPC cell keeps one stored level in each phase and loses
 the other, so a divider's count is lost in standby. The parked-clock variants
 of the second release add a keeper and static feedback for these cases, and
 each state that cannot be parked stands in signoff/pending until they exist.

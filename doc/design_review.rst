@@ -1210,3 +1210,115 @@ transient. The antenna areas, worked through a Domino input whose gate is
 folded into chains against the kit's LEF, showed no fault. The TSPC flip-flop
 parked with CLK high while D goes 0, 1, 0, for a ``_park`` state with two DC
 solutions, showed no case that changes Q.
+
+10 Review of the steady-state standby leakage
+---------------------------------------------
+
+The characteriser now gives every Liberty leakage state at the steady state
+that the cell reaches once its clock is parked, from a DC operating point
+whose inner nets start from the end of a 10 us park, and it counts the power
+of the input sources as well as the supply. The leakage study
+(``make leakage``) reads every state of every cell the same way beside the
+kit's sg13g2_dfrbp_1 and sg13g2_and2_1, with a 5 ms park as a check. The
+requirements and that change went to a separate review run with no part in
+it, which took every one of the 57 states to its DC point and to parks of
+20 ms to 2 s on copies of the extracted netlists, at tt 1.20 V 25 C, at ff,
+fs and sf at 1.32 V and 125 C, at ss 1.08 V 125 C, and on the TSPC cells from
+-40 to 125 C.
+
+Table 10 gives its findings, numbered on from Table 9, with the fix taken.
+
+.. list-table:: Table 10. Findings on the steady-state standby leakage
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or status
+   * - 77
+     - A floating TSPC node settles where its leakage balances, and that
+       balance moves with temperature, so the TSPC cells draw most when
+       cold, at no corner of the Liberty or of the study. At tt 1.20 V the
+       divider's state !CLK&!Q draws 30.89 nW at 25 C, 133.6 nW at 0 C and
+       1.683 uW at -40 C. At fs 1.32 V -40 C the flip-flop's state
+       !CLK&!D&!Q draws 9.289 uW after 15 ms, 15.6 times the greatest entry
+       of the study at ff 125 C. The same supply rise from 1.20 to 1.32 V
+       raises the divider's figure 9.8 times.
+     - high
+     - The study also takes every state to its steady state on the five
+       process models at -40, 0, 25, 85 and 125 C, all at 1.32 V, and the
+       datasheet gives each cell's greatest entry over that scan. The
+       Liberty of tt 25 C is no bound on the TSPC standby power below
+       25 C, and no cold Liberty is written.
+     - Table 5 of the Standby Leakage study, and
+       tests/test_leakage_study.py::test_scan_covers_the_cold_fast_nmos_corner.
+       A cold Liberty is open in signoff/pending as
+       project:review:77_cold_standby.
+   * - 78
+     - Nothing checks that a DC point is a stable one. With tighter
+       tolerances the flip-flop's state CLK&D&!Q at tt 1.20 V -40 C lands on
+       4.196 uW, which a transient leaves within 1 us for 2.445 uW, and the
+       divider parked with CLK high at sf 1.32 V 125 C oscillates with a
+       period of about 130 ns about its DC point of 18.15 uW, while a 20 ms
+       park averages 17.73 uW. With the project's options no study corner
+       met such a point.
+     - medium
+     - The study compares every state at tt and ff with its 5 ms park and
+       prints the largest gap, and CI compares every TSPC Liberty state at
+       tt and ss with a 5 ms park written apart from the characteriser. A
+       check that pushes every net 10 mV off the DC point and runs 1 ms was
+       tried and not taken, because it called the divider's CLK-high state
+       at tt -40 C unstable (a slow floating net still 8.86 mV off) and
+       passed the oscillating sf state, whose 130 ns swing Gear damps at
+       steps of 5 us.
+     - tests/test_tspc_leakage.py::test_liberty_state_against_long_transient
+       and Table 3 of the study. A stability check is open in
+       signoff/pending as project:review:78_dc_point_stability.
+   * - 79
+     - On the fs models a discharged Domino or DOE node whose inputs have
+       fallen settles part way up, with the output inverter half on. The
+       AND2's state !A&!B&CLK with the node low draws 125.9 nW at fs 1.32 V
+       25 C (dyn at 0.323 V) against 256 pW with the node high, and the
+       DOE NAND2's state !A&!B&CLK&CLKD with the node low draws 250.7 nW at
+       fs 1.32 V 125 C, 4.95 times the study's greatest entry at ff.
+     - medium
+     - The scan of finding 77 holds fs, so these states stand in the
+       study's table of greatest entries. The Liberty corners (tt 25 C and
+       ss 125 C) lose the low node to the node-high figure, so their groups
+       stand. A Liberty at fs would need groups of its own for the
+       node-low states. The parked-clock variants hold the node low.
+     - Table 5 of the Standby Leakage study. The node-low states stand in
+       signoff/pending under project:park.
+   * - 80
+     - The figure counts the power of the input sources, while section 8.6
+       of the ERDIV architecture defines it as the supply current times
+       VDD. At tt the two differ by 1.35 times or more in 17 of 53 states,
+       most in the AND2's state A&B&CLK (201.0 pW against 75.1 pW).
+     - low
+     - The library keeps the count of every source, which the kit's own
+       Liberty of sg13g2_and2_1 and signoff's arcs check both use, and the
+       datasheet and the study say so. A block of two sg13g2_and2_1 driving
+       the AND2 in A&B&CLK drew the sum of the three cells' figures, so
+       nothing is counted twice.
+     - tests/test_leakage_study.py::test_kit_cell_against_the_kit_liberty.
+       The plan's wording is open in signoff/pending as
+       project:review:80_plan_leakage_sources.
+   * - 81
+     - The written study said "supply power" in two places after the
+       generator's text had changed.
+     - low
+     - The study is written again whole by ``make leakage``.
+     - None beyond the hash test, which catches a changed netlist but not
+       changed prose.
+
+The review found these to hold. The DC point from the end of the 10 us park,
+a DC point from the written state and a 20 ms park agreed within 0.1%, with
+nets within 1 mV, in all 57 states at all five corners of the review, but for
+the oscillating sf state of finding 78. Twelve random starts for each TSPC
+state at tt, ss and ff found one solution each time, and gmin from 1e-12 to
+1e-18 moved nothing at tt. Every one of 1,656 DC runs converged, with every
+net between -0.2 uV and VDD plus 0.1 mV. No input source gave negative power
+in 245 states, and at ff the inputs add at most 7%. The ss Liberty's
+63.02 nW (flip-flop, CLK&D&!Q) and 2.549 uW (divider, CLK&Q) matched.

@@ -98,6 +98,44 @@ def test_extremes_kept_apart_by_cell_and_corner():
     assert [entry.when for entry in picked[("erdiv_tspc_div2_1", "ff")]] == ["B", "A"]
 
 
+@pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
+def test_scan_worst_over_corners_in_both_orders(order):
+    scan = []
+    for cell in leakage.CELLS:
+        scan += [reading("A", 1e-12, cell.name, "tt 25 C"), reading("B", 3e-12, cell.name, "fs -40 C"),
+                 reading("C", 2e-12, cell.name, "ff 125 C")]
+    worst = leakage.scan_worst(scan[::order])
+    assert {(reading.when, reading.corner) for reading in worst.values()} == {("B", "fs -40 C")}
+
+
+def test_scan_rows_need_every_corner():
+    scan = [reading("A", 1e-12, cell.name, corner.name) for cell in leakage.CELLS
+            for corner in leakage.scan_corners()]
+    assert len(leakage.scan_rows(scan)) == len(leakage.CELLS) * len(leakage.SCAN_PROCESSES)
+    with pytest.raises(StudyError, match="no scan reading"):
+        leakage.scan_rows(scan[1:])
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
+def test_long_gap_in_both_orders(order):
+    near = leakage.Reading("sg13g2_and2_1", "tt", "A&B", "none", 1e-12, 100e-12, 101e-12, 0.0, None, True, (), 3)
+    far = leakage.Reading("sg13g2_and2_1", "tt", "!A&B", "none", 1e-12, 100e-12, 96e-12, 0.0, None, True, (), 3)
+    gap, farthest = leakage.long_gap([near, far][::order])
+    assert farthest.when == "!A&B"
+    assert gap == pytest.approx(0.04)
+
+
+def test_scan_covers_the_cold_fast_nmos_corner():
+    corners = {(corner.process, corner.temp, corner.vdd) for corner in leakage.scan_corners()}
+    assert ("fs", -40.0, 1.32) in corners
+    assert len(corners) == 25
+
+
+def test_long_gap_without_a_long_park_fails():
+    with pytest.raises(StudyError, match="no state has a long park"):
+        leakage.long_gap([reading("A", 1e-12)])
+
+
 def test_state_read_twice_fails():
     with pytest.raises(StudyError, match="read twice"):
         leakage.extremes([reading("A", 1e-12), reading("A", 2e-12)])
