@@ -13,7 +13,7 @@ Two commands do all the set-up. Both create a Python environment in build/venv w
 | `make block` | places and routes erdiv_block (block/) with OpenROAD-flow-scripts in build/block-flow, on the cells just built and characterised, copies 6_final.odb and 6_final.gds to build/block, prints the core area, pin access, violations and wire length, and draws doc/erdiv_block.png |
 | `make bench` | the generator benchmark, which CI does not run. It draws every netlist in tests/cases/bench/ in one process on one core, writes build/reports/bench.txt, then runs `signoff run signoff/bench.toml` (the drawn checks of those cases) |
 | `make sizing` | the sizing sweep of the Domino AND2, which CI does not run. It draws, extracts (`signoff extract`) and simulates every point of a grid of fixed device multiples beside the kit's sg13g2_and2_1, and writes doc/sizing.rst |
-| `make leakage` | the standby leakage table, which CI does not run. It writes doc/study/leakage.rst: every drawn cell beside sg13g2_dfrbp_1 and sg13g2_and2_1, on their `signoff extract` netlists, with the clock parked low and high in every input and stored state, at tt (1.20 V, 25 C) and ff (1.32 V, 125 C), read after a park of 10 us and at the steady state, with the hash of each netlist it used; a test fails once a netlist no longer matches |
+| `make leakage` | the standby leakage table, which CI does not run. It writes doc/study/leakage.rst: every drawn cell beside sg13g2_dfrbp_1 and sg13g2_and2_1, on their `signoff extract` netlists, with the clock parked low and high in every input and stored state, at tt (1.20 V, 25 C) and ff (1.32 V, 125 C), read after a park of 10 us, at the steady state and after a park of 5 ms, then every state at its steady state on the tt, ss, ff, sf and fs models from -40 to 125 C at 1.32 V, with the hash of each netlist it used; a test fails once a netlist no longer matches |
 | `make study` | `make leakage`, then the lowest clock rate of the TSPC cells at 125 C on the tt, ss, ff, sf and fs models, which CI does not run. It writes doc/study/lowest_rate.rst with the hash of each schematic and netlist it used, and a test fails once a schematic no longer matches |
 
 The extract step also extracts the kit's sg13g2_dfrbp_1, which the divider bench runs beside the TSPC divide-by-2, and sg13g2_and2_1, which the leakage table puts beside the ERDIV cells. `make views` copies the built schematics, LEF, Liberty and Verilog over the committed ones in cells/, lef/, lib/ and verilog/, after a change to a circuit, the generator or the characteriser. Sign-off compares the committed views with the ones just built. The steps `make cells`, `make extract`, `make lib` and `make verilog` run the flow up to each view, and each prints its wall time; `make lib` also prints its count of decks and delay points. `CORES=N` sets the number of ngspice workers (default: all cores).
