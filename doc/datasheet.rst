@@ -886,8 +886,8 @@ of ``make leakage`` on this machine on 2026-12-20 (22:20 UTC).
      - 23.72 nW
      - 41.78 nW
 
-The Domino and DOE cells draw about as much as sg13g2_and2_1 in every state.
-The TSPC cells do not. Their nodes float with the clock parked and settle
+At tt and at ff the Domino and DOE cells draw about as much as sg13g2_and2_1
+in every state. The TSPC cells do not. Their nodes float with the clock parked and settle
 where the leakage balances, which leaves stages half on. The divider parked
 with CLK high draws 6.466 uW at tt, about 11,000 times the kit's flip-flop,
 and the flip-flop parked with CLK and D high draws 668.1 nW. The figure 10 us
@@ -896,7 +896,7 @@ written figure for tens of microseconds (the divider drew 155.2 pW after
 10 us in the state that settles at 30.89 nW, 505 us later).
 
 The next table gives, for each cell, what a park in each phase keeps and
-costs at tt. A lost state settles to the level given, and the Liberty's
+costs at tt. A lost output settles at the other level, and the Liberty's
 leakage_power of that state is the steady power of the state the cell
 reaches.
 
