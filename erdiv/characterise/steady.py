@@ -57,8 +57,9 @@ def inner_nets(path, cell):
     for words in body:
         letter = words[0][0].lower()
         if letter == "x":
-            words = words[:[word.lower() for word in words].index("params:")] if "params:" in \
-                [word.lower() for word in words] else words
+            lowered = [word.lower() for word in words]
+            if "params:" in lowered:
+                words = words[:lowered.index("params:")]
             nets = [word for word in words[1:] if "=" not in word][:-1]
         elif letter in NET_COUNTS:
             nets = words[1:1 + NET_COUNTS[letter]]

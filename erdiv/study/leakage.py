@@ -283,10 +283,7 @@ class Reading:
 
 def power(cell, waves, vdd):
     """Power that the supply and the input sources deliver, at every sample."""
-    found = -waves["i(vvdd)"] * vdd
-    for pin in cell.inputs:
-        found = found - waves[f"i(v{decks.node(pin)})"] * waves[f"v({decks.node(pin)})"]
-    return found
+    return steady.standby_power(waves, {decks.node(pin): waves[f"v({decks.node(pin)})"] for pin in cell.inputs}, vdd)
 
 
 def written_levels(cell, state, waves, parked_at, vdd, nets):
@@ -358,23 +355,22 @@ def read_state(cell, state, corner, netlist, folder, long=True):
 
     # transient reading after the park
     text, parked_at = park_deck(cell, state, corner, netlist, ports, nets, PARK, STEP, "wave.txt")
-    waves = checked_run(folder / "park", text, "wave.txt", names, parked_at + PARK)
-    short = waves
-    written = written_levels(cell, state, waves, parked_at, vdd, nets)
+    short = checked_run(folder / "park", text, "wave.txt", names, parked_at + PARK)
+    written = written_levels(cell, state, short, parked_at, vdd, nets)
     end = parked_at + PARK
-    parked = measure.mean_between(waves["time"], power(cell, waves, vdd), end - AVERAGE, end)
+    parked = measure.mean_between(short["time"], power(cell, short, vdd), end - AVERAGE, end)
 
     # steady state from the end of the park
     _, _, levels = sources(state, vdd)
-    start = {f"v({decks.node(pin)})": float(waves[f"v({decks.node(pin)})"][-1]) for pin in cell.outputs}
-    start.update({steady.inner_vector(net): float(waves[steady.inner_vector(net)][-1]) for net in nets})
+    start = {f"v({decks.node(pin)})": float(short[f"v({decks.node(pin)})"][-1]) for pin in cell.outputs}
+    start.update({steady.inner_vector(net): float(short[steady.inner_vector(net)][-1]) for net in nets})
     driven = {decks.node(pin): level * vdd for pin, level in levels.items()}
     figure, volts = steady.operating_point(folder / "steady", spice.header(corner).rstrip("\n").split("\n"),
                                            netlist, cell.name, ports, bench_nets(cell), driven, start, vdd,
                                            f"{cell.name} {state.when} steady state at {corner.name}")
     output_held, moved = steady_levels(state, written, volts, vdd)
     if figure <= 0:
-        raise StudyError(f"{cell.name} {state.when} at {corner.name}: a steady supply power of {figure:.4g} W")
+        raise StudyError(f"{cell.name} {state.when} at {corner.name}: a steady power of {figure:.4g} W")
 
     # long park: settling time, and the check of the steady figure
     long_figure = settle = lost_after = None
