@@ -202,6 +202,15 @@ def test_storage_net_missing_from_the_netlist_fails():
         leakage.written_levels(FLOP, state, park_waves(0.0, VDD), 1e-9, VDD, ["n1", "n2"])
 
 
+@pytest.mark.parametrize("volts, lost", [(1.081, False), (1.079, True)], ids=["inside", "past"])
+def test_output_lost_time_limit(volts, lost):
+    state = leakage.State("CLK&!D&Q", "Q 1", (), (), (("Q", 1),))
+    time = numpy.array([0.0, 1e-6, 2e-6])
+    waves = {"time": time, "v(q)": numpy.array([1.2, 1.2, volts])}
+    found = leakage.lost_time(FLOP, state, waves, 0.0, VDD)
+    assert (found == pytest.approx(2e-6)) if lost else found is None
+
+
 def test_output_lost_time():
     state = leakage.State("CLK&!D&Q", "Q 1", (), (), (("Q", 1),))
     time = numpy.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6])
