@@ -15,7 +15,7 @@ FLOW_OUT  := $(FLOW_RUN)/results/ihp-sg13g2/erdiv_block/base
 FLOW_LOGS := $(FLOW_RUN)/logs/ihp-sg13g2/erdiv_block/base
 TIMED    = /usr/bin/time -f "step $(1): %e s wall"
 
-.PHONY: all cells extract lib verilog block views test pytest signoff bench sizing study leakage clean
+.PHONY: all cells extract lib verilog block pin-access views test pytest signoff bench sizing study leakage clean
 
 # main job: every view of every cell, and the routed block
 all: verilog block
@@ -60,6 +60,17 @@ block: lib
 	grep -h -E 'Design area' $(FLOW_LOGS)/6_report.log | tail -n 1 | sed 's/^/block: /'
 	$(PYTHON) block/picture.py $(BUILD)/block/6_final.gds doc/erdiv_block.png \
 	    --layers $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp --size 800
+
+# pin access of every built cell at each offset of the stock Metal2 tracks
+PIN_ACCESS := $(BUILD)/reports/pin_access
+
+pin-access:
+	mkdir -p $(BUILD)/reports
+	env FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(CORES) PIN_ACCESS_REPORT=$(PIN_ACCESS).txt \
+	    CELL_LEFS="$(sort $(wildcard $(BUILD)/lef/erdiv_*.lef))" \
+	    openroad -no_init -no_splash -exit block/pin_access.tcl > $(PIN_ACCESS).log 2>&1 \
+	    || { tail -n 20 $(PIN_ACCESS).log; exit 1; }
+	cat $(PIN_ACCESS).txt
 
 # copy the built views over the committed ones
 views: verilog

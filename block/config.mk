@@ -42,11 +42,11 @@ export DONT_USE_CELLS      += $(ERDIV_CELLS)
 # floorplan
 # --------------------------------------------------------------------------
 
-# Rows start on the 0.48 by 0.42 um track grid, so the cells' pin crossings
-# land on tracks, and the core's bottom is a whole number of rows up.
+# The die and the core are whole sites wide and whole rows high, and the core
+# starts a whole number of sites and rows from the die's origin. Routing uses
+# the platform's own tracks, as a user's design does.
 export DIE_AREA             = 0 0 94.08 94.50
 export CORE_AREA            = 17.76 18.90 76.32 75.60
-export MAKE_TRACKS          = $(ERDIV_ROOT)/block/make_tracks.tcl
 export PRE_FLOORPLAN_TCL    = $(ERDIV_ROOT)/block/clock_nets.tcl
 
 # --------------------------------------------------------------------------

@@ -276,6 +276,183 @@ least channel density among the 24 row pairs kept for routing in each window
 is 7 and 11 tracks, while the tallest window holds 4. One channel between two rows
 cannot hold them, and each stays open in signoff/pending.
 
+1.4 Abstract and pin access
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The LEF writer reads the drawn GDS and traces each signal pin's net through
+diffusion, GatPoly, Cont, Metal1, Via1 and Metal2. Each signal pin carries the
+gate area that it drives (GatPoly over Activ) as ANTENNAGATEAREA and the
+diffusion on its net (Activ outside the gates) as ANTENNADIFFAREA, both on
+Metal1 with ANTENNAMODEL OXIDE1, in the order and format of the kit's LEF. A
+line is written only where its figure is above zero, as in the kit, so an
+input has no diffusion line and an output that drives no gate has no gate
+line. A signal pin whose net reaches neither a gate nor a diffusion stops the
+writer with an error. The table gives the figures of ``make`` on this machine
+on 2026-12-20 (run started 23:38 UTC), whose gate areas equal the sums of W
+times L in the schematics.
+
+.. list-table:: Table 1.5. Antenna areas of the signal pins (um2)
+   :header-rows: 1
+   :widths: 34 12 27 27
+
+   * - Cell
+     - Pin
+     - ANTENNAGATEAREA
+     - ANTENNADIFFAREA
+   * - erdiv_domino_and2_p5k1_1
+     - A, B, CLK
+     - 0.195, 0.195, 0.2925
+     - none
+   * -
+     - X
+     - 0.0195
+     - 0.6225
+   * - erdiv_tspc_dff_1
+     - D, CLK
+     - 0.0975, 0.2145
+     - none
+   * -
+     - Q
+     - none
+     - 0.3825
+
+A user's block routes on the platform's stock tracks, so pin access is
+checked there. ``make pin-access`` (block/pin_access.tcl) reads the
+platform's tech LEF, the kit's cell LEF and every built ERDIV LEF, lays the
+tracks with the platform's own make_tracks.tcl (Metal2 every 0.42 um from the
+die's origin), places each cell at seven sites whose offsets to the first
+Metal2 track are 0, 0.06 and so on to 0.36 um, and runs OpenROAD's pin
+access analysis. A pin without an access point fails the test
+(tests/test_pin_access.py), and so does a missing LEF, an OpenROAD error or a
+report line it cannot read. No pin must catch a track at every offset,
+because OpenROAD reaches a pin off the track with a Via1 and a short Metal2
+jog, as it reaches the kit's own pins. The table gives the run of
+2026-12-20 at 23:55 UTC on the views of the ``make`` above. On marks an
+access point on a Metal2 track, off one reached off the tracks, and every
+signal pin of every cell has one at every offset.
+
+.. list-table:: Table 1.6. Pin access at each offset of the stock Metal2 tracks
+   :header-rows: 1
+   :widths: 30 8 9 9 9 9 9 9 8
+
+   * - Cell
+     - Pin
+     - 0
+     - 0.06
+     - 0.12
+     - 0.18
+     - 0.24
+     - 0.30
+     - 0.36
+   * - erdiv_doe_nand2_p5k1_1
+     - A
+     - on
+     - off
+     - off
+     - on
+     - on
+     - on
+     - on
+   * -
+     - B
+     - on
+     - on
+     - on
+     - on
+     - on
+     - on
+     - on
+   * -
+     - CLK
+     - off
+     - off
+     - on
+     - on
+     - on
+     - on
+     - off
+   * -
+     - CLKD
+     - on
+     - off
+     - off
+     - on
+     - on
+     - on
+     - on
+   * -
+     - Y
+     - on
+     - off
+     - off
+     - off
+     - off
+     - on
+     - on
+   * - erdiv_domino_and2_p5k1_1
+     - A
+     - on
+     - on
+     - on
+     - on
+     - on
+     - off
+     - on
+   * -
+     - B, CLK, X
+     - on
+     - on
+     - on
+     - on
+     - on
+     - on
+     - on
+   * - erdiv_tspc_dff_1
+     - D
+     - on
+     - on
+     - off
+     - off
+     - off
+     - on
+     - on
+   * -
+     - CLK
+     - on
+     - on
+     - on
+     - on
+     - on
+     - on
+     - on
+   * -
+     - Q
+     - on
+     - on
+     - off
+     - on
+     - on
+     - on
+     - on
+   * - erdiv_tspc_div2_1
+     - CLK
+     - on
+     - on
+     - on
+     - on
+     - on
+     - on
+     - on
+   * -
+     - Q
+     - on
+     - on
+     - off
+     - on
+     - on
+     - on
+     - on
+
 2 Cells
 -------
 
@@ -1405,12 +1582,10 @@ defaults as the table gives.
        gate.
    * - DIE_AREA, CORE_AREA
      - 94.08 by 94.50 um, core from (17.76, 18.90) to (76.32, 75.60) um
-     - The rows start on the 0.48 by 0.42 um track grid, on which the
-       cells' pin crossings lie, and the core's bottom is a whole number of
-       rows from the die's.
-   * - MAKE_TRACKS
-     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5
-     - The platform's tracks miss the cells' grid.
+     - The die and the core are whole sites (0.48 um) wide and whole rows
+       (3.78 um) high, and the core starts a whole number of sites and rows
+       from the die's origin. The block is routed on the platform's own
+       tracks, as a user's design is.
    * - PRE_FLOORPLAN_TCL
      - dont_touch on the six phase nets
      - A buffer on a CLKD net alone delays its fall past CLK's.
@@ -1452,11 +1627,11 @@ TSPC cells it also removes the path from the divider to the retimer.
 5.3 Results
 ~~~~~~~~~~~
 
-The figures below are from a run of the flow on the block with the divider
-chain on 2026-12-20, on 2 cores (NUM_CORES=2) in a run folder of its own, on
-the views that ``make`` had just built on this machine. The flow took 58 s
-of step time. The flow's final report at tt gives a worst setup slack of
-0.02 ns, on the CLKD fall check of a DOE stage.
+The figures below are from ``make`` on this machine on 2026-12-20 (run
+started 23:38 UTC), on 4 cores in a run folder of its own, on the views that
+the same ``make`` had just built, with the block routed on the platform's
+stock tracks. The block step took 109.8 s of wall time. The flow's final
+report at tt gives a worst setup slack of 0.016 ns.
 
 .. list-table:: Table 5.3. erdiv_block after routing
    :header-rows: 1
@@ -1468,25 +1643,27 @@ of step time. The flow's final report at tt gives a worst setup slack of
      - 51: 22 ERDIV cells, 20 sg13g2_tiehi and 9 buffers, those on the
        ports and the DIV_CLK tree
    * - Fill cells
-     - 205
+     - 206
    * - Die and core
      - 94.08 by 94.50 um, core 58.56 by 56.70 um (3320.35 um2)
    * - Cell area and utilisation
      - 1000 um2, 30% of the core
    * - Signal wire length
-     - 956 um (700 um on Metal2, 255 um on Metal3)
+     - 980 um (693 um on Metal2, 287 um on Metal3)
    * - Pin access
-     - 324 access points generated for the pins of the unique instance
-       patterns, 195 valid by Via1, none planar; no pin without one
+     - 1274 access points generated for the pins of the unique instance
+       patterns, 521 valid by Via1, none planar; no pin without one
    * - Detailed routing
-     - 9, 4 and 6 violations after the first three iterations, 0 after the
-       fourth
+     - 18 violations after the first iteration, 0 after the second
    * - DIV_CLK tree
      - 2 sinks, one sg13g2_buf_2 at the root and one for each CLK pin
    * - signoff routed check
      - all four cells used as drawn, KLayout DRC with no violation, LVS
        matched
 
+The block is routed on the tracks that the platform lays itself (Metal2
+every 0.42 um, Metal1 and Metal3 every 0.48 um), as a user's design is, and
+no longer on tracks of its own. The earlier runs below used those tracks.
 The first run with the divider chain stopped at pin access (DRT-0073, no
 access point for retimer/D), because D's only Via1 site was 0.175 um from Q's
 Metal1 (section 2.5). With the flip-flop drawn again, the next run ended

@@ -1176,9 +1176,13 @@ fix now in the plan. Findings 72 to 76 concern the fixes.
        at least 0.41 um centre to centre from every pin's Via1 window, and
        pin access is tested in OpenROAD with each cell at all seven offsets.
        See the ERDIV architecture, section 3.4.
-     - Open in signoff/pending as project:review:74_pin_access_offsets, to
-       be covered by the pin-access test of the dense-engine issue, with the
-       cells drawn on the kit's rows and pitch.
+     - tests/test_pin_access.py::test_every_pin_reached_at_every_offset
+       places every drawn cell at all seven offsets on the platform's stock
+       tracks and runs OpenROAD's pin access, and
+       test_blocked_pin_reported_without_access fails a pin that no via can
+       reach. erdiv_block is routed on the stock tracks. Both ran on the
+       cells of the channel style, and run again once the cells are drawn on
+       the kit's rows and pitch.
    * - 75
      - The budget rows were already full by their own counts. Counted as
        release 1 was, 17 cells give 3,080 delay points and about 1,940

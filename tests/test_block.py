@@ -25,8 +25,8 @@ KIT_SLOW  = FLOW_HOME / "platforms" / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_slo
 STEP      = 0.005           # ns past a slack in the CLKD cases
 SITE      = 0.48
 ROW       = 3.78
-TRACK_X   = 0.48
-TRACK_Y   = 0.42
+TRACK_X   = 0.48            # um, the generator's Metal2 columns
+TRACK_Y   = 0.42            # um, the generator's Metal1 rows
 PERIOD    = 3.0
 STAGES    = 10
 DIV_CLOCK = 0.8           # ns, period of div_clk
@@ -159,11 +159,11 @@ def test_no_two_names_differ_only_by_case():
 # flow set-up
 # --------------------------------------------------------------------------
 
-def flow_variables(tmp_path, build, *names):
+def flow_variables(tmp_path, build, *names, settings=()):
     """Values of flow variables as the flow reads block/config.mk."""
     result = subprocess.run(
         ["make", "-s", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={BLOCK / 'config.mk'}",
-         f"ERDIV_ROOT={ROOT}", f"ERDIV_BUILD={build}", *(f"print-{name}" for name in names)],
+         f"ERDIV_ROOT={ROOT}", f"ERDIV_BUILD={build}", *settings, *(f"print-{name}" for name in names)],
         cwd=tmp_path, capture_output=True, text=True, timeout=120,
         env={k: v for k, v in os.environ.items() if not k.startswith("MAKE")})
     values = {}
@@ -186,7 +186,8 @@ def views(tmp_path_factory):
 def flow(tmp_path_factory, views):
     names = ("DONT_USE_CELLS", "ADDITIONAL_TYP_LIBS", "ADDITIONAL_SLOW_LIBS", "ADDITIONAL_FAST_LIBS",
              "ADDITIONAL_LEFS", "ADDITIONAL_GDS", "FILL_CELLS", "NUM_CORES", "GPL_TIMING_DRIVEN",
-             "DIE_AREA", "CORE_AREA", "TYP_LIB_FILES", "SLOW_LIB_FILES", "FAST_LIB_FILES", "PLACE_PINS_ARGS")
+             "DIE_AREA", "CORE_AREA", "TYP_LIB_FILES", "SLOW_LIB_FILES", "FAST_LIB_FILES", "PLACE_PINS_ARGS",
+             "MAKE_TRACKS", "PLATFORM_DIR", "SC_LEF", "PLACE_SITE")
     result, values = flow_variables(tmp_path_factory.mktemp("flow"), views, *names)
     assert result.returncode == 0, result.stderr
     return values
@@ -242,35 +243,52 @@ def on_grid(value, pitch):
 
 
 @pytest.mark.parametrize("value, pitch, expected", [
-    (17.76, 0.48, True), (17.765, 0.48, False), (18.90, 3.78, True), (18.895, 3.78, False),
-    (18.90, 0.42, True), (18.905, 0.42, False)])
+    (17.76, 0.48, True), (17.765, 0.48, False), (18.90, 3.78, True), (18.895, 3.78, False)])
 def test_on_grid_limits(value, pitch, expected):
     assert on_grid(value, pitch) is expected
 
 
-def test_core_on_track_grid_and_whole_rows(flow):
+def site_size(lef, name):
+    """Width and height of a site in a LEF file, in um."""
+    found = re.search(r"^\s*SITE\s+" + re.escape(name) + r"\b.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)",
+                      Path(lef).read_text(), re.MULTILINE | re.DOTALL)
+    if not found:
+        raise ValueError(f"no site {name} in {lef}")
+    return float(found[1]), float(found[2])
+
+
+def test_site_reader_refuses_missing_site(tmp_path):
+    lef = tmp_path / "nokit.lef"
+    lef.write_text("SITE OtherSite\n  SIZE 0.48 BY 3.78 ;\nEND OtherSite\n")
+    assert site_size(lef, "OtherSite") == (0.48, 3.78)
+    with pytest.raises(ValueError, match="no site CoreSite"):
+        site_size(lef, "CoreSite")
+
+
+def test_platform_site_is_the_cells_site(flow):
+    assert site_size(flow["SC_LEF"][0], flow["PLACE_SITE"][0]) == (SITE, ROW)
+
+
+def test_die_and_core_whole_rows_and_sites(flow):
+    width, height = site_size(flow["SC_LEF"][0], flow["PLACE_SITE"][0])
     x0, y0, x1, y1 = (float(value) for value in flow["CORE_AREA"])
-    for value in (x0, x1):
-        assert on_grid(value, SITE) and on_grid(value, TRACK_X)
-    for value in (y0, y1):
-        assert on_grid(value, ROW) and on_grid(value, TRACK_Y)
     die = [float(value) for value in flow["DIE_AREA"]]
     assert die[0] == 0 and die[1] == 0 and die[2] > x1 and die[3] > y1
+    for value in (x0, x1, die[2]):
+        assert on_grid(value, width), value
+    for value in (y0, y1, die[3]):
+        assert on_grid(value, height), value
 
 
-def test_tracks_on_metal1_to_metal5():
-    script = ('proc make_tracks {layer args} {puts "$layer $args"}\n'
-              f'source {BLOCK / "make_tracks.tcl"}\n')
-    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=30)
+def test_flow_routes_on_the_platform_tracks(flow):
+    assert "MAKE_TRACKS" in flow and flow["MAKE_TRACKS"] == []
+    assert (Path(flow["PLATFORM_DIR"][0]) / "make_tracks.tcl").is_file()
+
+
+def test_flow_reader_sees_make_tracks_when_set(tmp_path, views):
+    result, values = flow_variables(tmp_path, views, "MAKE_TRACKS", settings=["MAKE_TRACKS=custom_tracks.tcl"])
     assert result.returncode == 0, result.stderr
-    tracks = {}
-    for line in result.stdout.splitlines():
-        layer, *words = line.split()
-        options = dict(zip(words[0::2], words[1::2]))
-        tracks[layer] = (float(options["-x_pitch"]), float(options["-y_pitch"]))
-    for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
-        assert tracks[layer] == (TRACK_X, TRACK_Y), layer
-    assert {"TopMetal1", "TopMetal2"} <= set(tracks)
+    assert values["MAKE_TRACKS"] == ["custom_tracks.tcl"]
 
 
 # --------------------------------------------------------------------------

@@ -11,6 +11,7 @@ Two commands do all the set-up. Both create a Python environment in build/venv w
 | `make` | the main job: builds every cell's schematic, layout and LEF into build/ and prints the channel track report, extracts the cells with `signoff extract`, characterises them into the Liberty of each corner (build/lib), writes the Verilog models with their path delays, and places and routes the block erdiv_block |
 | `make test` | builds everything that `make` builds, runs the pytest tests, then runs `signoff run signoff/erdiv.toml` whole |
 | `make block` | places and routes erdiv_block (block/) with OpenROAD-flow-scripts in build/block-flow, on the cells just built and characterised, copies 6_final.odb and 6_final.gds to build/block, prints the core area, pin access, violations and wire length, and draws doc/erdiv_block.png |
+| `make pin-access` | runs OpenROAD's pin access analysis (block/pin_access.tcl) on every cell in build/lef, placed at each of the seven offsets at which the platform's Metal2 tracks (0.42 um pitch) fall on a 0.48 um site, and prints build/reports/pin_access.txt, which gives for every signal pin and offset whether the pin has an access point and whether it lies on a track |
 | `make bench` | the generator benchmark, which CI does not run. It draws every netlist in tests/cases/bench/ in one process on one core, writes build/reports/bench.txt, then runs `signoff run signoff/bench.toml` (the drawn checks of those cases) |
 | `make sizing` | the sizing sweep of the Domino AND2, which CI does not run. It draws, extracts (`signoff extract`) and simulates every point of a grid of fixed device multiples beside the kit's sg13g2_and2_1, and writes doc/sizing.rst |
 | `make leakage` | the standby leakage table, which CI does not run. It writes doc/study/leakage.rst: every drawn cell beside sg13g2_dfrbp_1 and sg13g2_and2_1, on their `signoff extract` netlists, with the clock parked low and high in every input and stored state, at tt (1.20 V, 25 C) and ff (1.32 V, 125 C), read after a park of 10 us, at the steady state and after a park of 5 ms, then every state at its steady state on the tt, ss, ff, sf and fs models from -40 to 125 C at 1.32 V, with the hash of each netlist it used; a test fails once a netlist no longer matches |
@@ -40,7 +41,7 @@ The table lists the cells drawn so far.
 | erdiv/ | generator: kit frame and layer map, rules, devices, placer, router, cell assembly, LEF writer, benchmark, circuits; erdiv/magic holds the Magic extraction script of the keeper fault |
 | erdiv/characterise/ | the characteriser (plan.py: what each cell is simulated for; decks.py: timelines and ngspice decks; sequential.py: setup, hold and pulse widths by bisection; library.py: runs, tables and the command; liberty.py: the Liberty writer; steady.py: the steady state of a parked cell, by a DC operating point started from the end of its park), Verilog model writers, the model chain runner, ngspice runs and measurements, the sizing sweep, the hold bench, the keeper fault's command and the divider bench (divider.py) |
 | erdiv/study/ | the reported studies: the lowest clock rate of the TSPC cells, the standby leakage table, and their shared report tables |
-| block/ | erdiv_block: the structural netlist of both chains and the divider chain, the flow's configuration, constraints, tracks and step scripts, and the KLayout script that draws its picture |
+| block/ | erdiv_block: the structural netlist of both chains and the divider chain, the flow's configuration, constraints and step scripts, the pin access script of the cells on the platform's tracks, and the KLayout script that draws its picture |
 | benches/ | testbenches: the ten-stage chains of the Domino and DOE Verilog models on three phases, and the SPICE bench of the DOE NAND2 beside sg13g2_nand2_1 |
 | cells/, lef/, lib/, verilog/ | committed schematics, LEF abstracts, Liberty files (one for each corner) and Verilog models, each generated |
 | signoff/ | erdiv.toml, the locked erdiv.limits.toml and the pending list |
