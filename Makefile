@@ -15,7 +15,7 @@ FLOW_OUT  := $(FLOW_RUN)/results/ihp-sg13g2/erdiv_block/base
 FLOW_LOGS := $(FLOW_RUN)/logs/ihp-sg13g2/erdiv_block/base
 TIMED    = /usr/bin/time -f "step $(1): %e s wall"
 
-.PHONY: all cells extract lib verilog block pin-access views test pytest signoff bench sizing study leakage clean
+.PHONY: all cells extract lib verilog block pin-access views test pytest signoff bench sizing study leakage density clean
 
 # main job: every view of every cell, and the routed block
 all: verilog block
@@ -99,9 +99,13 @@ bench: $(STAMP)
 sizing: $(STAMP)
 	$(PYTHON) -m erdiv.characterise.sizing --build $(BUILD)
 
-# lowest clock rate of the TSPC cells at 125 C on every process corner, and
-# the standby leakage table, outside CI
-study: leakage
+# cell area per um of gate width and the AND2's delay beside the kit's cells
+density: extract
+	$(PYTHON) -m erdiv.study.density --build $(BUILD)
+
+# lowest clock rate of the TSPC cells at 125 C on every process corner, the
+# standby leakage table and the density table, outside CI
+study: leakage density
 	$(PYTHON) -m erdiv.study.lowest_rate -j $(CORES) --folder $(BUILD)/study/lowest_rate
 
 # standby leakage of every cell beside the kit's, parked each way, outside CI

@@ -45,69 +45,62 @@ the ihp-sg13g2 kit on this machine.
      - tech LEF, Metal1 and Metal2 PITCH and OFFSET
      - Metal2 columns every 0.48, Metal1 rows every 0.42, from the origin
 
-1.2 Rows and channel
-~~~~~~~~~~~~~~~~~~~~
+1.2 Rows and gate pitch
+~~~~~~~~~~~~~~~~~~~~~~~
 
 Rule values are read from the kit's DRC deck by the layout rules document's
-names. The NMOS row starts 0.48 um above the cell origin, where the tie's pSD
-is 0.30 um from an NFET gate (pSD.j). The PMOS row ends at 3.30 um, where the
-PMOS pSD encloses a PFET gate by 0.30 um (pSD.i). The channel between the rows
-holds Metal1 tracks on the block's pin rows, every 0.42 um from the origin, so
-that each pin lies on a routing row of the block. A pin row is a track only
-where both rows keep room for a finger of three minimum widths, which leaves
-four tracks at 1.26, 1.68, 2.10 and 2.52 um.
+names. The rows are those of sg13g2_nand2_1, read from the kit's GDS at every
+build. NMOS diffusion spans y = 0.59 to 1.33 um and PMOS diffusion 2.06 to
+3.18 um, so a finger is at most 0.74 um wide in the NMOS row and 1.12 um in
+the PMOS row. An NMOS finger sits on the row's floor and a PMOS finger under
+its ceiling. Both rows share one column grid from the same left edge.
 
-A window is a run of these tracks, and it sets the finger limit of each row
-separately. A row's edge keeps 0.24 um from the window's track nearest to it
-(half a 0.16 um wire and 0.18 um of spacing, less 0.02 um of contact inset).
-Four windows are candidates: every track, every track but the top one, every
-track but the bottom one, and every track but both. The table gives the
-windows with their finger limits, as the generator derives them from the kit
-on this machine. The tests of ``make test`` compare them with a calculation
-from the rules.
+Columns alternate diffusion and gate. A gate stands 0.255 um from a contact
+beside it (half the gate, Cnt.f and half the contact), so two gates with a
+contact between them are 0.51 um apart. Two gates with uncontacted diffusion
+between them, the inner node of a chain, stand at the poly pitch of 0.31 um
+(Gat.a plus Gat.b) where the pads of both fit, and at 0.51 um otherwise. Two
+contacts across a diffusion break are 0.51 um apart (twice Cnt.c and half the
+contact, and Act.b). A contact beside a finger narrower than a contact's
+least diffusion (0.30 um) moves 0.03 um further out, so that the wider
+diffusion around the contact keeps Gat.d from that finger's gate. The first
+contact lies 0.26 um from the left cell side and the last keeps the same
+margin from the right side (half a contact, its Activ enclosure and 0.11 um,
+so that the pSD that runs 0.07 um past the side encloses PMOS Activ by
+pSD.c). The cell width is rounded up to whole sites.
 
-.. list-table:: Track windows
-   :header-rows: 1
+A contacted diffusion column is as tall as the shorter finger beside it, so
+that no diffusion stands beside the poly endcap of the shorter finger, and a
+finger's diffusion runs at least Act.c (0.23 um) past its gate. Source and
+drain contacts are placed where the routed net reaches the column and then
+added one pitch at a time along the column while their Metal1 clears other
+nets, so another net's Metal1 may cross the rest of the diffusion.
 
-   * - Window (um)
-     - Tracks
-     - NMOS finger limit (um)
-     - PMOS finger limit (um)
-   * - 1.26 to 2.52
-     - 4
-     - 0.54
-     - 0.54
-   * - 1.26 to 2.10
-     - 3
-     - 0.54
-     - 0.96
-   * - 1.68 to 2.52
-     - 3
-     - 0.96
-     - 0.54
-   * - 1.68 to 2.10
-     - 2
-     - 0.96
-     - 0.96
-
-A device wider than its row's limit in a window is folded into equal fingers.
-The placer and the router are run for each window, and the narrowest clean
-cell over all windows is kept.
-
-Lanes 0.34 um apart alternate diffusion and gate, so every lane can carry a
-minimum-width Metal1 wire at minimum spacing, and the gates of a series stack
-lie 0.68 um apart. A gate contact sits on its net's track, on a poly pad in
-the channel. Where the NMOS and PMOS gates of a lane belong to different nets,
-the poly is split and their pads lie at least two tracks apart.
-
-The first lane lies 0.26 um from the left cell side, and the last lane keeps
-at least the same margin from the right side. The margin is half a contact,
-its Activ enclosure and 0.11 um more, so that the pSD that runs 0.07 um past
-the cell side encloses PMOS Activ by pSD.c (0.18 um). The cell width is
-rounded up to whole sites.
+A gate contact sits on a poly pad 0.30 um square. A pad may be pushed to
+either side of its gate so that its edge meets the gate's edge, which lets
+two gates at 0.31 um each take a pad (pushed apart), and a lone gate may take
+its pad on a second row above the first where the fingers beside it leave
+0.92 um of height. Neighbouring gates of one net are bridged in poly in the
+gap and share one pad. Where the PMOS and NMOS gates of one column belong to
+different nets (a split column), the poly is cut and the two pads stand at
+least 0.48 um apart in y. A dynamic programme over the gate columns chooses
+the pitch at each uncontacted node, and the pad of each gate, for the least
+width that keeps Gat.b between the poly of any two nets. Among choices of one
+width it puts the pads of a net that has several on one row, so that one
+straight wire joins them, and pushes pads away from a contact column whose net
+has diffusion in both rows, so that its Metal1 can cross the gap.
 
 1.3 Placement and routing
 ~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A series stack wider than the NMOS row is written in the circuit definition as
+parallel chains, each no wider than the row, and the schematic holds them as
+such. The pull-down stack of the Domino AND2 and the DOE NAND2 (1.5 um) is
+three chains of 0.50 um, MN_a_k, MN_b_k and MN_foot_k with inner nodes s1_k
+and s2_k. A chain's inner nodes are uncontacted diffusion that needs no wire.
+Electrically the chains are the single stack, because their inner nodes sit at
+equal potentials. Any other device wider than its row is folded into equal
+fingers.
 
 Each row is ordered from its diffusion graph, in which nets are vertices and
 fingers are edges. A trail through the graph is a run of fingers that share
@@ -116,99 +109,73 @@ count of trails that cover its edges. That count is half the odd vertices of
 each connected part, and at least one for each part. The placer builds such
 covers as Euler trails and enumerates alternatives only up to fixed counts
 (64 covers of each connected part, 64 combinations of them in a row, and 64
-orders and flips of one row's trails), and keeps 24 orders of each row, the
-least dense first. A row's density is the most channel nets over any of its
-lanes, counting its gate nets and the diffusion nets that are contacted more
-than once or drive a gate. A folded stack has more orders than the pairing
-takes, and only the kept ones are ever measured against the other row. Every
+orders and flips of one row's trails), and keeps 24 orders of each row. Every
 limit is a count, never a time, so a netlist always gives the same layout.
 
 Every PMOS order is paired with every NMOS order and its mirror at every even
-lane offset that keeps the rows overlapping, up to 20000 pairs, and the channel
-density of each pair is measured. The pairs are ranked with those whose
-density fits the window first, then the narrowest, then the least dense, then
-those with the fewest split columns. The best 2000 are then checked column by
-column. Where a PMOS stub or gate faces a stub or gate of another net from the
-NMOS row, the PMOS net's track must lie above, two tracks above where both are
-gate pads. A pair whose longest chain of such columns, or whose density, needs
-more tracks than the window holds goes after those that fit. The best 24 pairs
-of each window go to the router.
+lane offset that keeps the rows overlapping, up to 20000 pairs. The pairs are
+ranked by their split columns, their lane count and their channel density
+(the most nets that span any one column), and the best 120 are laid out in
+columns as in section 1.2. The placer also places the cell's stages side by
+side: a stage is a group of devices joined by signal diffusion (the dynamic
+stage, a static NAND2, an inverter), the stages are ordered so that those
+sharing a net stand together, and two neighbouring stages share their rail
+diffusion where they can. All these placements are ranked by width.
 
-The router joins each net with one Metal1 trunk on a track, Metal1 stubs from
-its contacted source and drain lanes, and gate pads on the trunk's track. A
-diffusion lane is contacted where its net is a port, drives a gate, or lies in
-more than one lane, and a rail lane is contacted and joined to its rail. A
-port with a single terminal gets a trunk one lane longer than the terminal.
-Trunks on one track keep at least a lane apart.
+The router works on a grid over the whole cell. Metal1 runs horizontally on
+rows 0.17 um apart over both diffusion rows and the gap, from the lowest
+contact of the NMOS row and the highest of the PMOS row, with one more row on
+each side that still clears the rails, and vertically on the contact, gate
+and pad columns. Metal2 runs only vertically on the block's column
+centrelines (every 0.48 um from the cell origin) and is reached by a Via1_YY.
+Because the columns are 0.255 or 0.31 um apart and the rows 0.17 um, closer
+than the Metal1 pitch, a grid point that a net takes blocks every point whose
+wire or via pad would come closer than the spacing rule for other nets, and
+such a conflict counts as congestion while each route is searched. A point
+within the spacing rule of another net's fixed Metal1 (a rail strap or a gate
+pad) is closed to every other net, and points beside another net's terminal
+cost more. Each net is a tree that grows from its first terminal to the
+nearest one left. Nets are routed one at a time, shortest first, then again
+with the cost of every shared point raised by its history and by a present
+factor that grows by half at each pass (negotiated congestion, after
+PathFinder), at most 20 passes. Where a terminal cannot be reached the router
+stops with the net's name and the grid point, and where points are still
+shared after the last pass it stops with the net and the shared points.
 
-A vertical constraint graph orders the trunks. One trunk must lie above
-another where one of its stubs from the PMOS row falls within the other's span,
-or where a stub of the other from the NMOS row falls within its own. The pad
-of a split column's PMOS gate lies two tracks above that of its NMOS gate.
-Where a cycle of the graph forbids one trunk for a net, the trunk is split at
-a lane between two of its terminals (a dogleg), at most three times with eight
-splits tried for each, and the two parts are joined in Metal2 through Via1.
-Tracks are assigned bottom-up in the graph and by left edge within a level, by
-a depth-first search that stops at six assignments. In this first search
-every stub keeps clear of every other trunk, within 2000 search steps.
+A rail contact is strapped to its rail and contacts are added up its column
+while they clear other nets. Same-net pieces closer than the spacing rule are
+joined over the gap between them where the join clears other nets, and a
+Metal1 piece under the area rule M1.d is lengthened. Each input port's pad
+farthest from other nets' Metal1 is drawn at the kit's input pin size, 0.29 by
+0.43 um, and every Metal1 shape of a port is its pin. The generator's own
+check then looks for Metal1, Metal2, Via1, Cont and GatPoly pairs of different
+nets closer than their spacing rule, same-net pieces that do not touch and
+lie closer, Metal1 pieces under M1.d, and ports without a Via1 site whose
+Metal1 landing clears other nets' Metal1 by M1.b and whose centre keeps other
+nets' Metal2 0.62 um away (half the 0.42 um pitch of the platform's Metal2
+tracks for a jog either way, the Metal2 width and M2.b). Where the route or the check fails, the diffusion
+column nearest the fault is moved 0.085 um away from its gates on both sides
+and the placement is routed again, at most eight times, for up to six
+placements. The narrowest clean cell is kept. A cell of more than 20 devices
+is to be split into stages by its circuit definition, so only one placement is
+routed once and its failure reported.
 
-Where no such assignment exists, the search is run again within 20000 steps
-with only the stubs that face each other in one lane kept apart. A stub that
-must then cross another trunk takes Metal2 through Via1 from its contact to
-its own track. This search also stops at six assignments, unless every one of
-them has two crossings from one row two lanes apart. It then goes on for
-5000 more steps, up to 48 assignments. The landing vias of such a pair lie on
-the 0.48 um Metal2 columns, off the 0.34 um lanes, and their Metal1 bridges
-rarely clear each other, so assignments are ranked first by the count of
-such pairs, then by their Metal2 crossings, then by the highest track used. When no assignment is found, the router stops with the
-name of the net it could not place, in the form ``net NAME: channel short of
-tracks (N needed, M available)`` where the channel density exceeds the
-window, and otherwise with the message that no assignment keeps split gates
-and facing stubs apart. When the search ended at its step count, the message
-says so. The generator reports the failure of the first placement it could
-not route, with its window.
-
-Internal Metal2 is drawn only on the centrelines of the block's Metal2
-columns, which lie every 0.48 um from the origin. A crossing stub reaches its
-column through a Metal1 bridge from its contact, and a dogleg's Metal2 lies on
-the column nearest its lane. Within the slack that the site rounding leaves,
-the lanes are shifted so that those carrying Metal2 lie nearest their columns.
-Each port's trunk is its Metal1 pin, and every pin must keep a crossing of
-the block's track grid where a Via1_YY (Metal2 0.20 by 0.29 um, read from the
-kit's tech LEF) clears every other net's Metal2 by M2.b (0.21 um). The pin's
-label is placed on the first such site.
-
-The generator draws the candidates from the narrowest upward, with up to three
-track assignments of each pair at up to two lane positions each. A drawing is
-rejected where the generator's own check of Metal1, Metal2, Via1, Cont and
-GatPoly spacing finds a clash. Where a pin has no clear Via1 site, a pin of one
-lane is first moved to the other side of its gate, with up to eight pins in
-its way moved along with it, provided no other pin loses its site. If the
-pins of a pair are still blocked, the pair is routed once more within 2500
-steps with the pins of one lane tried from the top track down, away from the
-Metal2 crossings that rise from the NMOS row. The narrowest clean cell is
-kept, and among cells of one width the one with the fewest Metal2 crossings
-and doglegs, then the fewest tracks used.
-
-``make`` writes one line for each cell to build/reports/tracks.txt. It gives
-the window, both finger limits, the tracks needed (the channel density, or
-the longest chain of the constraint graph where that is more), the channel
-density, the tracks used and available, the Metal2 crossings, the doglegs, the
-width, the area and the count of candidates drawn. The line below is the one for erdiv_domino_and2_p5k1_1 from ``make`` on
-this machine.
-
-.. code-block:: text
-
-   erdiv_domino_and2_p5k1_1: window 1.26-2.52 um, finger limit NMOS 0.54 um PMOS 0.54 um, tracks needed 4, channel density 4, used 4, available 4, Metal2 crossings 4, doglegs 0, width 9.60 um (20 sites), area 36.29 um2, candidates 64
+``make`` writes one line for each cell to build/reports/tracks.txt with the
+width, the area, the grid passes, the Metal2 pieces, the split columns, the
+placements tried, the total gate width from the schematic and the area per um
+of gate width.
 
 The generator benchmark (``make bench``, not run in CI) draws every netlist of
-tests/cases/bench in one process on one core and writes the seconds,
-candidates and width of each to build/reports/bench.txt. It then runs the
+tests/cases/bench in one process on one core and writes the seconds, the
+candidates routed, the width in sites, the area, the total gate width and the
+area per um of gate width of each to build/reports/bench.txt. It then runs the
 drawn checks of signoff on the cases with their own configuration,
-signoff/bench.toml. The table gives the last run of ``make bench`` on this
-machine, after the router began to search on past crowded Metal2 crossings
-(section 1.3). The seconds vary by about a third from run to run. The NOR8
-took 12 to 16 s before that change and 18.7 s in this run.
+signoff/bench.toml. The table gives a run of the benchmark's generator on
+this machine on 2026-12-21 (started 01:21 UTC, on one core that other jobs
+shared), with the engine of this section. The cases are the netlists of the
+benchmark as written for the channel style, so their stacks are single folded
+devices and not chains. The drawn checks of signoff were not run on them in
+that run.
 
 .. list-table:: Generator benchmark
    :header-rows: 1
@@ -217,64 +184,66 @@ took 12 to 16 s before that change and 18.7 s in this run.
      - Devices
      - Seconds
      - Candidates
-     - Window (um)
-     - Width (um)
-     - Drawn checks
+     - Sites
+     - Area (um2)
+     - um2 per um of gate width
    * - bench_domino_and2
      - 7
-     - 0.07
-     - 1
-     - 1.26 to 2.10
-     - 3.36
-     - pass
+     - 33.52
+     - 26
+     - 9
+     - 16.33
+     - 4.73
    * - bench_doe_nand2
      - 13
-     - 2.05
-     - 41
-     - 1.26 to 2.52
-     - 6.24
-     - pass
+     - 79.63
+     - 22
+     - 13
+     - 23.59
+     - 4.37
    * - bench_tspc_dff
      - 11
-     - 1.29
-     - 4
-     - 1.26 to 2.10
-     - 5.28
-     - pass
+     - 34.28
+     - 13
+     - 10
+     - 18.14
+     - 3.90
    * - bench_domino_or8
      - 13
-     - 6.25
-     - 168
-     - 1.68 to 2.52
-     - 10.08
-     - pass
+     - not drawn
+     - 54
+     -
+     -
+     -
    * - bench_doe_nor8
      - 19
-     - 18.66
-     - 124
-     - 1.26 to 2.52
-     - 12.96
-     - pass
+     - not drawn
+     - 54
+     -
+     -
+     -
    * - bench_tspc_prescaler23
      - 24
-     - 10.62
-     - 0
-     - none
      - not drawn
-     - open
+     - 1
+     -
+     -
+     -
    * - bench_doe_adder
      - 35
-     - 16.97
-     - 0
-     - none
      - not drawn
-     - open
+     - 1
+     -
+     -
+     -
 
-The drawn checks are drc, abutment, lvs, pex, lef and original. The NOR8
-misses its 10 s limit. The prescaler and the adder are not drawn, because the
-least channel density among the 24 row pairs kept for routing in each window
-is 7 and 11 tracks, while the tallest window holds 4. One channel between two rows
-cannot hold them, and each stays open in signoff/pending.
+Every case that draws is over its 10 s limit, most of the time going to
+placements whose pins lack a Via1 site 0.62 um from other nets' Metal2 and
+are routed again with a stretch. The OR8 and NOR8 do not route, each of their
+54 placements and stretches leaving CLK on grid points shared with another
+net, and the prescaler and the adder slice, which are to be split into stages
+by their circuit definitions, fail on their one placement. Each of these
+misses stands in signoff/pending with the router's report.
 
 1.4 Abstract and pin access
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -288,7 +257,7 @@ line is written only where its figure is above zero, as in the kit, so an
 input has no diffusion line and an output that drives no gate has no gate
 line. A signal pin whose net reaches neither a gate nor a diffusion stops the
 writer with an error. The table gives the figures of ``make`` on this machine
-on 2026-12-20 (run started 23:38 UTC), whose gate areas equal the sums of W
+on 2026-12-21 (run started 01:05 UTC), whose gate areas equal the sums of W
 times L in the schematics.
 
 .. list-table:: Table 1.5. Antenna areas of the signal pins (um2)
@@ -306,7 +275,7 @@ times L in the schematics.
    * -
      - X
      - 0.0195
-     - 0.6225
+     - 0.444
    * - erdiv_tspc_dff_1
      - D, CLK
      - 0.0975, 0.2145
@@ -314,7 +283,7 @@ times L in the schematics.
    * -
      - Q
      - none
-     - 0.3825
+     - 0.306
 
 A user's block routes on the platform's stock tracks, so pin access is
 checked there. ``make pin-access`` (block/pin_access.tcl) reads the
@@ -327,7 +296,7 @@ access analysis. A pin without an access point fails the test
 report line it cannot read. No pin must catch a track at every offset,
 because OpenROAD reaches a pin off the track with a Via1 and a short Metal2
 jog, as it reaches the kit's own pins. The table gives the run of
-2026-12-20 at 23:55 UTC on the views of the ``make`` above. On marks an
+2026-12-21 at 01:18 UTC on the views of the ``make`` above. On marks an
 access point on a Metal2 track, off one reached off the tracks, and every
 signal pin of every cell has one at every offset.
 
@@ -345,16 +314,7 @@ signal pin of every cell has one at every offset.
      - 0.30
      - 0.36
    * - erdiv_doe_nand2_p5k1_1
-     - A
-     - on
-     - off
-     - off
-     - on
-     - on
-     - on
-     - on
-   * -
-     - B
+     - A, B, CLK
      - on
      - on
      - on
@@ -362,42 +322,33 @@ signal pin of every cell has one at every offset.
      - on
      - on
      - on
-   * -
-     - CLK
-     - off
-     - off
-     - on
-     - on
-     - on
-     - on
-     - off
    * -
      - CLKD
-     - on
-     - off
      - off
      - on
      - on
      - on
      - on
+     - off
+     - off
    * -
      - Y
+     - off
+     - on
+     - on
      - on
      - off
      - off
      - off
-     - off
-     - on
-     - on
    * - erdiv_domino_and2_p5k1_1
      - A
-     - on
+     - off
      - on
      - on
      - on
      - on
      - off
-     - on
+     - off
    * -
      - B, CLK, X
      - on
@@ -413,45 +364,45 @@ signal pin of every cell has one at every offset.
      - on
      - off
      - off
-     - off
+     - on
      - on
      - on
    * -
      - CLK
      - on
-     - on
-     - on
-     - on
-     - on
+     - off
+     - off
+     - off
+     - off
      - on
      - on
    * -
      - Q
-     - on
-     - on
+     - off
+     - off
      - off
      - on
      - on
      - on
-     - on
+     - off
    * - erdiv_tspc_div2_1
      - CLK
      - on
-     - on
-     - on
-     - on
-     - on
+     - off
+     - off
+     - off
+     - off
      - on
      - on
    * -
      - Q
-     - on
-     - on
+     - off
+     - off
      - off
      - on
      - on
      - on
-     - on
+     - off
 
 2 Cells
 -------
@@ -582,27 +533,31 @@ The chosen point is 1.19 times as slow as sg13g2_and2_1 and 4.0 times as
 large, so it is listed as a miss, not a result. Its weak output NMOS makes
 OUT_P set its period, so pull-down 6 with output 10 and 2 gives a shorter
 period at half the area. The rule looks at neither, and the design review
-(Table 5) lists both as open. The precharge is slower than at the first
-sizing, because the same precharge device now lifts a larger node. With the
-extracted wiring capacitance removed, the chosen devices take 69.9 ps from
-CLK to X. A hand estimate of the node discharge in tests/test_sizing.py puts
+(Table 5) lists both as open. Drawn on the kit's rows, the chosen point takes
+89.7 ps from CLK to X against 80.8 ps for sg13g2_and2_1 on the
+``signoff extract`` netlists of both, from ``make density`` on 2026-12-21.
+The precharge is slower than at the first sizing, because the same precharge
+device now lifts a larger node. With the extracted wiring capacitance
+removed, the chosen devices take 69.9 ps from CLK to X. A hand estimate of the node discharge in tests/test_sizing.py puts
 about a third of the charge that the stack removes on its two inner nodes,
 which are precharged through A and B. In the hold bench at ss, with one input
 at 0.25 V for 20 us and CLK parked high, X moved 7.6 mV at worst, on the
 clock edge. Ramped slowly at ss, A moves X past 10% of VDD at 607 mV, against
 819 mV at the first sizing.
 
-The figures below are from ``make`` on this machine
-(build/reports/tracks.txt) and a run of ``signoff run signoff/erdiv.toml``
-on this machine. The cell is 9.60 um wide (20 sites) with an area of
-36.29 um2, against 9.07 um2 for the kit's static sg13g2_and2_1 (2.40 by
-3.78 um in the kit's LEF). It is drawn in the window 1.26 to 2.52 um, whose
-rows hold fingers of up to 0.54 um, so each device of the stack is folded
-into three 0.50 um fingers, the output PMOS into four 0.45 um fingers and the
-precharge device into two 0.375 um fingers. The NMOS row sets the width, and
-the PMOS row fills about half of it. The cell uses all four tracks of that
-window and four Metal2 crossings. drc, abutment, lvs, pex, lef, original and
-logic pass in that run.
+The figures below are from ``make`` on this machine on 2026-12-21 (run
+started 01:05 UTC, build/reports/tracks.txt) and the run of
+``signoff run signoff/erdiv.toml`` after it. The cell is 6.24 um wide
+(13 sites) with an area of 23.59 um2, against 9.07 um2 for the kit's static
+sg13g2_and2_1 (2.40 by 3.78 um in the kit's LEF), and spends 3.14 um2 for
+each um of its 7.50 um of gate width, against 1.88 for sg13g2_and2_1. The
+stack is three chains of 0.50 um, mirrored about their shared VSS and dyn
+contacts (dyn A B CLK VSS CLK B A dyn A B CLK VSS), with the inner nodes at
+the poly pitch. Each input's pads lie on one row of their own, so one straight
+Metal1 wire joins them. The PMOS row holds the precharge device, the keeper
+and the output PMOS in two fingers of 0.90 um over the right end of the
+stack. The first placement routed clean in two grid passes with 78 pieces of
+Metal2. drc, abutment, lvs, pex, lef, original and logic pass in that run.
 
 2.2 erdiv_doe_nand2_p5k1_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -672,19 +627,15 @@ The devices are given in the table below, as the circuit definition sets them.
      - 0.90, 0.45
      - Y from nd
 
-The figures below are from ``make`` on this machine
-(build/reports/tracks.txt) and a run of ``signoff run signoff/erdiv.toml``
-on this machine. The cell is 10.08 um wide (21 sites) with an area of
-38.10 um2. It is drawn in the window 1.26 to 2.52 um, with each stack device
-folded into three 0.50 um fingers as in the AND2. It uses all four tracks of
-that window and six Metal2 crossings. Three changes made it fit. With the
-row orders kept by name, every pair in every window needed six tracks, and
-keeping the least dense orders brings that to four. The NAND2's NMOS is
-0.45 um, because at 0.60 um it folds and its inner node joins the channel,
-which then needs five. The first six track assignments all had crossings
-from the NMOS row two lanes apart, whose drawings clash, so the router then
-searches on for assignments without them. drc, abutment, lvs, pex, lef,
-original and logic pass in that run at tt and ss.
+The figures below are from the same ``make`` and signoff run as those of
+section 2.1. The cell is 8.64 um wide (18 sites) with an area of 32.66 um2,
+and spends 3.75 um2 for each um of its 8.70 um of gate width. It is drawn in
+four stages side by side, the dynamic stage as in the AND2, then the feedback
+inverter, the static NAND2 and the output inverter, each sharing its rail
+diffusion with the next. The row pairs placed as one took 9.12 um and did not
+route, because the dynamic node, CLK and the inputs then all crossed the join
+of the stack and the static gates. drc, abutment, lvs, pex, lef, original and
+logic pass in that run at tt and ss.
 
 The logic check runs this cell on a stated sequence of inputs, given in
 signoff/erdiv.toml. Its own walk keeps every input monotonic while CLK is
@@ -699,7 +650,9 @@ benches/compare_doe_nand2.sp runs both cells on their ``signoff extract``
 netlists into 5 fF, with 50 ps edges from 10 to 90% and CLKD 100 ps after
 CLK, and two stretch rows of signoff/erdiv.toml print the ratios of their
 delays in every sign-off run without gating it. The table gives the figures
-of ``signoff sim signoff/erdiv.toml compare_doe_nand2`` on this machine.
+of a run of ``signoff sim signoff/erdiv.toml compare_doe_nand2`` on this
+machine on the earlier drawing of the cell (38.10 um2), before the cells were
+drawn on the kit's rows.
 
 .. list-table:: DOE NAND2 beside sg13g2_nand2_1
    :header-rows: 1
@@ -724,7 +677,11 @@ of ``signoff sim signoff/erdiv.toml compare_doe_nand2`` on this machine.
      - 7.26
 
 The same delays measured from the waveforms of a separate deck, with the
-project's own crossing code, agreed to 0.1 ps at both corners.
+project's own crossing code, agreed to 0.1 ps at both corners. In the
+sign-off run of 2026-12-21 on the cells drawn on the kit's rows, the ratio of
+the DOE NAND2's rising Y (from CLKD) to that of sg13g2_nand2_1 was 2.21 at tt
+and 2.48 at ss, and the ratio of its falling Y (from A) was 3.34 at tt and
+3.61 at ss.
 
 2.3 Hold bench
 ~~~~~~~~~~~~~~
@@ -742,7 +699,9 @@ bench writes its instances by port name from the netlist's own subcircuit
 line. Sign-off runs it as a bench on the netlists of ``signoff extract`` at tt
 and ss for the rows domino_and2_p5k1_holds and doe_nand2_p5k1_holds. The
 table gives the worst output of each cell from the sign-off run of
-``.ci/run`` on a clean clone of commit 1a24ef4 on this machine.
+``.ci/run`` on a clean clone of commit 1a24ef4 on this machine. Both rows
+also pass in the sign-off run of 2026-12-21 on the cells drawn on the kit's
+rows.
 
 .. list-table:: Worst held output
    :header-rows: 1
@@ -760,18 +719,23 @@ table gives the worst output of each cell from the sign-off run of
 The DOE figure shows little of the keeper's margin, because the static NAND2
 holds Y until the node falls past its switching level. A hand estimate in
 tests/test_hold.py, from the stack's off current at ss against the keeper's
-current, gives a node droop of 1.24 mV for the AND2, against 1.23 mV in the
-bench.
+current, gives a node droop of 0.77 mV for the AND2 with its stack as three
+chains, against 0.77 mV in the bench.
 
 The keeper fault removes the Cont of the keeper's gate pad in the generator
 (tests/faults/keeper_contact.patch), so the keeper's gate floats. ``signoff
 extract`` writes no netlist for such a layout, so the fault's command
 (``python -m erdiv.characterise.keeper CELL``) extracts the faulty cell with
 Magic (erdiv/magic/extract.tcl, devices and wiring capacitance) and runs the
-same hold bench on that netlist at tt and ss. In the sign-off run, X of the
-faulty AND2 and Y of the faulty DOE NAND2 moved by the whole supply at both
-corners (1200 mV at tt and 1080 mV at ss), and the intact cells hold in the
-same command.
+same hold bench on that netlist at tt and ss. The script makes every label a
+port, because Magic reads a label that lies over a gate contact, as the input
+labels of the cells drawn on the kit's rows do, as a plain label, and the
+first sign-off run of 2026-12-21 found the intact cells' Magic netlists
+without their signal ports. In the run of ``signoff run signoff/erdiv.toml
+--only faults`` on 2026-12-21 (started 01:45 UTC) all five faults were
+caught. In a run of the keeper command on the faulty AND2 the same day, X
+moved by the whole supply (1200 mV at tt and 1080 mV at ss), and the intact
+cell held within 10.30 mV at ss.
 
 2.4 erdiv_tspc_dff_1
 ~~~~~~~~~~~~~~~~~~~~
@@ -830,13 +794,16 @@ Every device has the minimum length of 0.13 um.
      - 0.60, 0.30
      - Q from n3
 
-The figures below are from ``make`` on this machine
-(build/reports/tracks.txt) and a run of ``signoff run signoff/erdiv.toml``
-on this machine. The cell is 5.28 um wide (11 sites) with an area of
-19.96 um2, against the goal of 26.31 um2 (half of sg13g2_dfrbp_1's
-52.62 um2). It is drawn in the window 1.26 to 2.10 um with three tracks and
-three Metal2 crossings. drc, abutment, lvs, pex, lef, original and logic pass
-in that run at tt and ss.
+The figures below are from the same ``make`` and signoff run as those of
+section 2.1. The cell is 4.80 um wide (10 sites) with an area of 18.14 um2,
+against the goal of 26.31 um2 (half of sg13g2_dfrbp_1's 52.62 um2), and
+spends 3.90 um2 for each um of its 4.65 um of gate width. At 9 sites the
+divide-by-2's CLK pin had clear Via1 windows only between Metal2 of other
+nets 0.47 and 0.49 um away, and OpenROAD found no access point at three of
+the seven stock track offsets. The generator now keeps other nets' Metal2
+0.62 um from a pin's Via1 site, which both TSPC cells meet at 10 sites.
+drc, abutment, lvs, pex, lef, original and logic pass in that run at tt and
+ss.
 
 2.5 erdiv_tspc_div2_1
 ~~~~~~~~~~~~~~~~~~~~~
@@ -865,13 +832,13 @@ in either state. The table gives its ports.
      - supply
      - 1.20 V and ground
 
-The cell is 5.28 um wide (11 sites) with an area of 19.96 um2, drawn in the
-same window as the flip-flop with three tracks and three Metal2 crossings.
-drc, abutment, lvs, pex, lef, original and logic pass in the same run at tt
-and ss. The first drawing of the flip-flop had D's only Via1 site 0.175 um
-from Q's Metal1, and the flow could not reach that pin (DRT-0073). The
-generator now keeps a pin's Via1 site only where a Via1_YY or a Via1_XX
-clears other nets' Metal1 by M1.b as well as their Metal2 by M2.b.
+The cell is 4.80 um wide (10 sites) with an area of 18.14 um2, drawn as the
+flip-flop is. drc, abutment, lvs, pex, lef, original and logic pass in the
+same run at tt and ss. The first drawing of the flip-flop in the channel style
+had D's only Via1 site 0.175 um from Q's Metal1, and the flow could not reach
+that pin (DRT-0073). The generator keeps a pin's Via1 site only where a
+Via1_YY or a Via1_XX clears other nets' Metal1 by M1.b, and other nets'
+Metal2 stays 0.62 um from it.
 
 2.6 Divider bench and lowest clock rate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -892,7 +859,9 @@ rows tspc_div2_1_divides and tspc_div2_1_rate_ratio. The bench also runs the
 divider with the clock's 20 to 80% slew at the stated CLK max_transition of
 its Liberty and at 1.3 times it, with a period of four ramps, and measures the
 energy per input cycle at 1 GHz, with the load's C V\ :sup:`2` in it. The
-table gives the figures of a sign-off run on this machine on 2026-12-20.
+table gives the figures of a sign-off run on this machine on 2026-12-20, on
+the earlier drawing of the cells (5.28 um wide), before the cells were drawn
+on the kit's rows.
 
 .. list-table:: Table 2.1. Divider bench
    :header-rows: 1
@@ -931,11 +900,16 @@ table gives the figures of a sign-off run on this machine on 2026-12-20.
      - 1, 1
      -
 
-The TSPC divider is 1.61 times as fast as the kit's flip-flop divider at tt,
-at 38% of its area and 23% of its energy per cycle. In a separate run at tt,
-the divider still divided with a clock slew of 2.0 ns and toggled twice in a
-cycle at 2.5 ns, so the stated limit of 1.263 ns leaves a margin of more than
-half of it.
+In that run the TSPC divider was 1.61 times as fast as the kit's flip-flop
+divider at tt, at 38% of its area and 23% of its energy per cycle. In the
+sign-off run of 2026-12-21 on the cells drawn on the kit's rows, the divider
+divided at every listed rate up to its maximum at tt and ss, and the rate
+ratio was 1.37 at tt and 1.40 at ss. The row tspc_div2_1_rate_ratio, whose
+limit is 1.5, fails in that run. Drawn on the kit's rows, the divider takes
+34% of the area of sg13g2_dfrbp_1. In a separate run at tt on the earlier
+drawing, the divider still divided with a clock slew of 2.0 ns and toggled
+twice in a cycle at 2.5 ns, so the stated limit of 1.263 ns leaves a margin
+of more than half of it.
 
 A TSPC node leaks away when the clock is slow. The study
 ``python -m erdiv.study.lowest_rate`` (``make study``, outside CI) runs both
@@ -951,7 +925,9 @@ ngspice steps over any of their edges, which it did on a pulse source in 46
 edges of an earlier run. Its report (doc/study/lowest_rate.rst) gives all 45
 cases, names the run and the hash of every schematic and netlist it used,
 and a test fails when a schematic changes. The table gives the worst case of
-each cell at each corner from that report.
+each cell at each corner from that report, whose run on this machine on
+2026-12-21 (01:26 UTC) used the netlists of ``make`` on 2026-12-21 (run
+started 01:05 UTC).
 
 .. list-table:: Table 2.2. Lowest clock rate at 125 C, worst case of each corner
    :header-rows: 1
@@ -964,23 +940,23 @@ each cell at each corner from that report.
      - sf
      - fs
    * - erdiv_tspc_div2_1
-     - 372 kHz
-     - 51.4 kHz
-     - 2.21 MHz
-     - 750 kHz
-     - 470 kHz
+     - 638 kHz
+     - 89.8 kHz
+     - 3.59 MHz
+     - 1.13 MHz
+     - 505 kHz
    * - erdiv_tspc_dff_1
-     - 1.22 MHz
-     - 172 kHz
-     - 6.85 MHz
-     - 2.37 MHz
-     - 615 kHz
+     - 1.07 MHz
+     - 146 kHz
+     - 6.04 MHz
+     - 2.02 MHz
+     - 594 kHz
 
 The published lowest clock rate is the worst over all corners and cases,
-2.21 MHz for the divider (ff, CLK high 25% of the period) and 6.85 MHz for the
+3.59 MHz for the divider (ff, CLK high 50% of the period) and 6.04 MHz for the
 flip-flop (ff, CLK high 75% of the period, D changing after the rising edge).
 At 50% duty with D changing at the falling edge the flip-flop works down to
-1.24 MHz at ff.
+1.43 MHz at ff.
 
 The TSPC cells need a running clock whose edges meet these conditions:
 
@@ -1021,7 +997,8 @@ and the hash of every netlist it used, and a test fails when a netlist
 changes.
 
 The table gives the least and greatest steady entry of each cell from the run
-of ``make leakage`` on this machine on 2026-12-20 (22:20 UTC).
+of ``python -m erdiv.study.leakage`` on this machine on 2026-12-21 (01:25 UTC),
+on the netlists of ``make`` on 2026-12-21 (run started 01:05 UTC).
 
 .. list-table:: Table 2.3. Least and greatest standby power
    :header-rows: 1
@@ -1033,20 +1010,20 @@ of ``make leakage`` on this machine on 2026-12-20 (22:20 UTC).
      - ff least
      - ff greatest
    * - erdiv_domino_and2_p5k1_1
-     - 124.3 pW
-     - 227.4 pW
-     - 25.82 nW
-     - 55.31 nW
+     - 116.0 pW
+     - 217.2 pW
+     - 24.03 nW
+     - 50.78 nW
    * - erdiv_doe_nand2_p5k1_1
-     - 108.5 pW
-     - 265.7 pW
-     - 29.36 nW
-     - 50.62 nW
+     - 105.3 pW
+     - 258.1 pW
+     - 29.37 nW
+     - 46.54 nW
    * - erdiv_tspc_dff_1
      - 98.33 pW
      - 668.1 nW
      - 26.82 nW
-     - 595.9 nW
+     - 595.8 nW
    * - erdiv_tspc_div2_1
      - 30.89 nW
      - 6.466 uW
@@ -1069,8 +1046,8 @@ where the leakage balances, which leaves stages half on. The divider parked
 with CLK high draws 6.466 uW at tt, about 11,000 times the kit's flip-flop,
 and the flip-flop parked with CLK and D high draws 668.1 nW. The figure 10 us
 after the park is no guide to this, because a TSPC state stays near its
-written figure for tens of microseconds (the divider drew 155.2 pW after
-10 us in the state that settles at 30.89 nW, 505 us later).
+written figure for tens of microseconds (the divider drew 148.6 pW after
+10 us in the state that settles at 30.89 nW, 545 us later).
 
 The next table gives, for each cell, what a park in each phase keeps and
 costs at tt. A lost output settles at the other level, and the Liberty's
@@ -1085,23 +1062,23 @@ reaches.
      - CLK parked low
      - CLK parked high
    * - erdiv_domino_and2_p5k1_1
-     - Every state holds (124.3 to 148.9 pW).
-     - The node holds high (159.6 to 227.4 pW). After a discharge, X holds
-       while A and B stay high (201 pW), and is lost 176 to 354 us after an
+     - Every state holds (116.0 to 140.7 pW).
+     - The node holds high (149.4 to 217.2 pW). After a discharge, X holds
+       while A and B stay high (202.2 pW), and is lost 168 to 344 us after an
        input falls.
    * - erdiv_doe_nand2_p5k1_1
-     - Every state holds (108.5 to 133.2 pW).
-     - The node holds high (143.8 to 214.3 pW). After a discharge it floats
-       up once an input falls, and with CLKD high Y rises 146 to 251 us
+     - Every state holds (105.3 to 130.0 pW).
+     - The node holds high (138.7 to 216.3 pW). After a discharge it floats
+       up once an input falls, and with CLKD high Y rises 165 to 264 us
        later.
    * - erdiv_tspc_dff_1
-     - Q = 0 holds (6.67 nW). Q = 1 is lost after 134 to 137 us.
+     - Q = 0 holds (6.67 nW). Q = 1 is lost after 133 to 155 us.
      - Q follows D. Q = 0 with D low holds (98.33 pW), Q = 1 with D high
-       holds (668.1 nW). Q = 1 is lost 32.6 us after D falls, and Q = 0
-       278 us after D rises.
+       holds (668.1 nW). Q = 1 is lost 36.4 us after D falls, and Q = 0
+       266 us after D rises.
    * - erdiv_tspc_div2_1
-     - Q = 0 holds (30.89 nW). Q = 1 is lost after 171 us.
-     - Q = 1 holds (6.466 uW). Q = 0 is lost after 279 us.
+     - Q = 0 holds (30.89 nW). Q = 1 is lost after 163 us.
+     - Q = 1 holds (6.466 uW). Q = 0 is lost after 265 us.
 
 At ff (1.32 V, 125 C) the same states are lost, each within 1 us.
 
@@ -1119,16 +1096,16 @@ the greatest steady entry of each cell over the scan at 1.32 V.
      - State
      - Corner
    * - erdiv_domino_and2_p5k1_1
-     - 8.711 uW
+     - 11.13 uW
      - !A&B&CLK, node low
      - fs, -40 C
    * - erdiv_doe_nand2_p5k1_1
-     - 2.634 uW
+     - 2.595 uW
      - A&!B&CLK&CLKD, node low
      - fs, 0 C
    * - erdiv_tspc_dff_1
      - 9.289 uW
-     - !CLK&!D&!Q
+     - !CLK&D&Q
      - fs, -40 C
    * - erdiv_tspc_div2_1
      - 24.4 uW
@@ -1147,8 +1124,8 @@ The kit's cells draw most at ff and 125 C, and the Domino and DOE cells draw
 most at 125 C on every process but fs. A discharged Domino or DOE node whose inputs have fallen settles part
 way up on the fs models, which leaves the output inverter half on, and a
 TSPC node does the same on fs and tt when cold. The flip-flop's state
-!CLK&!D&!Q draws 6.674 nW at tt 1.20 V 25 C, the figure of the tt Liberty,
-and 9.289 uW at fs 1.32 V -40 C, so the Liberty of tt 25 C is no bound on the
+!CLK&D&Q draws 6.677 nW at tt 1.20 V 25 C, the figure of the tt Liberty, and
+9.289 uW at fs 1.32 V -40 C, so the Liberty of tt 25 C is no bound on the
 TSPC standby power below 25 C.
 
 A block in standby must therefore park the Domino and DOE cells with CLK
@@ -1241,8 +1218,8 @@ of its constraint grid. Each
 output's max_capacitance is the largest load at which none of its transition
 tables exceeds that max_transition, read by straight lines between the loads
 of the index. It is 0.04 pF for both outputs at tt and for Y at ss, and
-0.0275 pF for X at ss, whose precharge fall is the slowest edge of the library
-(0.559 ns at an input slew of 0.2 ns into 0.04 pF).
+0.0279 pF for X at ss, whose precharge fall is the slowest edge of the library
+(0.553 ns at an input slew of 0.2 ns into 0.04 pF).
 
 Each arc and side state is one ngspice deck. The deck holds every point of the
 index and runs them one after the other with ``alter`` on the input sources
@@ -1370,9 +1347,9 @@ transient written apart from the characteriser.
 ~~~~~~~~~~~
 
 The table gives each arc's delay at the middle point of the index (0.1 ns,
-0.01 pF), with the input capacitance and the mean leakage, from the run of
-``make views`` on this machine on 2026-12-20 that wrote the committed Liberty.
-The Verilog models carry the tt delays.
+0.01 pF), with the input capacitance and the mean leakage, from ``make`` on
+this machine on 2026-12-21 (run started 01:05 UTC), which wrote the committed
+Liberty. The Verilog models carry the tt delays.
 
 .. list-table:: Table 4.3. Delays at 0.1 ns and 0.01 pF
    :header-rows: 1
@@ -1383,42 +1360,42 @@ The Verilog models carry the tt delays.
      - ss (ps)
      - ss / tt
    * - AND2, CLK to X rise
-     - 134.2
-     - 200.5
-     - 1.49
+     - 124.9
+     - 185.0
+     - 1.48
    * - AND2, CLK to X fall
-     - 220.7
-     - 337.7
-     - 1.53
-   * - AND2, A to X rise
-     - 121.5
-     - 173.9
-     - 1.43
-   * - AND2, B to X rise
-     - 129.9
-     - 191.4
-     - 1.47
-   * - NAND2, CLKD to Y rise
-     - 146.6
-     - 221.9
+     - 210.5
+     - 317.9
      - 1.51
+   * - AND2, A to X rise
+     - 118.8
+     - 168.9
+     - 1.42
+   * - AND2, B to X rise
+     - 122.3
+     - 177.8
+     - 1.45
+   * - NAND2, CLKD to Y rise
+     - 132.9
+     - 197.8
+     - 1.49
    * - NAND2, CLKD to Y fall
-     - 187.6
-     - 282.0
-     - 1.50
+     - 169.2
+     - 251.1
+     - 1.48
    * - NAND2, A to Y fall
-     - 221.8
-     - 342.9
+     - 221.1
+     - 341.6
      - 1.55
    * - NAND2, B to Y fall
-     - 231.4
-     - 362.3
-     - 1.57
+     - 224.8
+     - 350.7
+     - 1.56
 
-At tt the input capacitance is 2.01 fF on A, 2.28 fF on B and 4.02 fF on CLK
-of the AND2, and 1.85, 2.18, 4.61 and 1.36 fF on A, B, CLK and CLKD of the
-NAND2. The mean leakage is 162.7 pW (AND2) and 169.6 pW (NAND2) at tt, and
-790.0 and 649.9 pW at ss.
+At tt the input capacitance is 2.73 fF on A, 2.15 fF on B and 4.04 fF on CLK
+of the AND2, and 2.75, 2.18, 4.69 and 1.32 fF on A, B, CLK and CLKD of the
+NAND2. The mean leakage is 154.9 pW (AND2) and 166.5 pW (NAND2) at tt, and
+825.2 and 668.0 pW at ss.
 
 The next table gives the TSPC cells' figures. Their delays are at the middle
 point of their own index (0.3 ns, 0.01 pF), and their setup, hold and pulse
@@ -1433,56 +1410,61 @@ widths at the fastest slews of the grid (18.6 ps on D and CLK).
      - ss (ps)
      - ss / tt
    * - flip-flop, CLK to Q rise
-     - 201.7
-     - 293.5
+     - 194.3
+     - 284.4
      - 1.46
    * - flip-flop, CLK to Q fall
-     - 250.4
-     - 386.6
-     - 1.54
+     - 250.5
+     - 387.5
+     - 1.55
    * - flip-flop, setup of D rising, and falling
-     - 7.0, 80.9
-     - 11.1, 121.9
+     - 11.1, 97.3
+     - 19.3, 150.6
      -
    * - flip-flop, hold of D rising, and falling
-     - 31.6, -34.0
-     - 48.0, -46.3
+     - 31.6, -50.4
+     - 52.1, -79.1
      -
    * - flip-flop, CLK high and low pulse width
-     - 69.7, 85.8
-     - 110.0, 132.1
+     - 73.7, 103.9
+     - 116.0, 162.3
      -
    * - divider, CLK to Q rise
-     - 221.0
-     - 316.0
-     - 1.43
+     - 222.2
+     - 316.5
+     - 1.42
    * - divider, CLK to Q fall
-     - 265.7
-     - 410.3
-     - 1.54
+     - 268.3
+     - 415.3
+     - 1.55
    * - divider, CLK high and low pulse width
-     - 87.8, 81.8
-     - 138.1, 124.1
+     - 105.9, 114.0
+     - 162.3, 178.4
      -
 
-The largest setup is 515.6 ps at tt (D falling with a slew of 2.5074 ns and
-CLK with 1.263 ns), and the largest pulse width 496.6 ps (low, with a clock
-slew of 1.263 ns). In a run of signoff's arcs check on this Liberty, the
-cells worked at each setup, hold and pulse width that it tried and were
-disturbed 30% short of it. That check judges a trial within a few nanoseconds, while a TSPC capture
+The largest setup is 573.0 ps at tt (D falling with a slew of 2.5074 ns and
+CLK with 1.263 ns), and the largest pulse width 478.5 ps (low, with a clock
+slew of 1.263 ns). In the sign-off run of 2026-12-21 on this Liberty, the
+arcs check found that the cells worked at each setup, hold and pulse width
+that it tried and were disturbed 30% short of it. That check judges a trial within a few nanoseconds, while a TSPC capture
 near its hold can lose Q later with CLK high, so tests/test_tspc_hold_long.py
 runs the hold of D falling at tt with CLK held high for 20 ns after the trial.
-Q holds at the table's -34.0 ps and is lost 14 ps short of it. At tt
-the input capacitance is 1.44 fF on D and 3.26 fF on CLK of the flip-flop and
-3.78 fF on CLK of the divider. The mean leakage is 170.4 nW (flip-flop) and
-3.248 uW (divider) at tt, and 16.55 nW and 1.275 uW at ss, most of it in the
-states parked with CLK high (section 2.7).
+In its run on the Liberty of 2026-12-20, Q held at that table's -34.0 ps and
+was lost 14 ps short of it. At tt the input capacitance is 1.49 fF on D and
+3.08 fF on CLK of the flip-flop and 3.61 fF on CLK of the divider. The mean
+leakage is 170.4 nW (flip-flop) and 3.248 uW (divider) at tt, and 16.50 nW
+and 1.275 uW at ss, most of it in the states parked with CLK high
+(section 2.7).
 
-In a run of signoff's arcs check on this machine on the committed Liberty
-(2026-12-20), every delay and slew lay within its limit of 5% or 2 ps. The
-largest differences from its own ngspice runs were +1.19% (tt) and +1.32%
-(ss) on the NAND2's B to Y fall, and -0.77% (tt) and -0.76% (ss) on the
-flip-flop's CLK to Q rise. The cause of the larger difference on the B arc was
+In the sign-off run of 2026-12-21 on the committed Liberty, every delay and
+slew of the arcs check lay within its limit of 5% or 2 ps. The largest
+differences from its own ngspice runs were +0.61% (tt) and +0.73% (ss) on the
+NAND2's B to Y fall, and -0.44% (tt) on the slew of the AND2's A and B to X
+rise and -0.40% (ss) on the slew of the NAND2's B to Y fall. Where the check
+gives a range of ngspice values for one point, the difference is taken to the
+nearest value of the range. The flip-flop's CLK to Q rise gave such a range,
+77.94 to 85.26 ps at tt against the table's 77.99 ps, and 300.9 to 326.3 ps
+at ss against 300.6 ps. The cause of the larger difference on the B arc was
 not studied.
 
 The characterisation runs 64 jobs. Twenty-four of them hold the 600 delay
@@ -1627,11 +1609,12 @@ TSPC cells it also removes the path from the divider to the retimer.
 5.3 Results
 ~~~~~~~~~~~
 
-The figures below are from ``make`` on this machine on 2026-12-20 (run
-started 23:38 UTC), on 4 cores in a run folder of its own, on the views that
-the same ``make`` had just built, with the block routed on the platform's
-stock tracks. The block step took 109.8 s of wall time. The flow's final
-report at tt gives a worst setup slack of 0.016 ns.
+The figures below are from ``make`` on this machine on 2026-12-21 (run
+started 01:05 UTC), on 4 cores in a run folder of its own, on the views that
+the same ``make`` had just built, with the cells drawn on the kit's rows and
+the block routed on the platform's stock tracks. The block step took 121.3 s
+of wall time. The flow's final report at tt gives a worst setup slack of
+0.022 ns.
 
 .. list-table:: Table 5.3. erdiv_block after routing
    :header-rows: 1
@@ -1643,18 +1626,19 @@ report at tt gives a worst setup slack of 0.016 ns.
      - 51: 22 ERDIV cells, 20 sg13g2_tiehi and 9 buffers, those on the
        ports and the DIV_CLK tree
    * - Fill cells
-     - 206
+     - 212
    * - Die and core
      - 94.08 by 94.50 um, core 58.56 by 56.70 um (3320.35 um2)
    * - Cell area and utilisation
-     - 1000 um2, 30% of the core
+     - 815 um2, 25% of the core
    * - Signal wire length
-     - 980 um (693 um on Metal2, 287 um on Metal3)
+     - 995 um (708 um on Metal2, 270 um on Metal3)
    * - Pin access
-     - 1274 access points generated for the pins of the unique instance
-       patterns, 521 valid by Via1, none planar; no pin without one
+     - 1904 access points generated for the pins of the unique instance
+       patterns, 594 valid by Via1, none planar; no pin without one
    * - Detailed routing
-     - 18 violations after the first iteration, 0 after the second
+     - 21 and 2 violations after the first two iterations, 0 after the
+       third
    * - DIV_CLK tree
      - 2 sinks, one sg13g2_buf_2 at the root and one for each CLK pin
    * - signoff routed check

@@ -1326,3 +1326,112 @@ state at tt, ss and ff found one solution each time, and gmin from 1e-12 to
 net between -0.2 uV and VDD plus 0.1 mV. No input source gave negative power
 in 245 states, and at ff the inputs add at most 7%. The ss Liberty's
 63.02 nW (flip-flop, CLK&D&!Q) and 2.549 uW (divider, CLK&Q) matched.
+
+11 Findings on the dense engine
+-------------------------------
+
+The generator now draws every cell on the rows of sg13g2_nand2_1 with the
+kit's gate pitch, writes folded series stacks as parallel chains, and routes
+the whole cell on a grid (sections 3.2 to 3.4 of the ERDIV architecture).
+Findings 34 to 41 of the plan's review concern that engine and were held
+back until it was built. Table 11 gives each with the test or run that now
+covers it. Finding 82 came from the pin access test on the stock tracks while
+the cells were drawn again.
+
+.. list-table:: Table 11. Findings on the dense engine
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or status
+   * - 34
+     - Characterisation breaks its budget line at release 2 (about 160
+       delay arcs and 260 constraint arcs, 90,300 runs on a 5 x 5 index).
+     - high
+     - Constraints at the middle slew, 4 x 4 indexes for the OR8 and NOR8
+       sizings, and wide-cell leakage on a reduced set of states. See the
+       ERDIV architecture, sections 5 and 11.
+     - Open in signoff/pending as project:review:34_release2_budget until
+       the characteriser carries the release 2 cells.
+   * - 35
+     - A 0.24 by 0.24 um input pad is under M1.d and smaller than a
+       Via1_YY's Metal1 landing, and nothing checked the landing against
+       M1.b.
+     - medium
+     - Each input port has one pad of 0.29 by 0.43 um, and the generator's
+       own check requires a Via1 site whose landing clears other nets'
+       Metal1 by M1.b (section 1.3 of the datasheet).
+     - signoff drc on every cell;
+       tests/test_pins.py::test_site_metal1_clearance_limit with a landing
+       just inside and just past M1.b; tests/test_pin_access.py in OpenROAD
+       at all seven offsets of the stock tracks.
+   * - 36
+     - Contact and gate columns closer than the Metal1 pitch put two nets
+       0.095 um apart without a shared grid point.
+     - medium
+     - A grid point that a net takes blocks every point whose wire or via
+       pad would come closer than the spacing rule for other nets, and the
+       conflict counts as congestion in the search.
+     - tests/test_route.py::test_conflict_in_x and test_conflict_in_y;
+       the OR8 and NOR8 cases of ``make bench``.
+   * - 37
+     - A route.py patch that bridged two nets was refused by the router's
+       own spacing check, so the fault built nothing.
+     - medium
+     - The patch moves the terminals of dyn into A in the router's net
+       table, so the cell builds, the own check sees one net and LVS fails.
+     - tests/test_faults.py::test_patched_copy_builds_cell and
+       test_patched_router_joins_node_to_input; the router_short fault of
+       ``signoff run``, caught by lvs.
+   * - 38
+     - A park keeper tied to the foot's drain breaks the chains' equal
+       potentials, because each chain has an uncontacted foot drain.
+     - medium
+     - The park keeper has its own NMOS in series to VSS, gated by CLK.
+     - Open in signoff/pending as project:review:38_park_keeper_chains
+       until the parked-clock cells exist.
+   * - 39
+     - The kit's cells do not share one set of row heights.
+     - low
+     - The rows are those of sg13g2_nand2_1, read from the kit's GDS at
+       every build.
+     - tests/test_place.py::test_template_rows_from_the_kit, with
+       test_rows_of_a_cell_not_in_the_kit and
+       test_rows_of_a_kit_not_installed, which fail for a cell that the kit
+       does not hold and for the kit nokit.
+   * - 40
+     - A middle gate in a run of three at 0.31 um has no room for its pad,
+       and a second pad row needs 0.92 um of height.
+     - low
+     - A dynamic programme over the gate columns keeps Gat.b between the
+       poly of any two nets, pushes pads outward, moves a lone pad to a
+       second row only where the fingers leave room, and uses the poly
+       pitch only where every pad fits.
+     - signoff drc on every cell; tests/test_place.py::test_series_pair_pitch,
+       test_run_of_three_at_poly_pitch, test_split_column_pads_apart and
+       test_split_column_without_room.
+   * - 41
+     - The per-cell time limits allowed 5.7 core-minutes against a line of
+       2.
+     - low
+     - The line is 6 core-minutes and the prescaler's ``_park`` variant
+       has 60 s.
+     - ``make bench``, whose times stand in build/reports/bench.txt and in
+       section 1.3 of the datasheet.
+   * - 82
+     - A pin whose clear Via1 windows lie between the cell's own Metal2
+       0.47 and 0.49 um away on each side keeps the 0.41 um of section 3.4
+       of the architecture, yet OpenROAD found no access point at three of
+       the seven stock track offsets (the CLK pin of the divide-by-2 drawn
+       at 9 sites).
+     - medium
+     - The generator keeps other nets' Metal2 0.62 um from a pin's Via1
+       site, centre to centre (half the 0.42 um track pitch for a jog either
+       way, the Metal2 width and M2.b). The flip-flop and the divider grow
+       from 9 to 10 sites.
+     - tests/test_pin_access.py::test_every_pin_reached_at_every_offset.
+       The architecture's figure of 0.41 um is not amended yet
+       (project:review:82_pin_site_clearance).

@@ -1,18 +1,19 @@
 # ==========================================================================
-# cell.py   cell assembly: frame, rows, channel and pins
+# cell.py   cell assembly: frame, rows, gates, grid routing and pins
 # ==========================================================================
 
+import bisect
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import devices as dev
-from .devices import span, snap
+from .devices import span
 from .errors import PlaceError, RouteError
 from .kit import read_layers
 from .netlist import read_spice
-from .place import placements
-from .route import assign, channel_terminals, respan_chain, span_choices
+from .place import placements, staged, stretched
+from .route import UPPER, VIA, WIRE, Grid, Terminal, route
 
 DRAWN = {
     "Activ": "Activ.drawing", "GatPoly": "GatPoly.drawing", "Cont": "Cont.drawing",
@@ -21,186 +22,187 @@ DRAWN = {
     "Metal1.pin": "Metal1.pin", "Metal1.text": "Metal1.text",
     "prBoundary": "prBoundary.boundary",
 }
-SPACING = {"Metal1": "M1.b", "Metal2": "M2.b", "Via1": "V1.b", "GatPoly": "Gat.b", "Cont": "Cnt.b"}
+SPACING = {"Metal1": "M1.b", "Metal2": "M2.b", "Via1": "V1.b", "GatPoly": "Gat.b", "Cont": "Cnt.b",
+           "Activ": "Act.b"}
+RAILS = {"nmos": "VSS", "pmos": "VDD"}
+
+# at most this many placements are routed for one cell, each stretched at most
+# STRETCHES times by STRETCH on both sides of one diffusion lane
+PLACEMENTS_ROUTED = 6
+STRETCHES         = 8
+STRETCH           = 0.085
+
+# a cell of more devices (the prescaler, the adder) is to be split into stages by its
+# circuit definition, so one placement is routed once and its failure reported
+LARGE             = 20
+# other nets' Metal2 keeps this far, centre to centre, from a pin's Via1 site: half the
+# 0.42 um pitch of the platform's Metal2 tracks for a jog either way, the Metal2 width
+# and M2.b, so that OpenROAD reaches the pin at every offset of those tracks
+SITE_CLEARANCE = 0.62
 
 
 @dataclass
 class Layout:
-    name:      str
-    width:     float
-    height:    float
-    shapes:    list
-    labels:    list
-    route:     object
-    lanes:     int
-    top:       list
-    bottom:    list
-    template:  object = None
-    channel:   object = None
-    blocked:   list = field(default_factory=list)
+    name:       str
+    width:      float
+    height:     float
+    shapes:     list
+    labels:     list
+    placement:  object = None
+    template:   object = None
+    routes:     dict = field(default_factory=dict)
+    passes:     int = 0
     candidates: int = 0
+    sites:      dict = field(default_factory=dict)
+
+    @property
+    def metal2(self):
+        return sum(1 for s in self.shapes if s.layer == "Metal2")
 
 
 # --------------------------------------------------------------------------
-# rows
+# diffusion and gates
 # --------------------------------------------------------------------------
 
-def row_shapes(template, lanes, side, xs, contacted):
+def finger_height(template, row, lane, side, contacted):
+    """Diffusion height at a contact lane: the shorter finger beside it, so that no diffusion
+    stands beside the poly of the shorter one, but at least a contact's least diffusion."""
+    widths = [row[j].finger.width for j in (lane - 1, lane + 1) if 0 <= j < len(row) and row[j].finger]
+    return max(min(widths, default=template.contact_row), template.contact_row)
+
+
+def contact_range(template, row, lane, side, contacted):
+    """Lowest and highest contact centre on a diffusion lane."""
+    height = finger_height(template, row, lane, side, contacted)
+    low, high = template.band(side, height)
+    return round(low + template.contact_half, 4), round(high - template.contact_half, 4)
+
+
+def activ_shapes(template, placement):
     shapes = []
-    count = len(lanes)
-    for index, lane in enumerate(lanes):
-        x = xs[index]
-        if lane.finger:
-            half_gate = lane.finger.length / 2
-            left = xs[index - 1] if index > 0 and lanes[index - 1].diffusion else x - half_gate
-            right = xs[index + 1] if index + 1 < count and lanes[index + 1].diffusion else x + half_gate
-            shapes.append(dev.gate_activ(template, side, left, right, lane.finger.width))
-        elif lane.diffusion and (index, side) in contacted:
-            widths = [lanes[j].finger.width for j in (index - 1, index + 1)
-                      if 0 <= j < count and lanes[j].finger]
-            shapes += dev.contacted_diffusion(template, side, x, max(widths), lane.diffusion)
+    xs = placement.xs
+    for side, row in placement.rows():
+        for index, lane in enumerate(row):
+            if lane.finger:
+                low, high = template.band(side, lane.finger.width)
+                reach = lane.finger.length / 2 + template.rules["Act.c"]
+                shapes.append(span("Activ", min(xs[index - 1], xs[index] - reach), low,
+                                   max(xs[index + 1], xs[index] + reach), high))
+            elif lane.diffusion and (index, side) in placement.contacted:
+                height = finger_height(template, row, index, side, placement.contacted)
+                low, high = template.band(side, height)
+                half = template.contact_half
+                shapes.append(span("Activ", xs[index] - half, low, xs[index] + half, high,
+                                   placement.contacted[(index, side)]))
     return shapes
 
 
-def column_of(shapes, x, layer="Metal1"):
-    return [s for s in shapes if s.layer == layer and abs((s.x0 + s.x1) / 2 - x) < 1e-6]
-
-
-# --------------------------------------------------------------------------
-# channel
-# --------------------------------------------------------------------------
-
-def column_x(frame, x):
-    """Centreline of the block's Metal2 column nearest to x."""
-    return round(frame.m2_offset + round((x - frame.m2_offset) / frame.m2_pitch) * frame.m2_pitch, 4)
-
-
-def landing_via(template, x, X, yc, net):
-    """Via1 on a contact column at the Metal2 column X, bridged in Metal1 from the lane at x."""
+def pad_metal(template, pad, pin, gate_x):
+    """Metal1 of a gate pad: the kit's input pin size for a port, else the contact with
+    its endcaps along x."""
     r = template.rules
-    half = r["M1.a"] / 2
-    via = dev.via1(template, X, yc, net, along="x")
-    pad = via[1]
-    column = (x - half, x + half)
-    overlap = max(0.0, min(column[1], pad.x1) - max(column[0], pad.x0))
-    contact_metal = 2 * half * (r["Cnt.a"] + 2 * r["M1.c1"])
-    area = (pad.x1 - pad.x0) * (pad.y1 - pad.y0) + contact_metal - overlap * (pad.y1 - pad.y0)
-    if area < r["M1.d"]:
-        via = dev.via1(template, X, yc, net, along="x", landing=True)
-    shapes = list(via)
-    if abs(X - x) > 1e-6:
-        shapes.append(span("Metal1", x, yc - half, X, yc + half, net))
-    return shapes
+    if pin:
+        half_x = max(0.145, r["M1.a"] / 2)
+        return (pad.x - half_x, pad.y - 0.215, pad.x + half_x, pad.y + 0.215)
+    half = r["Cnt.a"] / 2
+    if abs(pad.x - gate_x) > 1e-6:
+        return (pad.x - half, pad.y - half - r["M1.c1"], pad.x + half, pad.y + half + r["M1.c1"])
+    return (pad.x - half - r["M1.c1"], pad.y - half, pad.x + half + r["M1.c1"], pad.y + half)
 
 
-def channel_shapes(template, channel, route, xs, rows, columns):
+def pad_metals(template, placement, pins, others):
+    """Metal1 of every pad: the least one, but for each port the pin size on the one pad
+    of its net that stands farthest from the Metal1 of other nets."""
+    metals = [pad_metal(template, pad, False, placement.xs[pad.lane]) for pad in placement.pads]
+    limit = template.rules["M1.b"] - 1e-6
+    for net in sorted(pins):
+        best = None
+        for index, pad in enumerate(placement.pads):
+            if pad.net != net:
+                continue
+            big = span("Metal1", *pad_metal(template, pad, True, placement.xs[pad.lane]), pad.net)
+            rivals = [s for s in others if s.layer == "Metal1" and s.net != net]
+            rivals += [span("Metal1", *metal, other.net) for metal, other in zip(metals, placement.pads)
+                       if other.net != net]
+            room = min((0.0 if big.touches(o) else big.spaced(o) for o in rivals), default=10.0)
+            if room >= limit and (best is None or room > best[0] + 1e-9):
+                best = (room, index, big)
+        if best is not None:
+            _, index, big = best
+            metals[index] = (big.x0, big.y0, big.x1, big.y1)
+    return metals
+
+
+def gate_shapes(template, placement, metals):
     r = template.rules
-    tracks = template.tracks
-    half = r["M1.a"] / 2
+    xs = placement.xs
     shapes = []
-    m2 = {(trunk, t.lane, t.side) for trunk, t in route.m2}
-    reach = {trunk: [xs[low] - half, xs[high] + half] for trunk, (low, high) in route.spans.items()}
-
-    def stretch(trunk, X):
-        reach[trunk][0] = min(reach[trunk][0], X - half)
-        reach[trunk][1] = max(reach[trunk][1], X + half)
-
-    # terminals: diffusion stubs, Metal2 crossings and gate pads
-    for trunk, terminals in channel.nets.items():
-        net = channel.net_of(trunk)
-        y = tracks[route.tracks[trunk]]
-        for terminal in terminals:
-            x = xs[terminal.lane]
-            if terminal.side in ("top", "bottom"):
-                column = column_of(rows[terminal.side], x)
-                contacts = [s for s in rows[terminal.side] if s.layer == "Cont"
-                            and abs((s.x0 + s.x1) / 2 - x) < 1e-6]
-                edge = column[0].y1 if terminal.side == "bottom" else column[0].y0
-                if (trunk, terminal.lane, terminal.side) in m2:
-                    nearest = max(contacts, key=lambda c: c.y1) if terminal.side == "bottom" \
-                        else min(contacts, key=lambda c: c.y0)
-                    yc = (nearest.y0 + nearest.y1) / 2
-                    X = columns[terminal.lane]
-                    shapes += landing_via(template, x, X, yc, net)
-                    shapes += dev.via1(template, X, y, net, along="x")
-                    shapes.append(span("Metal2", X - r["M2.a"] / 2, yc, X + r["M2.a"] / 2, y, net))
-                    stretch(trunk, X)
-                else:
-                    shapes.append(span("Metal1", x - half, edge, x + half, y, net))
-            else:
-                shapes += dev.gate_contact(template, x, y, net)
-
-    # doglegs: two trunks of one net joined in Metal2
-    for net, lane, left, right in channel.jogs:
-        low, high = tracks[route.tracks[left]], tracks[route.tracks[right]]
-        if abs(low - high) < 1e-6:
-            continue
-        X = columns[lane]
-        shapes += dev.via1(template, X, low, net, along="x") + dev.via1(template, X, high, net, along="x")
-        shapes.append(span("Metal2", X - r["M2.a"] / 2, low, X + r["M2.a"] / 2, high, net))
-        stretch(left, X)
-        stretch(right, X)
-
-    # trunks
-    for trunk, (x0, x1) in reach.items():
-        y = tracks[route.tracks[trunk]]
-        shapes.append(span("Metal1", x0, y - half, x1, y + half, channel.net_of(trunk)))
-    return shapes, reach
-
-
-def gate_shapes(template, top, bottom, xs, channel, route):
-    r = template.rules
-    tracks = template.tracks
-    shapes = []
-    pads = {}
-    for trunk, terminals in channel.nets.items():
-        for terminal in terminals:
-            if terminal.side.startswith("gate"):
-                pads[(terminal.lane, terminal.side)] = tracks[route.tracks[trunk]]
-    for index in range(len(xs)):
-        upper, lower = top[index].finger, bottom[index].finger
+    reach = {}
+    for pad in placement.pads:
+        reach.setdefault((pad.lane, pad.rows), []).append(pad.y)
+    for net, left, right, row in placement.bridges:
+        for lane in (left, right):
+            reach.setdefault((lane, "both"), []).append(row)
+    for index in range(1, placement.lanes, 2):
+        upper, lower = placement.top[index].finger, placement.bottom[index].finger
         if not upper and not lower:
             continue
         x = xs[index]
         if upper and lower and upper.gate != lower.gate:
-            y_low = dev.row_band(template, "bottom", lower.width)[0] - r["Gat.c"]
-            half = lower.length / 2
-            shapes.append(span("GatPoly", x - half, y_low, x + half, pads[(index, "gate_bottom")], lower.gate))
-            y_high = dev.row_band(template, "top", upper.width)[1] + r["Gat.c"]
-            half = upper.length / 2
-            shapes.append(span("GatPoly", x - half, pads[(index, "gate_top")], x + half, y_high, upper.gate))
+            low = template.nmos_low - r["Gat.c"]
+            y_low = max(reach[(index, "nmos")] + [template.nmos_low + lower.width + r["Gat.c"]])
+            shapes.append(span("GatPoly", x - lower.length / 2, low, x + lower.length / 2, y_low, lower.gate))
+            high = template.pmos_high + r["Gat.c"]
+            y_high = min(reach[(index, "pmos")] + [template.pmos_high - upper.width - r["Gat.c"]])
+            shapes.append(span("GatPoly", x - upper.length / 2, y_high, x + upper.length / 2, high, upper.gate))
             continue
         if upper and lower and abs(upper.length - lower.length) > 1e-9:
             raise RouteError(upper.gate, 0, 0, f"net {upper.gate}: one poly line for two gate lengths")
-        half = (upper or lower).length / 2
-        pad = pads.get((index, "gate"))
-        ys = [pad] if pad is not None else []
+        finger = upper or lower
+        ys = list(reach.get((index, "both"), []))
         if lower:
-            ys += [dev.row_band(template, "bottom", lower.width)[0] - r["Gat.c"],
-                   dev.row_band(template, "bottom", lower.width)[1] + r["Gat.c"]]
+            ys += [template.nmos_low - r["Gat.c"], template.nmos_low + lower.width + r["Gat.c"]]
         if upper:
-            ys += [dev.row_band(template, "top", upper.width)[0] - r["Gat.c"],
-                   dev.row_band(template, "top", upper.width)[1] + r["Gat.c"]]
-        net = (upper or lower).gate
-        shapes.append(span("GatPoly", x - half, min(ys), x + half, max(ys), net))
+            ys += [template.pmos_high - upper.width - r["Gat.c"], template.pmos_high + r["Gat.c"]]
+        half = finger.length / 2
+        for net, left, right, row in placement.bridges:
+            if index in (left, right):
+                half_bridge = r["Gat.a"] / 2
+                ys += [row - half_bridge, row + half_bridge]
+        shapes.append(span("GatPoly", x - half, min(ys), x + half, max(ys), finger.gate))
+    for net, left, right, row in placement.bridges:
+        half = r["Gat.a"] / 2
+        length = max(f.length for lane in (left, right) for f in
+                     (placement.top[lane].finger, placement.bottom[lane].finger) if f) / 2
+        shapes.append(span("GatPoly", xs[left] - length, row - half,
+                           xs[right] + length, row + half, net))
+    for pad, metal in zip(placement.pads, metals):
+        shapes += dev.gate_pad(template, pad.x, pad.y, pad.net, metal)
     return shapes
 
 
-def rail_shapes(template, rails, rows, xs):
+def rail_contacts(template, placement, low_only=True):
+    """Rail contacts at the row edge, each strapped to its rail."""
     frame = template.frame
-    half = template.rules["M1.a"] / 2
+    r = template.rules
     shapes = []
-    for index, side, net in rails:
-        x = xs[index]
-        column = column_of(rows[side], x)[0]
-        if side == "bottom":
-            shapes.append(span("Metal1", x - half, frame.vss_rail.centre, x + half, column.y1, net))
+    for (lane, side), net in sorted(placement.contacted.items()):
+        if net != RAILS[side]:
+            continue
+        x = placement.xs[lane]
+        row = placement.top if side == "pmos" else placement.bottom
+        low, high = contact_range(template, row, lane, side, placement.contacted)
+        y = low if side == "nmos" else high
+        shapes.append(dev.box("Cont", x, y, r["Cnt.a"] / 2, r["Cnt.a"] / 2, net))
+        cap = r["Cnt.a"] / 2 + r["M1.c1"]
+        if side == "nmos":
+            shapes.append(span("Metal1", x - r["M1.a"] / 2, frame.vss_rail.centre, x + r["M1.a"] / 2, y + cap, net))
         else:
-            shapes.append(span("Metal1", x - half, column.y0, x + half, frame.vdd_rail.centre, net))
+            shapes.append(span("Metal1", x - r["M1.a"] / 2, y - cap, x + r["M1.a"] / 2, frame.vdd_rail.centre, net))
     return shapes
 
 
-def frame_shapes(template, width):
+def frame_shapes(template, width, pmos):
     frame = template.frame
     shapes = [
         span("Metal1", 0, frame.vss_rail.low, width, frame.vss_rail.high, "VSS"),
@@ -210,13 +212,223 @@ def frame_shapes(template, width):
         span("NWell", -frame.nwell_overhang, frame.nwell.low, width + frame.nwell_overhang, frame.nwell.high),
         span("prBoundary", 0, 0, width, frame.height),
     ]
+    if pmos:
+        shapes.append(span("pSD", -frame.psd_overhang, frame.psd_pmos.low,
+                           width + frame.psd_overhang, frame.psd_pmos.high))
     shapes += dev.tie_row(template, width, frame.tie_vss, "VSS", implant=True)
     shapes += dev.tie_row(template, width, frame.tie_vdd, "VDD", implant=False)
     return shapes
 
 
 # --------------------------------------------------------------------------
-# own spacing check of the router's output
+# routing grid and terminals
+# --------------------------------------------------------------------------
+
+def build_grid(template, placement):
+    frame = template.frame
+    used = [i for i in range(placement.lanes) if placement.top[i].diffusion or placement.bottom[i].diffusion
+            or placement.top[i].finger or placement.bottom[i].finger]
+    lanes = sorted({placement.xs[i] for i in used} | {pad.x for pad in placement.pads})
+    margin = template.rules["M2.b"] / 2 + template.rules["M2.a"] / 2
+    columns = []
+    x = frame.m2_offset
+    while x <= placement.width - margin + 1e-9:
+        if x >= margin - 1e-9:
+            columns.append(round(x, 4))
+        x += frame.m2_pitch
+    xs = sorted(set(lanes) | set(columns))
+    merged = xs
+
+    def nearest(x):
+        return min(range(len(merged)), key=lambda i: abs(merged[i] - x))
+
+    vertical = {nearest(x) for x in lanes}
+    upper = {nearest(x) for x in columns}
+    return Grid(merged, list(template.rows), vertical, upper), nearest
+
+
+def terminals(template, placement, grid, nearest, pad_metals):
+    found = {}
+    for (lane, side), net in sorted(placement.contacted.items()):
+        if net == RAILS[side]:
+            continue
+        row = placement.top if side == "pmos" else placement.bottom
+        low, high = contact_range(template, row, lane, side, placement.contacted)
+        column = nearest(placement.xs[lane])
+        nodes = tuple((column, j) for j, y in enumerate(grid.ys) if low - 1e-9 <= y <= high + 1e-9)
+        found.setdefault(net, []).append(Terminal(net, nodes, False, "diffusion", lane, side))
+    for pad, metal in zip(placement.pads, pad_metals):
+        x0, y0, x1, y1 = metal
+        nodes = tuple((i, j) for i, x in enumerate(grid.xs) for j, y in enumerate(grid.ys)
+                      if x0 - 1e-9 <= x <= x1 + 1e-9 and y0 - 1e-9 <= y <= y1 + 1e-9)
+        found.setdefault(pad.net, []).append(Terminal(pad.net, nodes, True, "gate", pad.lane, pad.rows))
+    return found
+
+
+# --------------------------------------------------------------------------
+# wiring
+# --------------------------------------------------------------------------
+
+def wire_shapes(template, grid, routes):
+    r = template.rules
+    shapes = []
+    for net, routed in sorted(routes.items()):
+        for kind, i, j in sorted(routed.uses):
+            x, y = grid.point(i, j)
+            if kind == WIRE:
+                shapes.append(dev.box("Metal1", x, y, r["M1.a"] / 2, r["M1.a"] / 2, net))
+            elif kind == UPPER:
+                shapes.append(dev.box("Metal2", x, y, r["M2.a"] / 2, r["M2.a"] / 2, net))
+            else:
+                shapes += dev.via1(template, x, y, net, along="y")
+        for a, b in sorted(routed.edges):
+            (xa, ya), (xb, yb) = grid.point(a[1], a[2]), grid.point(b[1], b[2])
+            layer, half = ("Metal1", r["M1.a"] / 2) if a[0] == 0 else ("Metal2", r["M2.a"] / 2)
+            shapes.append(span(layer, min(xa, xb) - half, min(ya, yb) - half,
+                               max(xa, xb) + half, max(ya, yb) + half, net))
+    return shapes
+
+
+def clear_of(template, rect, shapes):
+    limit = template.rules[SPACING[rect.layer]] - 1e-6
+    for other in shapes:
+        if other.layer != rect.layer or other.net == rect.net:
+            continue
+        if rect.touches(other) or rect.spaced(other) < limit:
+            return False
+    return True
+
+
+def diffusion_contacts(template, placement, grid, terminals_by_net, routes, metal):
+    """Contacts of each signal diffusion where its route reaches it, then more along the
+    lane while their strap clears other nets' Metal1."""
+    r = template.rules
+    pitch = r["Cnt.a"] + r["Cnt.b"]
+    cap = r["Cnt.a"] / 2 + r["M1.c1"]
+    shapes = []
+    for net, found in sorted(terminals_by_net.items()):
+        routed = routes.get(net)
+        for terminal in found:
+            if terminal.kind != "diffusion":
+                continue
+            row = placement.top if terminal.side == "pmos" else placement.bottom
+            low, high = contact_range(template, row, terminal.lane, terminal.side, placement.contacted)
+            x = placement.xs[terminal.lane]
+            reached = sorted(grid.ys[j] for i, j in terminal.nodes
+                             if routed and (WIRE, i, j) in routed.uses)
+            if not reached:
+                raise RouteError(net, 0, 0, f"net {net}: diffusion at lane {terminal.lane} not reached")
+            chosen = [reached[0]]
+            for y in reached[1:]:
+                if y - chosen[-1] >= pitch - 1e-9:
+                    chosen.append(y)
+            if reached[-1] - reached[0] > 1e-9:
+                half = r["M1.a"] / 2
+                shapes.append(span("Metal1", x - half, reached[0] - half, x + half, reached[-1] + half, net))
+            for direction in (-1, 1):
+                while True:
+                    y = round((chosen[0] if direction < 0 else chosen[-1]) + direction * pitch, 4)
+                    if not low - 1e-9 <= y <= high + 1e-9:
+                        break
+                    lo, hi = min(chosen + [y]), max(chosen + [y])
+                    strap = span("Metal1", x - r["M1.a"] / 2, lo - cap, x + r["M1.a"] / 2, hi + cap, net)
+                    if not clear_of(template, strap, metal):
+                        break
+                    chosen = sorted(chosen + [y])
+            for y in chosen:
+                shapes.append(dev.box("Cont", x, y, r["Cnt.a"] / 2, r["Cnt.a"] / 2, net))
+            if len(chosen) > 1:
+                strap = span("Metal1", x - r["M1.a"] / 2, chosen[0] - cap, x + r["M1.a"] / 2,
+                             chosen[-1] + cap, net)
+                if clear_of(template, strap, metal):
+                    shapes.append(strap)
+                    continue
+            for y in chosen:
+                half = r["Cnt.a"] / 2
+                along_y = span("Metal1", x - half, y - cap, x + half, y + cap, net)
+                along_x = span("Metal1", x - cap, y - half, x + cap, y + half, net)
+                shapes.append(along_y if clear_of(template, along_y, metal) else along_x)
+    return shapes
+
+
+def extend_rails(template, placement, metal):
+    """More rail contacts up each rail strap while it clears other nets' Metal1."""
+    frame = template.frame
+    r = template.rules
+    pitch = r["Cnt.a"] + r["Cnt.b"]
+    cap = r["Cnt.a"] / 2 + r["M1.c1"]
+    shapes = []
+    for (lane, side), net in sorted(placement.contacted.items()):
+        if net != RAILS[side]:
+            continue
+        x = placement.xs[lane]
+        row = placement.top if side == "pmos" else placement.bottom
+        low, high = contact_range(template, row, lane, side, placement.contacted)
+        if side == "nmos":
+            y, step, limit = low, pitch, high
+        else:
+            y, step, limit = high, -pitch, low
+        while True:
+            following = round(y + step, 4)
+            if (following - limit) * (1 if step > 0 else -1) > 1e-9:
+                break
+            if side == "nmos":
+                strap = span("Metal1", x - r["M1.a"] / 2, frame.vss_rail.centre, x + r["M1.a"] / 2, following + cap, net)
+            else:
+                strap = span("Metal1", x - r["M1.a"] / 2, following - cap, x + r["M1.a"] / 2, frame.vdd_rail.centre, net)
+            if not clear_of(template, strap, metal):
+                break
+            shapes += [strap, dev.box("Cont", x, following, r["Cnt.a"] / 2, r["Cnt.a"] / 2, net)]
+            y = following
+    return shapes
+
+
+def fill_notches(template, shapes, layer="Metal1", rounds=3):
+    """Same-net pieces closer than the spacing rule, filled with the box around both where
+    that box clears other nets, so that no notch is left between them."""
+    limit = template.rules[SPACING[layer]] - 1e-6
+    items = [s for s in shapes if s.layer == layer and s.net]
+    added = []
+    for _ in range(rounds):
+        every = items + added
+        ordered = sorted(every, key=lambda rect: rect.x0)
+        starts = [rect.x0 for rect in ordered]
+        widest = max((rect.x1 - rect.x0 for rect in ordered), default=0.0)
+        found = []
+        for index, a in enumerate(ordered):
+            for b in ordered[index + 1:]:
+                if b.x0 > a.x1 + limit:
+                    break
+                if a.net != b.net or a.touches(b) or a.spaced(b) >= limit:
+                    continue
+                fill = gap_fill(layer, a, b)
+                if any(f.x0 <= fill.x0 and f.y0 <= fill.y0 and f.x1 >= fill.x1 and f.y1 >= fill.y1
+                       for f in found + added):
+                    continue
+                low = bisect.bisect_left(starts, fill.x0 - limit - widest)
+                high = bisect.bisect_right(starts, fill.x1 + limit)
+                if clear_of(template, fill, ordered[low:high] + found):
+                    found.append(fill)
+        if not found:
+            break
+        added += found
+    return added
+
+
+def gap_fill(layer, a, b):
+    """The gap between two rectangles over the span they share, or the box around both
+    where they share none."""
+    y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
+    if y1 - y0 > 1e-9:
+        return span(layer, min(a.x1, b.x1), y0, max(a.x0, b.x0), y1, a.net)
+    x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
+    if x1 - x0 > 1e-9:
+        return span(layer, x0, min(a.y1, b.y1), x1, max(a.y0, b.y0), a.net)
+    return span(layer, min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1), a.net)
+
+
+# --------------------------------------------------------------------------
+# own spacing and area check
 # --------------------------------------------------------------------------
 
 def clashes(template, shapes):
@@ -224,19 +436,38 @@ def clashes(template, shapes):
     found = []
     by_layer = {}
     for shape in shapes:
-        if shape.layer in SPACING:
+        if shape.layer in SPACING and shape.layer != "Activ":
             by_layer.setdefault(shape.layer, []).append(shape)
     for layer, items in by_layer.items():
         limit = template.rules[SPACING[layer]] - 1e-6
+        piece = pieces(items)
         for a, b in _near_pairs(items, limit):
             if a.touches(b):
                 if a.net and b.net and a.net != b.net:
                     found.append((layer, a, b, 0.0))
                 continue
+            if a.net and a.net == b.net and piece[id(a)] == piece[id(b)]:
+                continue
             gap = a.spaced(b)
             if gap < limit:
                 found.append((layer, a, b, gap))
     return found
+
+
+def pieces(items):
+    """Which merged piece each rectangle belongs to: rectangles of one net that touch."""
+    root = {id(item): id(item) for item in items}
+
+    def find(key):
+        while root[key] != key:
+            root[key] = root[root[key]]
+            key = root[key]
+        return key
+
+    for a, b in _near_pairs(items, 0.0):
+        if a.net and a.net == b.net and a.touches(b):
+            root[find(id(a))] = find(id(b))
+    return {id(item): find(id(item)) for item in items}
 
 
 def _near_pairs(items, limit):
@@ -249,270 +480,201 @@ def _near_pairs(items, limit):
             yield first, second
 
 
-# --------------------------------------------------------------------------
-# assembly
-# --------------------------------------------------------------------------
-
-def lane_xs(template, lanes, origin):
-    return [round(origin + index * template.lane_pitch, 4) for index in range(lanes)]
-
-
-def lane_origin(template):
-    """First lane and the margin past the last: half Act.b to a neighbour's Activ, and pSD.c
-    inside the pSD that runs past the cell side."""
-    r = template.rules
-    side = max(r["Act.b"] / 2, r["pSD.c"] - template.frame.psd_overhang)
-    edge = r["Cnt.a"] / 2 + r["Cnt.c"] + side
-    return snap(max(edge, r["M1.b"] / 2 + r["M1.a"] / 2)), edge
-
-
-def cell_width(template, lanes):
-    origin, edge = lane_origin(template)
-    last = origin + (lanes - 1) * template.lane_pitch
-    site = template.frame.site_width
-    return round(math.ceil((last + edge - 1e-6) / site) * site, 4)
-
-
-def metal2_lanes(route):
-    """Lanes that carry Metal2: crossing stubs and doglegs."""
-    return sorted({terminal.lane for _, terminal in route.m2} | {lane for _, lane, _, _ in route.jogs})
+def grow_small(template, shapes):
+    """Metal1 pieces under M1.d lengthened up or down, or sideways, where that clears other nets."""
+    import gdstk
+    area = template.rules["M1.d"]
+    metal = [s for s in shapes if s.layer == "Metal1"]
+    added = []
+    for polygon in small_metal(template, shapes):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        inside = [s for s in metal if s.net and s.x0 >= x0 - 1e-6 and s.x1 <= x1 + 1e-6
+                  and s.y0 >= y0 - 1e-6 and s.y1 <= y1 + 1e-6]
+        if not inside:
+            continue
+        net = inside[0].net
+        width, height = x1 - x0, y1 - y0
+        grow_y = dev.snap_up(max(area / max(width, 1e-6) - height, 0.0) + 0.01)
+        grow_x = dev.snap_up(max(area / max(height, 1e-6) - width, 0.0) + 0.01)
+        options = [(x0, y0, x1, y1 + grow_y), (x0, y0 - grow_y, x1, y1),
+                   (x0, y0 - grow_y / 2, x1, y1 + grow_y / 2),
+                   (x0, y0, x1 + grow_x, y1), (x0 - grow_x, y0, x1, y1)]
+        for option in options:
+            rect = span("Metal1", *option, net)
+            if clear_of(template, rect, metal + added):
+                added.append(rect)
+                break
+    return added
 
 
-def place_origins(template, lowest, slack, lanes):
-    """Lane origins within the slack, those that bring Metal2 lanes nearest their columns first."""
-    frame = template.frame
-    steps = int(round(slack / frame.grid))
-    scored = []
-    for step in range(steps + 1):
-        origin = round(lowest + step * frame.grid, 4)
-        offsets = [abs(column_x(frame, x) - x)
-                   for x in (origin + lane * template.lane_pitch for lane in lanes)]
-        scored.append((round(sum(offsets), 4), abs(step - steps / 2), origin))
-    return [origin for _, _, origin in sorted(scored)]
+def small_metal(template, shapes):
+    """Metal1 pieces under the area rule M1.d."""
+    import gdstk
+    rects = [gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1)) for s in shapes if s.layer == "Metal1"]
+    merged = gdstk.boolean(rects, [], "or")
+    return [polygon for polygon in merged if polygon.area() < template.rules["M1.d"] - 1e-9]
 
 
 # --------------------------------------------------------------------------
 # pin access
 # --------------------------------------------------------------------------
 
-def connected(shapes, seed):
-    """Shapes joined to the seed through touching shapes of the list."""
-    found, frontier = [seed], [seed]
-    rest = [s for s in shapes if s is not seed]
-    while frontier:
-        current = frontier.pop()
-        joined = [s for s in rest if s.touches(current)]
-        rest = [s for s in rest if not s.touches(current)]
-        found += joined
-        frontier += joined
-    return found
-
-
-def grid_lines(start, pitch, low, high):
-    """Grid positions start + k pitch from low to high."""
-    first = math.ceil((low - start) / pitch - 1e-9)
-    last = math.floor((high - start) / pitch + 1e-9)
-    return [round(start + k * pitch, 4) for k in range(first, last + 1)]
-
-
-def pin_sites(template, shapes, net, seed, width):
-    """Grid crossings on a pin's Metal1 where a Via1_YY or a Via1_XX clears every other net's
-    Metal2 by M2.b and every other net's Metal1 by M1.b."""
-    frame = template.frame
-    metal1 = [s for s in shapes if s.layer == "Metal1" and s.net == net]
-    pin = connected(metal1, seed)
-    crossings = set()
-    for s in pin:
-        xs = grid_lines(frame.m2_offset, frame.m2_pitch, max(s.x0, 0.0), min(s.x1, width))
-        ys = grid_lines(frame.m1_offset, frame.m1_pitch, s.y0, s.y1)
-        crossings.update((x, y) for x in xs for y in ys
-                         if frame.vss_rail.high < y < frame.vdd_rail.low)
-    vias = [via for via in (template.pin_via, template.side_via) if via]
+def pin_sites(template, shapes, net):
+    """Points on a pin's Metal1 where a Via1 (Via1_YY or Via1_XX) lands with its Metal1 clear
+    of other nets' Metal1 by M1.b, and the cell's Metal2 of other nets keeps SITE_CLEARANCE
+    from it, centre to centre."""
+    r = template.rules
+    grid = template.frame.grid
+    own = [s for s in shapes if s.layer == "Metal1" and s.net == net]
+    others = [s for s in shapes if s.layer == "Metal1" and s.net != net]
+    upper = [s for s in shapes if s.layer == "Metal2" and s.net != net]
+    points = set()
+    for s in own:
+        for x in (s.x0, (s.x0 + s.x1) / 2, s.x1):
+            for y in (s.y0, (s.y0 + s.y1) / 2, s.y1):
+                points.add((dev.snap(x, grid), dev.snap(y, grid)))
+    others = sorted(others, key=lambda s: s.x0)
+    starts = [s.x0 for s in others]
+    widest = max((s.x1 - s.x0 for s in others), default=0.0)
     sites = []
-    for x, y in sorted(crossings, key=lambda site: (site[1], site[0])):
-        if any(all(pad_clear(template, shapes, net, via, layer, x, y) for layer in ("Metal2", "Metal1"))
-               for via in vias):
+    for x, y in sorted(points, key=lambda p: (p[1], p[0])):
+        if not template.frame.vss_rail.high < y < template.frame.vdd_rail.low:
+            continue
+        for via in (template.pin_via, template.side_via):
+            x0, y0, x1, y1 = via["Metal1"]
+            pad = dev.Rect("Metal1", round(x + x0, 4), round(y + y0, 4), round(x + x1, 4), round(y + y1, 4), net)
+            if not any(pad.touches(s) for s in own):
+                continue
+            low = bisect.bisect_left(starts, pad.x0 - r["M1.b"] - widest)
+            high = bisect.bisect_right(starts, pad.x1 + r["M1.b"])
+            if not all(not pad.touches(o) and pad.spaced(o) >= r["M1.b"] - 1e-6 for o in others[low:high]):
+                continue
+            if any(abs((s.x0 + s.x1) / 2 - x) < SITE_CLEARANCE - 1e-6 and s.y0 < y + 0.5 and s.y1 > y - 0.5
+                   for s in upper):
+                continue
             sites.append((x, y))
+            break
     return sites
-
-
-def pad_clear(template, shapes, net, via, layer, x, y):
-    """Whether a via's pad on `layer` at (x, y) clears every other net's shapes on it."""
-    rule = {"Metal1": "M1.b", "Metal2": "M2.b"}[layer]
-    limit = template.rules[rule] - 1e-6
-    x0, y0, x1, y1 = via[layer]
-    pad = dev.Rect(layer, round(x + x0, 4), round(y + y0, 4), round(x + x1, 4), round(y + y1, 4), net)
-    others = [s for s in shapes if s.layer == layer and s.net != net]
-    return all(not pad.touches(other) and pad.spaced(other) >= limit for other in others)
 
 
 # --------------------------------------------------------------------------
 # assembly
 # --------------------------------------------------------------------------
 
-def fixed_shapes(template, top, bottom, channel, xs, width):
-    """Shapes that the route does not change: frame, rows and rail stubs."""
+def draw(template, circuit, placement, passes=None):
     frame = template.frame
-    rows = {"top": row_shapes(template, top, "top", xs, channel.contacted),
-            "bottom": row_shapes(template, bottom, "bottom", xs, channel.contacted)}
-    if any(lane.finger for lane in top):
-        rows["top"].append(span("pSD", -frame.psd_overhang, frame.psd_pmos.low,
-                                width + frame.psd_overhang, frame.psd_pmos.high))
-    shapes = frame_shapes(template, width) + rows["top"] + rows["bottom"]
-    shapes += rail_shapes(template, channel.rails, rows, xs)
-    return rows, shapes
-
-
-def draw(template, top, bottom, route, name, ports, origin=None, cache=None):
-    r = template.rules
-    frame = template.frame
-    channel = route.channel
-    width = cell_width(template, len(top))
-    if origin is None:
-        origin = origins(template, len(top), route)[0]
-    xs = lane_xs(template, len(top), origin)
-    columns = {lane: column_x(frame, xs[lane]) for lane in metal2_lanes(route)}
-    key = (id(top), id(bottom), origin)
-    if cache is None or key not in cache:
-        found = fixed_shapes(template, top, bottom, channel, xs, width)
-        if cache is None:
-            cache = {}
-        cache[key] = found
-    rows, fixed = cache[key]
-    shapes = list(fixed)
-    wiring, reach = channel_shapes(template, channel, route, xs, rows, columns)
-    shapes += wiring
-    shapes += gate_shapes(template, top, bottom, xs, channel, route)
-    labels = [("VSS", width / 2, frame.vss_rail.centre), ("VDD", width / 2, frame.vdd_rail.centre)]
-    blocked = []
-    for net in ports:
-        if net in ("VDD", "VSS"):
-            continue
-        if net not in channel.nets:
-            raise RouteError(net, 0, len(template.tracks), f"port {net} has no terminal")
-        y = template.tracks[route.tracks[net]]
-        x0, x1 = reach[net]
-        pin = span("Metal1", x0, y - r["M1.a"] / 2, x1, y + r["M1.a"] / 2, net)
-        sites = [site for site in pin_sites(template, shapes, net, pin, width)
-                 if x0 - 1e-9 <= site[0] <= x1 + 1e-9 and abs(site[1] - y) < 1e-6]
-        if not sites:
-            blocked.append(net)
-            sites = [(column_x(frame, (x0 + x1) / 2), y)]
-        shapes.append(span("Metal1.pin", x0, y - r["M1.a"] / 2, x1, y + r["M1.a"] / 2, net))
-        labels.append((net, sites[0][0], sites[0][1]))
-    return Layout(name, width, frame.height, shapes, labels, route, len(top), top, bottom,
-                  template, channel, blocked)
-
-
-# at most this many track assignments, and lane origins for each, are drawn for one placement
-ROUTES_DRAWN    = 3
-ORIGINS_DRAWN   = 2
-PIN_RETRY_STEPS = 2500      # search steps of the second routing with pins high
-
-
-def origins(template, lanes, route):
-    lowest, edge = lane_origin(template)
-    width = cell_width(template, lanes)
-    slack = width - (lowest + (lanes - 1) * template.lane_pitch + edge)
-    return place_origins(template, lowest, slack, metal2_lanes(route))
-
-
-def free_pins(template, top, bottom, circuit, origin, layout, cache=None):
-    """Move each blocked pin of one lane to its other side, with the pins in its way,
-    where that clears it and blocks no other pin."""
     ports = [p for p in circuit.ports if p not in ("VDD", "VSS")]
-    for net in list(layout.blocked):
-        current = layout.route
-        for choice in span_choices(net, current.channel.nets[net], ports, current.channel.lanes):
-            moved = respan_chain(current, net, choice, ports) if choice != current.spans[net] else None
-            if moved is None:
-                continue
-            trial = draw(template, top, bottom, moved, circuit.name, circuit.ports, origin, cache)
-            if net not in trial.blocked and set(trial.blocked) <= set(layout.blocked):
-                layout = trial
-                break
-    return layout
+    pins = set(ports)
+    width = placement.width
+    pmos = any(lane.finger for lane in placement.top)
+    fixed = frame_shapes(template, width, pmos) + activ_shapes(template, placement)
+    fixed += rail_contacts(template, placement)
+    metals = pad_metals(template, placement, pins, fixed)
+    fixed += gate_shapes(template, placement, metals)
+    grid, nearest = build_grid(template, placement)
+    found = terminals(template, placement, grid, nearest, metals)
+    routable = {net: items for net, items in found.items() if len(items) > 1}
+    blocking = [s for s in fixed if s.layer in ("Metal1", "Metal2") and s.net]
+    kwargs = {"passes": passes} if passes else {}
+    routes, count = route(template, grid, routable, blocking, **kwargs)
+    shapes = fixed + wire_shapes(template, grid, routes)
+    metal = [s for s in shapes if s.layer == "Metal1"]
+    shapes += diffusion_contacts(template, placement, grid, found, routes, metal)
+    metal = [s for s in shapes if s.layer == "Metal1"]
+    shapes += extend_rails(template, placement, metal)
+    shapes += fill_notches(template, shapes)
+    shapes += grow_small(template, shapes)
+
+    # pins and labels
+    labels = [("VSS", width / 2, frame.vss_rail.centre), ("VDD", width / 2, frame.vdd_rail.centre)]
+    sites = {}
+    for net in ports:
+        own = [s for s in shapes if s.layer == "Metal1" and s.net == net]
+        if not own:
+            raise RouteError(net, 0, 0, f"port {net} has no terminal")
+        shapes += [span("Metal1.pin", s.x0, s.y0, s.x1, s.y1, net) for s in own]
+        sites[net] = pin_sites(template, shapes, net)
+        pads = [p for p in placement.pads if p.net == net]
+        if pads:
+            labels.append((net, pads[0].x, pads[0].y))
+        else:
+            first = min(own, key=lambda s: (s.y0, s.x0))
+            labels.append((net, round((first.x0 + first.x1) / 2, 4), round((first.y0 + first.y1) / 2, 4)))
+    return Layout(circuit.name, width, frame.height, shapes, labels, placement, template, routes, count,
+                  sites=sites)
 
 
-def draw_routes(template, top, bottom, routes, circuit):
-    """The first clean drawing of a placement's routes, the count drawn, and why others failed."""
-    tried, reasons, cache = 0, [], {}
-    for route in routes[:ROUTES_DRAWN]:
-        for origin in origins(template, len(top), route)[:ORIGINS_DRAWN]:
-            tried += 1
-            try:
-                trial = draw(template, top, bottom, route, circuit.name, circuit.ports, origin, cache)
-            except RouteError as error:
-                reasons.append(str(error))
-                continue
-            if trial.blocked:
-                trial = free_pins(template, top, bottom, circuit, origin, trial, cache)
-            if trial.blocked:
-                reasons.append(f"pins {', '.join(trial.blocked)} without a clear Via1 site")
-                continue
-            found = clashes(template, trial.shapes)
-            if found:
-                layer, first, second, gap = found[0]
-                reasons.append(f"{layer} of {first.net} and {second.net} {gap:.3f} um apart")
-                continue
-            return trial, tried, reasons
-    return None, tried, reasons
+def problems(template, layout):
+    """The first fault of the own check, with the point where it lies."""
+    found = clashes(template, layout.shapes)
+    if found:
+        layer, first, second, gap = found[0]
+        return (f"{layer} of {first.net or 'fixed'} and {second.net or 'fixed'} {gap:.3f} um apart at "
+                f"({first.x0:.3f}, {first.y0:.3f})"), (first.x1 + second.x0) / 2
+    small = small_metal(template, layout.shapes)
+    if small:
+        (x0, y0), (x1, _) = small[0].bounding_box()
+        return f"Metal1 piece of {small[0].area():.4f} um2 under M1.d at ({x0:.3f}, {y0:.3f})", (x0 + x1) / 2
+    blocked = [net for net, sites in layout.sites.items() if not sites]
+    if blocked:
+        pads = [p.x for p in layout.placement.pads if p.net == blocked[0]] or [layout.width / 2]
+        return f"pins {', '.join(blocked)} without a clear Via1 site", pads[0]
+    return "", None
 
 
 def generate(circuit, template):
-    """Narrowest clean layout over every track window, placement and track assignment."""
-    ports = [p for p in circuit.ports if p not in ("VDD", "VSS")]
-    candidates = []
-    failure = None
-    for index, window in enumerate(dev.windows(template)):
-        try:
-            pairs = placements(circuit, window)
-        except PlaceError as error:
-            failure = failure or error
-            continue
-        for order, (top, bottom) in enumerate(pairs):
-            candidates.append((cell_width(window, len(top)), index, order, window, top, bottom))
-    candidates.sort(key=lambda c: c[:3])
-    best = None
-    tried = 0
-    rejected = []
-    for width, index, order, window, top, bottom in candidates:
-        if best is not None and width > best[0][0] + 1e-9:
-            break
-        try:
-            channel = channel_terminals(top, bottom, ports)
-            routes = assign(channel, ports, len(window.tracks))
-        except RouteError as error:
-            failure = failure or RouteError(error.net, error.needed, error.available,
-                                            f"{error} in window {window.window} um")
-            continue
-        layout, count, reasons = draw_routes(window, top, bottom, routes, circuit)
-        tried += count
-        if layout is None and any(reason.startswith("pins") for reason in reasons):
+    """Narrowest clean layout: each placement is routed, and where the route or the own
+    check fails, the diffusion lane nearest the fault is moved away from its gates by a
+    stretch and the placement is routed again, at most STRETCHES times. A cell of more
+    than LARGE devices has one placement routed once."""
+    ports = {p for p in circuit.ports if p not in ("VDD", "VSS")}
+    large = len(circuit.devices) > LARGE
+    found = placements(circuit, template, keep=PLACEMENTS_ROUTED) + staged(circuit, template)
+    found.sort(key=lambda p: (p.width, p.split, p.extent))
+    found = found[:1 if large else PLACEMENTS_ROUTED]
+    stretches = 0 if large else STRETCHES
+    reasons, tried, best = [], 0, None
+    for start in found:
+        current = start
+        for _ in range(stretches + 1):
+            if current is None or (best is not None and current.width >= best.width - 1e-9):
+                break
+            tried += 1
             try:
-                routes = assign(channel, ports, len(window.tracks), pins_high=True, limit=PIN_RETRY_STEPS)
+                layout = draw(template, circuit, current)
+                problem, where = problems(template, layout)
             except RouteError as error:
-                routes = []
-                reasons.append(str(error))
-            layout, count, more = draw_routes(window, top, bottom, routes, circuit)
-            tried += count
-            reasons += more
-        rejected += reasons
-        if layout is None:
-            continue
-        route = layout.route
-        score = (width, len(route.m2) + len(route.jogs), route.used, index, order)
-        if best is None or score < best[0]:
-            best = (score, layout)
+                problem = str(error)
+                where = error.points[0][0] if error.points else current.width / 2
+            if not problem:
+                layout.candidates = tried
+                best = layout
+                break
+            reasons.append(problem)
+            current = stretched(template, current, ports, where, STRETCH)
+        if best is not None and best.width <= start.width + 1e-9:
+            break
     if best is None:
-        if rejected:
-            raise PlaceError(f"{circuit.name}: none of {tried} drawn candidates is clean, "
-                             f"the first with {rejected[0]}")
-        if failure:
-            raise failure
-        raise PlaceError(f"{circuit.name}: no candidate to draw")
-    best[1].candidates = tried
-    return best[1]
+        raise PlaceError(f"{circuit.name}: none of {tried} placements draws clean, the first with "
+                         f"{reasons[0] if reasons else 'no reason'}")
+    best.candidates = tried
+    return best
+
+
+def report(layout, gate_width=None):
+    """One line of the track report."""
+    site = layout.template.frame.site_width
+    area = layout.width * layout.height
+    line = (f"{layout.name}: width {layout.width:.2f} um ({round(layout.width / site)} sites), "
+            f"area {area:.2f} um2, grid passes {layout.passes}, Metal2 pieces {layout.metal2}, "
+            f"split columns {layout.placement.split}, candidates {layout.candidates}")
+    if gate_width:
+        line += f", gate width {gate_width:.2f} um, {area / gate_width:.2f} um2 per um of gate width"
+    return line
+
+
+def gate_width(circuit):
+    return round(sum(d.width for d in circuit.devices), 4)
 
 
 # --------------------------------------------------------------------------

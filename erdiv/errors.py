@@ -18,8 +18,9 @@ class PlaceError(Exception):
 class RouteError(Exception):
     """The channel has too few tracks for a net."""
 
-    def __init__(self, net, needed, available, message=""):
+    def __init__(self, net, needed, available, message="", points=()):
         self.net = net
+        self.points = list(points)
         self.needed = needed
         self.available = available
         text = message or f"net {net}: channel short of tracks ({needed} needed, {available} available)"

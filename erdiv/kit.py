@@ -257,3 +257,45 @@ def read_frame(kit=KIT_NAME, root=None):
         m1_pitch=float(m1_pitch), m1_offset=float(m1_offset),
         m2_pitch=float(m2_pitch), m2_offset=float(m2_offset),
     )
+
+
+# --------------------------------------------------------------------------
+# device rows
+# --------------------------------------------------------------------------
+
+ROW_CELL = "sg13g2_nand2_1"
+
+
+@dataclass(frozen=True)
+class Rows:
+    nmos: Span
+    pmos: Span
+
+
+def read_rows(kit=KIT_NAME, root=None, name=ROW_CELL):
+    """NMOS and PMOS diffusion rows of a kit logic cell, its ties left out."""
+    try:
+        import klayout.db as kdb
+    except ImportError as error:
+        raise KitError("the klayout Python module is needed to read the kit's GDS") from error
+    paths = stdcell_paths(kit, root)
+    layers = read_layers(kit, root)
+    layout = kdb.Layout()
+    try:
+        layout.read(str(paths["gds"]))
+    except RuntimeError as error:
+        raise KitError(f"kit file unreadable: {paths['gds']}: {error}") from error
+    cell = layout.cell(name)
+    if cell is None:
+        raise KitError(f"{paths['gds']}: no cell {name}")
+    frame = read_frame(kit, root)
+    tie_low, tie_high = frame.tie_vss.high, frame.tie_vdd.low
+    inner = [box for box in _cell_boxes(layout, cell, layers, "Activ.drawing")
+             if box.bottom >= tie_low - 1e-6 and box.top <= tie_high + 1e-6]
+    well = frame.nwell.low
+    nmos = [box for box in inner if box.top <= well]
+    pmos = [box for box in inner if box.bottom >= well]
+    if not nmos or not pmos:
+        raise KitError(f"{paths['gds']}: {name} has no NMOS and PMOS diffusion rows")
+    return Rows(Span(round(min(b.bottom for b in nmos), 4), round(max(b.top for b in nmos), 4)),
+                Span(round(min(b.bottom for b in pmos), 4), round(max(b.top for b in pmos), 4)))

@@ -4,7 +4,7 @@
 
 import itertools
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .devices import snap_down
 from .errors import PlaceError
@@ -15,9 +15,11 @@ ROW_COVERS    = 64        # combinations of part covers in one row
 ARRANGEMENTS  = 64        # orders and flips of one row cover's trails
 PAIRED_ORDERS = 24        # orders of each row that placements pairs
 PAIRS         = 20000     # row pairs whose channel density is measured
-CHECKED       = 2000      # best of them whose columns are checked against the window
+CHECKED       = 120       # best of them laid out in columns
 OTHER_RAIL    = {"pmos": "VSS", "nmos": "VDD"}
 HUB           = ""        # virtual vertex, joined to every odd vertex
+PAD_PENALTY   = 0.001     # um of width a pad costs that leans on a through column
+ROW_PENALTY   = 0.5   # um of width a pad costs off its net's row
 
 
 @dataclass(frozen=True)
@@ -368,59 +370,380 @@ def pair_density(upper, lower, shift, ports):
     return most
 
 
-def row_elements(lanes, contacted):
-    """What each lane of a row brings into the channel: (net, is_gate), or None."""
+# --------------------------------------------------------------------------
+# columns: lane positions, gate pads and poly bridges
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Pad:
+    net:  str
+    lane: int
+    x:    float         # contact centre
+    y:    float
+    rows: str           # rows whose gate it serves: both, pmos or nmos
+
+
+@dataclass
+class Placement:
+    top:       list
+    bottom:    list
+    xs:        list
+    contacted: dict     # (lane, row) -> diffusion net
+    pads:      list
+    bridges:   list     # (net, left lane, right lane)
+    width:     float
+    split:     int
+    density:   int = 0
+    extent:    float = 0.0
+    pad_row:   float = 0.0
+    extra:     dict = field(default_factory=dict)
+
+    @property
+    def lanes(self):
+        return len(self.top)
+
+    def rows(self):
+        return (("pmos", self.top), ("nmos", self.bottom))
+
+
+def gate_of(lane):
+    return lane.finger.gate if lane.finger else ""
+
+
+def length_of(*lanes):
+    return max([lane.finger.length for lane in lanes if lane.finger], default=0.0)
+
+
+def column_kind(top, bottom, index):
+    upper, lower = gate_of(top[index]), gate_of(bottom[index])
+    if upper and lower and upper != lower:
+        return "split"
+    if upper or lower:
+        return "single"
+    return "none"
+
+
+def junction_options(template, top, bottom, index, contacted, extra=0.0):
+    """Distances (left gate to diffusion, diffusion to right gate) at a diffusion lane,
+    the narrow one first: a contact column, a break, or uncontacted diffusion between
+    two gates at the poly pitch or widened to the contact pitch."""
+    left = length_of(top[index - 1], bottom[index - 1]) if index > 0 else 0.0
+    right = length_of(top[index + 1], bottom[index + 1]) if index + 1 < len(top) else 0.0
+    present = [row[index].diffusion for row in (top, bottom)]
+    if not any(present):
+        return [(0.0, 0.0)]
+    end = False
+    for row in (top, bottom):
+        if row[index].diffusion:
+            for other in (index - 1, index + 1):
+                if not (0 <= other < len(row)) or not row[other].finger:
+                    end = True
+    touched = any((index, side) in contacted for side in ("pmos", "nmos"))
+    a = (template.contact_pitch(left) if left else template.break_half) + extra
+    b = (template.contact_pitch(right) if right else template.break_half) + extra
+
+    # a contact beside a finger narrower than its diffusion keeps Gat.d from that gate
+    for side, row in (("pmos", top), ("nmos", bottom)):
+        if (index, side) not in contacted:
+            continue
+        for other, is_left in ((index - 1, True), (index + 1, False)):
+            if 0 <= other < len(row) and row[other].finger and row[other].finger.width < template.contact_row - 1e-9:
+                need = round(template.contact_half + template.rules["Gat.d"] + row[other].finger.length / 2, 4)
+                if is_left:
+                    a = max(a, need + extra)
+                else:
+                    b = max(b, need + extra)
+    if touched or end or not left or not right or extra:
+        return [(a, b)]
+    half = template.poly_pitch(left, right) / 2
+    return [(half, half), (a, b)]
+
+
+def near_heights(template, top, bottom, index, contacted):
+    """Heights of the NMOS and PMOS diffusion beside a gate column: its fingers and its
+    neighbours', and a contact's least diffusion on the lanes between."""
     found = []
-    for lane in lanes:
-        if lane.finger:
-            found.append((lane.finger.gate, True))
-        elif lane.diffusion and contacted(lane.diffusion):
-            found.append((lane.diffusion, False))
-        else:
-            found.append(None)
+    for side, row in (("nmos", bottom), ("pmos", top)):
+        widths = [row[j].finger.width for j in (index - 2, index, index + 2)
+                  if 0 <= j < len(row) and row[j].finger]
+        if any((j, side) in contacted for j in (index - 1, index + 1)):
+            widths.append(template.contact_row)
+        found.append(max(widths, default=0.0))
     return found
 
 
-def column_tracks(upper, lower, shift):
-    """Tracks that the columns alone need: where a top stub or gate faces a different bottom
-    one, the top net's track lies above, two tracks above for two gate pads (a split column).
-    A cycle can never route on one trunk a net, so it needs more than any window holds."""
-    edges = {}
-    for index, top in enumerate(upper):
-        other = index - shift
-        if top is None or not 0 <= other < len(lower) or lower[other] is None:
-            continue
-        bottom = lower[other]
-        if bottom[0] != top[0]:
-            gap = 2 if top[1] and bottom[1] else 1
-            edges[(top[0], bottom[0])] = max(edges.get((top[0], bottom[0]), 0), gap)
-    if not edges:
-        return 1
-    floor = {net: 0 for edge in edges for net in edge}
-    for _ in range(len(floor)):
-        changed = False
-        for (high, low), gap in edges.items():
-            if floor[high] < floor[low] + gap:
-                floor[high] = floor[low] + gap
-                changed = True
-        if not changed:
-            return max(floor.values()) + 1
-    return math.inf
+def pad_rows_at(template, top, bottom, index, contacted):
+    """Grid rows on which a gate contact of this column clears the diffusion beside it."""
+    nmos, pmos = near_heights(template, top, bottom, index, contacted)
+    low = template.nmos_low + nmos + template.pad_clear
+    high = template.pmos_high - pmos - template.pad_clear
+    return [y for y in template.rows if low - 1e-9 <= y <= high + 1e-9]
+
+
+def lane_options(template, top, bottom, index, contacted, group, pad_row, preferred=None):
+    """Choices at one gate column, each (net, pad, poly rectangles about the gate centre
+    in the gap): a split column has a pad for each row's gate, a gate of a bridged group
+    has its pad on the pad row or none, and a lone gate has one pad on the pad row, the
+    lowest row, or the first row a second pad row above it."""
+    r = template.rules
+    kind = column_kind(top, bottom, index)
+    if kind == "none":
+        return [(None, None, ())]
+    upper, lower = top[index].finger, bottom[index].finger
+    half_pad = template.pad_half
+    nmos_top = template.nmos_low + lower.width if lower else None
+    pmos_bottom = template.pmos_high - upper.width if upper else None
+    rows = pad_rows_at(template, top, bottom, index, contacted)
+
+    if kind == "split":
+        if not rows:
+            return []
+        low = rows[0]
+        highs = [y for y in rows if y - low >= 2 * half_pad + r["Gat.b"] - 1e-9]
+        if not highs:
+            return []
+        high = highs[0]
+        lh, uh = lower.length / 2, upper.length / 2
+        rects = ((-lh, nmos_top, lh, low), (-half_pad, low - half_pad, half_pad, low + half_pad),
+                 (-uh, high, uh, pmos_bottom), (-half_pad, high - half_pad, half_pad, high + half_pad))
+        return [("", (("nmos", 0.0, low), ("pmos", 0.0, high)), rects)]
+
+    net = (upper or lower).gate
+    half = max(f.length for f in (upper, lower) if f) / 2
+    push = round(half_pad - half, 4)
+    bridge = r["Gat.a"] / 2
+    if group and preferred and net in preferred:
+        pad_row = preferred[net]
+    if group:
+        candidates = [pad_row] if pad_row in rows else []
+    else:
+        candidates = []
+        wanted = [preferred[net]] if preferred and net in preferred else []
+        for y in (wanted + [pad_row] + rows[:1] + [y for y in rows if rows and y - rows[0] >= 2 * half_pad
+                                                       + r["Gat.b"] - 1e-9][:1]):
+            if y in rows and y not in candidates:
+                candidates.append(y)
+
+    def line(low, high):
+        return (-half, low, half, high)
+
+    found = []
+    if group:
+        low = nmos_top if lower else pad_row - bridge
+        high = pmos_bottom if upper else pad_row + bridge
+        found.append((net, None, (line(low, high),)))
+    for y in candidates:
+        for offset in (0.0, -push, push):
+            pad = (offset - half_pad, y - half_pad, offset + half_pad, y + half_pad)
+            low = nmos_top if lower else y - half_pad
+            high = pmos_bottom if upper else y + half_pad
+            if group:
+                low, high = min(low, pad_row - bridge), max(high, pad_row + bridge)
+            found.append((net, (("both", offset, y),), (line(low, high), pad)))
+    return found
+
+
+def clear(template, left, right, distance):
+    """Whether two columns' poly in the gap keeps Gat.b at this distance."""
+    limit = template.rules["Gat.b"] - 1e-6
+    for a in left:
+        for b in right:
+            dx = max(b[0] + distance - a[2], a[0] - b[2] - distance, 0.0)
+            dy = max(b[1] - a[3], a[1] - b[3], 0.0)
+            if dx * dx + dy * dy < limit * limit:
+                return False
+    return True
+
+
+def columns(template, top, bottom, contacted, pad_row=None, extra=None):
+    """Lane positions with the least width that gives every gate a pad: a group of
+    neighbouring gates of one net is bridged in poly on the pad row and takes one pad,
+    a pad may be pushed to either side so that its edge meets its gate's edge or moved
+    to a second row, and uncontacted diffusion stays at the poly pitch only where the
+    poly beside it keeps Gat.b."""
+    pad_row = pad_row if pad_row is not None else template.pad_rows[0]
+    count = len(top)
+    gates = list(range(1, count, 2))
+    kinds = {g: column_kind(top, bottom, g) for g in gates}
+    nets = {g: gate_of(top[g]) or gate_of(bottom[g]) for g in gates}
+
+    def joined(a, b):
+        return kinds.get(a) == "single" and kinds.get(b) == "single" and nets[a] == nets[b]
+
+    grouped = {g: joined(g - 2, g) or joined(g, g + 2) for g in gates}
+
+    # one pad row for each net with several lone pads, so that one straight wire joins them
+    lone = {}
+    for g in gates:
+        if kinds[g] == "single" and not joined(g - 2, g):
+            lone.setdefault(nets[g], []).append(g)
+    preferred = {}
+    spacing = template.rules["M1.a"] + template.rules["M1.b"]
+    taken = []
+    for net in sorted((n for n in lone if len(lone[n]) > 1), key=lambda n: (-len(lone[n]), n)):
+        common = None
+        for g in gates:
+            if kinds[g] == "single" and nets[g] == net and not top[g].finger:
+                rows_here = set(pad_rows_at(template, top, bottom, g, contacted))
+                common = rows_here if common is None else common & rows_here
+        for y in sorted(common or ()):
+            if all(abs(y - other) >= spacing - 1e-9 for other in taken):
+                preferred[net] = y
+                taken.append(y)
+                break
+    choices = {g: lane_options(template, top, bottom, g, contacted, grouped[g], pad_row, preferred)
+               for g in gates}
+    if any(not choices[g] for g in gates):
+        return None
+    extra = extra or {}
+    options = {d: junction_options(template, top, bottom, d, contacted, extra.get(d, 0.0))
+               for d in range(0, count, 2)}
+
+    # contact columns whose net must cross the gap: it has diffusion in both rows
+    rows_of = {}
+    for (d, side), net in contacted.items():
+        if net not in ("VDD", "VSS"):
+            rows_of.setdefault(net, set()).add(side)
+    crossing = {}
+    for (d, side), net in contacted.items():
+        if net in rows_of and len(rows_of[net]) == 2:
+            both = contacted.get((d, "pmos")) == contacted.get((d, "nmos"))
+            crossing[d] = max(crossing.get(d, 0), 2 if both else 1)
+
+    def penalty(g, pads):
+        """Pads beside a crossing column that are not pushed away from it, and pads off
+        their net's row."""
+        cost = 0.0
+        for rows, offset, y in pads or ():
+            if nets[g] in preferred and not top[g].finger and abs(y - preferred[nets[g]]) > 1e-9:
+                cost += ROW_PENALTY
+            if offset <= 1e-9:
+                cost += PAD_PENALTY * crossing.get(g - 1, 0)
+            if offset >= -1e-9:
+                cost += PAD_PENALTY * crossing.get(g + 1, 0)
+        return cost
+
+    # dynamic programme over gate columns: state (choice at the last column, pad placed)
+    states = {(None, True): (0.0, ())}
+    for g in gates:
+        junction = options[g - 1]
+        following = {}
+        for (last, placed), (width, path) in states.items():
+            same = joined(g - 2, g)
+            for index, (net, pads, rects) in enumerate(choices[g]):
+                if not same and not placed:
+                    continue
+                if same and placed and pads is not None:
+                    continue
+                for choice, (a, b) in enumerate(junction):
+                    if not same and last is not None and \
+                            not clear(template, choices[g - 2][last][2], rects, a + b):
+                        continue
+                    done = kinds[g] != "single" or pads is not None or (same and placed)
+                    key = (index if rects else None, done)
+                    total = width + a + b + penalty(g, pads)
+                    if key not in following or total < following[key][0] - 1e-9:
+                        following[key] = (total, path + ((g, choice, index),))
+        states = following
+        if not states:
+            return None
+    finals = [(width, path) for (last, placed), (width, path) in states.items() if placed]
+    if not finals:
+        return None
+    width, path = min(finals, key=lambda item: item[0])
+
+    # positions from the chosen junctions
+    chosen = {g - 1: choice for g, choice, _ in path}
+    xs = [0.0] * count
+    for d in range(0, count, 2):
+        a, b = options[d][chosen.get(d, 0)]
+        if d > 0:
+            xs[d] = round(xs[d - 1] + a, 4)
+        if d + 1 < count:
+            xs[d + 1] = round(xs[d] + b, 4)
+
+    # pads and bridges
+    pads, bridges = [], []
+    for g, choice, index in path:
+        net, chosen_pads, _ = choices[g][index]
+        for rows, offset, y in chosen_pads or ():
+            lane_net = gate_of(bottom[g]) if rows == "nmos" else gate_of(top[g]) if rows == "pmos" else net
+            pads.append(Pad(lane_net, g, round(xs[g] + offset, 4), y, rows))
+        if joined(g - 2, g):
+            bridges.append((net, g - 2, g, preferred.get(net, pad_row)))
+    return xs, pads, bridges, sum(1 for g in gates if kinds[g] == "split"), pad_row
+
+
+def shifted(xs, top, bottom, template):
+    """Positions moved so that the first diffusion lies its edge from the cell side, and
+    the cell's width in whole sites."""
+    used = [i for i in range(len(xs)) if top[i].diffusion or bottom[i].diffusion
+            or top[i].finger or bottom[i].finger]
+    origin = template.edge - xs[used[0]]
+    moved = [round(x + origin, 4) for x in xs]
+    site = template.frame.site_width
+    width = round(math.ceil((moved[used[-1]] + template.edge - 1e-6) / site) * site, 4)
+    return moved, width
+
+
+# --------------------------------------------------------------------------
+# placements
+# --------------------------------------------------------------------------
+
+def contacted_lanes(top, bottom, ports):
+    """Diffusion lanes that take contacts: rails, ports, gate nets and nets met twice."""
+    gates = {lane.finger.gate for row in (top, bottom) for lane in row if lane.finger}
+    count = {}
+    for row in (top, bottom):
+        for lane in row:
+            if lane.diffusion:
+                count[lane.diffusion] = count.get(lane.diffusion, 0) + 1
+    found = {}
+    for side, row in (("pmos", top), ("nmos", bottom)):
+        for index, lane in enumerate(row):
+            net = lane.diffusion
+            if net and (net in ("VDD", "VSS") or net in ports or net in gates or count[net] > 1):
+                found[(index, side)] = net
+    return found
+
+
+def placement(template, top, bottom, ports, density=0, extra=None):
+    contacted = contacted_lanes(top, bottom, ports)
+    found = columns(template, top, bottom, contacted, extra=extra)
+    if found is None:
+        return None
+    xs, pads, bridges, split, pad_row = found
+    moved, width = shifted(xs, top, bottom, template)
+    offset = moved[0] - xs[0]
+    pads = [Pad(p.net, p.lane, round(p.x + offset, 4), p.y, p.rows) for p in pads]
+    used = [i for i in range(len(top)) if top[i].diffusion or bottom[i].diffusion]
+    return Placement(list(top), list(bottom), moved, contacted, pads, bridges, width, split, density,
+                     moved[used[-1]], pad_row, dict(extra or {}))
+
+
+def stretched(template, found, ports, x, step):
+    """The placement with the diffusion lane nearest to x moved away from its gates by a
+    further step on each side, so that a routing column opens beside it."""
+    lanes = [d for d in range(0, found.lanes, 2) if found.top[d].diffusion or found.bottom[d].diffusion]
+    d = min(lanes, key=lambda lane: (abs(found.xs[lane] - x), lane))
+    extra = dict(found.extra)
+    extra[d] = round(extra.get(d, 0.0) + step, 4)
+    return placement(template, found.top, found.bottom, ports, found.density, extra)
 
 
 def placements(circuit, template, keep=24):
-    """Pairs of PMOS and NMOS lanes: first those whose channel density and column chains
-    fit the window's tracks, then the rest, each narrowest first, then least dense, then
-    with fewest split columns.
+    """Row pairs, those without split columns first, then narrowest in whole sites,
+    then by width and channel density.
 
-    Each NMOS order is paired in mirror too, so that an inverter's PMOS and
-    NMOS can share a gate column whichever end of its row each one lies at.
+    Pairs are first ranked by split columns, lane count and density, and the best
+    CHECKED of them are laid out in columns. Each NMOS order is paired in mirror too, so that an
+    inverter's PMOS and NMOS can share a gate column at either end of its row.
     """
     limits = {"pmos": template.pmos_finger_max, "nmos": template.nmos_finger_max}
     orders = {}
     for kind in ("pmos", "nmos"):
         fingers = [finger for device in circuit.devices if device.kind == kind
-                   for finger in fold(device, limits[kind], template.longest_gate)]
+                   for finger in fold(device, limits[kind])]
         wrong = [f for f in fingers if OTHER_RAIL[kind] in (f.left, f.right)]
         if wrong:
             raise PlaceError(f"{circuit.name}: {wrong[0].device}: rail net in the wrong row "
@@ -429,7 +752,6 @@ def placements(circuit, template, keep=24):
     if not orders["pmos"][0] and not orders["nmos"][0]:
         raise PlaceError(f"{circuit.name}: no devices to place")
 
-    # rows
     tops = [row_lanes(order) for order in orders["pmos"]]
     bottoms, seen = [], set()
     for order in orders["nmos"]:
@@ -438,7 +760,6 @@ def placements(circuit, template, keep=24):
                 seen.add(order_key(sequence))
                 bottoms.append(row_lanes(sequence))
 
-    # terminal lanes of each row, which do not depend on the shift
     ports = {port for port in circuit.ports if port not in ("VDD", "VSS")}
     gates = {lane.finger.gate for row in tops[:1] + bottoms[:1] for lane in row if lane.finger}
     count = {}
@@ -455,8 +776,6 @@ def placements(circuit, template, keep=24):
     upper_gates = [[lane.finger.gate if lane.finger else "" for lane in top] for top in tops]
     lower_gates = [[lane.finger.gate if lane.finger else "" for lane in bottom] for bottom in bottoms]
 
-    # every pair measured by channel density, at most PAIRS
-    tracks = len(template.tracks)
     ranked, measured = [], 0
     for t, top in enumerate(tops):
         for b, bottom in enumerate(bottoms):
@@ -464,22 +783,100 @@ def placements(circuit, template, keep=24):
                 if measured >= PAIRS:
                     break
                 measured += 1
-                width = max(len(top) + max(-shift, 0), len(bottom) + max(shift, 0))
-                dense = pair_density(upper[t], lower[b], shift, ports)
+                lanes = max(len(top) + max(-shift, 0), len(bottom) + max(shift, 0))
                 split = split_columns(upper_gates[t], lower_gates[b], shift)
-                ranked.append((dense > tracks, width, dense, split, t, b, shift))
+                dense = pair_density(upper[t], lower[b], shift, ports)
+                ranked.append((split, lanes, dense, t, b, shift))
     ranked.sort()
 
-    # the best of them checked column by column, at most CHECKED
-    upper_elements = [row_elements(top, contacted) for top in tops]
-    lower_elements = [row_elements(bottom, contacted) for bottom in bottoms]
-    fitting = []
-    for entry in ranked[:CHECKED]:
-        if len(fitting) >= keep:
-            break
-        dense, t, b, shift = entry[2], entry[4], entry[5], entry[6]
-        if max(dense, column_tracks(upper_elements[t], lower_elements[b], shift)) <= tracks:
-            fitting.append(entry)
-    chosen = set(fitting)
-    ordered = fitting + [entry for entry in ranked if entry not in chosen][:max(keep - len(fitting), 0)]
-    return [paired(tops[t], bottoms[b], shift) for *_, t, b, shift in ordered[:keep]]
+    laid = []
+    for split, _, dense, t, b, shift in ranked[:CHECKED]:
+        top, bottom = paired(tops[t], bottoms[b], shift)
+        found = placement(template, top, bottom, ports, dense)
+        if found is not None:
+            laid.append((found.width, found.extent, found.split, dense, t, b, shift,
+                         found))
+    if not laid:
+        raise PlaceError(f"{circuit.name}: no row pair gives every gate a pad")
+    laid.sort(key=lambda item: (item[2],) + item[:2] + item[3:7])
+    return [item[-1] for item in laid[:keep]]
+
+
+# --------------------------------------------------------------------------
+# stages: groups of devices joined by signal diffusion, placed side by side
+# --------------------------------------------------------------------------
+
+STAGE_PAIRS = 2           # placements of each stage combined
+
+
+def stages(circuit):
+    """Devices grouped by the signal nets on their diffusion, in an order that keeps
+    stages that share a net side by side."""
+    root = {}
+
+    def find(key):
+        while root.setdefault(key, key) != key:
+            key = root[key]
+        return key
+
+    for device in circuit.devices:
+        find(device.name)
+        for net in (device.drain, device.source):
+            if net not in ("VDD", "VSS"):
+                a, b = find(device.name), find("net:" + net)
+                if a != b:
+                    root[max(a, b)] = min(a, b)
+    groups = {}
+    for device in circuit.devices:
+        groups.setdefault(find(device.name), []).append(device)
+    found = sorted(groups.values(), key=lambda group: (-len(group), group[0].name))
+
+    def nets(group):
+        return {net for d in group for net in (d.drain, d.gate, d.source)} - {"VDD", "VSS"}
+
+    ordered = [found.pop(0)]
+    while found:
+        last = nets(ordered[-1])
+        following = max(found, key=lambda group: (len(nets(group) & last), len(group)))
+        found.remove(following)
+        ordered.append(following)
+    return ordered
+
+
+def staged(circuit, template, keep=4):
+    """Placements of the stages side by side in the same two rows, a diffusion break
+    between each two, laid out in columns as one cell."""
+    from .netlist import Circuit
+    ports = {port for port in circuit.ports if port not in ("VDD", "VSS")}
+    groups = stages(circuit)
+    if len(groups) < 2:
+        return []
+    options = []
+    for index, group in enumerate(groups):
+        part = Circuit(f"{circuit.name}_stage{index}", list(circuit.ports), list(group))
+        try:
+            options.append(placements(part, template, keep=STAGE_PAIRS))
+        except PlaceError:
+            return []
+    found = []
+    for choice in itertools.islice(itertools.product(*options), keep * 4):
+        top, bottom = [], []
+        for number, piece in enumerate(choice):
+            if number:
+                shared = all(not a.diffusion or not b.diffusion or a.diffusion == b.diffusion
+                             for a, b in ((top[-1], piece.top[0]), (bottom[-1], piece.bottom[0])))
+                if shared:
+                    top[-1] = top[-1] if top[-1].diffusion else piece.top[0]
+                    bottom[-1] = bottom[-1] if bottom[-1].diffusion else piece.bottom[0]
+                    top += piece.top[1:]
+                    bottom += piece.bottom[1:]
+                    continue
+                top.append(Lane())
+                bottom.append(Lane())
+            top += piece.top
+            bottom += piece.bottom
+        laid = placement(template, top, bottom, ports, max(p.density for p in choice))
+        if laid is not None:
+            found.append(laid)
+    found.sort(key=lambda p: (p.width, p.split, p.extent))
+    return found[:keep]

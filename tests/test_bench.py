@@ -15,13 +15,19 @@ ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases" / "bench"
 AND2   = CASES / "bench_domino_and2.spice"
 LINE   = re.compile(r"(?P<name>\S+) (?P<seconds>[0-9]+\.[0-9]{2}) s (?P<candidates>\d+) candidates "
-                    r"(?P<width>[0-9]+\.[0-9]{2}|none) um")
+                    r"(?P<width>[0-9]+\.[0-9]{2}|none) um"
+                    r"( (?P<sites>\d+) sites (?P<area>[0-9]+\.[0-9]{2}) um2 (?P<gates>[0-9]+\.[0-9]{2}) um "
+                    r"(?P<density>[0-9]+\.[0-9]{2}) um2/um)?")
+REPORT = re.compile(r"(?P<name>\S+): width (?P<width>[0-9.]+) um \((?P<sites>\d+) sites\), "
+                    r"area (?P<area>[0-9.]+) um2, grid passes (?P<passes>\d+), Metal2 pieces \d+, "
+                    r"split columns \d+, candidates (?P<candidates>\d+), gate width (?P<gates>[0-9.]+) um, "
+                    r"(?P<density>[0-9.]+) um2 per um of gate width")
 
-# a gate longer than a lane holds cannot be placed
-UNPLACEABLE = """* bench_long_gate, a netlist the generator must refuse
-.subckt bench_long_gate A Y VDD VSS
-XMP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
+# an NMOS on the VDD rail cannot be placed
+UNPLACEABLE = """* bench_wrong_rail, a netlist the generator must refuse
+.subckt bench_wrong_rail A Y VDD VSS
+XMP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMN Y A VDD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 .ends
 """
 
@@ -44,16 +50,18 @@ def case_folder(tmp_path, *texts):
 # ==========================================================================
 
 def test_report_lines(tmp_path):
-    folder = case_folder(tmp_path, ("bench_domino_and2", AND2.read_text()), ("bench_long_gate", UNPLACEABLE))
+    folder = case_folder(tmp_path, ("bench_domino_and2", AND2.read_text()), ("bench_wrong_rail", UNPLACEABLE))
     results = bench.run(folder, tmp_path / "build")
     lines = (tmp_path / "build" / bench.REPORT).read_text().splitlines()
     assert lines[0].startswith("#")
     assert len(lines) == 3
     parsed = [LINE.fullmatch(line) for line in lines[1:]]
     assert all(parsed), lines
-    assert [m.group("name") for m in parsed] == ["bench_domino_and2", "bench_long_gate"]
+    assert [m.group("name") for m in parsed] == ["bench_domino_and2", "bench_wrong_rail"]
+    assert parsed[0].group("sites") and parsed[1].group("sites") is None
     assert parsed[1].group("width") == "none"
     assert "error" in results[1] and "error" not in results[0]
+    assert "rail net in the wrong row" in results[1]["error"]
 
 
 def test_width_against_drawn_boundary(tmp_path, template, kit_layers):
@@ -67,10 +75,17 @@ def test_width_against_drawn_boundary(tmp_path, template, kit_layers):
     assert (tmp_path / "bench" / "lef" / "bench_domino_and2.lef").is_file()
 
 
-def test_candidates_against_generator(tmp_path, template):
+def test_figures_against_generator(tmp_path, template):
     result = bench.run_case(AND2, tmp_path, template)
-    again = cell.generate(read_spice(AND2), template)
+    circuit = read_spice(AND2)
+    again = cell.generate(circuit, template)
     assert result["candidates"] == again.candidates >= 1
+    line = REPORT.fullmatch(cell.report(again, cell.gate_width(circuit)))
+    assert line, cell.report(again, cell.gate_width(circuit))
+    assert int(line.group("passes")) >= 1
+    figures = LINE.fullmatch(bench.case_line(result))
+    for key in ("width", "sites", "area", "gates", "density"):
+        assert figures.group(key) == line.group(key), key
 
 
 def test_seconds_from_clock(tmp_path, template, monkeypatch):
@@ -92,13 +107,15 @@ def test_seconds_from_clock(tmp_path, template, monkeypatch):
     ("bench_doe_adder",        10.5,  "within"),
 ])
 def test_verdict_limits(name, seconds, state):
-    result = {"name": name, "seconds": seconds, "candidates": 3, "width": 4.32, "window": "1.26-2.52"}
+    result = {"name": name, "seconds": seconds, "candidates": 3, "width": 4.32, "sites": 9, "area": 16.33,
+              "gate_width": 5.1, "density": 3.2}
     assert f", {state} its " in bench.verdict(result)
 
 
 def test_verdict_of_undrawn_case():
-    result = {"name": "bench_x", "seconds": 1.0, "error": "net n: channel short of tracks"}
-    assert bench.verdict(result) == "bench_x: not drawn (net n: channel short of tracks)"
+    error = "net n: no route clear of other nets after 20 passes"
+    result = {"name": "bench_x", "seconds": 1.0, "error": error}
+    assert bench.verdict(result) == f"bench_x: not drawn ({error})"
 
 
 # ==========================================================================

@@ -25,8 +25,6 @@ KIT_SLOW  = FLOW_HOME / "platforms" / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_slo
 STEP      = 0.005           # ns past a slack in the CLKD cases
 SITE      = 0.48
 ROW       = 3.78
-TRACK_X   = 0.48            # um, the generator's Metal2 columns
-TRACK_Y   = 0.42            # um, the generator's Metal1 rows
 PERIOD    = 3.0
 STAGES    = 10
 DIV_CLOCK = 0.8           # ns, period of div_clk
@@ -595,7 +593,9 @@ def least_spacing(shape, others):
 
 
 def clear_sites(pins, obstructions, name):
-    """Grid crossings on a pin where some Via1 clears other nets' Metal1 and Metal2."""
+    """Corners, edge middles and centres of a pin's rectangles where some Via1 clears other
+    nets' Metal1 and Metal2. The block routes on the platform's stock tracks, which reach a
+    pin off the track, so a site need not lie on a grid crossing."""
     if not pins.get(name, {}).get("Metal1"):
         raise ValueError(f"pin {name} has no Metal1")
     metal1 = obstructions.get("Metal1", []) + [shape for other, shapes in pins.items() if other != name
@@ -604,9 +604,9 @@ def clear_sites(pins, obstructions, name):
                                                for shape in shapes.get("Metal2", [])]
     sites = []
     for x0, y0, x1, y1 in pins[name]["Metal1"]:
-        for column in range(math.ceil(x0 / TRACK_X - 1e-6), math.floor(x1 / TRACK_X + 1e-6) + 1):
-            for row in range(math.ceil(y0 / TRACK_Y - 1e-6), math.floor(y1 / TRACK_Y + 1e-6) + 1):
-                x, y = round(column * TRACK_X, 4), round(row * TRACK_Y, 4)
+        for x in (x0, (x0 + x1) / 2, x1):
+            for y in (y0, (y0 + y1) / 2, y1):
+                x, y = round(x, 4), round(y, 4)
                 lower = [(x - a, y - b, x + a, y + b) for a, b in METAL1_PADS]
                 upper = [(x - a, y - b, x + a, y + b) for a, b in METAL2_PADS]
                 if (any(least_spacing(pad, metal1) >= METAL1_SPACING - 1e-6 for pad in lower)
@@ -649,14 +649,14 @@ def lone_pin_lef(metal1=(), metal2=()):
 def test_metal1_neighbour_just_past_spacing(past, clear):
     edge = 0.96 - 0.105 - METAL1_SPACING + past
     pins, obstructions = lef_shapes(lone_pin_lef(metal1=[(0.20, 1.60, edge, 1.76)]), "m")
-    assert (clear_sites(pins, obstructions, "P") == [(0.96, 1.68)]) is clear
+    assert ((0.96, 1.68) in clear_sites(pins, obstructions, "P")) is clear
 
 
 @pytest.mark.parametrize("past, clear", [(-STEP, True), (STEP, False)])
 def test_metal2_neighbour_just_past_spacing(past, clear):
     edge = 0.96 + 0.100 + METAL2_SPACING - past
     pins, obstructions = lef_shapes(lone_pin_lef(metal2=[(edge, 0.50, edge + 0.20, 3.00)]), "m")
-    assert (clear_sites(pins, obstructions, "P") == [(0.96, 1.68)]) is clear
+    assert ((0.96, 1.68) in clear_sites(pins, obstructions, "P")) is clear
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -6,7 +6,7 @@ import pytest
 
 import erdiv.__main__ as command
 from erdiv import netlist
-from erdiv.circuits import registry
+from erdiv.circuits import NMOS_ROW, chains, registry
 from erdiv.circuits.doe import nand2
 from erdiv.circuits.domino import and2
 from erdiv.errors import ParameterError
@@ -36,6 +36,32 @@ def test_and2_rejects_bad_size(parameter, value):
 def test_and2_accepts_smallest_size(parameter, device):
     widths = {d.name: d.width for d in and2(**{parameter: 1}).devices}
     assert widths[device] == 0.15
+
+
+# ==========================================================================
+# Chains of the series stack
+# ==========================================================================
+
+@pytest.mark.parametrize("total, count, each", [(1.5, 3, 0.5), (0.74, 1, 0.74), (0.745, 2, 0.3725)],
+                         ids=["three_chains", "at_row", "past_row"])
+def test_chains(total, count, each):
+    assert NMOS_ROW == 0.74
+    assert chains(total) == (count, each)
+    assert chains(total, row=NMOS_ROW) == (count, each)
+
+
+def test_and2_stack_in_chains():
+    devices = and2().devices
+    stack = [d for d in devices if d.name.startswith(("MN_a", "MN_b", "MN_foot"))]
+    assert sorted(d.name for d in stack) == sorted(f"{device}_{k}" for k in (1, 2, 3)
+                                                   for device in ("MN_a", "MN_b", "MN_foot"))
+    assert {d.width for d in stack} == {0.5}
+    for k in (1, 2, 3):
+        for net in (f"s1_{k}", f"s2_{k}"):
+            assert sum(net in (d.drain, d.source) for d in devices) == 2, net
+            assert all(d.gate != net for d in devices)
+    nets = {net for d in devices for net in (d.drain, d.gate, d.source)}
+    assert not {"s1", "s2"} & nets
 
 
 # ==========================================================================
@@ -109,15 +135,15 @@ def test_schematic_round_trip(tmp_path, name):
 # Schematic reader rejects damaged input
 # ==========================================================================
 
-GOOD_DEVICE = "XMN_a dyn A s1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1"
+GOOD_DEVICE = "XMN_a_1 dyn A s1_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1"
 
 DAMAGED_LINES = {
     "garbled_line":  "this line is not SPICE",
-    "unknown_model": "XMN_a dyn A s1 VSS nomodel w=1.5u l=0.13u ng=1 m=1",
-    "wrong_bulk":    "XMN_a dyn A s1 VDD sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1",
-    "short_device":  "XMN_a dyn A s1",
-    "garbled_width": "XMN_a dyn A s1 VSS sg13_lv_nmos w=1.5.0u l=0.13u ng=1 m=1",
-    "missing_width": "XMN_a dyn A s1 VSS sg13_lv_nmos l=0.13u ng=1 m=1",
+    "unknown_model": "XMN_a_1 dyn A s1_1 VSS nomodel w=0.5u l=0.13u ng=1 m=1",
+    "wrong_bulk":    "XMN_a_1 dyn A s1_1 VDD sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
+    "short_device":  "XMN_a_1 dyn A s1_1",
+    "garbled_width": "XMN_a_1 dyn A s1_1 VSS sg13_lv_nmos w=0.5.0u l=0.13u ng=1 m=1",
+    "missing_width": "XMN_a_1 dyn A s1_1 VSS sg13_lv_nmos l=0.13u ng=1 m=1",
 }
 
 
@@ -179,8 +205,10 @@ def test_doe_nand2_rejects_bad_size(parameter, value):
 def test_doe_nand2_stage_is_the_domino_and2s():
     domino = {d.name: d for d in and2().devices}
     doe = {d.name: d for d in nand2().devices}
-    for name in ("MP_pre", "MN_a", "MN_b", "MN_foot"):
+    stack = [f"{device}_{k}" for k in (1, 2, 3) for device in ("MN_a", "MN_b", "MN_foot")]
+    for name in ["MP_pre"] + stack:
         assert doe[name] == domino[name]
+    assert sorted(name for name in doe if name[-1].isdigit()) == sorted(stack)
     assert doe["MP_keep"].width == domino["MP_keep"].width
     assert doe["MP_keep"].gate == "fb"
     assert (doe["MP_fb"].gate, doe["MP_fb"].drain) == ("dyn", "fb")

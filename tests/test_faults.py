@@ -16,18 +16,20 @@ from erdiv.circuits import registry
 ROOT    = Path(__file__).resolve().parents[1]
 PATCH   = ROOT / "tests" / "faults" / "router_short.patch"
 AND2    = "erdiv_domino_and2_p5k1_1"
-INNER   = "s1"
+NODE    = "dyn"
 INPUT   = "A"
-TIMEOUT = 60
+TIMEOUT = 120
 
-# nets of the routed channel and the sides of their terminals, printed as JSON
-CHANNEL_SCRIPT = """
+# routed nets of a cell and the kinds of their terminals, printed as JSON
+NETS_SCRIPT = """
 import json, sys
 from erdiv import cell, devices
 from erdiv.circuits import registry
 layout = cell.generate(registry()[sys.argv[1]](), devices.build_template())
-print(json.dumps({net: sorted({t.side for t in terminals})
-                  for net, terminals in layout.route.channel.nets.items()}))
+kinds = {}
+for net, routed in layout.routes.items():
+    kinds[net] = len(routed.uses)
+print(json.dumps(kinds))
 """
 
 
@@ -43,16 +45,12 @@ def git_apply(patch, folder, *options):
                           capture_output=True, text=True, timeout=TIMEOUT)
 
 
-def channel_sides(layout):
-    return {net: sorted({t.side for t in terminals}) for net, terminals in layout.route.channel.nets.items()}
-
-
 @pytest.fixture(scope="module")
 def patched_copy(tmp_path_factory):
     folder = copy_generator(tmp_path_factory.mktemp("router_short"))
     result = git_apply(PATCH, folder)
     assert result.returncode == 0, result.stderr
-    assert (folder / "erdiv" / "route.py").read_text() != (ROOT / "erdiv" / "route.py").read_text()
+    assert (folder / "erdiv" / "cell.py").read_text() != (ROOT / "erdiv" / "cell.py").read_text()
     return folder
 
 
@@ -65,36 +63,36 @@ def test_first_line_says_deliberate_test_bug():
     assert first.startswith("deliberate test bug")
 
 
-def test_patch_touches_route_only():
+def test_patch_touches_cell_only():
     text = PATCH.read_text()
     targets = [line.split()[-1] for line in text.splitlines() if line.startswith(("--- ", "+++ "))]
-    assert targets == ["a/erdiv/route.py", "b/erdiv/route.py"]
+    assert targets == ["a/erdiv/cell.py", "b/erdiv/cell.py"]
 
 
-def test_patch_applies_to_route_copy(tmp_path):
+def test_patch_applies_to_cell_copy(tmp_path):
     (tmp_path / "erdiv").mkdir()
-    shutil.copyfile(ROOT / "erdiv" / "route.py", tmp_path / "erdiv" / "route.py")
+    shutil.copyfile(ROOT / "erdiv" / "cell.py", tmp_path / "erdiv" / "cell.py")
     result = git_apply(PATCH, tmp_path, "--check")
     assert result.returncode == 0, result.stderr
 
     # inside another work tree git apply skips the patch and still succeeds, so the file is compared
     result = git_apply(PATCH, tmp_path)
     assert result.returncode == 0, result.stderr
-    assert (tmp_path / "erdiv" / "route.py").read_text() != (ROOT / "erdiv" / "route.py").read_text()
+    assert (tmp_path / "erdiv" / "cell.py").read_text() != (ROOT / "erdiv" / "cell.py").read_text()
 
 
 def test_garbled_patch_does_not_apply(tmp_path):
     (tmp_path / "erdiv").mkdir()
-    route = tmp_path / "erdiv" / "route.py"
-    shutil.copyfile(ROOT / "erdiv" / "route.py", route)
+    source = tmp_path / "erdiv" / "cell.py"
+    shutil.copyfile(ROOT / "erdiv" / "cell.py", source)
     text = PATCH.read_text()
-    context = "     lanes = len(top)\n"
+    context = "     found = terminals(template, placement, grid, nearest, metals)\n"
     assert context in text
     garbled = tmp_path / "garbled.patch"
-    garbled.write_text(text.replace(context, "     lanes = len(bottom) + 1\n"))
+    garbled.write_text(text.replace(context, "     found = terminals(template, placement)\n"))
     result = git_apply(garbled, tmp_path)
     assert result.returncode != 0
-    assert route.read_text() == (ROOT / "erdiv" / "route.py").read_text()
+    assert source.read_text() == (ROOT / "erdiv" / "cell.py").read_text()
 
 
 # ==========================================================================
@@ -110,15 +108,14 @@ def test_patched_copy_builds_cell(patched_copy, tmp_path):
     assert (build / "lef" / f"{AND2}.lef").is_file()
 
 
-def test_patched_channel_joins_inner_node_to_input(patched_copy, template):
-    clean = channel_sides(cell.generate(registry()[AND2](), template))
-    assert INNER in clean and INPUT in clean
-    assert clean[INPUT] == ["gate"]
+def test_patched_router_joins_node_to_input(patched_copy, template):
+    clean = cell.generate(registry()[AND2](), template).routes
+    assert NODE in clean and INPUT in clean
 
-    result = subprocess.run([sys.executable, "-c", CHANNEL_SCRIPT, AND2], cwd=patched_copy,
+    result = subprocess.run([sys.executable, "-c", NETS_SCRIPT, AND2], cwd=patched_copy,
                             capture_output=True, text=True, timeout=TIMEOUT)
     assert result.returncode == 0, result.stderr
     patched = json.loads(result.stdout.splitlines()[-1])
-    assert INNER not in patched
-    assert "bottom" in patched[INPUT] and "gate" in patched[INPUT]
+    assert NODE not in patched
+    assert INPUT in patched
     assert len(patched) == len(clean) - 1

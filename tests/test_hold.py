@@ -232,9 +232,9 @@ STACK = """* stack, keeper and precharge device currents of {cell} at {corner}
 Vdd   vdd  0 {{vdd}}
 Vnoise na  0 {noise}
 Vstack n1  0 {{vdd}}
-Xa    n1 na  s1 0 {nmos} w=1.5u l=0.13u ng=1 m=1
-Xb    s1 vdd s2 0 {nmos} w=1.5u l=0.13u ng=1 m=1
-Xfoot s2 vdd 0  0 {nmos} w=1.5u l=0.13u ng=1 m=1
+Xa    n1 na  s1 0 {nmos} w=0.5u l=0.13u ng=1 m=3
+Xb    s1 vdd s2 0 {nmos} w=0.5u l=0.13u ng=1 m=3
+Xfoot s2 vdd 0  0 {nmos} w=0.5u l=0.13u ng=1 m=3
 Vkeep n2   0 {{vdd-{step}}}
 Xkeep n2 0   vdd vdd {pmos} w=0.15u l=0.13u ng=1 m=1
 Vpre  n3   0 {{vdd-{step}}}
@@ -253,15 +253,19 @@ def test_node_droop_against_hand_calculation(tmp_path):
 
     Computed: with CLK parked high and X near VSS, the keeper (W 0.15 um,
     gate at 0 V) is on and works in its linear region, and the pull-down
-    stack (A at 0.25 V, B and the foot on, each W 1.5 um) draws its
-    subthreshold current from the node. A DC run of the kit's models gives
+    stack (A at 0.25 V, B and the foot on, three chains of W 0.5 um, taken
+    as one stack of three devices in parallel at each level, which the
+    chains' equal inner potentials allow) draws its subthreshold current
+    from the node. A DC run of the kit's models gives
     the stack current with its drain at VDD, and the keeper and precharge
     currents with their drains 10 mV below VDD. The droop is the stack
     current over the keeper's conductance (its current over 10 mV). The
     precharge device, off with 10 mV across it, adds well under 1% and is
-    left out. At the time of writing this gave a stack current of about
-    99 nA and a keeper current of 0.80 uA at 10 mV, so a droop of about
-    1.2 mV, against 1.2 mV on the node at the end of the transient bench.
+    left out. With the stack as three chains this gave a stack current of
+    about 62 nA and a keeper current of 0.80 uA at 10 mV, so a droop of
+    about 0.77 mV, against 0.77 mV on the node at the end of the transient
+    bench. One stack of W 1.5 um devices draws 99 nA, because the narrower
+    chain devices leak less for each um of width.
     The bench runs on the schematic with the node probed.
     """
     ss = spice.corners(LIMITS)["ss"]

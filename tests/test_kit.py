@@ -209,9 +209,9 @@ def frame_differences(kit, cell):
     return found
 
 
-def off_grid_labels(cell, grid, signals=SIGNALS):
-    m1_pitch, m1_offset = grid["Metal1"]
-    m2_pitch, m2_offset = grid["Metal2"]
+def stray_labels(cell, signals=SIGNALS):
+    """Signal labels that are missing, doubled or on no Metal1 pin. A user's block routes
+    on the platform's stock tracks, so a label need not lie on a grid crossing."""
     found = []
     for net in signals:
         points = [(x, y) for text, x, y in cell["labels"] if text == net]
@@ -219,10 +219,6 @@ def off_grid_labels(cell, grid, signals=SIGNALS):
             found.append(f"{net}: {len(points)} labels")
             continue
         x, y = points[0]
-        if (x - m2_offset) % m2_pitch:
-            found.append(f"{net}: x {x} nm is off the Metal2 columns")
-        if (y - m1_offset) % m1_pitch:
-            found.append(f"{net}: y {y} nm is off the Metal1 rows")
         if not any(inside(x, y, pin) for pin in cell["pins"]):
             found.append(f"{net}: label at ({x}, {y}) nm is on no Metal1 pin")
     return found
@@ -256,8 +252,8 @@ def test_frame_keeps_tie_contacts(kit, and2_frame):
     assert all(and2_frame["tie contacts"])
 
 
-def test_signal_labels_on_pin_grid(kit, and2_frame):
-    assert off_grid_labels(and2_frame, kit["grid"]) == []
+def test_signal_labels_on_pins(and2_frame):
+    assert stray_labels(and2_frame) == []
 
 
 # ==========================================================================
@@ -302,14 +298,14 @@ def test_comparison_catches_moved_shape(kit, and2_gds, tmp_path, case):
 def test_comparison_catches_moved_label(kit, and2_gds, tmp_path):
     table = kit["table"]
     copy = damaged_copy(and2_gds, tmp_path / "label.gds", table, "Metal1.text",
-                        None, dx=5, label="B")
-    found = off_grid_labels(measure(copy, AND2, table, kit["site width"]), kit["grid"])
+                        None, dx=-20000, label="B")
+    found = stray_labels(measure(copy, AND2, table, kit["site width"]))
     assert len(found) == 1
-    assert re.fullmatch(r"B: x \d+ nm is off the Metal2 columns", found[0]), found
+    assert re.fullmatch(r"B: label at \(-?\d+, -?\d+\) nm is on no Metal1 pin", found[0]), found
 
 
-def test_comparison_catches_missing_label(kit, and2_frame):
-    found = off_grid_labels(and2_frame, kit["grid"], signals=SIGNALS + ("Q",))
+def test_comparison_catches_missing_label(and2_frame):
+    found = stray_labels(and2_frame, signals=SIGNALS + ("Q",))
     assert found == ["Q: 0 labels"]
 
 

@@ -6,17 +6,45 @@ from pathlib import Path
 
 import pytest
 
-from erdiv.cell import clashes, column_x, generate, lane_origin, pin_sites, place_origins
+from erdiv.cell import SITE_CLEARANCE, clashes, generate, pin_sites
 from erdiv.devices import Rect
 from erdiv.netlist import read_spice
 
 CASES = Path(__file__).resolve().parent / "cases" / "bench"
 
-SIGNAL_LAYERS = ("Metal1", "Metal2")
-
 
 def signal_ports(layout):
     return [label for label in layout.labels if label[0] not in ("VDD", "VSS")]
+
+
+def column_x(frame, x):
+    """The Metal2 column centreline nearest to x."""
+    return round(frame.m2_offset + round((x - frame.m2_offset) / frame.m2_pitch) * frame.m2_pitch, 4)
+
+
+def metal2_off_columns(layout):
+    frame = layout.template.frame
+    found = []
+    for shape in layout.shapes:
+        if shape.layer == "Metal2":
+            centre = round((shape.x0 + shape.x1) / 2, 4)
+            if abs(centre - column_x(frame, centre)) > 1e-6:
+                found.append(shape)
+    return found
+
+
+def pins_without_access(layout):
+    """Ports without a clear Via1 site, with a site list that the final shapes do not
+    give again, or with a label off their pin."""
+    found = []
+    for net, x, y in signal_ports(layout):
+        sites = pin_sites(layout.template, layout.shapes, net)
+        pins = [s for s in layout.shapes if s.layer == "Metal1.pin" and s.net == net]
+        if not sites or sites != layout.sites[net]:
+            found.append((net, "sites"))
+        if not any(s.x0 - 1e-6 <= x <= s.x1 + 1e-6 and s.y0 - 1e-6 <= y <= s.y1 + 1e-6 for s in pins):
+            found.append((net, "label"))
+    return found
 
 
 # ==========================================================================
@@ -25,43 +53,30 @@ def signal_ports(layout):
 
 def test_metal2_on_column_centrelines(layouts):
     for name, layout in sorted(layouts.items()):
-        frame = layout.template.frame
-        for shape in layout.shapes:
-            if shape.layer != "Metal2":
-                continue
-            centre = round((shape.x0 + shape.x1) / 2, 4)
-            assert centre == pytest.approx(column_x(frame, centre), abs=1e-6), (name, shape)
+        assert metal2_off_columns(layout) == [], name
 
 
 def test_every_pin_keeps_a_clear_site(layouts):
     for name, layout in sorted(layouts.items()):
-        assert layout.blocked == [], name
-        for net, x, y in signal_ports(layout):
-            seed = next(s for s in layout.shapes if s.layer == "Metal1.pin" and s.net == net)
-            seed = Rect("Metal1", seed.x0, seed.y0, seed.x1, seed.y1, net)
-            sites = pin_sites(layout.template, layout.shapes, net, seed, layout.width)
-            assert sites, f"{name}: pin {net} has no clear Via1 site"
-            assert (x, y) in sites, f"{name}: label {net} at ({x}, {y}) is not on a clear site"
+        assert sorted(layout.sites) == sorted(net for net, _, _ in signal_ports(layout)), name
+        assert pins_without_access(layout) == [], name
 
 
 # ==========================================================================
-# Clearance of a pin's Via1 from other nets' Metal2
+# Via1 landing against other nets' Metal1
 # ==========================================================================
 
-TRACK  = 1.26
-COLUMN = 0.48
+X     = 1.2
+Y     = 1.6
+LEFT  = round(X - 0.08, 4)
+RIGHT = round(X + 0.08, 4)
+LOW   = round(Y - 0.13, 4)
+HIGH  = round(Y + 0.13, 4)
 
 
-def lone_pin(net="P"):
-    """A pin over exactly one crossing of the block grid."""
-    return Rect("Metal1", COLUMN - 0.08, TRACK - 0.08, COLUMN + 0.08, TRACK + 0.08, net)
-
-
-def metal2_above(gap, net="Q"):
-    """Metal2 in the pin's column, its lower edge gap um above the Metal2 of a Via1_XX,
-    the via whose Metal2 is narrower in y."""
-    low = round(TRACK + 0.1 + gap, 4)
-    return Rect("Metal2", COLUMN - 0.1, low, COLUMN + 0.1, low + 1.0, net)
+def gate_pad(net="P"):
+    """The least Metal1 of a gate pad: 0.16 um wide, 0.26 um high."""
+    return Rect("Metal1", X - 0.08, Y - 0.13, X + 0.08, Y + 0.13, net)
 
 
 def test_pin_vias_of_the_platform(template):
@@ -71,115 +86,64 @@ def test_pin_vias_of_the_platform(template):
     assert template.side_via["Metal2"] == (-0.145, -0.1, 0.145, 0.1)
 
 
-@pytest.mark.parametrize("gap, clear", [(0.21, True), (0.205, False)], ids=["at_M2.b", "past_M2.b"])
-@pytest.mark.parametrize("order", ["pin_first", "metal2_first"])
-def test_site_clearance_limit(template, gap, clear, order):
-    assert template.rules["M2.b"] == 0.21
-    pin = lone_pin()
-    shapes = [pin, metal2_above(gap)]
-    if order == "metal2_first":
-        shapes.reverse()
-    sites = pin_sites(template, shapes, "P", pin, 4.32)
-    assert sites == ([(COLUMN, TRACK)] if clear else [])
-
-
-@pytest.mark.parametrize("offset, clear", [(0.48, True), (0.0, False)], ids=["next_column", "same_column"])
-def test_site_clearance_beside(template, offset, clear):
-    pin = lone_pin()
-    other = Rect("Metal2", COLUMN + offset - 0.1, 0.5, COLUMN + offset + 0.1, 3.0, "Q")
-    sites = pin_sites(template, [other, pin], "P", pin, 4.32)
-    assert sites == ([(COLUMN, TRACK)] if clear else [])
-
-
-# Metal1 of another net beside the pin's via: in x the Via1_YY pad is the
-# narrower (0.105 um from the centre), in y the Via1_XX pad (0.105 um)
-@pytest.mark.parametrize("gap, clear", [(0.18, True), (0.175, False)], ids=["at_M1.b", "past_M1.b"])
-@pytest.mark.parametrize("side", ["beside", "above"])
+# Metal1 of other nets on both sides of the pad, gap um from its edges: a Via1_YY
+# centred on the pad reaches 0.025 um past each edge, so it clears them by gap - 0.025
+@pytest.mark.parametrize("gap, clear", [(0.205, True), (0.2, False)], ids=["past_M1.b", "inside_M1.b"])
 @pytest.mark.parametrize("order", ["pin_first", "metal1_first"])
-def test_site_metal1_clearance_limit(template, gap, clear, side, order):
+def test_site_metal1_clearance_limit(template, gap, clear, order):
     assert template.rules["M1.b"] == 0.18
-    pin = lone_pin()
-    if side == "beside":
-        edge = round(COLUMN - 0.105 - gap, 4)
-        other = Rect("Metal1", edge - 0.5, TRACK - 0.08, edge, TRACK + 0.08, "Q")
-    else:
-        edge = round(TRACK + 0.105 + gap, 4)
-        other = Rect("Metal1", COLUMN - 0.08, edge, COLUMN + 0.08, edge + 0.5, "Q")
-    shapes = [pin, other] if order == "pin_first" else [other, pin]
-    assert pin_sites(template, shapes, "P", pin, 4.32) == ([(COLUMN, TRACK)] if clear else [])
+    pad = gate_pad()
+    left = round(X - 0.08 - gap, 4)
+    right = round(X + 0.08 + gap, 4)
+    others = [Rect("Metal1", left - 0.3, Y - 1.0, left, Y + 1.0, "Q"),
+              Rect("Metal1", right, Y - 1.0, right + 0.3, Y + 1.0, "R")]
+    shapes = [pad] + others if order == "pin_first" else others + [pad]
+    expected = [(X, LOW), (X, Y), (X, HIGH)] if clear else []
+    assert pin_sites(template, shapes, "P") == expected
 
 
-def test_site_metal1_blocked_both_ways(template):
-    pin = lone_pin()
-    beside = Rect("Metal1", COLUMN - 0.105 - 0.175 - 0.5, TRACK - 0.08, COLUMN - 0.105 - 0.175, TRACK + 0.08, "Q")
-    above = Rect("Metal1", COLUMN - 0.08, TRACK + 0.105 + 0.175, COLUMN + 0.08, TRACK + 0.8, "R")
-    assert pin_sites(template, [pin, beside], "P", pin, 4.32) == []
-    assert pin_sites(template, [pin, above], "P", pin, 4.32) == []
-    assert pin_sites(template, [pin, beside, above], "P", pin, 4.32) == []
+def test_lone_pad_sites(template):
+    sites = pin_sites(template, [gate_pad()], "P")
+    assert sorted(sites) == sorted((x, y) for x in (LEFT, X, RIGHT) for y in (LOW, Y, HIGH))
+
+
+def test_pin_beside_the_rail_has_no_site(template):
+    low = template.frame.vss_rail.high
+    pin = Rect("Metal1", X - 0.08, low - 0.2, X + 0.08, low, "P")
+    assert pin_sites(template, [pin], "P") == []
+
+
+# ==========================================================================
+# Cell Metal2 kept from a pin's Via1
+# ==========================================================================
+
+@pytest.mark.parametrize("short, columns", [(0.0, 3), (0.005, 2)], ids=["at_clearance", "inside"])
+def test_site_clearance_from_metal2(template, short, columns):
+    # Metal2 of another net right of the pad, centre to centre from its right edge
+    centre = round(X + 0.08 + SITE_CLEARANCE - short, 4)
+    other = Rect("Metal2", centre - 0.1, Y - 1.0, centre + 0.1, Y + 1.0, "Q")
+    sites = pin_sites(template, [gate_pad(), other], "P")
+    assert sorted({x for x, _ in sites}) == [LEFT, X, RIGHT][:columns]
 
 
 def test_own_metal2_does_not_block(template):
-    pin = lone_pin()
-    assert pin_sites(template, [pin, metal2_above(0.0, net="P")], "P", pin, 4.32) == [(COLUMN, TRACK)]
+    own = Rect("Metal2", X - 0.1, Y - 1.0, X + 0.1, Y + 1.0, "P")
+    assert pin_sites(template, [gate_pad(), own], "P") == pin_sites(template, [gate_pad()], "P")
 
 
-def test_pin_off_the_grid_has_no_site(template):
-    pin = Rect("Metal1", 0.6, TRACK - 0.08, 0.9, TRACK + 0.08, "P")
-    assert pin_sites(template, [pin], "P", pin, 4.32) == []
-    off_row = Rect("Metal1", 0.4, 1.4, 1.2, 1.56, "P")
-    assert pin_sites(template, [off_row], "P", off_row, 4.32) == []
-
-
-def test_site_through_joined_metal1(template):
-    seed = Rect("Metal1", 0.6, TRACK - 0.08, 0.9, TRACK + 0.08, "P")
-    stub = Rect("Metal1", 0.82, TRACK - 0.08, 1.04, 2.2, "P")
-    far = Rect("Metal1", 2.8, TRACK - 0.08, 3.0, TRACK + 0.08, "P")
-    sites = pin_sites(template, [seed, stub, far], "P", seed, 4.32)
-    assert sites == [(0.96, TRACK), (0.96, 1.68), (0.96, 2.10)]
-
-
-# ==========================================================================
-# Lane origin
-# ==========================================================================
-
-@pytest.mark.parametrize("lanes", [[2, 7], [7, 2]], ids=["low_first", "high_first"])
-def test_origin_brings_metal2_lanes_to_columns(template, lanes):
-    # hand calculation: lanes 2 and 7 are 1.70 um apart, 0.22 um short of four
-    # column pitches, so their offsets add to at least 0.22 um. That holds for
-    # origins of 0.33 to 0.50 um and 0.76 to 0.81 um, and 0.50 um is the one
-    # nearest the middle of the slack (0.57 um).
-    assert template.lane_pitch == 0.34 and template.frame.m2_pitch == 0.48
-    best = place_origins(template, 0.33, 0.48, lanes)[0]
-    offsets = [abs(column_x(template.frame, best + lane * 0.34) - (best + lane * 0.34)) for lane in lanes]
-    assert best == pytest.approx(0.50)
-    assert sum(offsets) == pytest.approx(0.22)
-
-
-def test_lane_origin_hand_calculation(template):
+def test_lane_edge_hand_calculation(template):
     # half a contact (0.08), its Activ enclosure (0.07) and 0.11 um more, so that
     # the pSD running 0.07 um past the cell side encloses the Activ by pSD.c (0.18)
-    origin, edge = lane_origin(template)
     assert template.frame.psd_overhang == pytest.approx(0.07)
-    assert edge == pytest.approx(0.26)
-    assert origin == pytest.approx(0.26)
+    assert template.edge == pytest.approx(0.26)
 
 
 # ==========================================================================
-# A case that needs its pins freed
+# A case with eight input pins
 # ==========================================================================
 
 def test_or8_case_draws_with_every_pin_clear(template):
-    # the OR8's Metal2 crossings rise between its eight input pins, so it draws
-    # only where pins are moved to their free side or routed from the top track
-    circuit = read_spice(CASES / "bench_domino_or8.spice")
-    layout = generate(circuit, template)
-    assert layout.blocked == []
+    layout = generate(read_spice(CASES / "bench_domino_or8.spice"), template)
     assert clashes(layout.template, layout.shapes) == []
-    for shape in layout.shapes:
-        if shape.layer == "Metal2":
-            centre = round((shape.x0 + shape.x1) / 2, 4)
-            assert centre == pytest.approx(column_x(template.frame, centre), abs=1e-6)
-    for net, x, y in signal_ports(layout):
-        seed = next(s for s in layout.shapes if s.layer == "Metal1.pin" and s.net == net)
-        seed = Rect("Metal1", seed.x0, seed.y0, seed.x1, seed.y1, net)
-        assert (x, y) in pin_sites(layout.template, layout.shapes, net, seed, layout.width), net
+    assert metal2_off_columns(layout) == []
+    assert pins_without_access(layout) == []

@@ -1,9 +1,8 @@
 # ==========================================================================
-# test_place.py   folding, Euler-trail row orders and row pairing
+# test_place.py   folding, row orders, gate columns and kit rows
 # ==========================================================================
 
 import itertools
-import math
 import os
 import subprocess
 import sys
@@ -13,14 +12,14 @@ from pathlib import Path
 
 import pytest
 
-from erdiv import place
+from erdiv import kit, place
 from erdiv.circuits import MIN_LENGTH, width
 from erdiv.circuits.domino import and2
-from erdiv.errors import PlaceError
+from erdiv.devices import Rect
+from erdiv.errors import KitError, PlaceError
 from erdiv.netlist import Circuit, Device
-from erdiv.devices import windows
-from erdiv.place import Finger, breaks, column_tracks, fold, placements, row_orders
-from erdiv.route import channel_terminals, constraint_graph, density
+from erdiv.place import (Finger, Lane, breaks, columns, contacted_lanes, fold, placements, row_lanes,
+                         row_orders)
 
 LIMIT          = 0.54
 ROOT           = Path(__file__).resolve().parents[1]
@@ -364,8 +363,8 @@ def test_paired_orders_limit(monkeypatch, template, limit, count):
     monkeypatch.setattr(place, "PAIRED_ORDERS", limit)
     circuit = case_circuit(case("odd_branch"))
     circuit.devices.append(Device("MP", "pmos", "n", "A", "VDD", 0.3, MIN_LENGTH))
-    pairs = placements(circuit, template, keep=10**6)
-    assert len({mirror_key(row_fingers(bottom)) for _, bottom in pairs}) == count
+    found = placements(circuit, template, keep=10**6)
+    assert len({mirror_key(row_fingers(laid.bottom)) for laid in found}) == count
 
 
 @pytest.mark.parametrize("limit, count", [(5, 5), (6, 6), (7, 6)])
@@ -409,10 +408,9 @@ def domino_or8():
     return circuit
 
 
-def aligned(pair, upper, lower):
+def aligned(laid, upper, lower):
     """Columns where a finger of device upper stands over one of device lower."""
-    top, bottom = pair
-    return [index for index, (a, b) in enumerate(zip(top, bottom))
+    return [index for index, (a, b) in enumerate(zip(laid.top, laid.bottom))
             if a.finger and b.finger and a.finger.device == upper and b.finger.device == lower]
 
 
@@ -423,74 +421,27 @@ def folded(circuit, template):
 
 
 def test_and2_aligns_output_inverter(template):
-    pairs = placements(and2(), template)
-    assert any(aligned(pair, "MP_out", "MN_out") for pair in pairs)
+    assert any(aligned(laid, "MP_out", "MN_out") for laid in placements(and2(), template))
 
 
 def test_inverter_aligned_in_one_column(template):
-    top, bottom = placements(case_circuit(case("inverter_both_rows")), template)[0]
-    assert len(top) == 3
-    assert aligned((top, bottom), "MP", "MN") == [1]
-    assert [lane.diffusion for lane in top].index("X") == [lane.diffusion for lane in bottom].index("X")
+    laid = placements(case_circuit(case("inverter_both_rows")), template)[0]
+    assert laid.lanes == 3
+    assert aligned(laid, "MP", "MN") == [1]
+    top, bottom = ([lane.diffusion for lane in row] for row in (laid.top, laid.bottom))
+    assert top.index("X") == bottom.index("X")
 
 
 def test_or8_places(template):
     circuit = domino_or8()
-    pairs = placements(circuit, template)
+    found = placements(circuit, template)
     fingers = folded(circuit, template)
     assert len(fingers["nmos"]) == 11
-    assert pairs
-    for top, bottom in pairs:
-        assert len(top) == len(bottom) >= 2 * 11 + 1
-        assert terminals(row_fingers(top)) == terminals(fingers["pmos"])
-        assert terminals(row_fingers(bottom)) == terminals(fingers["nmos"])
-
-
-def chain_tracks(channel):
-    """Tracks the columns need, by a longest path over the router's column constraints."""
-    spans = {net: (min(t.lane for t in ts), max(t.lane for t in ts)) for net, ts in channel.nets.items()}
-    edges = constraint_graph(channel, spans, column=True)
-    floor = {net: 0 for net in channel.nets}
-    for _ in range(len(floor) + 1):
-        for (upper, lower), gap in edges.items():
-            floor[upper] = max(floor[upper], floor[lower] + gap)
-    return max(floor.values(), default=0) + 1
-
-
-@pytest.mark.parametrize("window", [0, 3])
-def test_placements_ranked(template, window):
-    window = windows(template)[window]
-    circuit = domino_or8()
-    ports = [port for port in circuit.ports if port not in ("VDD", "VSS")]
-    scores = []
-    for top, bottom in placements(circuit, window):
-        channel = channel_terminals(top, bottom, ports)
-        spans = {net: (min(t.lane for t in ts), max(t.lane for t in ts)) for net, ts in channel.nets.items()}
-        fits = max(density(spans), chain_tracks(channel)) <= len(window.tracks)
-        scores.append((not fits, len(top), density(spans), len(channel.split)))
-    assert scores == sorted(scores)
-
-
-def elements(text):
-    """Lane elements from a string: a capital letter is a gate, a small one a diffusion net."""
-    return [None if c == "." else (c.lower(), c.isupper()) for c in text]
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_column_tracks_chain_and_cycle(reverse):
-    # gate X two tracks over gate D in column 1, diffusion a over b in column 3
-    above, below = elements(".X.a"), elements(".D.b")
-    if reverse:
-        above, below = above[::-1], below[::-1]
-    assert column_tracks(above, below, 0) == 3
-    # a chain: x over d by one and by two tracks, d over c by one, so c, d, x on tracks 0, 1, 3
-    assert column_tracks(elements("xXd"), elements("dDc"), 0) == 4
-    # d over c in one column and c over d in another can never route on one trunk each
-    assert column_tracks(elements("d.c"), elements("c.d"), 0) == math.inf
-    assert column_tracks(elements("x"), elements("x"), 0) == 1
-    # the lower row one lane to the right puts b over b
-    assert column_tracks(elements("ab"), elements("bc"), 0) == 3
-    assert column_tracks(elements("ab"), elements("bc"), 1) == 1
+    assert found
+    for laid in found:
+        assert len(laid.top) == len(laid.bottom) == len(laid.xs) >= 2 * 11 + 1
+        assert terminals(row_fingers(laid.top)) == terminals(fingers["pmos"])
+        assert terminals(row_fingers(laid.bottom)) == terminals(fingers["nmos"])
 
 
 def test_placements_deterministic(template):
@@ -552,3 +503,168 @@ def test_row_orders_least_dense_first():
     assert densities == sorted(densities)
     assert densities[0] < densities[-1]
     assert row_orders(fingers, keep=3) == orders[:3]
+
+
+# ==========================================================================
+# Gate columns
+# ==========================================================================
+
+POLY_PITCH    = 0.31
+CONTACT_PITCH = 0.51
+
+
+def series(kind, nets, gates, size):
+    """Fingers of one series stack, nets from one end to the other."""
+    return [Finger(f"M{gate}", kind, left, gate, right, size)
+            for left, gate, right in zip(nets, gates, nets[1:])]
+
+
+def nmos_only(nets, gates, size=0.5):
+    bottom = row_lanes(series("nmos", nets, gates, size))
+    return [Lane()] * len(bottom), bottom
+
+
+def gate_pitches(xs):
+    return [round(b - a, 4) for a, b in zip(xs[1::2], xs[3::2])]
+
+
+def poly(template, top, bottom, xs, pads):
+    """Poly of the gate columns: each pad's square and each gate line from its
+    finger's diffusion past the endcap to its pads."""
+    r = template.rules
+    half = template.pad_half
+    shapes = [Rect("GatPoly", p.x - half, p.y - half, p.x + half, p.y + half, p.net) for p in pads]
+    for index in range(1, len(xs), 2):
+        for side, row in (("nmos", bottom), ("pmos", top)):
+            finger = row[index].finger
+            if not finger:
+                continue
+            low, high = template.band(side, finger.width)
+            ys = [low - r["Gat.c"], high + r["Gat.c"]]
+            ys += [p.y + s * half for p in pads if p.lane == index and p.net == finger.gate for s in (-1, 1)]
+            x = xs[index]
+            shapes.append(Rect("GatPoly", x - finger.length / 2, min(ys), x + finger.length / 2, max(ys),
+                               finger.gate))
+    return shapes
+
+
+def poly_faults(template, top, bottom, xs, pads):
+    """Pairs of poly shapes of different nets closer than Gat.b."""
+    limit = template.rules["Gat.b"] - 1e-6
+    shapes = poly(template, top, bottom, xs, pads)
+    return [(a, b) for i, a in enumerate(shapes) for b in shapes[i + 1:]
+            if a.net != b.net and (a.touches(b) or a.spaced(b) < limit)]
+
+
+def laid_columns(template, top, bottom, ports):
+    found = columns(template, top, bottom, contacted_lanes(top, bottom, ports))
+    assert found is not None
+    xs, pads, _, _, _ = found
+    assert poly_faults(template, top, bottom, xs, pads) == []
+    return xs, pads
+
+
+def test_pitches_of_the_template(template):
+    assert template.poly_pitch(MIN_LENGTH, MIN_LENGTH) == POLY_PITCH
+    assert 2 * template.contact_pitch(MIN_LENGTH) == CONTACT_PITCH
+
+
+@pytest.mark.parametrize("ports, pitch", [({"A", "B", "dyn"}, POLY_PITCH),
+                                          ({"A", "B", "dyn", "s1"}, CONTACT_PITCH)],
+                         ids=["uncontacted", "contacted"])
+def test_series_pair_pitch(template, ports, pitch):
+    top, bottom = nmos_only(["dyn", "s1", "VSS"], "AB")
+    xs, pads = laid_columns(template, top, bottom, ports)
+    assert gate_pitches(xs) == [pitch]
+    assert sorted(p.net for p in pads) == ["A", "B"]
+
+
+def test_series_pair_pads_pushed_outward(template):
+    top, bottom = nmos_only(["dyn", "s1", "VSS"], "AB")
+    xs, pads = laid_columns(template, top, bottom, {"A", "B", "dyn"})
+    push = round(template.pad_half - MIN_LENGTH / 2, 4)
+    where = {p.net: round(p.x - xs[p.lane], 4) for p in pads}
+    assert where == {"A": -push, "B": push}
+
+
+def test_run_of_three_at_poly_pitch(template):
+    top, bottom = nmos_only(["dyn", "s1", "s2", "VSS"], "ABC")
+    xs, pads = laid_columns(template, top, bottom, {"A", "B", "C", "dyn"})
+    assert gate_pitches(xs) == [POLY_PITCH, POLY_PITCH]
+    assert len({p.y for p in pads}) >= 2
+
+
+def test_run_of_three_widened_where_a_pad_cannot_fit(template):
+    # fingers of 0.74 and 1.12 um leave the gap two rows 0.17 um apart, too close
+    # for a middle pad on a second row
+    bottom = row_lanes(series("nmos", ["dyn", "s1", "s2", "VSS"], "ABC", 0.74))
+    top = row_lanes(series("pmos", ["VDD", "p1", "p2", "dyn"], "ABC", 1.12))
+    xs, pads = laid_columns(template, top, bottom, {"A", "B", "C", "dyn"})
+    assert sorted(gate_pitches(xs)) == [POLY_PITCH, CONTACT_PITCH]
+    assert sorted(p.net for p in pads) == ["A", "B", "C"]
+
+
+def split_column(nmos, pmos):
+    top = row_lanes([Finger("MP", "pmos", "VDD", "P", "x", pmos)])
+    bottom = row_lanes([Finger("MN", "nmos", "VSS", "N", "y", nmos)])
+    return top, bottom
+
+
+@pytest.mark.parametrize("nmos, pmos", [(0.3, 0.3), (0.74, 0.5), (0.5, 0.5)])
+def test_split_column_pads_apart(template, nmos, pmos):
+    top, bottom = split_column(nmos, pmos)
+    _, pads = laid_columns(template, top, bottom, {"P", "N", "x", "y"})
+    by_row = {p.rows: p for p in pads}
+    assert sorted(by_row) == ["nmos", "pmos"]
+    assert (by_row["nmos"].net, by_row["pmos"].net) == ("N", "P")
+    limit = 2 * template.pad_half + template.rules["Gat.b"]
+    assert by_row["pmos"].y - by_row["nmos"].y >= limit - 1e-9
+
+
+def test_split_column_without_room(template):
+    top, bottom = split_column(0.74, 1.12)
+    assert columns(template, top, bottom, contacted_lanes(top, bottom, {"P", "N", "x", "y"})) is None
+
+
+# ==========================================================================
+# Contacted lanes
+# ==========================================================================
+
+def test_contacted_lanes():
+    # n is met at lanes 2 and 8, m once between two gates
+    bottom = row_lanes([Finger("M1", "nmos", "VSS", "A", "n", 0.3), Finger("M2", "nmos", "n", "B", "m", 0.3),
+                        Finger("M3", "nmos", "m", "C", "Y", 0.3), Finger("M4", "nmos", "c", "D", "n", 0.3)])
+    top = [Lane()] * len(bottom)
+    assert [lane.diffusion for lane in bottom] == ["VSS", "", "n", "", "m", "", "Y", "", "c", "", "n"]
+    found = contacted_lanes(top, bottom, {"Y"})
+    assert found == {(0, "nmos"): "VSS", (2, "nmos"): "n", (6, "nmos"): "Y", (10, "nmos"): "n"}
+
+
+def test_gate_net_on_diffusion_contacted():
+    bottom = row_lanes([Finger("M1", "nmos", "VSS", "A", "g", 0.3), Finger("M2", "nmos", "g", "B", "Y", 0.3)])
+    top = row_lanes([Finger("M3", "pmos", "VDD", "g", "Y", 0.3)])
+    top += [Lane()] * (len(bottom) - len(top))
+    assert contacted_lanes(top, bottom, set())[(2, "nmos")] == "g"
+
+
+# ==========================================================================
+# Kit rows
+# ==========================================================================
+
+def test_template_rows_from_the_kit(template):
+    rows = kit.read_rows()
+    assert (rows.nmos.low, rows.nmos.high) == (0.59, 1.33)
+    assert (rows.pmos.low, rows.pmos.high) == (2.06, 3.18)
+    assert (template.nmos_low, template.nmos_high) == (rows.nmos.low, rows.nmos.high)
+    assert (template.pmos_low, template.pmos_high) == (rows.pmos.low, rows.pmos.high)
+    assert (template.nmos_finger_max, template.pmos_finger_max) == (0.74, 1.12)
+
+
+def test_rows_of_a_cell_not_in_the_kit(kit_folder):
+    with pytest.raises(KitError, match="no cell sg13g2_nocell_1"):
+        kit.read_rows(name="sg13g2_nocell_1")
+
+
+def test_rows_of_a_kit_not_installed(kit_folder):
+    with pytest.raises(KitError, match="nokit"):
+        kit.read_rows(kit="nokit")

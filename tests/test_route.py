@@ -1,527 +1,218 @@
 # ==========================================================================
-# test_route.py   channel tracks, density, stubs and split gates
+# test_route.py   grid router: conflicts, blocking, negotiation
 # ==========================================================================
-
-import re
 
 import pytest
 
-from erdiv import devices
-from erdiv.cell import clashes
-from erdiv.circuits import registry
 from erdiv.devices import Rect
 from erdiv.errors import RouteError
-from erdiv.place import Finger, Lane
-from erdiv.route import (SEARCH_LIMIT, Channel, Route, Terminal, assign, break_cycles, channel_terminals, crowded,
-                         constraint_graph, cyclic_trunks, density, jog_spans, lower_bound, report, respan, respan_chain,
-                         search_order,
-                         stub_blocked)
+from erdiv.route import UPPER, VIA, WIRE, Grid, Router, Terminal, blocked_by, conflicts, route
 
-REPORT = re.compile(
-    r"(?P<name>\S+): window (?P<low>[0-9.]+)-(?P<high>[0-9.]+) um, "
-    r"finger limit NMOS (?P<nmos>[0-9.]+) um PMOS (?P<pmos>[0-9.]+) um, "
-    r"tracks needed (?P<needed>\d+), channel density (?P<density>\d+), used (?P<used>\d+), "
-    r"available (?P<available>\d+), Metal2 crossings (?P<crossings>\d+), "
-    r"doglegs (?P<doglegs>\d+), width (?P<width>[0-9.]+) um")
+X0    = 0.5
+Y0    = 1.0
+PITCH = 0.48        # Metal2 column pitch, far enough for no conflict in x
 
 
-def report_problems(line, pitch=0.42):
-    match = REPORT.fullmatch(line)
-    if not match:
-        raise ValueError(f"track report line not understood: {line!r}")
-    needed, dense, used, available = (int(match.group(key))
-                                      for key in ("needed", "density", "used", "available"))
-    window = round((float(match.group("high")) - float(match.group("low"))) / pitch) + 1
-    problems = []
-    if needed > available:
-        problems.append(f"{needed} tracks needed, {available} available")
-    if dense > needed:
-        problems.append(f"channel density {dense} over the {needed} tracks needed")
-    if used > available:
-        problems.append(f"{used} tracks used, {available} available")
-    if window != available:
-        problems.append(f"window of {window} tracks, {available} available")
-    return problems
+def terminal(net, *nodes):
+    return Terminal(net, tuple(nodes))
 
 
-def signal_ports(name):
-    return [port for port in registry()[name]().ports if port not in ("VDD", "VSS")]
+def columns(count):
+    return [round(X0 + i * PITCH, 4) for i in range(count)]
+
+
+def rows(count, step):
+    return [round(Y0 + j * step, 4) for j in range(count)]
+
+
+def clean(template, grid, routes):
+    """Pairs of nets whose uses are the same point or break a spacing rule."""
+    conflict, _ = conflicts(template, grid)
+    found = []
+    nets = sorted(routes)
+    for a in nets:
+        for b in nets:
+            if a < b:
+                for use in routes[a].uses:
+                    if use in routes[b].uses or set(conflict[use]) & routes[b].uses:
+                        found.append((a, b, use))
+    return found
 
 
 # ==========================================================================
-# Track report of every cell
+# Conflicts between grid points
 # ==========================================================================
 
-def test_every_cell_generated(layouts):
-    assert sorted(layouts) == sorted(registry())
+@pytest.mark.parametrize("dx, clash", [(0.255, True), (0.34, False), (0.339, True)])
+def test_conflict_in_x(template, dx, clash):
+    grid = Grid([X0, round(X0 + dx, 4)], [Y0], set(), set())
+    found, _ = conflicts(template, grid)
+    assert ((WIRE, 1, 0) in found[(WIRE, 0, 0)]) == clash
+    assert ((WIRE, 0, 0) in found[(WIRE, 1, 0)]) == clash
 
 
-def test_track_report_every_cell(layouts, template):
-    windows = {w.window: w for w in devices.windows(template)}
-    for name, layout in sorted(layouts.items()):
-        line = report(name, layout.route, layout.template, layout.width)
-        print(line)
-        assert report_problems(line) == []
-        window = windows[layout.template.window]
-        assert layout.route.available == len(window.tracks)
-        assert layout.route.used == len(set(layout.route.tracks.values()))
-        match = REPORT.fullmatch(line)
-        assert float(match.group("nmos")) == pytest.approx(window.nmos_finger_max)
-        assert float(match.group("pmos")) == pytest.approx(window.pmos_finger_max)
+@pytest.mark.parametrize("dy, clash", [(0.34, False), (0.339, True), (0.17, True)])
+def test_conflict_in_y(template, dy, clash):
+    grid = Grid([X0], [Y0, round(Y0 + dy, 4)], {0}, set())
+    found, _ = conflicts(template, grid)
+    assert ((WIRE, 0, 1) in found[(WIRE, 0, 0)]) == clash
 
 
-def test_fingers_within_window_limits(layouts):
-    for name, layout in sorted(layouts.items()):
-        for lanes, limit in ((layout.top, layout.template.pmos_finger_max),
-                             (layout.bottom, layout.template.nmos_finger_max)):
-            widths = [lane.finger.width for lane in lanes if lane.finger]
-            assert widths and max(widths) <= limit + 1e-9, (name, widths, limit)
-
-
-@pytest.mark.parametrize("needed, used, available, count", [
-    (3, 3, 3, 0),
-    (4, 3, 3, 1),
-    (3, 4, 3, 1),
-    (4, 4, 3, 2),
-])
-def test_report_check_limits(template, needed, used, available, count):
-    window = devices.windows(template)[1]
-    assert len(window.tracks) == 3
-    route = Route({}, {}, [], needed, used, available)
-    assert len(report_problems(report("cell", route, window, 3.36))) == count
-
-
-@pytest.mark.parametrize("needed, dense, count", [(3, 3, 0), (3, 4, 1), (4, 3, 0)])
-def test_report_check_density_within_needed(template, needed, dense, count):
-    window = devices.windows(template)[1]
-    route = Route({}, {}, [], needed, 3, 3, density=dense)
-    problems = report_problems(report("cell", route, window, 3.36))
-    assert len([p for p in problems if p.startswith("channel density")]) == count
-
-
-def test_lower_bound_of_graph():
-    assert lower_bound(crossed_channel(), 2, False) is None
-    assert lower_bound(break_cycles(crossed_channel(), limit=1), 2, False) == 3
-    assert lower_bound(crossed_channel(), 2, True) == 2
-
-
-def test_report_check_window_against_available(template):
-    window = devices.windows(template)[0]
-    route = Route({}, {}, [], 3, 3, 3)
-    assert report_problems(report("cell", route, window, 3.36)) == ["window of 4 tracks, 3 available"]
-
-
-def test_report_check_rejects_garbled_line(template):
-    line = report("cell", Route({}, {}, [], 4, 4, 4), devices.windows(template)[0], 4.32)
-    with pytest.raises(ValueError, match="not understood"):
-        report_problems(line.replace("tracks needed 4", "tracks needed four"))
-    with pytest.raises(ValueError, match="not understood"):
-        report_problems(line.replace(", width 4.32 um", ""))
+def test_conflicts_by_layer(template):
+    # a Metal2 point never conflicts with a Metal1 point of the same place
+    grid = Grid([X0], [Y0], {0}, {0})
+    found, shapes = conflicts(template, grid)
+    assert (UPPER, 0, 0) not in found[(WIRE, 0, 0)]
+    assert (VIA, 0, 0) in found[(WIRE, 0, 0)]
+    assert [rect[0] for rect in shapes[(VIA, 0, 0)]] == ["Metal1", "Metal2"]
 
 
 # ==========================================================================
-# Track windows
+# Fixed shapes
 # ==========================================================================
 
-# hand calculation from the rules: a row edge sits 0.24 um from its outer track
-# (half a 0.16 um wire, 0.18 um spacing, less 0.02 um of contact inset), within
-# the NMOS row 0.48 to 1.44 um and the PMOS row 2.34 to 3.30 um
-WINDOWS = [
-    ((1.26, 1.68, 2.10, 2.52), 0.54, 0.54),
-    ((1.26, 1.68, 2.10),       0.54, 0.96),
-    ((1.68, 2.10, 2.52),       0.96, 0.54),
-    ((1.68, 2.10),             0.96, 0.96),
-]
+def metal_beside(gap, net="B"):
+    """Metal1 of a net right of the grid point's Metal1 square, gap um from it."""
+    edge = round(X0 + 0.08 + gap, 4)
+    return Rect("Metal1", edge, Y0 - 0.2, edge + 0.3, Y0 + 0.2, net)
 
 
-def test_windows_and_finger_limits(template):
-    found = [(w.tracks, w.nmos_finger_max, w.pmos_finger_max) for w in devices.windows(template)]
-    assert len(found) == len(WINDOWS)
-    for (tracks, nmos, pmos), (want_tracks, want_nmos, want_pmos) in zip(found, WINDOWS):
-        assert tracks == pytest.approx(want_tracks)
-        assert nmos == pytest.approx(want_nmos)
-        assert pmos == pytest.approx(want_pmos)
-
-
-@pytest.mark.parametrize("row, track, fits", [
-    ("NMOS", 1.02,  True),
-    ("NMOS", 1.015, False),
-    ("PMOS", 2.76,  True),
-    ("PMOS", 2.765, False),
-])
-def test_window_row_limits(template, row, track, fits):
-    # a one-track window at a row's limit leaves it a finger of one contact row
-    if fits:
-        found = devices.window(template, (track,))
-        limit = found.nmos_finger_max if row == "NMOS" else found.pmos_finger_max
-        assert limit == pytest.approx(template.contact_row)
-    else:
-        with pytest.raises(ValueError, match=f"no {row} row"):
-            devices.window(template, (track,))
-
-
-def test_window_needs_a_track(template):
-    with pytest.raises(ValueError, match="at least one track"):
-        devices.window(template, ())
-
-
-# ==========================================================================
-# Channel short of tracks
-# ==========================================================================
-
-NETS = ["n0", "n1", "n2", "n3", "n4"]
-
-
-def finger(kind, left, gate, right):
-    return Finger(f"M{gate}", kind, left, gate, right, 0.3)
-
-
-# five nets whose trunks all cross lanes 8 to 10
-def staggered_rows():
-    def row(kind, prefix):
-        lanes = [Lane(diffusion=NETS[0])]
-        for index, (left, right) in enumerate(zip(NETS, NETS[1:]), 1):
-            lanes += [Lane(finger=finger(kind, left, f"{prefix}{index}", right)), Lane(diffusion=right)]
-        return lanes
-
-    top = row("pmos", "t") + [Lane()] * 10
-    bottom = [Lane()] * 10 + row("nmos", "b")
-    return top, bottom
-
-
-@pytest.fixture
-def short_channel():
-    top, bottom = staggered_rows()
-    channel = channel_terminals(top, bottom, [])
-    assert sorted(channel.nets) == NETS
-    spans = {net: (min(t.lane for t in ts), max(t.lane for t in ts)) for net, ts in channel.nets.items()}
-    assert density(spans) == 5
-    return channel
-
-
-def test_five_tracks_route_five_nets(short_channel):
-    routes = assign(short_channel, [], 5)
-    assert routes
-    assert all(route.used == 5 and route.needed == 5 for route in routes)
-
-
-@pytest.mark.parametrize("available", [4, 0])
-def test_short_channel_raises_route_error(short_channel, available):
-    with pytest.raises(RouteError) as caught:
-        assign(short_channel, [], available)
-    error = caught.value
-    assert error.net in NETS
-    assert error.needed == 5
-    assert error.available == available
-    assert f"net {error.net}" in str(error)
-    assert f"5 needed, {available} available" in str(error)
-
-
-# ==========================================================================
-# Channel density
-# ==========================================================================
-
-@pytest.mark.parametrize("spans, expected", [
-    ({},                                                      0),
-    ({"a": (0, 3)},                                           1),
-    ({"a": (4, 6)},                                           1),
-    ({"a": (0, 5), "b": (1, 2)},                              2),
-    ({"b": (1, 2), "a": (0, 5)},                              2),
-    ({"a": (0, 2), "b": (2, 4)},                              2),
-    ({"a": (0, 1), "b": (2, 3)},                              1),
-    ({"a": (0, 6), "b": (1, 3), "c": (2, 5), "d": (5, 6)},    3),
-    ({"d": (5, 6), "c": (2, 5), "b": (1, 3), "a": (0, 6)},    3),
-    ({"a": (0, 2), "b": (3, 5), "c": (6, 8), "d": (1, 7)},    2),
-])
-def test_density_hand_count(spans, expected):
-    assert density(spans) == expected
-
-
-# ==========================================================================
-# Stubs crossing other trunks
-# ==========================================================================
-
-SPANS = {"low": (0, 4), "high": (0, 4), "away": (6, 8)}
-
-
-@pytest.mark.parametrize("tracks", [
-    {"low": 0, "high": 2, "away": 1},
-    {"away": 1, "high": 2, "low": 0},
-], ids=["low_first", "high_first"])
-def test_bottom_stub_blocked_by_lower_trunk(tracks):
-    assert stub_blocked("high", Terminal(2, "bottom"), tracks, SPANS)
-    assert not stub_blocked("low", Terminal(2, "bottom"), tracks, SPANS)
-    assert stub_blocked("high", Terminal(4, "bottom"), tracks, SPANS)
-
-
-@pytest.mark.parametrize("tracks", [
-    {"low": 0, "high": 2, "away": 1},
-    {"away": 1, "high": 2, "low": 0},
-], ids=["low_first", "high_first"])
-def test_top_stub_blocked_by_higher_trunk(tracks):
-    assert stub_blocked("low", Terminal(2, "top"), tracks, SPANS)
-    assert not stub_blocked("high", Terminal(2, "top"), tracks, SPANS)
-    assert stub_blocked("low", Terminal(0, "top"), tracks, SPANS)
-
-
-def test_stub_beside_trunk_not_blocked():
-    tracks = {"away": 0, "high": 2}
-    spans = {"away": (3, 8), "high": (0, 2)}
-    assert not stub_blocked("high", Terminal(2, "bottom"), tracks, spans)
-    assert stub_blocked("high", Terminal(3, "bottom"), tracks, dict(spans, high=(0, 3)))
-
-
-# ==========================================================================
-# Split gates
-# ==========================================================================
-
-def split_channel(upper, lower):
-    top = [Lane(diffusion="VDD"), Lane(finger=Finger("MP", "pmos", "VDD", upper, "Y", 0.3)), Lane(diffusion="Y")]
-    bottom = [Lane(diffusion="VSS"), Lane(finger=Finger("MN", "nmos", "VSS", lower, "Y", 0.3)), Lane(diffusion="Y")]
-    channel = channel_terminals(top, bottom, [upper, lower, "Y"])
-    assert channel.split == [(1, lower, upper)]
-    return channel
-
-
-def split_gaps(channel, routes):
-    return [route.tracks[upper] - route.tracks[lower]
-            for route in routes for _, lower, upper in channel.split]
-
-
-@pytest.mark.parametrize("upper, lower", [("P", "N"), ("N", "P")])
-def test_split_gate_tracks_two_apart(upper, lower):
-    channel = split_channel(upper, lower)
-    routes = assign(channel, [upper, lower, "Y"], 4)
-    assert routes
-    assert min(split_gaps(channel, routes)) >= 2
-
-
-@pytest.mark.parametrize("upper, lower", [("P", "N"), ("N", "P")])
-def test_split_gate_needs_three_tracks(upper, lower):
-    channel = split_channel(upper, lower)
-    with pytest.raises(RouteError, match="split gates") as caught:
-        assign(channel, [upper, lower, "Y"], 2)
-    assert caught.value.needed == 3 and caught.value.available == 2
-    routes = assign(channel, [upper, lower, "Y"], 3)
-    assert split_gaps(channel, routes) == [2] * len(routes)
-
-
-def test_split_gates_in_every_cell(layouts):
-    for name, layout in sorted(layouts.items()):
-        channel = channel_terminals(layout.top, layout.bottom, signal_ports(name))
-        for _, lower, upper in channel.split:
-            gap = layout.route.tracks[upper] - layout.route.tracks[lower]
-            assert gap >= 2, f"{name}: {lower} and {upper} tracks {gap} apart"
-
-
-# ==========================================================================
-# Own spacing check
-# ==========================================================================
-
-def metal1(x0, x1, net):
-    return Rect("Metal1", x0, 1.0, x1, 2.0, net)
-
-
-@pytest.mark.parametrize("gap, reported", [(0.17, True), (0.18, False), (0.0, True)],
-                         ids=["gap_0.17", "gap_0.18", "touching"])
-@pytest.mark.parametrize("order", ["left_first", "right_first"])
-def test_clashes_metal1_spacing(template, gap, reported, order):
+@pytest.mark.parametrize("gap, blocked", [(0.175, True), (0.18, False), (0.185, False)],
+                         ids=["inside", "at_M1.b", "past"])
+def test_fixed_metal_blocks_other_nets(template, gap, blocked):
     assert template.rules["M1.b"] == 0.18
-    left = metal1(1.0, 1.16, "a")
-    right = metal1(round(1.16 + gap, 4), round(1.32 + gap, 4), "b")
-    shapes = [left, right] if order == "left_first" else [right, left]
-    found = clashes(template, shapes)
-    assert len(found) == (1 if reported else 0), found
-    if reported:
-        layer, first, second, distance = found[0]
-        assert layer == "Metal1"
-        assert {first.net, second.net} == {"a", "b"}
-        assert distance == pytest.approx(gap)
+    grid = Grid([X0], [Y0], {0}, set())
+    fixed = [metal_beside(gap)]
+    _, shapes = conflicts(template, grid)
+    near, under = blocked_by(template, shapes, fixed)
+    assert near.get((WIRE, 0, 0), set()) == ({"B"} if blocked else set())
+    assert under == {}
+    router = Router(template, grid, {}, fixed)
+    assert router.allowed((WIRE, 0, 0), "A") == (not blocked)
+    assert router.allowed((WIRE, 0, 0), "B")
 
 
-@pytest.mark.parametrize("order", ["lower_first", "upper_first"])
-def test_clashes_vertical_gap(template, order):
-    lower = Rect("Metal1", 1.0, 1.0, 2.0, 1.16, "a")
-    upper = Rect("Metal1", 1.0, 1.33, 2.0, 1.49, "b")
-    shapes = [lower, upper] if order == "lower_first" else [upper, lower]
-    assert len(clashes(template, shapes)) == 1
-    clear = Rect("Metal1", 1.0, 1.34, 2.0, 1.5, "b")
-    assert clashes(template, [lower, clear]) == [] and clashes(template, [clear, lower]) == []
-
-
-def test_clashes_overlap_of_different_nets(template):
-    found = clashes(template, [metal1(1.0, 1.3, "a"), metal1(1.2, 1.5, "b")])
-    assert len(found) == 1 and found[0][3] == 0.0
-
-
-def test_no_clashes_in_generated_cells(layouts, template):
-    for name, layout in sorted(layouts.items()):
-        assert clashes(template, layout.shapes) == [], name
+def test_point_on_fixed_metal(template):
+    grid = Grid([X0], [Y0], {0}, set())
+    fixed = [Rect("Metal1", X0 - 0.1, Y0 - 0.1, X0 + 0.1, Y0 + 0.1, "B")]
+    _, shapes = conflicts(template, grid)
+    _, under = blocked_by(template, shapes, fixed)
+    assert under == {(WIRE, 0, 0): {"B"}}
+    router = Router(template, grid, {}, fixed)
+    assert not router.allowed((WIRE, 0, 0), "A")
+    assert router.allowed((WIRE, 0, 0), "B")
 
 
 # ==========================================================================
-# Vertical constraints and doglegs
+# Crossing nets
 # ==========================================================================
 
-def crossed_channel():
-    """a must lie over b at lane 2 and under it at lane 6: a constraint cycle."""
-    return Channel(7, nets={
-        "a": [Terminal(2, "top"), Terminal(6, "bottom")],
-        "b": [Terminal(0, "bottom"), Terminal(6, "top")],
-    })
+def crossing(upper):
+    """Net A along the middle row from the left column to the right, net B up the
+    middle column from the bottom row to the top: in Metal1 alone they must cross."""
+    grid = Grid(columns(5), rows(5, 0.51), set(range(5)), upper)
+    nets = {"A": [terminal("A", (0, 2)), terminal("A", (4, 2))],
+            "B": [terminal("B", (2, 0)), terminal("B", (2, 4))]}
+    return grid, nets
 
 
-@pytest.mark.parametrize("order", ["ab", "ba"])
-def test_constraint_graph_edges(order):
-    channel = Channel(5, nets={
-        "hi": [Terminal(1, "top"), Terminal(3, "gate")],
-        "lo": [Terminal(0, "gate"), Terminal(2, "bottom"), Terminal(4, "gate")],
-    })
-    if order == "ba":
-        channel.nets = dict(reversed(list(channel.nets.items())))
-    spans = {n: (min(t.lane for t in ts), max(t.lane for t in ts)) for n, ts in channel.nets.items()}
-    assert constraint_graph(channel, spans) == {("hi", "lo"): 1}
+def test_crossing_nets_take_metal2(template):
+    grid, nets = crossing({2})
+    routes, passes = route(template, grid, nets, [])
+    assert clean(template, grid, routes) == []
+    assert any(kind == UPPER for net in routes.values() for kind, _, _ in net.uses)
 
 
-def test_constraint_graph_split_gate_gap():
-    channel = Channel(3, nets={"p": [Terminal(1, "gate_top")], "n": [Terminal(1, "gate_bottom")]},
-                      split=[(1, "n", "p")])
-    spans = {"p": (1, 1), "n": (1, 1)}
-    assert constraint_graph(channel, spans) == {("p", "n"): 2}
+def test_crossing_nets_without_metal2_fail(template):
+    grid, nets = crossing(set())
+    with pytest.raises(RouteError, match="no route clear of other nets after 4 passes") as caught:
+        route(template, grid, nets, [], passes=4)
+    assert caught.value.points
+    assert set(caught.value.points) <= {grid.point(i, j) for i in range(5) for j in range(5)}
 
 
-def test_cycle_found_and_broken_by_one_dogleg():
-    channel = crossed_channel()
-    spans = {n: (min(t.lane for t in ts), max(t.lane for t in ts)) for n, ts in channel.nets.items()}
-    assert cyclic_trunks(sorted(channel.nets), constraint_graph(channel, spans)) == {"a", "b"}
-    assert break_cycles(channel, limit=0) is None
-    split = break_cycles(channel, limit=1)
-    assert split is not None and len(split.jogs) == 1
-    assert cyclic_trunks(sorted(split.nets), constraint_graph(split, jog_spans(split))) == set()
-
-
-def test_dogleg_routes_cycle_without_crossing():
-    routes = assign(crossed_channel(), [], 3)
-    assert routes
-    for route in routes:
-        assert route.m2 == [] and len(route.jogs) == 1
-        net, lane, left, right = route.jogs[0]
-        assert route.channel.net_of(left) == route.channel.net_of(right) == net
-        other = "a" if net == "b" else "b"
-        low, high = sorted((route.tracks[left], route.tracks[right]))
-        assert low < route.tracks[other] < high
-
-
-def test_cycle_in_two_tracks_takes_a_crossing():
-    routes = assign(crossed_channel(), [], 2)
-    assert routes
-    assert all(route.jogs == [] and route.m2 for route in routes)
-    assert len(routes[0].m2) == 1
-    assert [len(route.m2) for route in routes] == sorted(len(route.m2) for route in routes)
-
-
-def test_cycle_in_one_track_names_net():
-    with pytest.raises(RouteError) as caught:
-        assign(crossed_channel(), [], 1)
-    assert caught.value.net in ("a", "b")
-    assert caught.value.needed == 2 and caught.value.available == 1
-
-
-@pytest.mark.parametrize("limit, gives_up", [(3, True), (SEARCH_LIMIT, False)])
-def test_search_bounded_by_count(short_channel, limit, gives_up):
-    if gives_up:
-        with pytest.raises(RouteError, match=f"gave up after {limit} steps"):
-            assign(short_channel, [], 5, limit=limit)
-    else:
-        assert assign(short_channel, [], 5, limit=limit)
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_search_order_left_edge_within_level(reverse):
-    names = ["c", "b", "a"] if reverse else ["a", "b", "c"]
-    spans = {"a": (4, 6), "b": (0, 2), "c": (1, 9)}
-    edges = {("a", "c"): 1}
-    assert search_order(names, edges, spans) == ["b", "c", "a"]
+def test_joined_terminal_taken_whole(template):
+    # a gate pad's Metal1 covers three grid points, already one piece
+    grid = Grid(columns(4), rows(3, 0.34), set(range(4)), set())
+    pad = Terminal("A", ((1, 2), (2, 2), (3, 2)), True)
+    routes, _ = route(template, grid, {"A": [pad, terminal("A", (0, 0))]}, [])
+    assert {(WIRE, i, j) for i, j in pad.nodes} <= routes["A"].uses
+    assert (WIRE, 0, 0) in routes["A"].uses
 
 
 # ==========================================================================
-# Pins moved to their other side
+# Blocked terminal
 # ==========================================================================
 
-def pin_row():
-    """Three one-lane input pins on gate lanes 1, 3 and 5, and a net n on a lower track."""
-    channel = Channel(8, nets={
-        "P": [Terminal(1, "gate")], "Q": [Terminal(3, "gate")], "R": [Terminal(5, "gate")],
-        "n": [Terminal(0, "bottom"), Terminal(2, "bottom"), Terminal(6, "bottom")],
-    })
-    tracks = {"P": 1, "Q": 1, "R": 1, "n": 0}
-    spans = {"P": (1, 2), "Q": (3, 4), "R": (5, 6), "n": (0, 6)}
-    return Route(tracks, spans, [], 2, 2, 2, channel)
+def ring(x, y, inner, net="W"):
+    """Four Metal1 bars of a net around a point, inner um from it, 0.2 um wide."""
+    outer = round(inner + 0.2, 4)
+    return [Rect("Metal1", x - outer, y - outer, x + outer, y - inner, net),
+            Rect("Metal1", x - outer, y + inner, x + outer, y + outer, net),
+            Rect("Metal1", x - outer, y - inner, x - inner, y + inner, net),
+            Rect("Metal1", x + inner, y - inner, x + outer, y + inner, net)]
 
 
-def test_respan_to_a_free_side():
-    moved = respan(pin_row(), "R", (4, 5))
-    assert moved is None
-    route = pin_row()
-    route.spans["R"] = (5, 6)
-    moved = respan(route, "P", (0, 1))
-    assert moved is not None and moved.spans["P"] == (0, 1) and route.spans["P"] == (1, 2)
+# the router grows its tree from the left terminal, the first by its nodes
 
-
-def test_respan_counts_crossings_again():
-    # with n over the pins, its stubs cross the pins that cover lanes 0, 2 and 6
-    route = pin_row()
-    route.tracks = {"P": 0, "Q": 0, "R": 0, "n": 1}
-    assert respan(route, "P", (1, 2)).m2 == [("n", Terminal(2, "bottom")), ("n", Terminal(6, "bottom"))]
-    assert respan(route, "P", (0, 1)).m2 == [("n", Terminal(0, "bottom")), ("n", Terminal(6, "bottom"))]
-
-
-@pytest.mark.parametrize("depth, moves", [(0, False), (1, False), (2, True)])
-def test_respan_chain_depth(depth, moves):
-    # R to (4, 5) must push Q to (2, 3) and then P to (0, 1)
-    route = pin_row()
-    moved = respan_chain(route, "R", (4, 5), ["P", "Q", "R"], depth)
-    if moves:
-        assert moved.spans == {"P": (0, 1), "Q": (2, 3), "R": (4, 5), "n": (0, 6)}
-    else:
-        assert moved is None
-
-
-@pytest.mark.parametrize("pins_high, track", [(False, 0), (True, 2)])
-def test_pins_high_tries_top_track_first(pins_high, track):
-    channel = Channel(6, nets={"P": [Terminal(3, "gate")],
-                               "n": [Terminal(0, "bottom"), Terminal(2, "top")]})
-    found = [route.tracks["P"] for route in assign(channel, ["P"], 3, pins_high=pins_high)]
-    assert track in found
-    assert (max(found) if pins_high else min(found)) == track
+@pytest.mark.parametrize("enclosed, inner", [
+    (0, 0.2),
+    (4, 0.2),
+    (4, 0.3),
+    (0, 0.3),
+], ids=["left_point_blocked", "right_point_blocked", "right_point_free", "left_point_free"])
+def test_enclosed_terminal_names_net(template, enclosed, inner):
+    grid = Grid(columns(5), rows(5, 0.34), set(range(5)), set())
+    x, y = grid.point(enclosed, 2)
+    fixed = ring(x, y, inner)
+    nets = {"A": [terminal("A", (0, 2)), terminal("A", (4, 2))]}
+    router = Router(template, grid, nets, fixed)
+    assert router.allowed((WIRE, enclosed, 2), "A") == (inner >= 0.26)
+    assert router.allowed((WIRE, 4 - enclosed, 2), "A")
+    with pytest.raises(RouteError, match="net A") as caught:
+        route(template, grid, nets, fixed)
+    assert caught.value.net == "A"
+    assert caught.value.points == [(x, y)]
 
 
 # ==========================================================================
-# Crowded Metal2 crossings
+# Negotiation
 # ==========================================================================
 
-def crossing(lane, side="bottom"):
-    return ("n", Terminal(lane, side))
+def detour():
+    """Net B rises on the middle column through net A's only way; it can climb over A
+    in Metal2 instead, at a cost that the first pass does not pay."""
+    grid = Grid(columns(5), rows(3, 0.51), {2}, {2})
+    nets = {"A": [terminal("A", (0, 1)), terminal("A", (4, 1))],
+            "B": [terminal("B", (2, 0)), terminal("B", (2, 2))]}
+    return grid, nets
 
 
-@pytest.mark.parametrize("stubs, expected", [
-    ([], 0),
-    ([crossing(4)], 0),
-    ([crossing(2), crossing(4)], 1),
-    ([crossing(4), crossing(2)], 1),
-    ([crossing(2), crossing(5)], 0),
-    ([crossing(2), crossing(6)], 0),
-    ([crossing(2), crossing(4, "top")], 0),
-    ([crossing(2, "top"), crossing(4, "top")], 1),
-    ([crossing(2), crossing(4), crossing(6)], 2),
-    ([crossing(6), crossing(2), crossing(4)], 2),
-])
-def test_crowded_crossings(stubs, expected):
-    assert crowded(stubs) == expected
+def test_negotiation_needs_more_than_one_pass(template):
+    grid, nets = detour()
+    routes, passes = route(template, grid, nets, [])
+    assert passes > 1
+    assert clean(template, grid, routes) == []
+    assert (UPPER, 2, 1) in routes["B"].uses
 
 
-def test_doe_nand2_draws_in_four_tracks(layouts):
-    layout = layouts["erdiv_doe_nand2_p5k1_1"]
-    assert layout.route.used <= 4
-    assert layout.route.available == 4
-    assert crowded(layout.route.m2) == 0
+def test_pass_count_honoured(template):
+    grid, nets = detour()
+    _, passes = route(template, grid, nets, [])
+    with pytest.raises(RouteError, match=f"after {passes - 1} passes"):
+        route(template, grid, nets, [], passes=passes - 1)
+    assert route(template, grid, nets, [], passes=passes)[1] == passes
+
+
+def test_no_pass_raises_route_error(template):
+    grid, nets = detour()
+    with pytest.raises(RouteError):
+        route(template, grid, nets, [], passes=0)
+
+
+def test_router_deterministic(template):
+    grid, nets = detour()
+    first, _ = route(template, grid, nets, [])
+    again, _ = route(template, grid, nets, [])
+    assert sorted(first) == sorted(again)
+    assert all((first[n].uses, first[n].edges) == (again[n].uses, again[n].edges) for n in first)

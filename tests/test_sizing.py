@@ -371,6 +371,23 @@ def node_capacitance(text, node="dyn", wired=True):
     return wiring + gates + junctions, (wiring, gates, junctions)
 
 
+def inner_nodes(text):
+    """The stack's inner nets of every chain, found by the gates beside them: between A and
+    B, and between B and the foot's CLK. The extraction names uncontacted nets by place."""
+    ends = {}
+    for line in text.splitlines():
+        device = DEVICE.fullmatch(line.strip())
+        if device and device.group("model") == "sg13_lv_nmos":
+            for terminal in ("drain", "source"):
+                ends.setdefault(device.group(terminal), set()).add(device.group("gate"))
+    first = sorted(net for net, gates in ends.items() if gates == {"A", "B"})
+    second = sorted(net for net, gates in ends.items() if gates == {"B", "CLK"})
+    if not first or len(first) != len(second):
+        pytest.fail(f"the extracted netlist shows {len(first)} nodes between A and B and {len(second)} "
+                    "between B and CLK", pytrace=False)
+    return first + second
+
+
 def node_current(text, corner, folder):
     """Net discharge current of the node at VDD and at VDD/2, stack on and keeper fighting,
     and the levels of the stack's inner nodes after a precharge with A and B high."""
@@ -391,7 +408,7 @@ def node_current(text, corner, folder):
                 f"Xpre  in in 0  x vdd 0 high {CELL}",
                 ".control",
                 "op",
-                "print i(vhigh) i(vhalf) v(xpre.s1) v(xpre.s2)",
+                "print i(vhigh) i(vhalf) " + " ".join(f"v(xpre.{node})" for node in inner_nodes(text)),
                 "quit",
                 ".endc",
                 ".end",
@@ -406,7 +423,7 @@ def node_current(text, corner, folder):
         # the source feeds what the node loses, so its current is negative
         currents.append(-float(match.group(1)))
     levels = []
-    for node in ("s1", "s2"):
+    for node in inner_nodes(text):
         match = re.search(rf"^v\(xpre\.{node}\)\s*=\s*(\S+)", log, re.M)
         if not match:
             pytest.fail(f"{folder}: no level of {node} in the log", pytrace=False)
@@ -425,14 +442,14 @@ def test_node_discharge_against_hand_estimate(tmp_path, library_netlist, library
     currents, levels = node_current(text, tt, tmp_path / "current")
     assert all(current > 0 for current in currents), currents
     inner = sum(node_capacitance(text, node, wired=False)[0] * level
-                for node, level in zip(("s1", "s2"), levels))
+                for node, level in zip(inner_nodes(text), levels))
     current = sum(currents) / 2
     estimate = (capacitance * 0.9 * tt.vdd + inner) / current + sizing.RAMP / 2
 
     print(f"node: wiring {parts[0] * 1e15:.3f} fF, gates {parts[1] * 1e15:.3f} fF, junctions {parts[2] * 1e15:.3f} fF, "
           f"total {capacitance * 1e15:.3f} fF")
     print(f"current at VDD {currents[0] * 1e6:.2f} uA, at VDD/2 {currents[1] * 1e6:.2f} uA, mean {current * 1e6:.2f} uA")
-    print(f"inner nodes at {levels[0]:.3f} and {levels[1]:.3f} V hold {inner * 1e15:.3f} fC")
+    print(f"inner nodes at {', '.join(f'{level:.3f}' for level in levels)} V hold {inner * 1e15:.3f} fC")
     print(f"NOD_E simulated {simulated * 1e12:.1f} ps, estimate {estimate * 1e12:.1f} ps, "
           f"ratio {simulated / estimate:.3f}")
     assert 0.75 < simulated / estimate < 1.33
@@ -502,7 +519,7 @@ def test_energy_against_hand_estimate(tmp_path, library_netlist, library_point):
     output, _ = node_capacitance(text, "X")
     _, levels = node_current(text, tt, tmp_path / "current")
     inner = sum(node_capacitance(text, name, wired=False)[0] * level
-                for name, level in zip(("s1", "s2"), levels))
+                for name, level in zip(inner_nodes(text), levels))
     load = figures["cin_a"] + sizing.WIRE
     estimate = tt.vdd * ((node + output + load) * tt.vdd + inner)
     print(f"energy simulated {figures['energy'] * 1e15:.2f} fJ, estimate {estimate * 1e15:.2f} fJ, "

@@ -41,9 +41,9 @@ module erdiv_doe_nand2_p5k1_1 (Y, A, B, CLK, CLKD);
 
     // path delays
     specify
-        (CLKD => Y) = (0.147, 0.188);
-        (A => Y) = (0.222);
-        (B => Y) = (0.231);
+        (CLKD => Y) = (0.133, 0.169);
+        (A => Y) = (0.221);
+        (B => Y) = (0.225);
     endspecify
 
 endmodule

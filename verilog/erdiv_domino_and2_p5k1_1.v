@@ -36,9 +36,9 @@ module erdiv_domino_and2_p5k1_1 (X, A, B, CLK);
 
     // path delays
     specify
-        (CLK => X) = (0.134, 0.221);
-        (A => X) = (0.122);
-        (B => X) = (0.130);
+        (CLK => X) = (0.125, 0.210);
+        (A => X) = (0.119);
+        (B => X) = (0.122);
     endspecify
 
 endmodule

@@ -16,13 +16,13 @@ module erdiv_tspc_dff_1 (Q, D, CLK);
     // setup and hold in ns
     // Each is the larger of its rise and fall constraint in Liberty, read
     // between the table points at the slews that the first line gives.
-    specparam setup_time   =  0.209;
-    specparam hold_time    =  0.092;
+    specparam setup_time   =  0.236;
+    specparam hold_time    =  0.083;
 
     // the same window on the lagged data
     specparam data_lag     =  0.000;
-    specparam lagged_setup =  0.209;
-    specparam lagged_hold  =  0.092;
+    specparam lagged_setup =  0.236;
+    specparam lagged_hold  =  0.083;
 
     // lagged data
     // D is taken late by the hold below zero, so a change that the hold
@@ -71,7 +71,7 @@ module erdiv_tspc_dff_1 (Q, D, CLK);
 
     // path delay and timing check
     specify
-        (posedge CLK => (Q +: D)) = (0.202, 0.250);
+        (posedge CLK => (Q +: D)) = (0.194, 0.250);
         $setuphold(posedge CLK, D, setup_time, hold_time, notifier);
     endspecify
 

@@ -40,7 +40,7 @@ module erdiv_tspc_div2_1 (Q, CLK);
 
     // path delay
     specify
-        (posedge CLK => (Q +: n3)) = (0.221, 0.266);
+        (posedge CLK => (Q +: n3)) = (0.222, 0.268);
     endspecify
 
 endmodule

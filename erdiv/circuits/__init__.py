@@ -6,6 +6,7 @@ from ..errors import ParameterError
 
 MIN_WIDTH  = 0.15
 MIN_LENGTH = 0.13
+NMOS_ROW   = 0.74         # NMOS diffusion row of sg13g2_nand2_1, the widest finger
 
 
 def multiple(name, value):
@@ -19,6 +20,15 @@ def multiple(name, value):
 
 def width(count):
     return round(count * MIN_WIDTH, 4)
+
+
+def chains(total, row=NMOS_ROW):
+    """Parallel chains that a series stack of this width folds into, and each one's width.
+
+    A chain's inner nodes are uncontacted diffusion, and the chains together are the
+    stack, because their inner nodes sit at equal potentials."""
+    count = max(1, -(-round(total * 1000) // round(row * 1000)))
+    return count, round(total / count, 4)
 
 
 def registry():

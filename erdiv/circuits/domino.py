@@ -3,7 +3,7 @@
 # ==========================================================================
 
 from ..netlist import Circuit, Device
-from . import MIN_LENGTH, multiple, width
+from . import MIN_LENGTH, chains, multiple, width
 
 # fixed device multiples, from the sizing sweep on extracted cells
 PULLDOWN = 10         # series NMOS and foot
@@ -30,15 +30,23 @@ def footed_and2(name, precharge, keeper, pulldown, out_p, out_n, origin="erdiv.c
 
 
 def dynamic_stage(precharge, keeper, pulldown, keeper_gate):
-    """Precharge, keeper and the footed A-B stack of the node dyn, shared with the DOE gates."""
+    """Precharge, keeper and the footed A-B stack of the node dyn, shared with the DOE gates.
+
+    The stack is written as parallel chains no wider than the NMOS row, each with its
+    own inner nodes s1_k and s2_k."""
     length = MIN_LENGTH
-    return [
+    count, each = chains(width(pulldown))
+    devices = [
         Device("MP_pre",  "pmos", "dyn", "CLK",       "VDD", width(precharge), length),
         Device("MP_keep", "pmos", "dyn", keeper_gate, "VDD", width(keeper), length),
-        Device("MN_a",    "nmos", "dyn", "A",         "s1",  width(pulldown), length),
-        Device("MN_b",    "nmos", "s1",  "B",         "s2",  width(pulldown), length),
-        Device("MN_foot", "nmos", "s2",  "CLK",       "VSS", width(pulldown), length),
     ]
+    for k in range(1, count + 1):
+        devices += [
+            Device(f"MN_a_{k}",    "nmos", "dyn",     "A",   f"s1_{k}", each, length),
+            Device(f"MN_b_{k}",    "nmos", f"s1_{k}", "B",   f"s2_{k}", each, length),
+            Device(f"MN_foot_{k}", "nmos", f"s2_{k}", "CLK", "VSS",     each, length),
+        ]
+    return devices
 
 
 def and2(precharge=5, keeper=1, drive=1):

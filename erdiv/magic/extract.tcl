@@ -22,6 +22,9 @@ if {[catch {
     select top cell
     expand
 
+    # a label over a gate contact is read as a plain label, so every label is made a port
+    port makeall
+
     # devices and wiring capacitance, no resistance
     extract do local
     extract no resistance

@@ -276,7 +276,8 @@ def deck(case, netlist, ports, corner, rate, waves):
         hold.instance("cell", cell.name, ports, nets(cell)),
         f"Cload q 0 {LOAD:g}",
         f".ic v(xcell.n3)={corner.vdd:g}",
-        ".option method=gear",
+        # the default relative tolerance lets the step collapse on n2 of the flip-flop at fs
+        ".option method=gear reltol=1e-4",
         f".tran {period / POINTS / 4:.6g} {PERIODS * period:.10g} 0 {period / POINTS:.6g}",
         ".control",
         "set wr_singlescale",
