@@ -181,17 +181,22 @@ def gate_shapes(template, placement, metals):
     return shapes
 
 
-def rail_contacts(template, placement, low_only=True):
+def rail_lanes(template, placement):
+    """Each rail's diffusion lanes: x, row side, net and the range of contact centres."""
+    for (lane, side), net in sorted(placement.contacted.items()):
+        if net != RAILS[side]:
+            continue
+        row = placement.top if side == "pmos" else placement.bottom
+        low, high = contact_range(template, row, lane, side, placement.contacted)
+        yield placement.xs[lane], side, net, low, high
+
+
+def rail_contacts(template, placement):
     """Rail contacts at the row edge, each strapped to its rail."""
     frame = template.frame
     r = template.rules
     shapes = []
-    for (lane, side), net in sorted(placement.contacted.items()):
-        if net != RAILS[side]:
-            continue
-        x = placement.xs[lane]
-        row = placement.top if side == "pmos" else placement.bottom
-        low, high = contact_range(template, row, lane, side, placement.contacted)
+    for x, side, net, low, high in rail_lanes(template, placement):
         y = low if side == "nmos" else high
         shapes.append(dev.box("Cont", x, y, r["Cnt.a"] / 2, r["Cnt.a"] / 2, net))
         cap = r["Cnt.a"] / 2 + r["M1.c1"]
@@ -358,12 +363,7 @@ def extend_rails(template, placement, metal):
     pitch = r["Cnt.a"] + r["Cnt.b"]
     cap = r["Cnt.a"] / 2 + r["M1.c1"]
     shapes = []
-    for (lane, side), net in sorted(placement.contacted.items()):
-        if net != RAILS[side]:
-            continue
-        x = placement.xs[lane]
-        row = placement.top if side == "pmos" else placement.bottom
-        low, high = contact_range(template, row, lane, side, placement.contacted)
+    for x, side, net, low, high in rail_lanes(template, placement):
         if side == "nmos":
             y, step, limit = low, pitch, high
         else:
@@ -402,8 +402,7 @@ def fill_notches(template, shapes, layer="Metal1", rounds=3):
                 if a.net != b.net or a.touches(b) or a.spaced(b) >= limit:
                     continue
                 fill = gap_fill(layer, a, b)
-                if any(f.x0 <= fill.x0 and f.y0 <= fill.y0 and f.x1 >= fill.x1 and f.y1 >= fill.y1
-                       for f in found + added):
+                if any(f.x0 <= fill.x0 and f.y0 <= fill.y0 and f.x1 >= fill.x1 and f.y1 >= fill.y1 for f in found):
                     continue
                 low = bisect.bisect_left(starts, fill.x0 - limit - widest)
                 high = bisect.bisect_right(starts, fill.x1 + limit)

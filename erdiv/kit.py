@@ -185,6 +185,20 @@ def _cell_boxes(layout, cell, layers, name):
     return result
 
 
+def kit_cell(gds, name):
+    """The kit's GDS read whole, and one of its cells."""
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise KitError(f"kit file unreadable: {gds}: {error}") from error
+    cell = layout.cell(name)
+    if cell is None:
+        raise KitError(f"{gds}: no cell {name}")
+    return layout, cell
+
+
 def read_frame(kit=KIT_NAME, root=None):
     try:
         import klayout.db as kdb
@@ -208,14 +222,7 @@ def read_frame(kit=KIT_NAME, root=None):
     m2_offset = _lef_value(tech_lef, "Metal2", "OFFSET", paths["tech_lef"])
 
     # drawn frame from the reference cell's GDS
-    layout = kdb.Layout()
-    try:
-        layout.read(str(paths["gds"]))
-    except RuntimeError as error:
-        raise KitError(f"kit file unreadable: {paths['gds']}: {error}") from error
-    cell = layout.cell(REFERENCE)
-    if cell is None:
-        raise KitError(f"{paths['gds']}: no cell {REFERENCE}")
+    layout, cell = kit_cell(paths["gds"], REFERENCE)
     width = float(site_w)
     height = float(site_h)
     boundary = cell.dbbox_per_layer(layout.find_layer(*layers["prBoundary.boundary"]))
@@ -275,19 +282,12 @@ class Rows:
 def read_rows(kit=KIT_NAME, root=None, name=ROW_CELL):
     """NMOS and PMOS diffusion rows of a kit logic cell, its ties left out."""
     try:
-        import klayout.db as kdb
+        import klayout.db  # noqa: F401
     except ImportError as error:
         raise KitError("the klayout Python module is needed to read the kit's GDS") from error
     paths = stdcell_paths(kit, root)
     layers = read_layers(kit, root)
-    layout = kdb.Layout()
-    try:
-        layout.read(str(paths["gds"]))
-    except RuntimeError as error:
-        raise KitError(f"kit file unreadable: {paths['gds']}: {error}") from error
-    cell = layout.cell(name)
-    if cell is None:
-        raise KitError(f"{paths['gds']}: no cell {name}")
+    layout, cell = kit_cell(paths["gds"], name)
     frame = read_frame(kit, root)
     tie_low, tie_high = frame.tie_vss.high, frame.tie_vdd.low
     inner = [box for box in _cell_boxes(layout, cell, layers, "Activ.drawing")

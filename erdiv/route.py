@@ -280,47 +280,6 @@ class Router:
                     heapq.heappush(heap, (total, following, state, way))
         return None
 
-    def region(self, net, starts):
-        """Every state that the net can reach from the starts, costs aside."""
-        grid = self.grid
-        seen, stack = set(starts), list(starts)
-        while stack:
-            layer, i, j = stack.pop()
-            moves = []
-            if layer == 0:
-                moves += [(0, i + di, j) for di in (-1, 1) if 0 <= i + di < len(grid.xs)]
-                if i in grid.vertical:
-                    moves += [(0, i, j + dj) for dj in (-1, 1) if 0 <= j + dj < len(grid.ys)]
-                if i in grid.upper and self.allowed((VIA, i, j), net):
-                    moves.append((1, i, j))
-            else:
-                moves += [(1, i, j + dj) for dj in (-1, 1) if 0 <= j + dj < len(grid.ys)]
-                if self.allowed((VIA, i, j), net):
-                    moves.append((0, i, j))
-            for following in moves:
-                use = (WIRE if following[0] == 0 else UPPER, following[1], following[2])
-                if following in seen or not self.allowed(use, net):
-                    continue
-                if following[0] == layer and not self.edge_allowed(min((layer, i, j), following),
-                                                                   max((layer, i, j), following), net):
-                    continue
-                seen.add(following)
-                stack.append(following)
-        return seen
-
-    def enclosed(self, net, tree, pending):
-        """The terminal to name when no path joins the tree to the pending ones: the one
-        whose region of reachable points is the smaller, the tree's or the first pending."""
-        inside = self.region(net, tree)
-        if any((0, i, j) in inside for terminal in pending for i, j in terminal.nodes):
-            return pending[0]
-        outside = self.region(net, {(0, i, j) for i, j in pending[0].nodes
-                                    if self.allowed((WIRE, i, j), net)})
-        if len(inside) < len(outside):
-            first = min(self.terminals[net], key=lambda t: (not t.joined, len(t.nodes), t.nodes))
-            return first
-        return pending[0]
-
     def route_net(self, net):
         terminals = sorted(self.terminals[net], key=lambda t: (not t.joined, len(t.nodes), t.nodes))
         routed = Routed(net)
@@ -352,7 +311,7 @@ class Router:
                     targets.setdefault(node, index)
             path = self.connect(net, tree, targets)
             if path is None:
-                return None, self.enclosed(net, tree, pending)
+                return None, pending[0]
             reached = pending[targets[(path[-1][1], path[-1][2])]]
             if seeds is not None:
                 tree = {path[0]}

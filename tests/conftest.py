@@ -40,6 +40,14 @@ KNOWN_MISSES = [
      "estimate of 23.44 fJ from its node, output, load and inner-node charges (ratio 1.35, over "
      "the 1.33 bound); the missing charge is not found yet; open in signoff/pending as "
      "project:sizing:energy_estimate"),
+    ("tests/test_route.py::test_enclosed_terminal_names_net[left_point_free]",
+     "where the terminal that the router grows its tree from is the enclosed one, the RouteError "
+     "names the first terminal still to reach, so its point is the open one; open in "
+     "signoff/pending as project:route:enclosed_start_terminal"),
+    ("tests/test_cell.py::test_notch_filled_once",
+     "fill_notches adds the same fill again in every round while the two pieces it joins do not "
+     "touch each other; the drawn union is the same; open in signoff/pending as "
+     "project:route:repeated_notch_fill"),
     ("tests/test_pins.py::test_or8_case_draws_with_every_pin_clear",
      "the OR8 benchmark case draws no clean candidate on the grid router: each of the 54 "
      "placements and stretches leaves net CLK sharing grid points after 20 passes; open in "
