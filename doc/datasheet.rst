@@ -170,12 +170,11 @@ tests/cases/bench in one process on one core and writes the seconds, the
 candidates routed, the width in sites, the area, the total gate width and the
 area per um of gate width of each to build/reports/bench.txt. It then runs the
 drawn checks of signoff on the cases with their own configuration,
-signoff/bench.toml. The table gives a run of the benchmark's generator on
-this machine on 2026-12-21 (started 01:21 UTC, on one core that other jobs
-shared), with the engine of this section. The cases are the netlists of the
-benchmark as written for the channel style, so their stacks are single folded
-devices and not chains. The drawn checks of signoff were not run on them in
-that run.
+signoff/bench.toml. The table gives the run of ``make bench`` on this machine
+on 2026-12-21 (started 02:03 UTC), with the engine of this section. The cases
+are the netlists of the benchmark as written for the channel style, so their
+stacks are single folded devices and not chains. The three cases that draw
+pass drc, abutment, lvs, pex, lef and original in that run.
 
 .. list-table:: Generator benchmark
    :header-rows: 1
@@ -189,49 +188,49 @@ that run.
      - um2 per um of gate width
    * - bench_domino_and2
      - 7
-     - 33.52
+     - 20.34
      - 26
      - 9
      - 16.33
      - 4.73
    * - bench_doe_nand2
      - 13
-     - 79.63
+     - 34.15
      - 22
      - 13
      - 23.59
      - 4.37
    * - bench_tspc_dff
      - 11
-     - 34.28
+     - 15.06
      - 13
      - 10
      - 18.14
      - 3.90
    * - bench_domino_or8
      - 13
-     - not drawn
+     - 273.46, not drawn
      - 54
      -
      -
      -
    * - bench_doe_nor8
      - 19
-     - not drawn
+     - 473.72, not drawn
      - 54
      -
      -
      -
    * - bench_tspc_prescaler23
      - 24
-     - not drawn
+     - 7.90, not drawn
      - 1
      -
      -
      -
    * - bench_doe_adder
      - 35
-     - not drawn
+     - 24.40, not drawn
      - 1
      -
      -

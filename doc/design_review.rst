@@ -1181,8 +1181,9 @@ fix now in the plan. Findings 72 to 76 concern the fixes.
        tracks and runs OpenROAD's pin access, and
        test_blocked_pin_reported_without_access fails a pin that no via can
        reach. erdiv_block is routed on the stock tracks. Both ran on the
-       cells of the channel style, and run again once the cells are drawn on
-       the kit's rows and pitch.
+       cells of the channel style and again on the cells drawn on the kit's
+       rows (``make`` and ``make pin-access`` of 2026-12-21), where the
+       divider's CLK led to finding 82.
    * - 75
      - The budget rows were already full by their own counts. Counted as
        release 1 was, 17 cells give 3,080 delay points and about 1,940
