@@ -13,7 +13,7 @@ from .errors import PlaceError, RouteError
 from .kit import read_layers
 from .netlist import read_spice
 from .place import placements, staged, stretched
-from .route import UPPER, VIA, WIRE, Grid, Terminal, route
+from .route import PASSES, UPPER, VIA, WIRE, Grid, Terminal, route
 
 DRAWN = {
     "Activ": "Activ.drawing", "GatPoly": "GatPoly.drawing", "Cont": "Cont.drawing",
@@ -560,7 +560,7 @@ def pin_sites(template, shapes, net):
 # assembly
 # --------------------------------------------------------------------------
 
-def draw(template, circuit, placement, passes=None):
+def draw(template, circuit, placement, passes=PASSES):
     frame = template.frame
     ports = [p for p in circuit.ports if p not in ("VDD", "VSS")]
     pins = set(ports)
@@ -574,8 +574,7 @@ def draw(template, circuit, placement, passes=None):
     found = terminals(template, placement, grid, nearest, metals)
     routable = {net: items for net, items in found.items() if len(items) > 1}
     blocking = [s for s in fixed if s.layer in ("Metal1", "Metal2") and s.net]
-    kwargs = {"passes": passes} if passes else {}
-    routes, count = route(template, grid, routable, blocking, **kwargs)
+    routes, count = route(template, grid, routable, blocking, passes)
     shapes = fixed + wire_shapes(template, grid, routes)
     metal = [s for s in shapes if s.layer == "Metal1"]
     shapes += diffusion_contacts(template, placement, grid, found, routes, metal)

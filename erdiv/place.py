@@ -395,7 +395,6 @@ class Placement:
     split:     int
     density:   int = 0
     extent:    float = 0.0
-    pad_row:   float = 0.0
     extra:     dict = field(default_factory=dict)
 
     @property
@@ -671,7 +670,7 @@ def columns(template, top, bottom, contacted, pad_row=None, extra=None):
             pads.append(Pad(lane_net, g, round(xs[g] + offset, 4), y, rows))
         if joined(g - 2, g):
             bridges.append((net, g - 2, g, preferred.get(net, pad_row)))
-    return xs, pads, bridges, sum(1 for g in gates if kinds[g] == "split"), pad_row
+    return xs, pads, bridges, sum(1 for g in gates if kinds[g] == "split")
 
 
 def shifted(xs, top, bottom, template):
@@ -712,13 +711,13 @@ def placement(template, top, bottom, ports, density=0, extra=None):
     found = columns(template, top, bottom, contacted, extra=extra)
     if found is None:
         return None
-    xs, pads, bridges, split, pad_row = found
+    xs, pads, bridges, split = found
     moved, width = shifted(xs, top, bottom, template)
     offset = moved[0] - xs[0]
     pads = [Pad(p.net, p.lane, round(p.x + offset, 4), p.y, p.rows) for p in pads]
     used = [i for i in range(len(top)) if top[i].diffusion or bottom[i].diffusion]
     return Placement(list(top), list(bottom), moved, contacted, pads, bridges, width, split, density,
-                     moved[used[-1]], pad_row, dict(extra or {}))
+                     moved[used[-1]], dict(extra or {}))
 
 
 def stretched(template, found, ports, x, step):

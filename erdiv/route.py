@@ -117,12 +117,13 @@ def conflicts(template, grid):
     return found, shapes
 
 
+def too_close(template, a, b):
+    """Two footprints of one layer that overlap or break its spacing rule."""
+    return a[0] == b[0] and (overlaps(a, b) or gap(a, b) < template.rules[SPACE[a[0]]] - 1e-6)
+
+
 def clash_of(template, first, second):
-    for a in first:
-        for b in second:
-            if a[0] == b[0] and (overlaps(a, b) or gap(a, b) < template.rules[SPACE[a[0]]] - 1e-6):
-                return True
-    return False
+    return any(too_close(template, a, b) for a in first for b in second)
 
 
 def blocked_by(template, shapes, fixed):
@@ -199,8 +200,7 @@ class Router:
             for shape in self.fixed:
                 if shape.net == net or shape.layer != rect[0]:
                     continue
-                other = (shape.layer, shape.x0, shape.y0, shape.x1, shape.y1)
-                if overlaps(rect, other) or gap(rect, other) < self.template.rules[SPACE[rect[0]]] - 1e-6:
+                if too_close(self.template, rect, (shape.layer, shape.x0, shape.y0, shape.x1, shape.y1)):
                     ok = False
                     break
             self.edge_cache[key] = ok
@@ -222,10 +222,9 @@ class Router:
         """Cheapest path from the tree to any target point, as a list of states."""
         grid = self.grid
         ny = len(grid.ys)
-        start = [(0.0, state, None) for state in tree]
         best = {}
         heap = []
-        for cost, state, _ in start:
+        for state in tree:
             best[state] = 0.0
             heapq.heappush(heap, (0.0, state, None, None))
         parent = {}
@@ -287,11 +286,10 @@ class Router:
         tree = {(0, i, j) for i, j in first.nodes if self.allowed((WIRE, i, j), net)}
         if not tree:
             return None, first
+        pending = terminals[1:]
         if not first.joined:
-            pending = terminals[1:]
             seeds = set(tree)
         else:
-            pending = terminals[1:]
             seeds = None
             for node in tree:
                 routed.uses.add((WIRE, node[1], node[2]))

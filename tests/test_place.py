@@ -559,7 +559,7 @@ def poly_faults(template, top, bottom, xs, pads):
 def laid_columns(template, top, bottom, ports):
     found = columns(template, top, bottom, contacted_lanes(top, bottom, ports))
     assert found is not None
-    xs, pads, _, _, _ = found
+    xs, pads, _, _ = found
     assert poly_faults(template, top, bottom, xs, pads) == []
     return xs, pads
 
