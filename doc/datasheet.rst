@@ -858,9 +858,11 @@ rows tspc_div2_1_divides and tspc_div2_1_rate_ratio. The bench also runs the
 divider with the clock's 20 to 80% slew at the stated CLK max_transition of
 its Liberty and at 1.3 times it, with a period of four ramps, and measures the
 energy per input cycle at 1 GHz, with the load's C V\ :sup:`2` in it. The
-table gives the figures of a sign-off run on this machine on 2026-12-20, on
-the earlier drawing of the cells (5.28 um wide), before the cells were drawn
-on the kit's rows.
+table gives the figures of the sign-off run of ``make test`` in ``.ci/run`` on
+a clean clone on this machine on 2026-12-21 (started 09:42 UTC), on the cells
+as now drawn on the kit's rows (4.80 um wide). The maximum input rates hold
+into 5 fF on Q and fall as its load grows, so a larger load is driven through
+a buffer.
 
 .. list-table:: Table 2.1. Divider bench
    :header-rows: 1
@@ -871,24 +873,24 @@ on the kit's rows.
      - ss
      - Limit
    * - erdiv_tspc_div2_1, maximum input rate (GHz)
-     - 5.19
-     - 3.19
+     - 4.41
+     - 2.74
      -
    * - sg13g2_dfrbp_1 with Q_N to D, maximum input rate (GHz)
      - 3.22
      - 1.96
      -
    * - rate ratio
-     - 1.61
-     - 1.63
+     - 1.37
+     - 1.40
      - at least 1.5
    * - divides at every listed rate up to the maximum
      - 1
      - 1
      - 1
    * - energy per input cycle at 1 GHz, erdiv_tspc_div2_1 (fJ)
-     - 14.1
-     - 11.5
+     - 14.6
+     - 11.9
      -
    * - energy per input cycle at 1 GHz, sg13g2_dfrbp_1 (fJ)
      - 60.2
@@ -899,16 +901,11 @@ on the kit's rows.
      - 1, 1
      -
 
-In that run the TSPC divider was 1.61 times as fast as the kit's flip-flop
-divider at tt, at 38% of its area and 23% of its energy per cycle. In the
-sign-off run of 2026-12-21 on the cells drawn on the kit's rows, the divider
-divided at every listed rate up to its maximum at tt and ss, and the rate
-ratio was 1.37 at tt and 1.40 at ss. The row tspc_div2_1_rate_ratio, whose
-limit is 1.5, fails in that run. Drawn on the kit's rows, the divider takes
-34% of the area of sg13g2_dfrbp_1. In a separate run at tt on the earlier
-drawing, the divider still divided with a clock slew of 2.0 ns and toggled
-twice in a cycle at 2.5 ns, so the stated limit of 1.263 ns leaves a margin
-of more than half of it.
+In that run the TSPC divider was 1.37 times as fast as the kit's flip-flop
+divider at tt and 1.40 times at ss, at 34% of its area (18.14 against
+52.62 um2) and 24% of its energy per cycle at tt. The row
+tspc_div2_1_rate_ratio, whose limit is 1.5, fails at both corners and stands
+in signoff/pending.
 
 A TSPC node leaks away when the clock is slow. The study
 ``python -m erdiv.study.lowest_rate`` (``make study``, outside CI) runs both
@@ -968,10 +965,6 @@ The TSPC cells need a running clock whose edges meet these conditions:
 * The clock must not be parked where a state must be kept. Section 2.7 gives
   the states that a parked TSPC cell loses, after how long, and what it draws
   once parked.
-
-The divider's maximum rate depends on the bench's clock and load. In the
-review, with a clock slew of 50 ps in place of 18.6 ps it fell to 4.59 GHz at
-tt and 3.04 GHz at ss, and into 40 fF Q did not swing fully at 2 GHz at tt.
 
 2.7 Standby leakage
 ~~~~~~~~~~~~~~~~~~~
